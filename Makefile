@@ -1,0 +1,54 @@
+# lortherm-pwm: netlists, logic, benches and sign-off
+
+CELLS := bias sense mux amp trimdac schmitt drivers
+CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIG := signoff/lortherm-pwm.toml
+PYTHON ?= python3
+
+.PHONY: all cells logic typ corners mc noise test pytest signoff pex model datasheet clean
+
+all: cells logic
+
+include mk/logic.mk
+
+cells: $(CELL_NETLISTS)
+
+logic: cosim gates
+
+# xschem needs a ~/.xschem folder, and runs started in the same second can drop their
+# netlist, so the cells are netlisted one after another.
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o $(abspath build/cells) $< > build/cells/$*.log 2>&1
+	@grep -q '^.subckt $* ' $@ || { cat build/cells/$*.log; echo "no .subckt $* in $@"; exit 1; }
+
+typ: all
+	$(PYTHON) -m lortherm.report typ $(CONFIG)
+
+corners: all
+	signoff sim $(CONFIG) corners
+
+mc: all
+	signoff sim $(CONFIG) offset --corner tt --samples 30
+
+noise: all
+	signoff sim $(CONFIG) noise
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		signoff run $$config || exit 1; \
+	done
+
+test: pytest signoff
+
+pex model datasheet:
+	@echo "make $@: not built yet"; exit 1
+
+clean:
+	rm -rf build

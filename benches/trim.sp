@@ -1,0 +1,85 @@
+* trim: reach of the trim DAC, trip points at codes 0, 31, 32 and 63
+.param vddd=1.2 code=0 vdiff=0
+
+vsupa vdda_src 0 {vdd}
+rsupa vdda_src vdda 10
+
+iref iref 0 100n
+rref iref 0 100meg
+cref iref 0 1p
+
+* Q1 stands in for the sense block, so VBE1 is real and biased by IB1
+xbias vdda 0 iref vbe1 ib2 ib3 vbpc vbn vbnc vbd bias
+xq1 vbe1 vbe1 0 0 npn13G2 Nx=1
+cvbe1 vbe1 0 6p
+rib2 ib2 0 1meg
+rib3 ib3 0 1meg
+
+* VC2 input: VBE1 plus the swept difference, through 10 kohm
+evc2 vc2_src 0 vbe1 0 1
+vdiff vc2_off vc2_src dc 0
+rvc2 vc2_off vc2 10k
+rvc1 vc1 0 10k
+
+xmux vdda 0 vc1 vc2 vbe1 sel1b sel2b selcb inp inn mux
+xamp vdda 0 inp inn fa fb aout prea iref vbpc vbn vbnc amp
+xtrimdac vdda 0 t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b half halfb fa fb vbd trimdac
+xschmitt vdda 0 aout cmp schmitt
+xdrivers vdda 0 p done pre trim0 trim1 trim2 trim3 trim4 trim5 ph1 ph1b ph2 ph2b rst1
++ sel1b sel2b selcb prea t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b half halfb drivers
+ccmp cmp 0 5f
+
+* drivers' inputs: PWM state t2, done, code from the parameter, through 1 kohm
+.param bit0='code - 2*floor(code/2)' bit1='floor(code/2) - 2*floor(code/4)' bit2='floor(code/4) - 2*floor(code/8)'
+.param bit3='floor(code/8) - 2*floor(code/16)' bit4='floor(code/16) - 2*floor(code/32)' bit5='floor(code/32)'
+vp p_src 0 {vddd}
+rp p_src p 1k
+vdone done_src 0 {vddd}
+rdone done_src done 1k
+vpre pre_src 0 0
+rpre pre_src pre 1k
+vtr0 tr0 0 {bit0*vddd}
+rtr0 tr0 trim0 1k
+vtr1 tr1 0 {bit1*vddd}
+rtr1 tr1 trim1 1k
+vtr2 tr2 0 {bit2*vddd}
+rtr2 tr2 trim2 1k
+vtr3 tr3 0 {bit3*vddd}
+rtr3 tr3 trim3 1k
+vtr4 tr4 0 {bit4*vddd}
+rtr4 tr4 trim4 1k
+vtr5 tr5 0 {bit5*vddd}
+rtr5 tr5 trim5 1k
+
+.control
+let trips = vector(4)
+let codes = vector(4)
+let codes[0] = 0
+let codes[1] = 31
+let codes[2] = 32
+let codes[3] = 63
+let n = 0
+foreach c 0 31 32 63
+  alterparam code=$c
+  reset
+  dc vdiff -8m 8m 10u
+  let half = v(vdda)[0] / 2
+  meas dc trip when v(aout)=half
+  let trips[n] = trip
+  let n = n + 1
+end
+let lsb = (trips[3] - trips[0]) / 63
+let centre = (trips[1] + trips[2]) / 2
+let reach_low = centre - trips[0]
+let reach_high = trips[3] - centre
+let range_mv = 1000 * reach_low
+if reach_high lt reach_low
+  let range_mv = 1000 * reach_high
+end
+let lsb_mv = 1000 * lsb
+let trip0_mv = 1000 * trips[0]
+let trip63_mv = 1000 * trips[3]
+let centre_mv = 1000 * centre
+print range_mv lsb_mv trip0_mv trip63_mv centre_mv
+.endc
+.end

@@ -1,0 +1,61 @@
+* typ: reset, start-up calibration and eight PWM periods of the whole front end
+.include ../top/lortherm_pwm.spice
+
+.param vddd=1.2 trst=5u
+
+* supplies through their source resistance
+vsupa vdda_src 0 {vdd}
+rsupa vdda_src vdda 10
+vsupd vddd_src 0 {vddd}
+rsupd vddd_src vddd 10
+
+* bench reference, 100 nA sunk from the mirror diode
+iref iref 0 100n
+rref iref 0 100meg
+cref iref 0 1p
+
+* 1 MHz clock and reset, 5 ns edges through 1 kohm
+vclk clk_src 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u)
+rclk clk_src clk 1k
+vrst rst_src 0 pwl(0 0 {trst} 0 {trst+5n} {vddd})
+rrst rst_src rst_n 1k
+
+xdut vdda 0 vddd 0 iref clk rst_n pwm done trim0 trim1 trim2 trim3 trim4 trim5 lortherm_pwm
+
+* next-stage loads
+cpwm pwm 0 20f
+cdone done 0 20f
+ctrim0 trim0 0 5f
+ctrim1 trim1 0 5f
+ctrim2 trim2 0 5f
+ctrim3 trim3 0 5f
+ctrim4 trim4 0 5f
+ctrim5 trim5 0 5f
+
+.save v(rst_n) v(vddd) v(pwm) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) i(vsupa) v(xdut.xcore.vbe1)
+.tran 20n 700u
+
+.control
+run
+let half = v(vddd)[length(v(vddd)) - 1] / 2
+meas tran trel when v(rst_n)=$&half rise=1
+meas tran tdone when v(done)=$&half rise=1
+meas tran bit0 find v(trim0) at=699u
+meas tran bit1 find v(trim1) at=699u
+meas tran bit2 find v(trim2) at=699u
+meas tran bit3 find v(trim3) at=699u
+meas tran bit4 find v(trim4) at=699u
+meas tran bit5 find v(trim5) at=699u
+meas tran idda_cal avg i(vsupa) from=15u to=300u
+meas tran idda_pwm avg i(vsupa) from=400u to=700u
+meas tran vbe1_v find v(xdut.xcore.vbe1) at=699u
+
+* clock edges fall 0.5 us after each whole microsecond, so this rounds to the edge count
+let cal_cycles = floor((tdone - trel) / 1u + 0.5)
+let trim_code = (bit0 gt half) + 2 * (bit1 gt half) + 4 * (bit2 gt half) + 8 * (bit3 gt half) + 16 * (bit4 gt half) + 32 * (bit5 gt half)
+let idda_cal_ua = -idda_cal * 1e6
+let idda_pwm_ua = -idda_pwm * 1e6
+print cal_cycles trim_code idda_cal_ua idda_pwm_ua
+wrdata pwm.dat v(pwm) v(done)
+.endc
+.end

@@ -1,0 +1,119 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {amp} 0 -160 0 0 0.6 0.6 {}
+C {iopin.sym} -200 0 0 0 {name=p1 lab=VDDA}
+C {iopin.sym} -200 40 0 0 {name=p2 lab=VSSA}
+C {iopin.sym} -200 80 0 0 {name=p3 lab=INP}
+C {iopin.sym} -200 120 0 0 {name=p4 lab=INN}
+C {iopin.sym} -200 160 0 0 {name=p5 lab=FA}
+C {iopin.sym} -200 200 0 0 {name=p6 lab=FB}
+C {iopin.sym} -200 240 0 0 {name=p7 lab=AOUT}
+C {iopin.sym} -200 280 0 0 {name=p8 lab=PRE}
+C {iopin.sym} -200 320 0 0 {name=p9 lab=VBP}
+C {iopin.sym} -200 360 0 0 {name=p10 lab=VBPC}
+C {iopin.sym} -200 400 0 0 {name=p11 lab=VBN}
+C {iopin.sym} -200 440 0 0 {name=p12 lab=VBNC}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MT w=5.5u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 0 {name=l_XMT_D sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 180 0 0 1 {name=l_XMT_G sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 220 30 0 0 {name=l_XMT_S sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 220 0 0 0 {name=l_XMT_B sig_type=std_logic lab=VSSA}
+T {tail, about 0.8 uA} 260 -20 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 0 0 0 {name=M1 w=20u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 -30 0 0 {name=l_XM1_D sig_type=std_logic lab=FA}
+C {lab_pin.sym} 600 0 0 1 {name=l_XM1_G sig_type=std_logic lab=INP}
+C {lab_pin.sym} 640 30 0 0 {name=l_XM1_S sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 640 0 0 0 {name=l_XM1_B sig_type=std_logic lab=VSSA}
+T {input, weak inversion for gm, 40 um2 for matching} 680 -20 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M2 w=20u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 -30 0 0 {name=l_XM2_D sig_type=std_logic lab=FB}
+C {lab_pin.sym} 1020 0 0 1 {name=l_XM2_G sig_type=std_logic lab=INN}
+C {lab_pin.sym} 1060 30 0 0 {name=l_XM2_S sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 1060 0 0 0 {name=l_XM2_B sig_type=std_logic lab=VSSA}
+T {input, common-centroid with XM1 in layout} 1100 -20 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 0 0 0 {name=MFA w=7u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 30 0 0 {name=l_XMFA_D sig_type=std_logic lab=FA}
+C {lab_pin.sym} 1440 0 0 1 {name=l_XMFA_G sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1480 -30 0 0 {name=l_XMFA_S sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1480 0 0 0 {name=l_XMFA_B sig_type=std_logic lab=VDDA}
+T {folding source, 0.6 uA, long for low flicker noise} 1520 -20 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 260 0 0 {name=MFB w=7u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 290 0 0 {name=l_XMFB_D sig_type=std_logic lab=FB}
+C {lab_pin.sym} 180 260 0 1 {name=l_XMFB_G sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 220 230 0 0 {name=l_XMFB_S sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 220 260 0 0 {name=l_XMFB_B sig_type=std_logic lab=VDDA}
+T {folding source} 260 240 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 260 0 0 {name=MCA w=4u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 290 0 0 {name=l_XMCA_D sig_type=std_logic lab=X1}
+C {lab_pin.sym} 600 260 0 1 {name=l_XMCA_G sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 640 230 0 0 {name=l_XMCA_S sig_type=std_logic lab=FA}
+C {lab_pin.sym} 640 260 0 0 {name=l_XMCA_B sig_type=std_logic lab=VDDA}
+T {folding cascode} 680 240 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 260 0 0 {name=MCB w=4u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 290 0 0 {name=l_XMCB_D sig_type=std_logic lab=X2}
+C {lab_pin.sym} 1020 260 0 1 {name=l_XMCB_G sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 1060 230 0 0 {name=l_XMCB_S sig_type=std_logic lab=FB}
+C {lab_pin.sym} 1060 260 0 0 {name=l_XMCB_B sig_type=std_logic lab=VDDA}
+T {folding cascode} 1100 240 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 260 0 0 {name=MNCA w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 230 0 0 {name=l_XMNCA_D sig_type=std_logic lab=X1}
+C {lab_pin.sym} 1440 260 0 1 {name=l_XMNCA_G sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 1480 290 0 0 {name=l_XMNCA_S sig_type=std_logic lab=NA}
+C {lab_pin.sym} 1480 260 0 0 {name=l_XMNCA_B sig_type=std_logic lab=VSSA}
+T {mirror cascode} 1520 240 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 520 0 0 {name=MNCB w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 490 0 0 {name=l_XMNCB_D sig_type=std_logic lab=X2}
+C {lab_pin.sym} 180 520 0 1 {name=l_XMNCB_G sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 220 550 0 0 {name=l_XMNCB_S sig_type=std_logic lab=NB}
+C {lab_pin.sym} 220 520 0 0 {name=l_XMNCB_B sig_type=std_logic lab=VSSA}
+T {mirror cascode} 260 500 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 520 0 0 {name=MNA w=1u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 490 0 0 {name=l_XMNA_D sig_type=std_logic lab=NA}
+C {lab_pin.sym} 600 520 0 1 {name=l_XMNA_G sig_type=std_logic lab=X1}
+C {lab_pin.sym} 640 550 0 0 {name=l_XMNA_S sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 640 520 0 0 {name=l_XMNA_B sig_type=std_logic lab=VSSA}
+T {mirror, long for low flicker noise} 680 500 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 520 0 0 {name=MNB w=1u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 490 0 0 {name=l_XMNB_D sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1020 520 0 1 {name=l_XMNB_G sig_type=std_logic lab=X1}
+C {lab_pin.sym} 1060 550 0 0 {name=l_XMNB_S sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1060 520 0 0 {name=l_XMNB_B sig_type=std_logic lab=VSSA}
+T {mirror} 1100 500 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 520 0 0 {name=M5 w=2u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 490 0 0 {name=l_XM5_D sig_type=std_logic lab=AOUT}
+C {lab_pin.sym} 1440 520 0 1 {name=l_XM5_G sig_type=std_logic lab=X2}
+C {lab_pin.sym} 1480 550 0 0 {name=l_XM5_S sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1480 520 0 0 {name=l_XM5_B sig_type=std_logic lab=VSSA}
+T {second stage, trips at the first stage's balance level} 1520 500 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 780 0 0 {name=M6 w=4u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 810 0 0 {name=l_XM6_D sig_type=std_logic lab=AOUT}
+C {lab_pin.sym} 180 780 0 1 {name=l_XM6_G sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 220 750 0 0 {name=l_XM6_S sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 220 780 0 0 {name=l_XM6_B sig_type=std_logic lab=VDDA}
+T {second stage load, about 0.3 uA} 260 760 0 0 0.22 0.22 {}
+C {sg13g2_pr/cap_cmim.sym} 620 780 0 0 {name=CX model=cap_cmim spiceprefix=X w=9u l=9u m=1}
+C {lab_pin.sym} 620 750 0 0 {name=l_XCX_c0 sig_type=std_logic lab=X2}
+C {lab_pin.sym} 620 810 0 0 {name=l_XCX_c1 sig_type=std_logic lab=VSSA}
+T {0.12 pF sets the crossing delay and the noise band} 680 760 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 780 0 0 {name=MPR w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 750 0 0 {name=l_XMPR_D sig_type=std_logic lab=X2}
+C {lab_pin.sym} 1020 780 0 1 {name=l_XMPR_G sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 1060 810 0 0 {name=l_XMPR_S sig_type=std_logic lab=AOUT}
+C {lab_pin.sym} 1060 780 0 0 {name=l_XMPR_B sig_type=std_logic lab=VSSA}
+T {pre-set, shorts X2 to AOUT during trials} 1100 760 0 0 0.22 0.22 {}
+C {capa.sym} 1460 780 0 0 {name=CW1 m=1 value=15f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1460 750 0 0 {name=l_CW1_p sig_type=std_logic lab=FA}
+C {lab_pin.sym} 1460 810 0 0 {name=l_CW1_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, amp to trim DAC} 1520 760 0 0 0.22 0.22 {}
+C {capa.sym} 200 1040 0 0 {name=CW2 m=1 value=15f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 200 1010 0 0 {name=l_CW2_p sig_type=std_logic lab=FB}
+C {lab_pin.sym} 200 1070 0 0 {name=l_CW2_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, amp to trim DAC} 260 1020 0 0 0.22 0.22 {}
+C {capa.sym} 620 1040 0 0 {name=CW3 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 620 1010 0 0 {name=l_CW3_p sig_type=std_logic lab=AOUT}
+C {lab_pin.sym} 620 1070 0 0 {name=l_CW3_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, amp to Schmitt} 680 1020 0 0 0.22 0.22 {}

@@ -1,0 +1,131 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {bias} 0 -160 0 0 0.6 0.6 {}
+C {iopin.sym} -200 0 0 0 {name=p1 lab=VDDA}
+C {iopin.sym} -200 40 0 0 {name=p2 lab=VSSA}
+C {iopin.sym} -200 80 0 0 {name=p3 lab=IREF}
+C {iopin.sym} -200 120 0 0 {name=p4 lab=IB1}
+C {iopin.sym} -200 160 0 0 {name=p5 lab=IB2}
+C {iopin.sym} -200 200 0 0 {name=p6 lab=IB3}
+C {iopin.sym} -200 240 0 0 {name=p7 lab=VBPC}
+C {iopin.sym} -200 280 0 0 {name=p8 lab=VBN}
+C {iopin.sym} -200 320 0 0 {name=p9 lab=VBNC}
+C {iopin.sym} -200 360 0 0 {name=p10 lab=VBD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MR w=1u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 30 0 0 {name=l_XMR_D sig_type=std_logic lab=NR}
+C {lab_pin.sym} 180 0 0 1 {name=l_XMR_G sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 220 -30 0 0 {name=l_XMR_S sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 220 0 0 0 {name=l_XMR_B sig_type=std_logic lab=VDDA}
+T {mirror unit, long for matching and low flicker noise} 260 -20 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 0 0 0 {name=MRC w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 30 0 0 {name=l_XMRC_D sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 600 0 0 1 {name=l_XMRC_G sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 640 -30 0 0 {name=l_XMRC_S sig_type=std_logic lab=NR}
+C {lab_pin.sym} 640 0 0 0 {name=l_XMRC_B sig_type=std_logic lab=VDDA}
+T {cascode, wide so that it needs little headroom} 680 -20 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=M1 w=1u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 30 0 0 {name=l_XM1_D sig_type=std_logic lab=N1}
+C {lab_pin.sym} 1020 0 0 1 {name=l_XM1_G sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 1060 -30 0 0 {name=l_XM1_S sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1060 0 0 0 {name=l_XM1_B sig_type=std_logic lab=VDDA}
+T {IB1 unit, same as the reference} 1100 -20 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 0 0 0 {name=MC1 w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 30 0 0 {name=l_XMC1_D sig_type=std_logic lab=IB1}
+C {lab_pin.sym} 1440 0 0 1 {name=l_XMC1_G sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 1480 -30 0 0 {name=l_XMC1_S sig_type=std_logic lab=N1}
+C {lab_pin.sym} 1480 0 0 0 {name=l_XMC1_B sig_type=std_logic lab=VDDA}
+T {cascode, keeps IB1 against VBE1 swing} 1520 -20 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 260 0 0 {name=M2 w=1u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 290 0 0 {name=l_XM2_D sig_type=std_logic lab=N2}
+C {lab_pin.sym} 180 260 0 1 {name=l_XM2_G sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 220 230 0 0 {name=l_XM2_S sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 220 260 0 0 {name=l_XM2_B sig_type=std_logic lab=VDDA}
+T {IB2 unit} 260 240 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 260 0 0 {name=MC2 w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 290 0 0 {name=l_XMC2_D sig_type=std_logic lab=IB2}
+C {lab_pin.sym} 600 260 0 1 {name=l_XMC2_G sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 640 230 0 0 {name=l_XMC2_S sig_type=std_logic lab=N2}
+C {lab_pin.sym} 640 260 0 0 {name=l_XMC2_B sig_type=std_logic lab=VDDA}
+T {cascode} 680 240 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 260 0 0 {name=M3 w=1u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 290 0 0 {name=l_XM3_D sig_type=std_logic lab=N3}
+C {lab_pin.sym} 1020 260 0 1 {name=l_XM3_G sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 1060 230 0 0 {name=l_XM3_S sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1060 260 0 0 {name=l_XM3_B sig_type=std_logic lab=VDDA}
+T {IB3 unit, sets both ramp slopes} 1100 240 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 260 0 0 {name=MC3 w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 290 0 0 {name=l_XMC3_D sig_type=std_logic lab=IB3}
+C {lab_pin.sym} 1440 260 0 1 {name=l_XMC3_G sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 1480 230 0 0 {name=l_XMC3_S sig_type=std_logic lab=N3}
+C {lab_pin.sym} 1480 260 0 0 {name=l_XMC3_B sig_type=std_logic lab=VDDA}
+T {cascode, output resistance for the ramps} 1520 240 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 520 0 0 {name=M4 w=1u l=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 550 0 0 {name=l_XM4_D sig_type=std_logic lab=N4}
+C {lab_pin.sym} 180 520 0 1 {name=l_XM4_G sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 220 490 0 0 {name=l_XM4_S sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 220 520 0 0 {name=l_XM4_B sig_type=std_logic lab=VDDA}
+T {half unit, 50 nA for VBN} 260 500 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 520 0 0 {name=MC4 w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 550 0 0 {name=l_XMC4_D sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 600 520 0 1 {name=l_XMC4_G sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 640 490 0 0 {name=l_XMC4_S sig_type=std_logic lab=N4}
+C {lab_pin.sym} 640 520 0 0 {name=l_XMC4_B sig_type=std_logic lab=VDDA}
+T {cascode} 680 500 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 520 0 0 {name=MNB w=0.5u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 490 0 0 {name=l_XMNB_D sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1020 520 0 1 {name=l_XMNB_G sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1060 550 0 0 {name=l_XMNB_S sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1060 520 0 0 {name=l_XMNB_B sig_type=std_logic lab=VSSA}
+T {NMOS reference, 100 nA per um at l=10u} 1100 500 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 520 0 0 {name=M5 w=1u l=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 550 0 0 {name=l_XM5_D sig_type=std_logic lab=N5}
+C {lab_pin.sym} 1440 520 0 1 {name=l_XM5_G sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 1480 490 0 0 {name=l_XM5_S sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1480 520 0 0 {name=l_XM5_B sig_type=std_logic lab=VDDA}
+T {half unit, 50 nA for VBNC} 1520 500 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 780 0 0 {name=MC5 w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 810 0 0 {name=l_XMC5_D sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 180 780 0 1 {name=l_XMC5_G sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 220 750 0 0 {name=l_XMC5_S sig_type=std_logic lab=N5}
+C {lab_pin.sym} 220 780 0 0 {name=l_XMC5_B sig_type=std_logic lab=VDDA}
+T {cascode} 260 760 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 780 0 0 {name=MNC w=0.5u l=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 750 0 0 {name=l_XMNC_D sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 600 780 0 1 {name=l_XMNC_G sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 640 810 0 0 {name=l_XMNC_S sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 640 780 0 0 {name=l_XMNC_B sig_type=std_logic lab=VSSA}
+T {weak diode, one saturation voltage above VBN devices} 680 760 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 780 0 0 {name=MPB w=0.5u l=40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 810 0 0 {name=l_XMPB_D sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 1020 780 0 1 {name=l_XMPB_G sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 1060 750 0 0 {name=l_XMPB_S sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1060 780 0 0 {name=l_XMPB_B sig_type=std_logic lab=VDDA}
+T {weak diode, sets 0.2 V across the mirror units} 1100 760 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 780 0 0 {name=MNS w=0.5u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 750 0 0 {name=l_XMNS_D sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 1440 780 0 1 {name=l_XMNS_G sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1480 810 0 0 {name=l_XMNS_S sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1480 780 0 0 {name=l_XMNS_B sig_type=std_logic lab=VSSA}
+T {50 nA sink for the VBPC diode} 1520 760 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1040 0 0 {name=M6 w=1u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1070 0 0 {name=l_XM6_D sig_type=std_logic lab=N6}
+C {lab_pin.sym} 180 1040 0 1 {name=l_XM6_G sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 220 1010 0 0 {name=l_XM6_S sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 220 1040 0 0 {name=l_XM6_B sig_type=std_logic lab=VDDA}
+T {100 nA for the trim reference} 260 1020 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 1040 0 0 {name=MC6 w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 1070 0 0 {name=l_XMC6_D sig_type=std_logic lab=VBD}
+C {lab_pin.sym} 600 1040 0 1 {name=l_XMC6_G sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 640 1010 0 0 {name=l_XMC6_S sig_type=std_logic lab=N6}
+C {lab_pin.sym} 640 1040 0 0 {name=l_XMC6_B sig_type=std_logic lab=VDDA}
+T {cascode} 680 1020 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1040 0 0 {name=MND w=33u l=80u ng=110 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1010 0 0 {name=l_XMND_D sig_type=std_logic lab=VBD}
+C {lab_pin.sym} 1020 1040 0 1 {name=l_XMND_G sig_type=std_logic lab=VBD}
+C {lab_pin.sym} 1060 1070 0 0 {name=l_XMND_S sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1060 1040 0 0 {name=l_XMND_B sig_type=std_logic lab=VSSA}
+T {110 trim units in one, so each unit carries about 1 nA} 1100 1020 0 0 0.22 0.22 {}

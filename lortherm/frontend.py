@@ -1,0 +1,64 @@
+"""Whole-front-end runs for the command benches: one flat deck per run, one ngspice thread each."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_FILES = re.compile(r"/libs\.tech/|/libs\.ref/")
+FAILURE = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
+                     r"no such vector|unknown subckt|could not find", re.I | re.M)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def flat(path):
+    """The deck's lines with the project's own includes read in and $ROOT filled in."""
+    path = Path(path)
+    lines = []
+    for line in path.read_text().replace("$ROOT", str(ROOT)).split("\n"):
+        match = re.match(r"""\s*\.include\s+['"]?([^'"\s]+)""", line, re.I)
+        if match and not KIT_FILES.search(match[1]):
+            lines += flat(path.parent / match[1]).split("\n")
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def body(path):
+    """A bench deck less its title line and .end, ready to follow a header."""
+    lines = flat(path).split("\n")
+    return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
+
+
+def header():
+    """The corner's models and parameters, and the cells, as the sign-off command hands them over."""
+    try:
+        return f'.include "{os.environ["SIGNOFF_HEADER"]}"\n.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
+    except KeyError as missing:
+        raise SimulationError(f"{missing.args[0]} is not set: run this bench through signoff") from None
+
+
+def run(deck, folder, name, minutes=30):
+    """Run one deck in its own folder and return its 'name = number' lines as floats."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n")
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    failures = [line.strip() for line in log.split("\n") if FAILURE.search(line)]
+    if done.returncode or failures:
+        raise SimulationError(f"{name}: ngspice failed ({failures[:2] or done.returncode}); see {folder / name}.log")
+    values = {}
+    for key, number in VALUE.findall(log):
+        values[key.lower()] = float(number)
+    return values

@@ -1,0 +1,9 @@
+* lortherm_pwm top level
+
+.subckt lortherm_pwm VDDA VSSA VDDD VSSD IREF CLK RST_N PWM DONE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
+xcore VDDA VSSA IREF PWM DONE PRE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CMP lortherm_pwm_core
+xlogic VDDD VSSD CLK RST_N CMP PWM DONE PRE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 lortherm_logic_cosim
+.ends lortherm_pwm
+
+.include lortherm_pwm_core.spice
+.include logic_cosim.spice

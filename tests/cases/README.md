@@ -1,0 +1,19 @@
+# Synthetic PWM cases
+
+The `.dat` files here are written by `make_cases.py` (run `python3 tests/cases/make_cases.py`)
+and are in the format of ngspice `wrdata FILE v(p) v(done)`: four columns, time then P, time
+then the done flag. wrdata has no comment syntax, so this note is where their origin is kept.
+The pwm tests regenerate the arrays and check that the committed files still match.
+
+The waveforms are deterministic. Edges are tanh steps with a 20 ns time constant on a 1.2 V
+swing, and the time grid is uneven like a transient's, with dense points around every edge.
+The done flag rises at 20 us, after one stray pulse on P that must not count. After done, P
+starts low (t1) and every period runs from a rising edge to the next one.
+
+| file | complete periods after done | used for |
+|---|---|---|
+| typical.dat | 9, t1 16.5 to 19.5 us, t2 21.3 to 25 us | command line, per-period D |
+| short.dat | 5 | truncation (`--periods 8` must fail and report 5) |
+
+The files with errors (empty, garbled, NaN, time out of order) are derived from `typical.dat`
+inside the tests.
