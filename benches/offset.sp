@@ -1,5 +1,5 @@
-* offset: calibrate, then find the trip points of a slow triangle on the VC2 path
-.param vddd=1.2 trst=5u ovr=0 tri=1m
+* offset: calibrate, then the input offset on the VC2 path at the locked code and at mid-scale
+.param vddd=1.2 trst=5u ovr=0 code=32
 .param rovr='ovr > 0.5 ? 10 : 1e12'
 
 vsupa vdda_src 0 {vdd}
@@ -18,9 +18,9 @@ cvbe1 vbe1 0 6p
 rib2 ib2 0 1meg
 rib3 ib3 0 1meg
 
-* VC2 input: VBE1 plus a triangle that starts after the done flag, through 10 kohm
+* VC2 input: VBE1 plus the swept difference, through 10 kohm
 evc2 vc2_src 0 vbe1 0 1
-vtri vc2_src vc2_off pwl(0 {-tri} 330u {-tri} 430u {tri} 530u {-tri})
+vdiff vc2_off vc2_src dc 0
 rvc2 vc2_off vc2 10k
 rvc1 vc1 0 10k
 
@@ -39,67 +39,65 @@ rclk clk_src clk 1k
 vrst rst_src 0 pwl(0 0 {trst} 0 {trst+5n} {vddd})
 rrst rst_src rst_n 1k
 
-* the bench holds the mux on VC2 once calibration is over
-vp p_src 0 pwl(0 0 320u 0 320.005u {vddd})
+* With ovr=1 these 10 ohm sources override the logic: PWM state t2 (mux on VC2), done,
+* no pre-set, and the code given.
+.param bit0='code - 2*floor(code/2)' bit1='floor(code/2) - 2*floor(code/4)' bit2='floor(code/4) - 2*floor(code/8)'
+.param bit3='floor(code/8) - 2*floor(code/16)' bit4='floor(code/16) - 2*floor(code/32)' bit5='floor(code/32)'
+vp p_src 0 {ovr*vddd}
 rp p_src p 10
 cp_logic p_logic 0 5f
-
-* With ovr=1 these 10 ohm sources override the logic: done, no pre-set, code 32.
 vodone odone 0 {vddd}
 rodone odone done {rovr}
 vopre opre 0 0
 ropre opre pre {rovr}
-vot0 ot0 0 0
+vot0 ot0 0 {bit0*vddd}
 rot0 ot0 trim0 {rovr}
-vot1 ot1 0 0
+vot1 ot1 0 {bit1*vddd}
 rot1 ot1 trim1 {rovr}
-vot2 ot2 0 0
+vot2 ot2 0 {bit2*vddd}
 rot2 ot2 trim2 {rovr}
-vot3 ot3 0 0
+vot3 ot3 0 {bit3*vddd}
 rot3 ot3 trim3 {rovr}
-vot4 ot4 0 0
+vot4 ot4 0 {bit4*vddd}
 rot4 ot4 trim4 {rovr}
-vot5 ot5 0 {vddd}
+vot5 ot5 0 {bit5*vddd}
 rot5 ot5 trim5 {rovr}
 
-.save v(cmp) v(vddd) v(done) v(vbe1) v(vc2) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-.tran 20n 540u
+.save v(vdda) v(aout) v(vddd) v(done) v(vbe1) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+.tran 20n 330u
 
 .control
 run
 let half = v(vddd)[length(v(vddd)) - 1] / 2
 meas tran tdone when v(done)=$&half rise=1
-meas tran tup when v(cmp)=$&half rise=1 from=335u
-meas tran tdown when v(cmp)=$&half fall=1 from=430u
-meas tran vup find v(vc2) at=$&tup
-meas tran vdown find v(vc2) at=$&tdown
-meas tran vbe1_up find v(vbe1) at=$&tup
-meas tran vbe1_down find v(vbe1) at=$&tdown
-meas tran bit0 find v(trim0) at=530u
-meas tran bit1 find v(trim1) at=530u
-meas tran bit2 find v(trim2) at=530u
-meas tran bit3 find v(trim3) at=530u
-meas tran bit4 find v(trim4) at=530u
-meas tran bit5 find v(trim5) at=530u
+meas tran vbe1_cal find v(vbe1) at=200u
+meas tran bit0 find v(trim0) at=325u
+meas tran bit1 find v(trim1) at=325u
+meas tran bit2 find v(trim2) at=325u
+meas tran bit3 find v(trim3) at=325u
+meas tran bit4 find v(trim4) at=325u
+meas tran bit5 find v(trim5) at=325u
 let trim_code = (bit0 gt half) + 2 * (bit1 gt half) + 4 * (bit2 gt half) + 8 * (bit3 gt half) + 16 * (bit4 gt half) + 32 * (bit5 gt half)
-let offset_mv = 1000 * ((vup - vbe1_up) + (vdown - vbe1_down)) / 2
-let residual_mv = abs(offset_mv)
-let hysteresis_mv = 1000 * ((vup - vbe1_up) - (vdown - vbe1_down))
-print trim_code offset_mv residual_mv hysteresis_mv
+print trim_code vbe1_cal
 
-* untrimmed: code 32, done, no half cell
+* trip point at the locked code, with the PWM switch states
 alterparam ovr=1
-alterparam tri=8m
+alterparam code=$&trim_code
 reset
-run
-let half = v(vddd)[length(v(vddd)) - 1] / 2
-meas tran tup2 when v(cmp)=$&half rise=1 from=335u
-meas tran tdown2 when v(cmp)=$&half fall=1 from=430u
-meas tran vup2 find v(vc2) at=$&tup2
-meas tran vdown2 find v(vc2) at=$&tdown2
-meas tran vbe1_up2 find v(vbe1) at=$&tup2
-meas tran vbe1_down2 find v(vbe1) at=$&tdown2
-let untrimmed_mv = 1000 * ((vup2 - vbe1_up2) + (vdown2 - vbe1_down2)) / 2
+dc vdiff -2m 2m 1u
+let half = v(vdda)[0] / 2
+meas dc trip when v(aout)=$&half
+let offset_mv = 1000 * trip
+let residual_mv = abs(offset_mv)
+print offset_mv residual_mv
+
+* untrimmed: mid-scale code, no half cell
+alterparam code=32
+reset
+dc vdiff -10m 10m 5u
+let half = v(vdda)[0] / 2
+meas dc trip32 when v(aout)=$&half
+let untrimmed_mv = 1000 * trip32
 print untrimmed_mv
 .endc
 .end

@@ -51,6 +51,8 @@ rtr4 tr4 trim4 1k
 vtr5 tr5 0 {bit5*vddd}
 rtr5 tr5 trim5 1k
 
+.nodeset v(cmp)=0 v(aout)={vdd}
+
 .control
 let trips = vector(4)
 let codes = vector(4)
@@ -62,7 +64,7 @@ let n = 0
 foreach c 0 31 32 63
   alterparam code=$c
   reset
-  dc vdiff -8m 8m 10u
+  dc vdiff -16m 16m 10u
   let half = v(vdda)[0] / 2
   meas dc trip when v(aout)=half
   let trips[n] = trip

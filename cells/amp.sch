@@ -83,28 +83,28 @@ C {lab_pin.sym} 1020 520 0 1 {name=l_XMNB_G sig_type=std_logic lab=X1}
 C {lab_pin.sym} 1060 550 0 0 {name=l_XMNB_S sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1060 520 0 0 {name=l_XMNB_B sig_type=std_logic lab=VSSA}
 T {mirror} 1100 500 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 520 0 0 {name=M5 w=2u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 520 0 0 {name=M5 w=1u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 490 0 0 {name=l_XM5_D sig_type=std_logic lab=AOUT}
 C {lab_pin.sym} 1440 520 0 1 {name=l_XM5_G sig_type=std_logic lab=X2}
 C {lab_pin.sym} 1480 550 0 0 {name=l_XM5_S sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1480 520 0 0 {name=l_XM5_B sig_type=std_logic lab=VSSA}
-T {second stage, trips at the first stage's balance level} 1520 500 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 780 0 0 {name=M6 w=4u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {second stage, sized as the mirror so that X2 trips at X1, the balance level} 1520 500 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 780 0 0 {name=M6 w=2u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 810 0 0 {name=l_XM6_D sig_type=std_logic lab=AOUT}
 C {lab_pin.sym} 180 780 0 1 {name=l_XM6_G sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 220 750 0 0 {name=l_XM6_S sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 220 780 0 0 {name=l_XM6_B sig_type=std_logic lab=VDDA}
-T {second stage load, about 0.3 uA} 260 760 0 0 0.22 0.22 {}
+T {second stage load, 0.2 uA as in each folding branch} 260 760 0 0 0.22 0.22 {}
 C {sg13g2_pr/cap_cmim.sym} 620 780 0 0 {name=CX model=cap_cmim spiceprefix=X w=9u l=9u m=1}
 C {lab_pin.sym} 620 750 0 0 {name=l_XCX_c0 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 620 810 0 0 {name=l_XCX_c1 sig_type=std_logic lab=VSSA}
 T {0.12 pF sets the crossing delay and the noise band} 680 760 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 780 0 0 {name=MPR w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 780 0 0 {name=MPR w=0.5u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 750 0 0 {name=l_XMPR_D sig_type=std_logic lab=X2}
 C {lab_pin.sym} 1020 780 0 1 {name=l_XMPR_G sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 1060 810 0 0 {name=l_XMPR_S sig_type=std_logic lab=AOUT}
 C {lab_pin.sym} 1060 780 0 0 {name=l_XMPR_B sig_type=std_logic lab=VSSA}
-T {pre-set, shorts X2 to AOUT during trials} 1100 760 0 0 0.22 0.22 {}
+T {pre-set, thick oxide, a thin one leaks nA into X2 at 125 C} 1100 760 0 0 0.22 0.22 {}
 C {capa.sym} 1460 780 0 0 {name=CW1 m=1 value=15f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1460 750 0 0 {name=l_CW1_p sig_type=std_logic lab=FA}
 C {lab_pin.sym} 1460 810 0 0 {name=l_CW1_m sig_type=std_logic lab=VSSA}

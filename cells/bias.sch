@@ -118,14 +118,26 @@ C {lab_pin.sym} 220 1010 0 0 {name=l_XM6_S sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 220 1040 0 0 {name=l_XM6_B sig_type=std_logic lab=VDDA}
 T {100 nA for the trim reference} 260 1020 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 1040 0 0 {name=MC6 w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 1070 0 0 {name=l_XMC6_D sig_type=std_logic lab=VBD}
+C {lab_pin.sym} 640 1070 0 0 {name=l_XMC6_D sig_type=std_logic lab=ND}
 C {lab_pin.sym} 600 1040 0 1 {name=l_XMC6_G sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 640 1010 0 0 {name=l_XMC6_S sig_type=std_logic lab=N6}
 C {lab_pin.sym} 640 1040 0 0 {name=l_XMC6_B sig_type=std_logic lab=VDDA}
 T {cascode} 680 1020 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1040 0 0 {name=MND w=33u l=80u ng=110 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1010 0 0 {name=l_XMND_D sig_type=std_logic lab=VBD}
-C {lab_pin.sym} 1020 1040 0 1 {name=l_XMND_G sig_type=std_logic lab=VBD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1040 0 0 {name=MND w=3u l=60u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1010 0 0 {name=l_XMND_D sig_type=std_logic lab=ND}
+C {lab_pin.sym} 1020 1040 0 1 {name=l_XMND_G sig_type=std_logic lab=ND}
 C {lab_pin.sym} 1060 1070 0 0 {name=l_XMND_S sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1060 1040 0 0 {name=l_XMND_B sig_type=std_logic lab=VSSA}
-T {110 trim units in one, so each unit carries about 1 nA} 1100 1020 0 0 0.22 0.22 {}
+T {ten units in one, 10 nA each} 1100 1020 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1040 0 0 {name=MSD w=0.3u l=60u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 1010 0 0 {name=l_XMSD_D sig_type=std_logic lab=VBD}
+C {lab_pin.sym} 1440 1040 0 1 {name=l_XMSD_G sig_type=std_logic lab=ND}
+C {lab_pin.sym} 1480 1070 0 0 {name=l_XMSD_S sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1480 1040 0 0 {name=l_XMSD_B sig_type=std_logic lab=VSSA}
+T {one unit, sinks 10 nA from the trim reference diode} 1520 1020 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1300 0 0 {name=MPD w=2.7u l=80u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1330 0 0 {name=l_XMPD_D sig_type=std_logic lab=VBD}
+C {lab_pin.sym} 180 1300 0 1 {name=l_XMPD_G sig_type=std_logic lab=VBD}
+C {lab_pin.sym} 220 1270 0 0 {name=l_XMPD_S sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 220 1300 0 0 {name=l_XMPD_B sig_type=std_logic lab=VDDA}
+T {nine PMOS trim units in one, each unit then carries 1.1 nA} 260 1280 0 0 0.22 0.22 {}

@@ -12,9 +12,10 @@ import sys
 from pathlib import Path
 
 
-def read_subckt_ports(path):
-    """Return {cell: [pins]} from the .subckt lines of a SPICE library."""
+def read_cell_library(path):
+    """Return {cell: [pins]} and {cell: transistor count} from a SPICE library."""
     ports = {}
+    transistors = {}
     lines = Path(path).read_text().splitlines()
     joined = []
     for line in lines:
@@ -22,11 +23,21 @@ def read_subckt_ports(path):
             joined[-1] += " " + line[1:]
         else:
             joined.append(line)
+    cell = None
     for line in joined:
         words = line.split()
-        if words and words[0].lower() == ".subckt":
-            ports[words[1]] = [w for w in words[2:] if "=" not in w]
-    return ports
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            cell = words[1]
+            ports[cell] = [w for w in words[2:] if "=" not in w]
+            transistors[cell] = 0
+        elif keyword == ".ends":
+            cell = None
+        elif cell and keyword[0] in "xm" and any(w.endswith(("nmos", "pmos")) for w in words):
+            transistors[cell] += 1
+    return ports, transistors
 
 
 def spice_name(text):
@@ -118,11 +129,13 @@ def main():
     args = parser.parse_args()
 
     netlist = json.loads(Path(args.netlist).read_text())
-    text, count = convert(netlist, read_subckt_ports(args.cells), args.top, args.name,
-                          args.power, args.ground, args.netlist)
+    ports, transistors = read_cell_library(args.cells)
+    text, count = convert(netlist, ports, args.top, args.name, args.power, args.ground,
+                          args.netlist)
     Path(args.output).write_text(text)
-    total = sum(count.values())
-    print(f"{args.output}: {total} cells", file=sys.stderr)
+    cells = sum(count.values())
+    devices = sum(transistors[kind] * number for kind, number in count.items())
+    print(f"{args.output}: {cells} cells, {devices} transistors", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -36,4 +36,7 @@ rtrim3 trim3_drive TRIM3 2k
 rtrim4 trim4_drive TRIM4 2k
 rtrim5 trim5_drive TRIM5 2k
 
+* input pins of the logic and their wire
+ccmp CMP VSSD 10f
+
 .ends lortherm_logic_cosim
