@@ -21,12 +21,12 @@ C {lab_pin.sym} 600 0 0 1 {name=l_XM2_G sig_type=std_logic lab=AOUT}
 C {lab_pin.sym} 640 30 0 0 {name=l_XM2_S sig_type=std_logic lab=NX}
 C {lab_pin.sym} 640 0 0 0 {name=l_XM2_B sig_type=std_logic lab=VSSA}
 T {stack} 680 -20 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M3 w=0.5u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M3 w=0.5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 0 {name=l_XM3_D sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1020 0 0 1 {name=l_XM3_G sig_type=std_logic lab=CMP}
 C {lab_pin.sym} 1060 30 0 0 {name=l_XM3_S sig_type=std_logic lab=NX}
 C {lab_pin.sym} 1060 0 0 0 {name=l_XM3_B sig_type=std_logic lab=VSSA}
-T {feedback, sets the upper threshold, long to slow the snap} 1100 -20 0 0 0.22 0.22 {}
+T {feedback, sets the upper threshold} 1100 -20 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 0 0 0 {name=M4 w=0.5u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 30 0 0 {name=l_XM4_D sig_type=std_logic lab=PX}
 C {lab_pin.sym} 1440 0 0 1 {name=l_XM4_G sig_type=std_logic lab=AOUT}
@@ -39,9 +39,17 @@ C {lab_pin.sym} 180 260 0 1 {name=l_XM5_G sig_type=std_logic lab=AOUT}
 C {lab_pin.sym} 220 230 0 0 {name=l_XM5_S sig_type=std_logic lab=PX}
 C {lab_pin.sym} 220 260 0 0 {name=l_XM5_B sig_type=std_logic lab=VDDA}
 T {stack} 260 240 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 260 0 0 {name=M6 w=0.5u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 260 0 0 {name=M6 w=0.5u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 290 0 0 {name=l_XM6_D sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 600 260 0 1 {name=l_XM6_G sig_type=std_logic lab=CMP}
 C {lab_pin.sym} 640 230 0 0 {name=l_XM6_S sig_type=std_logic lab=PX}
 C {lab_pin.sym} 640 260 0 0 {name=l_XM6_B sig_type=std_logic lab=VDDA}
 T {feedback, sets the lower threshold} 680 240 0 0 0.22 0.22 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 260 0 0 {name=CN model=cap_cmim spiceprefix=X w=2u l=2u m=1}
+C {lab_pin.sym} 1040 230 0 0 {name=l_XCN_c0 sig_type=std_logic lab=NX}
+C {lab_pin.sym} 1040 290 0 0 {name=l_XCN_c1 sig_type=std_logic lab=VSSA}
+T {6 fF slows the snap to a few ns, so the edge is clean} 1100 240 0 0 0.22 0.22 {}
+C {sg13g2_pr/cap_cmim.sym} 1460 260 0 0 {name=CP model=cap_cmim spiceprefix=X w=2u l=2u m=1}
+C {lab_pin.sym} 1460 230 0 0 {name=l_XCP_c0 sig_type=std_logic lab=PX}
+C {lab_pin.sym} 1460 290 0 0 {name=l_XCP_c1 sig_type=std_logic lab=VSSA}
+T {6 fF, as on NX} 1520 240 0 0 0.22 0.22 {}
