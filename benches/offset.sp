@@ -24,12 +24,12 @@ vdiff vc2_off vc2_src dc 0
 rvc2 vc2_off vc2 10k
 rvc1 vc1 0 10k
 
-xmux vdda 0 vc1 vc2 vbe1 sel1b sel2b selcb inp inn mux
+xmux vdda 0 vc1 vc2 vbe1 sel1b sel2b sel2 selcb half inp inn mux
 xamp vdda 0 inp inn fa fb aout prea iref vbpc vbn vbnc amp
 xtrimdac vdda 0 t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b half halfb fa fb vbd trimdac
 xschmitt vdda 0 aout cmp schmitt
 xdrivers vdda 0 p done pre trim0 trim1 trim2 trim3 trim4 trim5 ph1 ph1b ph2 ph2b rst1
-+ sel1b sel2b selcb prea t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b half halfb drivers
++ sel1b sel2b sel2 selcb prea t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b half halfb drivers
 .include ../top/logic_cosim.spice
 xlogic vddd 0 clk rst_n cmp p_logic done pre trim0 trim1 trim2 trim3 trim4 trim5 lortherm_logic_cosim
 
@@ -62,6 +62,8 @@ vot4 ot4 0 {bit4*vddd}
 rot4 ot4 trim4 {rovr}
 vot5 ot5 0 {bit5*vddd}
 rot5 ot5 trim5 {rovr}
+
+.nodeset v(cmp)=0 v(aout)={vdd}
 
 .save v(vdda) v(aout) v(vddd) v(done) v(vbe1) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 .tran 20n 330u

@@ -23,22 +23,23 @@ C {iopin.sym} -200 560 0 0 {name=p15 lab=PH2B}
 C {iopin.sym} -200 600 0 0 {name=p16 lab=RST1}
 C {iopin.sym} -200 640 0 0 {name=p17 lab=SEL1B}
 C {iopin.sym} -200 680 0 0 {name=p18 lab=SEL2B}
-C {iopin.sym} -200 720 0 0 {name=p19 lab=SELCB}
-C {iopin.sym} -200 760 0 0 {name=p20 lab=PREA}
-C {iopin.sym} -200 800 0 0 {name=p21 lab=T0}
-C {iopin.sym} -200 840 0 0 {name=p22 lab=T1}
-C {iopin.sym} -200 880 0 0 {name=p23 lab=T2}
-C {iopin.sym} -200 920 0 0 {name=p24 lab=T3}
-C {iopin.sym} -200 960 0 0 {name=p25 lab=T4}
-C {iopin.sym} -200 1000 0 0 {name=p26 lab=T5}
-C {iopin.sym} -200 1040 0 0 {name=p27 lab=T0B}
-C {iopin.sym} -200 1080 0 0 {name=p28 lab=T1B}
-C {iopin.sym} -200 1120 0 0 {name=p29 lab=T2B}
-C {iopin.sym} -200 1160 0 0 {name=p30 lab=T3B}
-C {iopin.sym} -200 1200 0 0 {name=p31 lab=T4B}
-C {iopin.sym} -200 1240 0 0 {name=p32 lab=T5B}
-C {iopin.sym} -200 1280 0 0 {name=p33 lab=HALF}
-C {iopin.sym} -200 1320 0 0 {name=p34 lab=HALFB}
+C {iopin.sym} -200 720 0 0 {name=p19 lab=SEL2}
+C {iopin.sym} -200 760 0 0 {name=p20 lab=SELCB}
+C {iopin.sym} -200 800 0 0 {name=p21 lab=PREA}
+C {iopin.sym} -200 840 0 0 {name=p22 lab=T0}
+C {iopin.sym} -200 880 0 0 {name=p23 lab=T1}
+C {iopin.sym} -200 920 0 0 {name=p24 lab=T2}
+C {iopin.sym} -200 960 0 0 {name=p25 lab=T3}
+C {iopin.sym} -200 1000 0 0 {name=p26 lab=T4}
+C {iopin.sym} -200 1040 0 0 {name=p27 lab=T5}
+C {iopin.sym} -200 1080 0 0 {name=p28 lab=T0B}
+C {iopin.sym} -200 1120 0 0 {name=p29 lab=T1B}
+C {iopin.sym} -200 1160 0 0 {name=p30 lab=T2B}
+C {iopin.sym} -200 1200 0 0 {name=p31 lab=T3B}
+C {iopin.sym} -200 1240 0 0 {name=p32 lab=T4B}
+C {iopin.sym} -200 1280 0 0 {name=p33 lab=T5B}
+C {iopin.sym} -200 1320 0 0 {name=p34 lab=HALF}
+C {iopin.sym} -200 1360 0 0 {name=p35 lab=HALFB}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=I0N w=0.3u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l_XI0N_D sig_type=std_logic lab=PB}
 C {lab_pin.sym} 180 0 0 1 {name=l_XI0N_G sig_type=std_logic lab=P}
@@ -255,171 +256,183 @@ C {lab_pin.sym} 1440 2080 0 1 {name=l_XI7P_G sig_type=std_logic lab=HALF}
 C {lab_pin.sym} 1480 2050 0 0 {name=l_XI7P_S sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1480 2080 0 0 {name=l_XI7P_B sig_type=std_logic lab=VDDA}
 T {mux select VBE1 while calibrating, PMOS twice as wide} 1520 2060 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 2340 0 0 {name=I8N w=0.3u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 2310 0 0 {name=l_XI8N_D sig_type=std_logic lab=PREN}
-C {lab_pin.sym} 180 2340 0 1 {name=l_XI8N_G sig_type=std_logic lab=PRE}
-C {lab_pin.sym} 220 2370 0 0 {name=l_XI8N_S sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 220 2340 0 0 {name=l_XI8N_B sig_type=std_logic lab=VSSA}
-T {pre-set buffer, l=0.2u cuts leakage at 125 C} 260 2320 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 2340 0 0 {name=I8P w=0.6u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 2370 0 0 {name=l_XI8P_D sig_type=std_logic lab=PREN}
-C {lab_pin.sym} 600 2340 0 1 {name=l_XI8P_G sig_type=std_logic lab=PRE}
-C {lab_pin.sym} 640 2310 0 0 {name=l_XI8P_S sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 640 2340 0 0 {name=l_XI8P_B sig_type=std_logic lab=VDDA}
-T {pre-set buffer, PMOS twice as wide} 680 2320 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2340 0 0 {name=I9N w=0.3u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 2310 0 0 {name=l_XI9N_D sig_type=std_logic lab=PREA}
-C {lab_pin.sym} 1020 2340 0 1 {name=l_XI9N_G sig_type=std_logic lab=PREN}
-C {lab_pin.sym} 1060 2370 0 0 {name=l_XI9N_S sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 1060 2340 0 0 {name=l_XI9N_B sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2340 0 0 {name=I10N w=0.3u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2310 0 0 {name=l_XI10N_D sig_type=std_logic lab=SEL2}
+C {lab_pin.sym} 180 2340 0 1 {name=l_XI10N_G sig_type=std_logic lab=SEL2B}
+C {lab_pin.sym} 220 2370 0 0 {name=l_XI10N_S sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 220 2340 0 0 {name=l_XI10N_B sig_type=std_logic lab=VSSA}
+T {mux select VC2 for the NMOS half, l=0.2u cuts leakage at 125 C} 260 2320 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 2340 0 0 {name=I10P w=0.6u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 2370 0 0 {name=l_XI10P_D sig_type=std_logic lab=SEL2}
+C {lab_pin.sym} 600 2340 0 1 {name=l_XI10P_G sig_type=std_logic lab=SEL2B}
+C {lab_pin.sym} 640 2310 0 0 {name=l_XI10P_S sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 640 2340 0 0 {name=l_XI10P_B sig_type=std_logic lab=VDDA}
+T {mux select VC2 for the NMOS half, PMOS twice as wide} 680 2320 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2340 0 0 {name=I8N w=0.3u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 2310 0 0 {name=l_XI8N_D sig_type=std_logic lab=PREN}
+C {lab_pin.sym} 1020 2340 0 1 {name=l_XI8N_G sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 1060 2370 0 0 {name=l_XI8N_S sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1060 2340 0 0 {name=l_XI8N_B sig_type=std_logic lab=VSSA}
 T {pre-set buffer, l=0.2u cuts leakage at 125 C} 1100 2320 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 2340 0 0 {name=I9P w=0.6u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 2370 0 0 {name=l_XI9P_D sig_type=std_logic lab=PREA}
-C {lab_pin.sym} 1440 2340 0 1 {name=l_XI9P_G sig_type=std_logic lab=PREN}
-C {lab_pin.sym} 1480 2310 0 0 {name=l_XI9P_S sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 1480 2340 0 0 {name=l_XI9P_B sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 2340 0 0 {name=I8P w=0.6u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 2370 0 0 {name=l_XI8P_D sig_type=std_logic lab=PREN}
+C {lab_pin.sym} 1440 2340 0 1 {name=l_XI8P_G sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 1480 2310 0 0 {name=l_XI8P_S sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1480 2340 0 0 {name=l_XI8P_B sig_type=std_logic lab=VDDA}
 T {pre-set buffer, PMOS twice as wide} 1520 2320 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 2600 0 0 {name=T0AN w=0.3u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 2570 0 0 {name=l_XT0AN_D sig_type=std_logic lab=T0B}
-C {lab_pin.sym} 180 2600 0 1 {name=l_XT0AN_G sig_type=std_logic lab=TRIM0}
-C {lab_pin.sym} 220 2630 0 0 {name=l_XT0AN_S sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 220 2600 0 0 {name=l_XT0AN_B sig_type=std_logic lab=VSSA}
-T {trim bit 0 complement, l=0.2u cuts leakage at 125 C} 260 2580 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 2600 0 0 {name=T0AP w=0.6u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 2630 0 0 {name=l_XT0AP_D sig_type=std_logic lab=T0B}
-C {lab_pin.sym} 600 2600 0 1 {name=l_XT0AP_G sig_type=std_logic lab=TRIM0}
-C {lab_pin.sym} 640 2570 0 0 {name=l_XT0AP_S sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 640 2600 0 0 {name=l_XT0AP_B sig_type=std_logic lab=VDDA}
-T {trim bit 0 complement, PMOS twice as wide} 680 2580 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2600 0 0 {name=T0BN w=0.3u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 2570 0 0 {name=l_XT0BN_D sig_type=std_logic lab=T0}
-C {lab_pin.sym} 1020 2600 0 1 {name=l_XT0BN_G sig_type=std_logic lab=T0B}
-C {lab_pin.sym} 1060 2630 0 0 {name=l_XT0BN_S sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 1060 2600 0 0 {name=l_XT0BN_B sig_type=std_logic lab=VSSA}
-T {trim bit 0, l=0.2u cuts leakage at 125 C} 1100 2580 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 2600 0 0 {name=T0BP w=0.6u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 2630 0 0 {name=l_XT0BP_D sig_type=std_logic lab=T0}
-C {lab_pin.sym} 1440 2600 0 1 {name=l_XT0BP_G sig_type=std_logic lab=T0B}
-C {lab_pin.sym} 1480 2570 0 0 {name=l_XT0BP_S sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 1480 2600 0 0 {name=l_XT0BP_B sig_type=std_logic lab=VDDA}
-T {trim bit 0, PMOS twice as wide} 1520 2580 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 2860 0 0 {name=T1AN w=0.3u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 2830 0 0 {name=l_XT1AN_D sig_type=std_logic lab=T1B}
-C {lab_pin.sym} 180 2860 0 1 {name=l_XT1AN_G sig_type=std_logic lab=TRIM1}
-C {lab_pin.sym} 220 2890 0 0 {name=l_XT1AN_S sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 220 2860 0 0 {name=l_XT1AN_B sig_type=std_logic lab=VSSA}
-T {trim bit 1 complement, l=0.2u cuts leakage at 125 C} 260 2840 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 2860 0 0 {name=T1AP w=0.6u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 2890 0 0 {name=l_XT1AP_D sig_type=std_logic lab=T1B}
-C {lab_pin.sym} 600 2860 0 1 {name=l_XT1AP_G sig_type=std_logic lab=TRIM1}
-C {lab_pin.sym} 640 2830 0 0 {name=l_XT1AP_S sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 640 2860 0 0 {name=l_XT1AP_B sig_type=std_logic lab=VDDA}
-T {trim bit 1 complement, PMOS twice as wide} 680 2840 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2860 0 0 {name=T1BN w=0.3u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 2830 0 0 {name=l_XT1BN_D sig_type=std_logic lab=T1}
-C {lab_pin.sym} 1020 2860 0 1 {name=l_XT1BN_G sig_type=std_logic lab=T1B}
-C {lab_pin.sym} 1060 2890 0 0 {name=l_XT1BN_S sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 1060 2860 0 0 {name=l_XT1BN_B sig_type=std_logic lab=VSSA}
-T {trim bit 1, l=0.2u cuts leakage at 125 C} 1100 2840 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 2860 0 0 {name=T1BP w=0.6u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 2890 0 0 {name=l_XT1BP_D sig_type=std_logic lab=T1}
-C {lab_pin.sym} 1440 2860 0 1 {name=l_XT1BP_G sig_type=std_logic lab=T1B}
-C {lab_pin.sym} 1480 2830 0 0 {name=l_XT1BP_S sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 1480 2860 0 0 {name=l_XT1BP_B sig_type=std_logic lab=VDDA}
-T {trim bit 1, PMOS twice as wide} 1520 2840 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 3120 0 0 {name=T2AN w=0.3u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 3090 0 0 {name=l_XT2AN_D sig_type=std_logic lab=T2B}
-C {lab_pin.sym} 180 3120 0 1 {name=l_XT2AN_G sig_type=std_logic lab=TRIM2}
-C {lab_pin.sym} 220 3150 0 0 {name=l_XT2AN_S sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 220 3120 0 0 {name=l_XT2AN_B sig_type=std_logic lab=VSSA}
-T {trim bit 2 complement, l=0.2u cuts leakage at 125 C} 260 3100 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 3120 0 0 {name=T2AP w=0.6u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 3150 0 0 {name=l_XT2AP_D sig_type=std_logic lab=T2B}
-C {lab_pin.sym} 600 3120 0 1 {name=l_XT2AP_G sig_type=std_logic lab=TRIM2}
-C {lab_pin.sym} 640 3090 0 0 {name=l_XT2AP_S sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 640 3120 0 0 {name=l_XT2AP_B sig_type=std_logic lab=VDDA}
-T {trim bit 2 complement, PMOS twice as wide} 680 3100 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3120 0 0 {name=T2BN w=0.3u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 3090 0 0 {name=l_XT2BN_D sig_type=std_logic lab=T2}
-C {lab_pin.sym} 1020 3120 0 1 {name=l_XT2BN_G sig_type=std_logic lab=T2B}
-C {lab_pin.sym} 1060 3150 0 0 {name=l_XT2BN_S sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 1060 3120 0 0 {name=l_XT2BN_B sig_type=std_logic lab=VSSA}
-T {trim bit 2, l=0.2u cuts leakage at 125 C} 1100 3100 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 3120 0 0 {name=T2BP w=0.6u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 3150 0 0 {name=l_XT2BP_D sig_type=std_logic lab=T2}
-C {lab_pin.sym} 1440 3120 0 1 {name=l_XT2BP_G sig_type=std_logic lab=T2B}
-C {lab_pin.sym} 1480 3090 0 0 {name=l_XT2BP_S sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 1480 3120 0 0 {name=l_XT2BP_B sig_type=std_logic lab=VDDA}
-T {trim bit 2, PMOS twice as wide} 1520 3100 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 3380 0 0 {name=T3AN w=0.3u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 3350 0 0 {name=l_XT3AN_D sig_type=std_logic lab=T3B}
-C {lab_pin.sym} 180 3380 0 1 {name=l_XT3AN_G sig_type=std_logic lab=TRIM3}
-C {lab_pin.sym} 220 3410 0 0 {name=l_XT3AN_S sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 220 3380 0 0 {name=l_XT3AN_B sig_type=std_logic lab=VSSA}
-T {trim bit 3 complement, l=0.2u cuts leakage at 125 C} 260 3360 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 3380 0 0 {name=T3AP w=0.6u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 3410 0 0 {name=l_XT3AP_D sig_type=std_logic lab=T3B}
-C {lab_pin.sym} 600 3380 0 1 {name=l_XT3AP_G sig_type=std_logic lab=TRIM3}
-C {lab_pin.sym} 640 3350 0 0 {name=l_XT3AP_S sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 640 3380 0 0 {name=l_XT3AP_B sig_type=std_logic lab=VDDA}
-T {trim bit 3 complement, PMOS twice as wide} 680 3360 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3380 0 0 {name=T3BN w=0.3u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 3350 0 0 {name=l_XT3BN_D sig_type=std_logic lab=T3}
-C {lab_pin.sym} 1020 3380 0 1 {name=l_XT3BN_G sig_type=std_logic lab=T3B}
-C {lab_pin.sym} 1060 3410 0 0 {name=l_XT3BN_S sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 1060 3380 0 0 {name=l_XT3BN_B sig_type=std_logic lab=VSSA}
-T {trim bit 3, l=0.2u cuts leakage at 125 C} 1100 3360 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 3380 0 0 {name=T3BP w=0.6u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 3410 0 0 {name=l_XT3BP_D sig_type=std_logic lab=T3}
-C {lab_pin.sym} 1440 3380 0 1 {name=l_XT3BP_G sig_type=std_logic lab=T3B}
-C {lab_pin.sym} 1480 3350 0 0 {name=l_XT3BP_S sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 1480 3380 0 0 {name=l_XT3BP_B sig_type=std_logic lab=VDDA}
-T {trim bit 3, PMOS twice as wide} 1520 3360 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 3640 0 0 {name=T4AN w=0.3u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 3610 0 0 {name=l_XT4AN_D sig_type=std_logic lab=T4B}
-C {lab_pin.sym} 180 3640 0 1 {name=l_XT4AN_G sig_type=std_logic lab=TRIM4}
-C {lab_pin.sym} 220 3670 0 0 {name=l_XT4AN_S sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 220 3640 0 0 {name=l_XT4AN_B sig_type=std_logic lab=VSSA}
-T {trim bit 4 complement, l=0.2u cuts leakage at 125 C} 260 3620 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 3640 0 0 {name=T4AP w=0.6u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 3670 0 0 {name=l_XT4AP_D sig_type=std_logic lab=T4B}
-C {lab_pin.sym} 600 3640 0 1 {name=l_XT4AP_G sig_type=std_logic lab=TRIM4}
-C {lab_pin.sym} 640 3610 0 0 {name=l_XT4AP_S sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 640 3640 0 0 {name=l_XT4AP_B sig_type=std_logic lab=VDDA}
-T {trim bit 4 complement, PMOS twice as wide} 680 3620 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3640 0 0 {name=T4BN w=0.3u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 3610 0 0 {name=l_XT4BN_D sig_type=std_logic lab=T4}
-C {lab_pin.sym} 1020 3640 0 1 {name=l_XT4BN_G sig_type=std_logic lab=T4B}
-C {lab_pin.sym} 1060 3670 0 0 {name=l_XT4BN_S sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 1060 3640 0 0 {name=l_XT4BN_B sig_type=std_logic lab=VSSA}
-T {trim bit 4, l=0.2u cuts leakage at 125 C} 1100 3620 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 3640 0 0 {name=T4BP w=0.6u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 3670 0 0 {name=l_XT4BP_D sig_type=std_logic lab=T4}
-C {lab_pin.sym} 1440 3640 0 1 {name=l_XT4BP_G sig_type=std_logic lab=T4B}
-C {lab_pin.sym} 1480 3610 0 0 {name=l_XT4BP_S sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 1480 3640 0 0 {name=l_XT4BP_B sig_type=std_logic lab=VDDA}
-T {trim bit 4, PMOS twice as wide} 1520 3620 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 3900 0 0 {name=T5AN w=0.3u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 3870 0 0 {name=l_XT5AN_D sig_type=std_logic lab=T5B}
-C {lab_pin.sym} 180 3900 0 1 {name=l_XT5AN_G sig_type=std_logic lab=TRIM5}
-C {lab_pin.sym} 220 3930 0 0 {name=l_XT5AN_S sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 220 3900 0 0 {name=l_XT5AN_B sig_type=std_logic lab=VSSA}
-T {trim bit 5 complement, l=0.2u cuts leakage at 125 C} 260 3880 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 3900 0 0 {name=T5AP w=0.6u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 3930 0 0 {name=l_XT5AP_D sig_type=std_logic lab=T5B}
-C {lab_pin.sym} 600 3900 0 1 {name=l_XT5AP_G sig_type=std_logic lab=TRIM5}
-C {lab_pin.sym} 640 3870 0 0 {name=l_XT5AP_S sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 640 3900 0 0 {name=l_XT5AP_B sig_type=std_logic lab=VDDA}
-T {trim bit 5 complement, PMOS twice as wide} 680 3880 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3900 0 0 {name=T5BN w=0.3u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 3870 0 0 {name=l_XT5BN_D sig_type=std_logic lab=T5}
-C {lab_pin.sym} 1020 3900 0 1 {name=l_XT5BN_G sig_type=std_logic lab=T5B}
-C {lab_pin.sym} 1060 3930 0 0 {name=l_XT5BN_S sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 1060 3900 0 0 {name=l_XT5BN_B sig_type=std_logic lab=VSSA}
-T {trim bit 5, l=0.2u cuts leakage at 125 C} 1100 3880 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 3900 0 0 {name=T5BP w=0.6u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 3930 0 0 {name=l_XT5BP_D sig_type=std_logic lab=T5}
-C {lab_pin.sym} 1440 3900 0 1 {name=l_XT5BP_G sig_type=std_logic lab=T5B}
-C {lab_pin.sym} 1480 3870 0 0 {name=l_XT5BP_S sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 1480 3900 0 0 {name=l_XT5BP_B sig_type=std_logic lab=VDDA}
-T {trim bit 5, PMOS twice as wide} 1520 3880 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2600 0 0 {name=I9N w=0.3u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2570 0 0 {name=l_XI9N_D sig_type=std_logic lab=PREA}
+C {lab_pin.sym} 180 2600 0 1 {name=l_XI9N_G sig_type=std_logic lab=PREN}
+C {lab_pin.sym} 220 2630 0 0 {name=l_XI9N_S sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 220 2600 0 0 {name=l_XI9N_B sig_type=std_logic lab=VSSA}
+T {pre-set buffer, l=0.2u cuts leakage at 125 C} 260 2580 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 2600 0 0 {name=I9P w=0.6u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 2630 0 0 {name=l_XI9P_D sig_type=std_logic lab=PREA}
+C {lab_pin.sym} 600 2600 0 1 {name=l_XI9P_G sig_type=std_logic lab=PREN}
+C {lab_pin.sym} 640 2570 0 0 {name=l_XI9P_S sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 640 2600 0 0 {name=l_XI9P_B sig_type=std_logic lab=VDDA}
+T {pre-set buffer, PMOS twice as wide} 680 2580 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2600 0 0 {name=T0AN w=0.3u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 2570 0 0 {name=l_XT0AN_D sig_type=std_logic lab=T0B}
+C {lab_pin.sym} 1020 2600 0 1 {name=l_XT0AN_G sig_type=std_logic lab=TRIM0}
+C {lab_pin.sym} 1060 2630 0 0 {name=l_XT0AN_S sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1060 2600 0 0 {name=l_XT0AN_B sig_type=std_logic lab=VSSA}
+T {trim bit 0 complement, l=0.2u cuts leakage at 125 C} 1100 2580 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 2600 0 0 {name=T0AP w=0.6u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 2630 0 0 {name=l_XT0AP_D sig_type=std_logic lab=T0B}
+C {lab_pin.sym} 1440 2600 0 1 {name=l_XT0AP_G sig_type=std_logic lab=TRIM0}
+C {lab_pin.sym} 1480 2570 0 0 {name=l_XT0AP_S sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1480 2600 0 0 {name=l_XT0AP_B sig_type=std_logic lab=VDDA}
+T {trim bit 0 complement, PMOS twice as wide} 1520 2580 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2860 0 0 {name=T0BN w=0.3u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2830 0 0 {name=l_XT0BN_D sig_type=std_logic lab=T0}
+C {lab_pin.sym} 180 2860 0 1 {name=l_XT0BN_G sig_type=std_logic lab=T0B}
+C {lab_pin.sym} 220 2890 0 0 {name=l_XT0BN_S sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 220 2860 0 0 {name=l_XT0BN_B sig_type=std_logic lab=VSSA}
+T {trim bit 0, l=0.2u cuts leakage at 125 C} 260 2840 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 2860 0 0 {name=T0BP w=0.6u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 2890 0 0 {name=l_XT0BP_D sig_type=std_logic lab=T0}
+C {lab_pin.sym} 600 2860 0 1 {name=l_XT0BP_G sig_type=std_logic lab=T0B}
+C {lab_pin.sym} 640 2830 0 0 {name=l_XT0BP_S sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 640 2860 0 0 {name=l_XT0BP_B sig_type=std_logic lab=VDDA}
+T {trim bit 0, PMOS twice as wide} 680 2840 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2860 0 0 {name=T1AN w=0.3u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 2830 0 0 {name=l_XT1AN_D sig_type=std_logic lab=T1B}
+C {lab_pin.sym} 1020 2860 0 1 {name=l_XT1AN_G sig_type=std_logic lab=TRIM1}
+C {lab_pin.sym} 1060 2890 0 0 {name=l_XT1AN_S sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1060 2860 0 0 {name=l_XT1AN_B sig_type=std_logic lab=VSSA}
+T {trim bit 1 complement, l=0.2u cuts leakage at 125 C} 1100 2840 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 2860 0 0 {name=T1AP w=0.6u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 2890 0 0 {name=l_XT1AP_D sig_type=std_logic lab=T1B}
+C {lab_pin.sym} 1440 2860 0 1 {name=l_XT1AP_G sig_type=std_logic lab=TRIM1}
+C {lab_pin.sym} 1480 2830 0 0 {name=l_XT1AP_S sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1480 2860 0 0 {name=l_XT1AP_B sig_type=std_logic lab=VDDA}
+T {trim bit 1 complement, PMOS twice as wide} 1520 2840 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 3120 0 0 {name=T1BN w=0.3u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 3090 0 0 {name=l_XT1BN_D sig_type=std_logic lab=T1}
+C {lab_pin.sym} 180 3120 0 1 {name=l_XT1BN_G sig_type=std_logic lab=T1B}
+C {lab_pin.sym} 220 3150 0 0 {name=l_XT1BN_S sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 220 3120 0 0 {name=l_XT1BN_B sig_type=std_logic lab=VSSA}
+T {trim bit 1, l=0.2u cuts leakage at 125 C} 260 3100 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 3120 0 0 {name=T1BP w=0.6u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 3150 0 0 {name=l_XT1BP_D sig_type=std_logic lab=T1}
+C {lab_pin.sym} 600 3120 0 1 {name=l_XT1BP_G sig_type=std_logic lab=T1B}
+C {lab_pin.sym} 640 3090 0 0 {name=l_XT1BP_S sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 640 3120 0 0 {name=l_XT1BP_B sig_type=std_logic lab=VDDA}
+T {trim bit 1, PMOS twice as wide} 680 3100 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3120 0 0 {name=T2AN w=0.3u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 3090 0 0 {name=l_XT2AN_D sig_type=std_logic lab=T2B}
+C {lab_pin.sym} 1020 3120 0 1 {name=l_XT2AN_G sig_type=std_logic lab=TRIM2}
+C {lab_pin.sym} 1060 3150 0 0 {name=l_XT2AN_S sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1060 3120 0 0 {name=l_XT2AN_B sig_type=std_logic lab=VSSA}
+T {trim bit 2 complement, l=0.2u cuts leakage at 125 C} 1100 3100 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 3120 0 0 {name=T2AP w=0.6u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 3150 0 0 {name=l_XT2AP_D sig_type=std_logic lab=T2B}
+C {lab_pin.sym} 1440 3120 0 1 {name=l_XT2AP_G sig_type=std_logic lab=TRIM2}
+C {lab_pin.sym} 1480 3090 0 0 {name=l_XT2AP_S sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1480 3120 0 0 {name=l_XT2AP_B sig_type=std_logic lab=VDDA}
+T {trim bit 2 complement, PMOS twice as wide} 1520 3100 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 3380 0 0 {name=T2BN w=0.3u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 3350 0 0 {name=l_XT2BN_D sig_type=std_logic lab=T2}
+C {lab_pin.sym} 180 3380 0 1 {name=l_XT2BN_G sig_type=std_logic lab=T2B}
+C {lab_pin.sym} 220 3410 0 0 {name=l_XT2BN_S sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 220 3380 0 0 {name=l_XT2BN_B sig_type=std_logic lab=VSSA}
+T {trim bit 2, l=0.2u cuts leakage at 125 C} 260 3360 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 3380 0 0 {name=T2BP w=0.6u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 3410 0 0 {name=l_XT2BP_D sig_type=std_logic lab=T2}
+C {lab_pin.sym} 600 3380 0 1 {name=l_XT2BP_G sig_type=std_logic lab=T2B}
+C {lab_pin.sym} 640 3350 0 0 {name=l_XT2BP_S sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 640 3380 0 0 {name=l_XT2BP_B sig_type=std_logic lab=VDDA}
+T {trim bit 2, PMOS twice as wide} 680 3360 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3380 0 0 {name=T3AN w=0.3u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 3350 0 0 {name=l_XT3AN_D sig_type=std_logic lab=T3B}
+C {lab_pin.sym} 1020 3380 0 1 {name=l_XT3AN_G sig_type=std_logic lab=TRIM3}
+C {lab_pin.sym} 1060 3410 0 0 {name=l_XT3AN_S sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1060 3380 0 0 {name=l_XT3AN_B sig_type=std_logic lab=VSSA}
+T {trim bit 3 complement, l=0.2u cuts leakage at 125 C} 1100 3360 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 3380 0 0 {name=T3AP w=0.6u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 3410 0 0 {name=l_XT3AP_D sig_type=std_logic lab=T3B}
+C {lab_pin.sym} 1440 3380 0 1 {name=l_XT3AP_G sig_type=std_logic lab=TRIM3}
+C {lab_pin.sym} 1480 3350 0 0 {name=l_XT3AP_S sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1480 3380 0 0 {name=l_XT3AP_B sig_type=std_logic lab=VDDA}
+T {trim bit 3 complement, PMOS twice as wide} 1520 3360 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 3640 0 0 {name=T3BN w=0.3u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 3610 0 0 {name=l_XT3BN_D sig_type=std_logic lab=T3}
+C {lab_pin.sym} 180 3640 0 1 {name=l_XT3BN_G sig_type=std_logic lab=T3B}
+C {lab_pin.sym} 220 3670 0 0 {name=l_XT3BN_S sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 220 3640 0 0 {name=l_XT3BN_B sig_type=std_logic lab=VSSA}
+T {trim bit 3, l=0.2u cuts leakage at 125 C} 260 3620 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 3640 0 0 {name=T3BP w=0.6u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 3670 0 0 {name=l_XT3BP_D sig_type=std_logic lab=T3}
+C {lab_pin.sym} 600 3640 0 1 {name=l_XT3BP_G sig_type=std_logic lab=T3B}
+C {lab_pin.sym} 640 3610 0 0 {name=l_XT3BP_S sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 640 3640 0 0 {name=l_XT3BP_B sig_type=std_logic lab=VDDA}
+T {trim bit 3, PMOS twice as wide} 680 3620 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3640 0 0 {name=T4AN w=0.3u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 3610 0 0 {name=l_XT4AN_D sig_type=std_logic lab=T4B}
+C {lab_pin.sym} 1020 3640 0 1 {name=l_XT4AN_G sig_type=std_logic lab=TRIM4}
+C {lab_pin.sym} 1060 3670 0 0 {name=l_XT4AN_S sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1060 3640 0 0 {name=l_XT4AN_B sig_type=std_logic lab=VSSA}
+T {trim bit 4 complement, l=0.2u cuts leakage at 125 C} 1100 3620 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 3640 0 0 {name=T4AP w=0.6u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 3670 0 0 {name=l_XT4AP_D sig_type=std_logic lab=T4B}
+C {lab_pin.sym} 1440 3640 0 1 {name=l_XT4AP_G sig_type=std_logic lab=TRIM4}
+C {lab_pin.sym} 1480 3610 0 0 {name=l_XT4AP_S sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1480 3640 0 0 {name=l_XT4AP_B sig_type=std_logic lab=VDDA}
+T {trim bit 4 complement, PMOS twice as wide} 1520 3620 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 3900 0 0 {name=T4BN w=0.3u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 3870 0 0 {name=l_XT4BN_D sig_type=std_logic lab=T4}
+C {lab_pin.sym} 180 3900 0 1 {name=l_XT4BN_G sig_type=std_logic lab=T4B}
+C {lab_pin.sym} 220 3930 0 0 {name=l_XT4BN_S sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 220 3900 0 0 {name=l_XT4BN_B sig_type=std_logic lab=VSSA}
+T {trim bit 4, l=0.2u cuts leakage at 125 C} 260 3880 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 3900 0 0 {name=T4BP w=0.6u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 3930 0 0 {name=l_XT4BP_D sig_type=std_logic lab=T4}
+C {lab_pin.sym} 600 3900 0 1 {name=l_XT4BP_G sig_type=std_logic lab=T4B}
+C {lab_pin.sym} 640 3870 0 0 {name=l_XT4BP_S sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 640 3900 0 0 {name=l_XT4BP_B sig_type=std_logic lab=VDDA}
+T {trim bit 4, PMOS twice as wide} 680 3880 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3900 0 0 {name=T5AN w=0.3u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 3870 0 0 {name=l_XT5AN_D sig_type=std_logic lab=T5B}
+C {lab_pin.sym} 1020 3900 0 1 {name=l_XT5AN_G sig_type=std_logic lab=TRIM5}
+C {lab_pin.sym} 1060 3930 0 0 {name=l_XT5AN_S sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1060 3900 0 0 {name=l_XT5AN_B sig_type=std_logic lab=VSSA}
+T {trim bit 5 complement, l=0.2u cuts leakage at 125 C} 1100 3880 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 3900 0 0 {name=T5AP w=0.6u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 3930 0 0 {name=l_XT5AP_D sig_type=std_logic lab=T5B}
+C {lab_pin.sym} 1440 3900 0 1 {name=l_XT5AP_G sig_type=std_logic lab=TRIM5}
+C {lab_pin.sym} 1480 3870 0 0 {name=l_XT5AP_S sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1480 3900 0 0 {name=l_XT5AP_B sig_type=std_logic lab=VDDA}
+T {trim bit 5 complement, PMOS twice as wide} 1520 3880 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 4160 0 0 {name=T5BN w=0.3u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 4130 0 0 {name=l_XT5BN_D sig_type=std_logic lab=T5}
+C {lab_pin.sym} 180 4160 0 1 {name=l_XT5BN_G sig_type=std_logic lab=T5B}
+C {lab_pin.sym} 220 4190 0 0 {name=l_XT5BN_S sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 220 4160 0 0 {name=l_XT5BN_B sig_type=std_logic lab=VSSA}
+T {trim bit 5, l=0.2u cuts leakage at 125 C} 260 4140 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 4160 0 0 {name=T5BP w=0.6u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 4190 0 0 {name=l_XT5BP_D sig_type=std_logic lab=T5}
+C {lab_pin.sym} 600 4160 0 1 {name=l_XT5BP_G sig_type=std_logic lab=T5B}
+C {lab_pin.sym} 640 4130 0 0 {name=l_XT5BP_S sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 640 4160 0 0 {name=l_XT5BP_B sig_type=std_logic lab=VDDA}
+T {trim bit 5, PMOS twice as wide} 680 4140 0 0 0.22 0.22 {}

@@ -19,7 +19,7 @@ MIM_F_PER_UM2 = 1.5e-15
 F_LOW = 10.0
 PROBES = ["vc1", "vc2", "vbe1", "vq2", "cmp", "pwm", "done"]
 NODES = {"vc1": "xdut.xcore.vc1", "vc2": "xdut.xcore.vc2", "vbe1": "xdut.xcore.vbe1",
-         "vq2": "xdut.xcore.xsense.vq2", "cmp": "xdut.xcore.cmp", "pwm": "pwm", "done": "done"}
+         "vq2": "xdut.xcore.xsense.vq2", "cmp": "xdut.cmp", "pwm": "pwm", "done": "done"}
 
 
 def whole_run(temp, folder):
