@@ -45,7 +45,7 @@ signoff: all
 		signoff run $$config || exit 1; \
 	done
 
-test: pytest signoff
+test: logic-test pytest signoff
 
 pex model datasheet:
 	@echo "make $@: not built yet"; exit 1

@@ -3,7 +3,10 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
+
+from . import pwm
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_FILES = re.compile(r"/libs\.tech/|/libs\.ref/")
@@ -62,3 +65,29 @@ def run(deck, folder, name, minutes=30):
     for key, number in VALUE.findall(log):
         values[key.lower()] = float(number)
     return values
+
+
+def whole_front_end(temp, folder, extra="", replace=None):
+    """The typ bench at one temperature in its own folder, with lines changed or added."""
+    text = body(ROOT / "benches/typ.sp")
+    for old, new in (replace or {}).items():
+        if old not in text:
+            raise ValueError(f"benches/typ.sp no longer has the line '{old}'")
+        text = text.replace(old, new)
+    deck = f"* whole front end at {temp:g} C\n{header()}{text}\n.temp {temp:g}\n{extra}"
+    return run(deck, folder, "typ")
+
+
+def duty(folder, count=8):
+    """D and the periods of a whole-front-end run, from the pwm.dat that the typ bench writes."""
+    data = pwm.read_wrdata(Path(folder) / "pwm.dat", ["pwm", "done"])
+    return pwm.measure(data["time"], data["pwm"], data["done"], count)
+
+
+def command(main, name):
+    """Run a command bench's main; a failed simulation or measurement exits non-zero."""
+    try:
+        sys.exit(main())
+    except (SimulationError, ValueError, KeyError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -7,7 +7,6 @@ trip point and the sampled terms (kT/C, charge noise of IB3) are added by hand.
 import math
 import os
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -25,11 +24,8 @@ NODES = {"vc1": "xdut.xcore.vc1", "vc2": "xdut.xcore.vc2", "vbe1": "xdut.xcore.v
 def whole_run(temp, folder):
     """A whole-front-end run with the ramps saved; returns the waveforms and the printed values."""
     vectors = " ".join(f"v({NODES[name]})" for name in PROBES)
-    deck = (f"* noise: whole front end at {temp} C\n{frontend.header()}"
-            f"{frontend.body(frontend.ROOT / 'benches/typ.sp')}\n.temp {temp}\n"
-            f".save {vectors}\n.control\nwrdata ramps.dat {vectors}\n.endc\n")
-    where = Path(folder) / f"t{temp}"
-    values = frontend.run(deck, where, "typ")
+    where = Path(folder) / f"t{temp:g}"
+    values = frontend.whole_front_end(temp, where, f".save {vectors}\n.control\nwrdata ramps.dat {vectors}\n.endc\n")
     return pwm.read_wrdata(where / "ramps.dat", PROBES), values
 
 
@@ -160,8 +156,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (frontend.SimulationError, ValueError, KeyError) as error:
-        print(f"noise: {error}", file=sys.stderr)
-        sys.exit(1)
+    frontend.command(main, "noise")

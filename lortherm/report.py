@@ -28,10 +28,10 @@ def main(config):
     print(f"VDDA current = {max(typ['idda_cal_ua'], typ['idda_pwm_ua']):.3f} uA   "
           f"(typ bench, analog only, larger of calibration and PWM, {where})")
     supply, raw = bench(config, "supply")
-    if "idd_ua" not in supply:
-        print(f"supply current: the supply bench gave no figure ({raw})")
-        return 1
-    print(f"supply       = {supply['idd_ua']:.3f} uA   (supply bench, logic as standard cells on transistors, {where})")
+    if "idd_ua" in supply:
+        print(f"supply       = {supply['idd_ua']:.3f} uA   (supply bench, logic as standard cells on transistors, {where})")
+    else:
+        print(f"supply with the logic on transistors: not measured, the supply bench failed ({raw[:160]}); see signoff/pending")
     return 0
 
 

@@ -1,0 +1,94 @@
+import numpy as np
+import pytest
+
+from lortherm import frontend, noise_bench
+
+
+def test_flat_reads_project_includes_and_root(tmp_path):
+    (tmp_path / "inner.spice").write_text("r1 a b 1k\n.model m d_cosim simulation=\"$ROOT/x.so\"\n")
+    (tmp_path / "deck.sp").write_text("* title\n.include inner.spice\n.include /pdk/libs.tech/models.lib\nc1 a 0 1p\n.end\n")
+    text = frontend.flat(tmp_path / "deck.sp")
+    assert "r1 a b 1k" in text
+    assert f'simulation="{frontend.ROOT}/x.so"' in text
+    assert ".include /pdk/libs.tech/models.lib" in text
+    assert "inner.spice" not in text
+
+
+def test_body_drops_title_and_end(tmp_path):
+    (tmp_path / "deck.sp").write_text("* title\nr1 a 0 1k\n.end\n")
+    assert [line for line in frontend.body(tmp_path / "deck.sp").split("\n") if line] == ["r1 a 0 1k"]
+
+
+def test_missing_include_fails(tmp_path):
+    (tmp_path / "deck.sp").write_text("* title\n.include nothere.spice\n")
+    with pytest.raises(FileNotFoundError):
+        frontend.flat(tmp_path / "deck.sp")
+
+
+def test_header_needs_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(frontend.SimulationError):
+        frontend.header()
+
+
+def test_run_reports_values_and_failures(tmp_path):
+    deck = "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nlet out = v(b)\nprint out\n.endc\n"
+    assert frontend.run(deck, tmp_path / "good", "d")["out"] == pytest.approx(0.75)
+    with pytest.raises(frontend.SimulationError):
+        frontend.run("* broken\nv1 a 0 1\nr1 a b nosuch\n.control\nop\n.endc\n", tmp_path / "bad", "d")
+
+
+NETLIST = """.subckt sense VDDA VSSA VC1 VC2 VQ2
+XC1 VC1 VSSA cap_cmim w=10u l=20u m=1
+XC2a VC2 VQ2 cap_cmim w=10u l=10u m=1
+XC2b VQ2 VC2 cap_cmim w=20u l=10u m=1
+XCD VQ2 VSSA cap_cmim w=5u l=5u m=1
+.ends
+"""
+
+
+def test_capacitance_sums_units_in_either_orientation(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST)
+    assert noise_bench.capacitance(path, "sense", "VC1", "VSSA") == pytest.approx(200 * 1.5e-15)
+    assert noise_bench.capacitance(path, "sense", "VC2", "VQ2") == pytest.approx(300 * 1.5e-15)
+    with pytest.raises(ValueError):
+        noise_bench.capacitance(path, "sense", "VC1", "VQ2")
+    with pytest.raises(ValueError):
+        noise_bench.capacitance(path, "amp", "VC1", "VSSA")
+
+
+def ramps(td1, td2, periods=6):
+    """VC1 and VC2 crossing VBE1 = 0.6 V; each comparator edge follows after its own delay and
+    hands the ramp over, as the front end does."""
+    time = np.linspace(0, 400e-6, 400001)
+    vc1, vc2 = np.zeros_like(time), np.full_like(time, 0.55)
+    cmp, pwm = np.zeros_like(time), np.zeros_like(time)
+    edge = 20e-6
+    for _ in range(periods):
+        c1_end = edge + 18e-6 + td1
+        on = (time >= edge) & (time < c1_end)
+        vc1[on] = 0.6 * (time[on] - edge) / 18e-6
+        cmp[(time >= c1_end) & (time < c1_end + 0.3e-6)] = 1.2
+        c2_end = c1_end + 20e-6 + td2
+        on = (time >= c1_end) & (time < c2_end)
+        vc2[on] = 0.55 + 0.05 * (time[on] - c1_end) / 20e-6
+        pwm[on] = 1.2
+        cmp[(time >= c2_end) & (time < c2_end + 0.3e-6)] = 1.2
+        edge = c2_end
+    done = np.where(time > 5e-6, 1.2, 0.0)
+    return {"time": time, "vc1": vc1, "vc2": vc2, "vbe1": np.full_like(time, 0.6), "cmp": cmp, "pwm": pwm, "done": done}
+
+
+def test_crossing_delays_known_answer_both_orders():
+    td1, td2 = noise_bench.crossing_delays(ramps(0.4e-6, 1.5e-6))
+    assert td1 == pytest.approx(0.4e-6, abs=2e-8)
+    assert td2 == pytest.approx(1.5e-6, abs=2e-8)
+    td1, td2 = noise_bench.crossing_delays(ramps(1.5e-6, 0.4e-6))
+    assert td1 == pytest.approx(1.5e-6, abs=2e-8)
+    assert td2 == pytest.approx(0.4e-6, abs=2e-8)
+
+
+def test_crossing_delays_need_enough_edges():
+    with pytest.raises(ValueError):
+        noise_bench.crossing_delays(ramps(0.4e-6, 1.5e-6, periods=2))

@@ -69,7 +69,46 @@ cells for the supply bench.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists (the core is not drawn yet), with
+estimated wire loads, in the `signoff run` of this commit. Corners: tt (1.2 V, 27 C),
+slow (ss, 1.14 V, 0 C, wcs passives and bipolars), fast (ff, 1.26 V, 125 C, bcs).
+
+| row | limit | result | run and corner |
+|---|---|---|---|
+| periods after done | at least 8 | 9 to 11 | typ bench, all corners |
+| mean D | 35 to 75 % | 46.7 % (slow), 50.8 % (tt), 64.9 % (fast) | typ bench |
+| calibration cycles | at most 400 | 305 | typ bench, all corners |
+| trim reach, smaller side | at least 4 mV | 4.28 mV (slow), 5.85 (tt), 9.84 (fast); LSB 0.136, 0.186, 0.313 mV | trim bench |
+| residual offset | at most 0.2 mV | 0.067 mV worst (slow) | offset bench, all corners |
+| residual offset, 30 seeds | at most 0.2 mV | 0.091 mV worst | offset bench, tt |
+| offset before trim, 30 seeds | reported | -3.27 to +2.72 mV (mean plus and minus 3 sigma) | offset bench, tt |
+| two-point residual at typical | at most 1.0 C | 0.69 C | corners bench, tt |
+| two-point residual, every corner | at most 1.5 C | 1.05 C (fast, at 0 C) | corners bench |
+| temperature noise, estimate | at most 0.25 C rms | 0.184 C rms | noise bench, slow at 125 C |
+| temperature noise, stretch | at most 0.15 C rms | 0.184 C rms, missed | noise bench, slow at 125 C |
+| supply current with logic | at most 5 uA | not measured (see below) | supply bench, tt |
+| D shift under 20 mV ripple, stretch | at most 0.3 C | 0.04 C (tt), 0.08 C (fast), 1.09 C (slow), missed | ripple bench |
+| model agreement | at most 0.05 pp | not built yet | |
+| logic bench, reset test, flow | | not built yet | |
+
+The analog part draws 2.27 uA at tt during calibration and 2.13 uA in PWM mode (typ bench),
+and 2.93 uA at most at fast. The supply bench, with the logic as standard cells on the kit's
+transistor netlists, stops ngspice with 'timestep too small' at clock edges. A scratch run
+outside CI, with the transistor models' gate-current term switched off and reltol 1e-5, took
+25 minutes and gave 0.67 uA for the logic during calibration, so the total at tt is about
+3.0 uA. That estimate is not a sign-off figure, and the row stays open.
+
+The noise bench finds a crossing delay of 0.72 us on the C1 ramp and 1.47 us on the C2 ramp
+at slow and 125 C. The amplifier contributes 55 uV of the 82 uV total at the C2 crossing,
+and the noise below 1/T adds 17 uV after weighting.
+
+![D and the two-point residual over temperature](doc/duty_vs_temperature.png)
+
+The plot is written by doc/plots.py (matplotlib) from the corners bench of a sign-off run.
+
+A whole-front-end run (700 us: reset, calibration and about ten periods) takes 75 to 85 s of
+one core. The whole `signoff run`, faults included, took 10.5 minutes on 8 cores
+(68 minutes of CPU).
 
 ## Commands
 
