@@ -25,7 +25,7 @@ build/cells/%.spice: cells/%.sch
 	@grep -q '^.subckt $* ' $@ || { cat build/cells/$*.log; echo "no .subckt $* in $@"; exit 1; }
 
 typ: all
-	$(PYTHON) -m lortherm.report typ $(CONFIG)
+	$(PYTHON) -m lortherm.report $(CONFIG)
 
 corners: all
 	signoff sim $(CONFIG) corners

@@ -108,7 +108,7 @@ The plot is written by doc/plots.py (matplotlib) from the corners bench of a sig
 
 A whole-front-end run (700 us: reset, calibration and about ten periods) takes 75 to 85 s of
 one core. The whole `signoff run`, faults included, took 10.5 minutes on 8 cores
-(68 minutes of CPU).
+(68 minutes of CPU), and `bash .ci/run` on a fresh clone about 16 minutes.
 
 ## Commands
 

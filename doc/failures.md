@@ -59,8 +59,12 @@ Cause: the .noise input source had no AC magnitude.
 Fix: the swept source in the trim bench carries `ac 1`.
 
 ## Standard-cell logic stops ngspice
-Cause: not found yet. The synthesised logic on the kit's transistor netlists stops with
-'timestep too small' at clock edges, alone as well as in the whole front end, whatever
-the tolerances tried (reltol, trtol, chgtol, itl4, method).
+Cause: the synthesised logic on the kit's transistor netlists stops ngspice with 'timestep
+too small' at clock edges, alone as well as in the whole front end, for every setting
+tried (reltol, trtol, chgtol, itl4, gmin, rshunt, cshunt, trap, Gear order 1). A plain
+chain of the kit's flip-flops fails the same way. In a scratch copy of the models,
+switching off the PSP gate-current term (swigate = 0) removed the failure, but reltol 1e-4
+then gave wrong logic, and reltol 1e-5 took 25 minutes for 350 us. The sign-off runs load
+the kit's models as installed, so neither is open to the supply bench.
 Fix: none yet, so the supply row is open. The analog part alone is measured by the typ
-bench.
+bench, and the scratch run gave 0.67 uA for the logic during calibration.
