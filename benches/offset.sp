@@ -12,7 +12,7 @@ rref iref 0 100meg
 cref iref 0 1p
 
 * Q1 stands in for the sense block, so VBE1 is real and biased by IB1
-xbias vdda 0 iref vbe1 ib2 ib3 vbpc vbn vbnc vbd bias
+xbias vdda 0 iref vbe1 ib2 ib3 vbpc vbn vbd bias
 xq1 vbe1 vbe1 0 0 npn13G2 Nx=1
 cvbe1 vbe1 0 6p
 rib2 ib2 0 1meg
@@ -25,9 +25,9 @@ rvc2 vc2_off vc2 10k
 rvc1 vc1 0 10k
 
 xmux vdda 0 vc1 vc2 vbe1 sel1b sel2b sel2 selcb half inp inn mux
-xamp vdda 0 inp inn fa fb aout prea iref vbpc vbn vbnc amp
+xamp vdda 0 inp inn fa fb aout prea iref vbpc vbn amp
 xtrimdac vdda 0 t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b half halfb fa fb vbd trimdac
-xschmitt vdda 0 aout cmp schmitt
+xschmitt vdda 0 aout cmp prea schmitt
 xdrivers vdda 0 p done pre trim0 trim1 trim2 trim3 trim4 trim5 ph1 ph1b ph2 ph2b rst1
 + sel1b sel2b sel2 selcb prea t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b half halfb drivers
 .include ../top/logic_cosim.spice
@@ -65,7 +65,7 @@ rot5 ot5 trim5 {rovr}
 
 .nodeset v(cmp)=0 v(aout)={vdd}
 
-.save v(vdda) v(aout) v(vddd) v(done) v(vbe1) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+.save v(vdda) v(aout) v(cmp) v(vddd) v(done) v(vbe1) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 .tran 20n 330u
 
 .control
@@ -82,13 +82,21 @@ meas tran bit5 find v(trim5) at=325u
 let trim_code = (bit0 gt half) + 2 * (bit1 gt half) + 4 * (bit2 gt half) + 8 * (bit3 gt half) + 16 * (bit4 gt half) + 32 * (bit5 gt half)
 print trim_code vbe1_cal
 
-* trip point at the locked code, with the PWM switch states
+* trip point at the locked code, with the PWM switch states: CMP rising, as at the end of
+* t1 and t2. A coarse sweep over the whole trim reach comes first, so a search that missed by
+* millivolts still prints its residual, then a fine sweep from just below the edge.
 alterparam ovr=1
 alterparam code=$&trim_code
 reset
-dc vdiff -2m 2m 1u
+dc vdiff -20m 20m 20u
 let half = v(vdda)[0] / 2
-meas dc trip when v(aout)=$&half
+meas dc coarse when v(cmp)=$&half rise=1
+let fine_from = coarse - 100u
+let fine_to = coarse + 60u
+reset
+dc vdiff $&fine_from $&fine_to 0.5u
+let half = v(vdda)[0] / 2
+meas dc trip when v(cmp)=$&half rise=1
 let offset_mv = 1000 * trip
 let residual_mv = abs(offset_mv)
 print offset_mv residual_mv
@@ -96,9 +104,9 @@ print offset_mv residual_mv
 * untrimmed: mid-scale code, no half cell
 alterparam code=32
 reset
-dc vdiff -10m 10m 5u
+dc vdiff -20m 20m 5u
 let half = v(vdda)[0] / 2
-meas dc trip32 when v(aout)=$&half
+meas dc trip32 when v(cmp)=$&half rise=1
 let untrimmed_mv = 1000 * trip32
 print untrimmed_mv
 .endc

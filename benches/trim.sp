@@ -1,4 +1,4 @@
-* trim: reach of the trim DAC, trip points at codes 0, 31, 32 and 63
+* trim: reach of the trim DAC, trip points (CMP rising) at codes 0, 31, 32 and 63
 .param vddd=1.2 code=0 vdiff=0
 
 vsupa vdda_src 0 {vdd}
@@ -9,7 +9,7 @@ rref iref 0 100meg
 cref iref 0 1p
 
 * Q1 stands in for the sense block, so VBE1 is real and biased by IB1
-xbias vdda 0 iref vbe1 ib2 ib3 vbpc vbn vbnc vbd bias
+xbias vdda 0 iref vbe1 ib2 ib3 vbpc vbn vbd bias
 xq1 vbe1 vbe1 0 0 npn13G2 Nx=1
 cvbe1 vbe1 0 6p
 rib2 ib2 0 1meg
@@ -22,9 +22,9 @@ rvc2 vc2_off vc2 10k
 rvc1 vc1 0 10k
 
 xmux vdda 0 vc1 vc2 vbe1 sel1b sel2b sel2 selcb half inp inn mux
-xamp vdda 0 inp inn fa fb aout prea iref vbpc vbn vbnc amp
+xamp vdda 0 inp inn fa fb aout prea iref vbpc vbn amp
 xtrimdac vdda 0 t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b half halfb fa fb vbd trimdac
-xschmitt vdda 0 aout cmp schmitt
+xschmitt vdda 0 aout cmp prea schmitt
 xdrivers vdda 0 p done pre trim0 trim1 trim2 trim3 trim4 trim5 ph1 ph1b ph2 ph2b rst1
 + sel1b sel2b sel2 selcb prea t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b half halfb drivers
 ccmp cmp 0 5f
@@ -51,25 +51,59 @@ rtr4 tr4 trim4 1k
 vtr5 tr5 0 {bit5*vddd}
 rtr5 tr5 trim5 1k
 
+* The gain of 1e5 and more makes Newton miss the default 1 uV node tolerance near the
+* trip, and a point that fails restarts from scratch in the hysteresis band. 10 uV still
+* resolves the input, which the source sets exactly.
+.option vntol=10u
+
+* Sweeps start far below the trip: AOUT high, CMP low
 .nodeset v(cmp)=0 v(aout)={vdd}
 
 .control
 let trips = vector(4)
-let codes = vector(4)
-let codes[0] = 0
-let codes[1] = 31
-let codes[2] = 32
-let codes[3] = 63
 let n = 0
+let vdd_logic = 0
+* The code is changed on the sources, not by reset, so that each sweep's operating point
+* starts from the last solution. From scratch, the one at code 63 needs the transient fallback.
 foreach c 0 31 32 63
-  alterparam code=$c
-  reset
+  let code = $c
+  let level = vector(6)
+  let k = 0
+  while k lt 6
+    let level[k] = (floor(code / 2^k) - 2 * floor(code / 2^(k + 1))) * vdd_logic
+    let k = k + 1
+  end
+  alter vtr0 dc = level[0]
+  alter vtr1 dc = level[1]
+  alter vtr2 dc = level[2]
+  alter vtr3 dc = level[3]
+  alter vtr4 dc = level[4]
+  alter vtr5 dc = level[5]
   dc vdiff -16m 16m 10u
   let half = v(vdda)[0] / 2
-  meas dc trip when v(aout)=half
+  meas dc trip when v(cmp)=half rise=1
   let trips[n] = trip
+  let vdd_logic = v(p_src)[0]
   let n = n + 1
 end
+
+* DC gain across the Schmitt's window, 0.3 to 0.6 of VDDA, at mid-scale
+alter vtr0 dc = 0
+alter vtr1 dc = 0
+alter vtr2 dc = 0
+alter vtr3 dc = 0
+alter vtr4 dc = 0
+alter vtr5 dc = vdd_logic
+let gain_from = trips[2] - 60u
+let gain_to = trips[2] + 30u
+dc vdiff $&gain_from $&gain_to 0.2u
+let vdd_now = v(vdda)[0]
+let aout_high = 0.6 * vdd_now
+let aout_low = 0.3 * vdd_now
+meas dc vin_high when v(aout)=$&aout_high fall=1
+meas dc vin_low when v(aout)=$&aout_low fall=1
+let gain = (aout_high - aout_low) / (vin_low - vin_high)
+
 let lsb = (trips[3] - trips[0]) / 63
 let centre = (trips[1] + trips[2]) / 2
 let reach_low = centre - trips[0]
@@ -82,6 +116,6 @@ let lsb_mv = 1000 * lsb
 let trip0_mv = 1000 * trips[0]
 let trip63_mv = 1000 * trips[3]
 let centre_mv = 1000 * centre
-print range_mv lsb_mv trip0_mv trip63_mv centre_mv
+print range_mv lsb_mv trip0_mv trip63_mv centre_mv gain
 .endc
 .end

@@ -16,7 +16,6 @@ C {iopin.sym} -200 280 0 0 {name=p8 lab=PRE}
 C {iopin.sym} -200 320 0 0 {name=p9 lab=VBP}
 C {iopin.sym} -200 360 0 0 {name=p10 lab=VBPC}
 C {iopin.sym} -200 400 0 0 {name=p11 lab=VBN}
-C {iopin.sym} -200 440 0 0 {name=p12 lab=VBNC}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MT w=5.5u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l_XMT_D sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 180 0 0 1 {name=l_XMT_G sig_type=std_logic lab=VBN}
@@ -47,48 +46,48 @@ C {lab_pin.sym} 180 260 0 1 {name=l_XMFB_G sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 220 230 0 0 {name=l_XMFB_S sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 220 260 0 0 {name=l_XMFB_B sig_type=std_logic lab=VDDA}
 T {folding source} 260 240 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 260 0 0 {name=MCA w=4u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 260 0 0 {name=MCA w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 290 0 0 {name=l_XMCA_D sig_type=std_logic lab=X1}
 C {lab_pin.sym} 600 260 0 1 {name=l_XMCA_G sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 640 230 0 0 {name=l_XMCA_S sig_type=std_logic lab=FA}
 C {lab_pin.sym} 640 260 0 0 {name=l_XMCA_B sig_type=std_logic lab=VDDA}
-T {folding cascode} 680 240 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 260 0 0 {name=MCB w=4u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {folding cascode, 2 um for gm ro of about 350 at 125 C} 680 240 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 260 0 0 {name=MCB w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 290 0 0 {name=l_XMCB_D sig_type=std_logic lab=X2}
 C {lab_pin.sym} 1020 260 0 1 {name=l_XMCB_G sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 1060 230 0 0 {name=l_XMCB_S sig_type=std_logic lab=FB}
 C {lab_pin.sym} 1060 260 0 0 {name=l_XMCB_B sig_type=std_logic lab=VDDA}
 T {folding cascode} 1100 240 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 260 0 0 {name=MNCA w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 260 0 0 {name=MNCA w=2u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 230 0 0 {name=l_XMNCA_D sig_type=std_logic lab=X1}
-C {lab_pin.sym} 1440 260 0 1 {name=l_XMNCA_G sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 1440 260 0 1 {name=l_XMNCA_G sig_type=std_logic lab=X1}
 C {lab_pin.sym} 1480 290 0 0 {name=l_XMNCA_S sig_type=std_logic lab=NA}
 C {lab_pin.sym} 1480 260 0 0 {name=l_XMNCA_B sig_type=std_logic lab=VSSA}
-T {mirror cascode} 1520 240 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 520 0 0 {name=MNCB w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror cascode, diode on X1 so it holds NA = NB without a bias line} 1520 240 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 520 0 0 {name=MNCB w=2u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 490 0 0 {name=l_XMNCB_D sig_type=std_logic lab=X2}
-C {lab_pin.sym} 180 520 0 1 {name=l_XMNCB_G sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 180 520 0 1 {name=l_XMNCB_G sig_type=std_logic lab=X1}
 C {lab_pin.sym} 220 550 0 0 {name=l_XMNCB_S sig_type=std_logic lab=NB}
 C {lab_pin.sym} 220 520 0 0 {name=l_XMNCB_B sig_type=std_logic lab=VSSA}
 T {mirror cascode} 260 500 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 520 0 0 {name=MNA w=1u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 520 0 0 {name=MNA w=2u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 490 0 0 {name=l_XMNA_D sig_type=std_logic lab=NA}
-C {lab_pin.sym} 600 520 0 1 {name=l_XMNA_G sig_type=std_logic lab=X1}
+C {lab_pin.sym} 600 520 0 1 {name=l_XMNA_G sig_type=std_logic lab=NA}
 C {lab_pin.sym} 640 550 0 0 {name=l_XMNA_S sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 640 520 0 0 {name=l_XMNA_B sig_type=std_logic lab=VSSA}
-T {mirror, long for low flicker noise} 680 500 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 520 0 0 {name=MNB w=1u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror, long for low flicker noise, near weak inversion} 680 500 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 520 0 0 {name=MNB w=2u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 490 0 0 {name=l_XMNB_D sig_type=std_logic lab=NB}
-C {lab_pin.sym} 1020 520 0 1 {name=l_XMNB_G sig_type=std_logic lab=X1}
+C {lab_pin.sym} 1020 520 0 1 {name=l_XMNB_G sig_type=std_logic lab=NA}
 C {lab_pin.sym} 1060 550 0 0 {name=l_XMNB_S sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1060 520 0 0 {name=l_XMNB_B sig_type=std_logic lab=VSSA}
 T {mirror} 1100 500 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 520 0 0 {name=M5 w=1u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 520 0 0 {name=M5 w=0.5u l=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 490 0 0 {name=l_XM5_D sig_type=std_logic lab=AOUT}
 C {lab_pin.sym} 1440 520 0 1 {name=l_XM5_G sig_type=std_logic lab=X2}
 C {lab_pin.sym} 1480 550 0 0 {name=l_XM5_S sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1480 520 0 0 {name=l_XM5_B sig_type=std_logic lab=VSSA}
-T {second stage, sized as the mirror so that X2 trips at X1, the balance level} 1520 500 0 0 0.22 0.22 {}
+T {second stage, weak so X2 trips at 0.46 V or more, where MNCB stays saturated} 1520 500 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 780 0 0 {name=M6 w=2u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 810 0 0 {name=l_XM6_D sig_type=std_logic lab=AOUT}
 C {lab_pin.sym} 180 780 0 1 {name=l_XM6_G sig_type=std_logic lab=VBP}
@@ -102,18 +101,18 @@ T {0.12 pF sets the crossing delay and the noise band} 680 760 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 780 0 0 {name=MPR w=0.5u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 750 0 0 {name=l_XMPR_D sig_type=std_logic lab=X2}
 C {lab_pin.sym} 1020 780 0 1 {name=l_XMPR_G sig_type=std_logic lab=PRE}
-C {lab_pin.sym} 1060 810 0 0 {name=l_XMPR_S sig_type=std_logic lab=AOUT}
+C {lab_pin.sym} 1060 810 0 0 {name=l_XMPR_S sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 1060 780 0 0 {name=l_XMPR_B sig_type=std_logic lab=VSSA}
-T {pre-set, thick oxide, a thin one leaks nA into X2 at 125 C} 1100 760 0 0 0.22 0.22 {}
-C {capa.sym} 1460 780 0 0 {name=CW1 m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1460 750 0 0 {name=l_CW1_p sig_type=std_logic lab=FA}
-C {lab_pin.sym} 1460 810 0 0 {name=l_CW1_m sig_type=std_logic lab=VSSA}
-T {estimated wire load, amp to trim DAC} 1520 760 0 0 0.22 0.22 {}
-C {capa.sym} 200 1040 0 0 {name=CW2 m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 1010 0 0 {name=l_CW2_p sig_type=std_logic lab=FB}
-C {lab_pin.sym} 200 1070 0 0 {name=l_CW2_m sig_type=std_logic lab=VSSA}
-T {estimated wire load, amp to trim DAC} 260 1020 0 0 0.22 0.22 {}
-C {capa.sym} 620 1040 0 0 {name=CW3 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 620 1010 0 0 {name=l_CW3_p sig_type=std_logic lab=AOUT}
-C {lab_pin.sym} 620 1070 0 0 {name=l_CW3_m sig_type=std_logic lab=VSSA}
-T {estimated wire load, amp to Schmitt} 680 1020 0 0 0.22 0.22 {}
+T {pre-set of X2 to the replica's level, thick oxide, a thin one leaks nA into X2 at 125 C} 1100 760 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 780 0 0 {name=M5R w=0.5u l=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 750 0 0 {name=l_XM5R_D sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 1440 780 0 1 {name=l_XM5R_G sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 1480 810 0 0 {name=l_XM5R_S sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1480 780 0 0 {name=l_XM5R_B sig_type=std_logic lab=VSSA}
+T {replica of M5 as a diode: VREF is the X2 level where the second stage balances. A switch from X2 to AOUT would do the same, but its off state couples AOUT back into X2 and stalls Newton near the trip} 1520 760 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1040 0 0 {name=M6R w=2u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1070 0 0 {name=l_XM6R_D sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 180 1040 0 1 {name=l_XM6R_G sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 220 1010 0 0 {name=l_XM6R_S sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 220 1040 0 0 {name=l_XM6R_B sig_type=std_logic lab=VDDA}
+T {replica of M6, 0.2 uA} 260 1020 0 0 0.22 0.22 {}

@@ -13,7 +13,6 @@ C {iopin.sym} -200 160 0 0 {name=p5 lab=IB2}
 C {iopin.sym} -200 200 0 0 {name=p6 lab=IB3}
 C {iopin.sym} -200 240 0 0 {name=p7 lab=VBPC}
 C {iopin.sym} -200 280 0 0 {name=p8 lab=VBN}
-C {iopin.sym} -200 320 0 0 {name=p9 lab=VBNC}
 C {iopin.sym} -200 360 0 0 {name=p10 lab=VBD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MR w=1u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 30 0 0 {name=l_XMR_D sig_type=std_logic lab=NR}
@@ -81,24 +80,6 @@ C {lab_pin.sym} 1020 520 0 1 {name=l_XMNB_G sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1060 550 0 0 {name=l_XMNB_S sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1060 520 0 0 {name=l_XMNB_B sig_type=std_logic lab=VSSA}
 T {NMOS reference, 100 nA per um at l=10u} 1100 500 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 520 0 0 {name=M5 w=1u l=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 550 0 0 {name=l_XM5_D sig_type=std_logic lab=N5}
-C {lab_pin.sym} 1440 520 0 1 {name=l_XM5_G sig_type=std_logic lab=IREF}
-C {lab_pin.sym} 1480 490 0 0 {name=l_XM5_S sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 1480 520 0 0 {name=l_XM5_B sig_type=std_logic lab=VDDA}
-T {half unit, 50 nA for VBNC} 1520 500 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 780 0 0 {name=MC5 w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 810 0 0 {name=l_XMC5_D sig_type=std_logic lab=VBNC}
-C {lab_pin.sym} 180 780 0 1 {name=l_XMC5_G sig_type=std_logic lab=VBPC}
-C {lab_pin.sym} 220 750 0 0 {name=l_XMC5_S sig_type=std_logic lab=N5}
-C {lab_pin.sym} 220 780 0 0 {name=l_XMC5_B sig_type=std_logic lab=VDDA}
-T {cascode} 260 760 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 780 0 0 {name=MNC w=0.5u l=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 750 0 0 {name=l_XMNC_D sig_type=std_logic lab=VBNC}
-C {lab_pin.sym} 600 780 0 1 {name=l_XMNC_G sig_type=std_logic lab=VBNC}
-C {lab_pin.sym} 640 810 0 0 {name=l_XMNC_S sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 640 780 0 0 {name=l_XMNC_B sig_type=std_logic lab=VSSA}
-T {weak diode, one saturation voltage above VBN devices} 680 760 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 780 0 0 {name=MPB w=0.5u l=40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 810 0 0 {name=l_XMPB_D sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 1020 780 0 1 {name=l_XMPB_G sig_type=std_logic lab=VBPC}

@@ -9,6 +9,7 @@ C {iopin.sym} -200 0 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=VSSA}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=AOUT}
 C {iopin.sym} -200 120 0 0 {name=p4 lab=CMP}
+C {iopin.sym} -200 160 0 0 {name=p5 lab=PRE}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1 w=0.5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l_XM1_D sig_type=std_logic lab=NX}
 C {lab_pin.sym} 180 0 0 1 {name=l_XM1_G sig_type=std_logic lab=AOUT}
@@ -53,3 +54,13 @@ C {sg13g2_pr/cap_cmim.sym} 1460 260 0 0 {name=CP model=cap_cmim spiceprefix=X w=
 C {lab_pin.sym} 1460 230 0 0 {name=l_XCP_c0 sig_type=std_logic lab=PX}
 C {lab_pin.sym} 1460 290 0 0 {name=l_XCP_c1 sig_type=std_logic lab=VSSA}
 T {6 fF, as on NX} 1520 240 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 520 0 0 {name=MR w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 490 0 0 {name=l_XMR_D sig_type=std_logic lab=CMP}
+C {lab_pin.sym} 180 520 0 1 {name=l_XMR_G sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 220 550 0 0 {name=l_XMR_S sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 220 520 0 0 {name=l_XMR_B sig_type=std_logic lab=VSSA}
+T {clears CMP during each pre-set, so every trial is decided by CMP rising, as t1 and t2 end; outdrives the 0.5/2 PMOS stack} 260 500 0 0 0.22 0.22 {}
+C {capa.sym} 620 520 0 0 {name=CW1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 620 490 0 0 {name=l_CW1_p sig_type=std_logic lab=AOUT}
+C {lab_pin.sym} 620 550 0 0 {name=l_CW1_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, core to Schmitt} 680 500 0 0 0.22 0.22 {}
