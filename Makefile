@@ -34,7 +34,7 @@ mc: all
 	signoff sim $(CONFIG) offset --corner tt --samples 30
 
 noise: all
-	signoff sim $(CONFIG) noise
+	$(PYTHON) -m lortherm.report --noise $(CONFIG)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

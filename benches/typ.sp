@@ -1,7 +1,8 @@
-* typ: reset, start-up calibration and eight PWM periods of the whole front end
+* typ: reset, start-up calibration and at least ten PWM periods of the whole front end
 .include ../top/lortherm_pwm.spice
 
-.param vddd=1.2 trst=5u
+* vddd comes with the corner, like vdd
+.param trst=5u
 
 * supplies through their source resistance
 vsupa vdda_src 0 {vdd}
@@ -33,22 +34,24 @@ ctrim4 trim4 0 5f
 ctrim5 trim5 0 5f
 
 .save v(rst_n) v(vddd) v(pwm) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) i(vsupa) v(xdut.xcore.vbe1)
-.tran 20n 700u
+* 850 us leaves ten periods of 41.9 us after done at 310 us, at slow and 125 C, with
+* room for a period 15 % longer
+.tran 20n 850u
 
 .control
 run
 let half = v(vddd)[length(v(vddd)) - 1] / 2
 meas tran trel when v(rst_n)=$&half rise=1
 meas tran tdone when v(done)=$&half rise=1
-meas tran bit0 find v(trim0) at=699u
-meas tran bit1 find v(trim1) at=699u
-meas tran bit2 find v(trim2) at=699u
-meas tran bit3 find v(trim3) at=699u
-meas tran bit4 find v(trim4) at=699u
-meas tran bit5 find v(trim5) at=699u
+meas tran bit0 find v(trim0) at=849u
+meas tran bit1 find v(trim1) at=849u
+meas tran bit2 find v(trim2) at=849u
+meas tran bit3 find v(trim3) at=849u
+meas tran bit4 find v(trim4) at=849u
+meas tran bit5 find v(trim5) at=849u
 meas tran idda_cal avg i(vsupa) from=15u to=300u
-meas tran idda_pwm avg i(vsupa) from=400u to=700u
-meas tran vbe1_v find v(xdut.xcore.vbe1) at=699u
+meas tran idda_pwm avg i(vsupa) from=400u to=850u
+meas tran vbe1_v find v(xdut.xcore.vbe1) at=849u
 
 * clock edges fall 0.5 us after each whole microsecond, so this rounds to the edge count
 let cal_cycles = floor((tdone - trel) / 1u + 0.5)
@@ -56,6 +59,6 @@ let trim_code = (bit0 gt half) + 2 * (bit1 gt half) + 4 * (bit2 gt half) + 8 * (
 let idda_cal_ua = -idda_cal * 1e6
 let idda_pwm_ua = -idda_pwm * 1e6
 print cal_cycles trim_code idda_cal_ua idda_pwm_ua
-wrdata pwm.dat v(pwm) v(done)
+wrdata pwm.dat v(pwm) v(done) v(vddd)
 .endc
 .end

@@ -80,8 +80,8 @@ def whole_front_end(temp, folder, extra="", replace=None):
 
 def duty(folder, count=8):
     """D and the periods of a whole-front-end run, from the pwm.dat that the typ bench writes."""
-    data = pwm.read_wrdata(Path(folder) / "pwm.dat", ["pwm", "done"])
-    return pwm.measure(data["time"], data["pwm"], data["done"], count)
+    data = pwm.read_wrdata(Path(folder) / "pwm.dat", ["pwm", "done", "vddd"])
+    return pwm.measure(data["time"], data["pwm"], data["vddd"], data["done"], count)
 
 
 def command(main, name):

@@ -68,11 +68,54 @@ def sensitivities(d, dvbe, vbe1):
     return weight / dvbe, -weight / vbe1, weight * (1 / dvbe - 1 / vbe1)
 
 
-def charge_noise_v(s_i, t, c):
-    """RMS voltage on c from white current noise s_i (A^2/Hz, one-sided) integrated over t."""
-    if s_i < 0 or t <= 0 or c <= 0:
-        raise ValueError("need s_i >= 0, t > 0 and c > 0")
-    return math.sqrt(s_i * t / 2) / c
+def ramp_charge_noise(f, s_i, current, windows, points_per_cycle=32):
+    """RMS of sum(weight * e) over ramps, where e is the charge that a noise current of one-sided
+    PSD s_i (A^2/Hz) adds over a window, relative to current * length.
+
+    windows holds (start, length, weight) in seconds. The windows share one current, so noise
+    much slower than the period moves all ramps alike and cancels where the weights do. The
+    PSD is read as a power law between its points and integrated on a linear grid fine enough
+    for the windows' ripple in frequency.
+    """
+    f = np.asarray(f, dtype=float)
+    s_i = np.asarray(s_i, dtype=float)
+    if f.ndim != 1 or f.shape != s_i.shape or f.size < 2:
+        raise ValueError("f and s_i must be 1-D of the same length, at least 2 points")
+    if np.any(~np.isfinite(f)) or np.any(~np.isfinite(s_i)) or f[0] <= 0 or np.any(np.diff(f) <= 0):
+        raise ValueError("f must be positive and increasing, and s_i finite")
+    if np.any(s_i < 0):
+        raise ValueError("negative psd")
+    if not current > 0:
+        raise ValueError("the ramp current must be positive")
+    windows = [(float(start), float(length), float(weight)) for start, length, weight in windows]
+    if not windows or any(length <= 0 for _, length, _ in windows):
+        raise ValueError("every window needs a positive length")
+
+    span = max(start + length for start, length, _ in windows) - min(start for start, _, _ in windows)
+    step = 1 / (points_per_cycle * span)
+    grid = np.concatenate([np.geomspace(f[0], min(step, f[-1]), 200)[:-1],
+                           np.arange(min(step, f[-1]), f[-1], step), [f[-1]]])
+    psd = _psd_on(f, s_i, grid)
+
+    omega = 2 * np.pi * grid
+    response = np.zeros(grid.size, dtype=complex)
+    for start, length, weight in windows:
+        response += weight / (current * length) * (np.exp(-1j * omega * start)
+                                                   - np.exp(-1j * omega * (start + length))) / (1j * omega)
+    power = psd * np.abs(response) ** 2
+    return math.sqrt(float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(grid))))
+
+
+def _psd_on(f, psd, grid):
+    """Power-law interpolation of a positive PSD onto many points at once."""
+    index = np.clip(np.searchsorted(f, grid) - 1, 0, f.size - 2)
+    f1, f2, p1, p2 = f[index], f[index + 1], psd[index], psd[index + 1]
+    positive = (p1 > 0) & (p2 > 0)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        slope = np.log(np.where(positive, p2 / np.where(p1 > 0, p1, 1), 1)) / np.log(f2 / f1)
+        power_law = p1 * (grid / f1) ** slope
+    linear = p1 + (p2 - p1) * (grid - f1) / (f2 - f1)
+    return np.where(positive, power_law, linear)
 
 
 def ktc_v(c, temp_c):
@@ -80,6 +123,40 @@ def ktc_v(c, temp_c):
     if c <= 0 or kelvin <= 0:
         raise ValueError("need c > 0 and a temperature above absolute zero")
     return math.sqrt(BOLTZMANN * kelvin / c)
+
+
+def crossing_terms(timing, amplifier, node1, node2, ib3, caps, temp_c, f_low):
+    """The terms of one period, ready for per_period.
+
+    timing holds d, dvbe, vbe1, dd_dt, the period and t1, t2, td1, td2 in seconds. amplifier,
+    node1 and node2 are (f, V^2/Hz): the comparator's input noise, VBE1 in t1, and Q2's node
+    less VBE1 in t2. ib3 is (f, A^2/Hz, A) for the ramp current, and caps holds c1 and c2.
+    Each crossing takes its own band up to 1/(2 td). Node noise below 1/T is counted at both
+    crossings as if unrelated, which overstates the part common to them.
+    """
+    period, t1, t2 = timing["period"], timing["t1"], timing["t2"]
+    td1, td2 = timing["td1"], timing["td2"]
+    if not (0 < td1 < t1 and 0 < td2 < t2 and period > 0):
+        raise ValueError("need 0 < td1 < t1, 0 < td2 < t2 and a positive period")
+    d, dvbe = timing["d"], timing["dvbe"]
+
+    # IB3 over both ramps, from each start to its crossing, as a D error referred to the C2 crossing
+    ramp1, ramp2 = t1 - td1, t2 - td2
+    windows = [(0.0, ramp1, t2 * ramp1 / period ** 2), (t1, ramp2, -t1 * ramp2 / period ** 2)]
+    sigma_d = ramp_charge_noise(ib3[0], ib3[1], ib3[2], windows)
+
+    band = {"c1": 1 / (2 * td1), "c2": 1 / (2 * td2)}
+    return {
+        "d": d, "dvbe": dvbe, "vbe1": timing["vbe1"], "dd_dt": timing["dd_dt"],
+        "c2": {"amplifier": band_rms(*amplifier, 1 / period, band["c2"]),
+               "node": band_rms(*node2, f_low, band["c2"]),
+               "ktc2": ktc_v(caps["c2"], temp_c),
+               "ib3_ramps": sigma_d * dvbe / (d * (1 - d))},
+        "c1": {"amplifier": band_rms(*amplifier, 1 / period, band["c1"]),
+               "node": band_rms(*node1, f_low, band["c1"]),
+               "ktc1": ktc_v(caps["c1"], temp_c)},
+        "slow": {"amplifier": band_rms(*amplifier, f_low, 1 / period)},
+    }
 
 
 @dataclass

@@ -1,7 +1,8 @@
 """Noise bench: per-period temperature noise, an estimate from .noise plus sampled kT/C.
 
-ngspice has no periodic noise analysis, so the comparator's noise comes from .noise at its
-trip point and the sampled terms (kT/C, charge noise of IB3) are added by hand.
+ngspice has no periodic noise analysis. The comparator's noise comes from .noise at the point
+where CMP rises, the bias and sense devices' noise from .noise at the operating point of each
+phase, and the sampled kT/C terms are added by hand.
 """
 
 import math
@@ -13,12 +14,14 @@ import numpy as np
 
 from . import frontend, noise, pwm
 
-CHARGE = 1.602176634e-19
 MIM_F_PER_UM2 = 1.5e-15
 F_LOW = 10.0
-PROBES = ["vc1", "vc2", "vbe1", "vq2", "cmp", "pwm", "done"]
+F_HIGH = 10e6
+CMP_MIN_WIDTH = 50e-9
+PROBES = ["vc1", "vc2", "vbe1", "vq2", "cmp", "pwm", "done", "vdda", "vddd"]
 NODES = {"vc1": "xdut.xcore.vc1", "vc2": "xdut.xcore.vc2", "vbe1": "xdut.xcore.vbe1",
-         "vq2": "xdut.xcore.xsense.vq2", "cmp": "xdut.cmp", "pwm": "pwm", "done": "done"}
+         "vq2": "xdut.xcore.xsense.vq2", "cmp": "xdut.cmp", "pwm": "pwm", "done": "done",
+         "vdda": "vdda", "vddd": "vddd"}
 
 
 def whole_run(temp, folder):
@@ -31,13 +34,15 @@ def whole_run(temp, folder):
 
 def crossing_delays(data):
     """Mean delay from each ramp crossing VBE1 to the comparator's rising edge, C1 and C2 ramps."""
-    time, half = data["time"], (data["cmp"].max() + data["cmp"].min()) / 2
-    start = pwm.first_crossing(time, data["done"])
-    rising, _ = pwm.edges(time, data["cmp"], half)
+    time = data["time"]
+    start = pwm.first_crossing(time, data["done"], data["vddd"]) + 5e-6
+    rising, falling = pwm.edges(time, data["cmp"], data["vdda"])
+    pwm.check_widths(rising, falling, start, CMP_MIN_WIDTH)
     delays = {"vc1": [], "vc2": []}
-    for edge in rising[rising > start + 5e-6]:
+    for edge in rising[rising > start]:
         before = time < edge
-        phase = "vc2" if np.interp(edge - 1e-6, time, data["pwm"]) > (data["pwm"].max() / 2) else "vc1"
+        high = np.interp(edge - 1e-6, time, data["pwm"]) > 0.5 * np.interp(edge - 1e-6, time, data["vddd"])
+        phase = "vc2" if high else "vc1"
         difference = (data[phase] - data["vbe1"])[before]
         below = np.nonzero(difference < 0)[0]
         if below.size == 0 or below[-1] + 1 >= difference.size:
@@ -66,41 +71,227 @@ def capacitance(netlist, cell, plus, minus):
     return total
 
 
-TRIP_DECK = """* noise: trip point and .noise at the locked code
+def vddd():
+    return os.environ.get("SIGNOFF_VDDD", "1.2")
+
+
+# comparator
+
+SWEEP_DECK = """* noise: comparator input swept upward at the locked code
 {header}
 .param vddd={vddd} code={code}
 {fixture}
 .control
-dc vdiff -1m 1m 1u
-let half = v(vdda)[0] / 2
-meas dc trip when v(aout)=$&half
-let gain = abs(deriv(v(aout)))
-meas dc gain_peak max gain
-let at_trip = gain
-meas dc gain_trip find at_trip at=$&trip
-print trip gain_peak gain_trip
-alter vdiff dc = $&trip
-noise v(aout) vdiff dec 20 {f_low} 10meg
-setplot noise1
-wrdata inoise.dat inoise_spectrum
+dc vdiff {start} {stop} {step}
+wrdata sweep.dat v(aout) v(cmp) v(vdda)
+{tail}
 .endc
 """
 
+NOISE_TAIL = """let step = {step}
+let half = v(vdda)[0] / 2
+meas dc trip when v(cmp)=$&half rise=1
+let before = trip - step
+print trip before
+alter vdiff dc = $&before
+op
+let aout_noise = v(aout)
+let cmp_noise = v(cmp)
+print aout_noise cmp_noise
+noise v(aout) vdiff dec 20 {f_low} {f_high}
+setplot noise1
+wrdata inoise.dat inoise_spectrum
+"""
+
+
+def trim_fixture():
+    """The trim bench less its title, vddd and control block: the comparator in its PWM state."""
+    lines = (frontend.ROOT / "benches/trim.sp").read_text().split("\n")
+    text = "\n".join(line for line in lines[1:] if not line.startswith(".param vddd"))
+    if ".control" not in text:
+        raise ValueError("benches/trim.sp has no .control block")
+    return text[:text.index(".control")]
+
+
+def sweep(code, folder, start, stop, points, tail=""):
+    step = (stop - start) / points
+    deck = SWEEP_DECK.format(header=frontend.header(), vddd=vddd(), code=int(code), fixture=trim_fixture(),
+                             start=f"{start:.9g}", stop=f"{stop:.9g}", step=f"{step:.6g}",
+                             tail=tail.format(step=f"{step:.6g}", f_low=F_LOW, f_high=F_HIGH))
+    values = frontend.run(deck, folder, "sweep")
+    table = np.loadtxt(Path(folder) / "sweep.dat", ndmin=2)
+    if table.shape[1] != 6 or table.shape[0] < points // 2:
+        raise ValueError(f"{folder}/sweep.dat: {table.shape} is not a sweep of aout, cmp and vdda")
+    return table[:, 0], table[:, 1], table[:, 3], table[:, 5], values
+
+
+def cmp_trip(vin, cmp, vdda):
+    """Input at which CMP first rises through half the supply, CMP starting low."""
+    half = 0.5 * vdda
+    if cmp[0] >= half[0]:
+        raise ValueError("CMP starts high, so the sweep does not start from the state before the edge")
+    above = np.flatnonzero(cmp >= half)
+    if above.size == 0:
+        raise ValueError(f"CMP never rises in the sweep from {vin[0]:.4g} to {vin[-1]:.4g} V")
+    k = above[0]
+    d0, d1 = cmp[k - 1] - half[k - 1], cmp[k] - half[k]
+    return vin[k - 1] - d0 * (vin[k] - vin[k - 1]) / (d1 - d0), k
+
+
+def linear_window(vin, aout, k):
+    """Inputs around the trip over which AOUT covers the middle 80 % of its move from the
+    sweep's start to its end, two points wider on each side, in whichever direction it moves."""
+    progress = (aout - aout[0]) / (aout[-1] - aout[0])
+    before = np.flatnonzero(progress[:k] <= 0.1)
+    after = np.flatnonzero(progress[k:] >= 0.9)
+    first = max((before[-1] if before.size else 0) - 2, 0)
+    last = min((k + after[0] if after.size else vin.size - 1) + 2, vin.size - 1)
+    return vin[first], vin[last]
+
+
+def gain_at(vin, aout, trip):
+    gain = np.abs(np.gradient(aout, vin))
+    return float(np.interp(trip, vin, gain)), float(gain.max())
+
 
 def amplifier_spectrum(code, folder):
-    fixture = (frontend.ROOT / "benches/trim.sp").read_text().split("\n")
-    keep = [line for line in fixture[1:] if not line.startswith(".param vddd")]
-    text = "\n".join(keep)
-    text = text[:text.index(".control")]
-    deck = TRIP_DECK.format(header=frontend.header(), vddd=os.environ.get("SIGNOFF_VDDD", "1.2"),
-                            code=int(code), fixture=text, f_low=F_LOW)
-    where = Path(folder) / "trip"
-    values = frontend.run(deck, where, "trip")
-    if not values["gain_trip"] >= 0.5 * values["gain_peak"]:
-        raise ValueError(f"gain at the trip point {values['gain_trip']:.4g} is under half its peak "
-                         f"{values['gain_peak']:.4g}, so the operating point is off the linear window")
-    spectrum = np.loadtxt(where / "inoise.dat")
-    return spectrum[:, 0], spectrum[:, 1] ** 2, values
+    """Input-referred noise of the comparator just before CMP rises, at the locked code.
+
+    A coarse sweep finds the edge and the amplifier's linear window, and a fine sweep over that
+    window gives the trip, the gain and the point for .noise, so the resolution follows
+    whatever gain the amplifier has.
+    """
+    vin, aout, cmp, vdda, _ = sweep(code, Path(folder) / "coarse", -4e-3, 4e-3, 4000)
+    _, k = cmp_trip(vin, cmp, vdda)
+    if not abs(aout[-1] - aout[0]) > 0.5 * vdda[0]:
+        raise ValueError(f"AOUT moves by {abs(aout[-1] - aout[0]):.3g} V over the sweep, less than half the supply")
+    start, stop = linear_window(vin, aout, k)
+
+    where = Path(folder) / "fine"
+    vin, aout, cmp, vdda, values = sweep(code, where, start, stop, 800, NOISE_TAIL)
+    trip, k = cmp_trip(vin, cmp, vdda)
+    gain_trip, gain_peak = gain_at(vin, aout, trip)
+    if abs(values["trip"] - trip) > 2 * (stop - start) / 800:
+        raise ValueError(f"ngspice put the trip at {values['trip']:.6g} V, the sweep at {trip:.6g} V")
+    if not gain_trip >= 0.5 * gain_peak:
+        raise ValueError(f"gain at the trip point {gain_trip:.4g} is under half its peak "
+                         f"{gain_peak:.4g}, so the operating point is off the linear window")
+    if not values["cmp_noise"] < 0.5 * vdda[0]:
+        raise ValueError(f"the .noise operating point has CMP at {values['cmp_noise']:.3g} V, past the edge")
+    aout_before = float(np.interp(values["before"], vin, aout))
+    if abs(values["aout_noise"] - aout_before) > 0.05:
+        raise ValueError(f"the .noise operating point has AOUT at {values['aout_noise']:.4g} V, "
+                         f"the sweep {aout_before:.4g} V there")
+    spectrum = np.loadtxt(where / "inoise.dat", ndmin=2)
+    return spectrum[:, 0], spectrum[:, 1] ** 2, {"trip": trip, "gain_trip": gain_trip,
+                                                 "gain_peak": gain_peak, "aout_trip": values["aout_noise"]}
+
+
+# bias and sense devices in each phase
+
+PHASE_DECK = """* noise: bias and sense devices in {name}
+{header}
+.param vddd={vddd} code={code}
+
+vsupa vdda_src 0 {{vdd}}
+rsupa vdda_src vdda 10
+
+* the bench reference, which also serves as the .noise input
+iref iref 0 dc 100n ac 1
+rref iref 0 100meg
+cref iref 0 1p
+
+{core}
+
+* IB3's output current, read as a voltage across a 1 ohm transresistance
+vsense ib3_out ib3 0
+hsense ib3_noise 0 vsense 1
+
+* The ramp node sits at its crossing (VBE1) for the operating point alone. The inductor
+* carries IB3's DC current as the ramp would, and is open at every frequency integrated.
+ehold ramp_hold {hold_ref} vbe1 {hold_ref} 1
+lhold ramp_hold {ramp} 1g
+
+* logic inputs through 1 kohm, and the logic's input pin on CMP
+.param bit0='code - 2*floor(code/2)' bit1='floor(code/2) - 2*floor(code/4)' bit2='floor(code/4) - 2*floor(code/8)'
+.param bit3='floor(code/8) - 2*floor(code/16)' bit4='floor(code/16) - 2*floor(code/32)' bit5='floor(code/32)'
+vp p_src 0 {p_level}
+rp p_src p 1k
+vdone done_src 0 {{vddd}}
+rdone done_src done 1k
+vpre pre_src 0 0
+rpre pre_src pre 1k
+vtr0 tr0 0 {{bit0*vddd}}
+rtr0 tr0 trim0 1k
+vtr1 tr1 0 {{bit1*vddd}}
+rtr1 tr1 trim1 1k
+vtr2 tr2 0 {{bit2*vddd}}
+rtr2 tr2 trim2 1k
+vtr3 tr3 0 {{bit3*vddd}}
+rtr3 tr3 trim3 1k
+vtr4 tr4 0 {{bit4*vddd}}
+rtr4 tr4 trim4 1k
+vtr5 tr5 0 {{bit5*vddd}}
+rtr5 tr5 trim5 1k
+ccmp cmp 0 10f
+
+.nodeset v(cmp)=0 v(aout)={{vdd}}
+
+.control
+op
+let ib3_a = i(vsense)
+let ramp_v = v({ramp})
+let vbe1_v = v(vbe1)
+let vq2_v = v(xsense.vq2)
+print ib3_a ramp_v vbe1_v vq2_v
+noise {output} iref dec 20 {f_low} {f_high}
+setplot noise1
+wrdata node.dat onoise_spectrum
+noise v(ib3_noise) iref dec 20 {f_low} {f_high}
+setplot noise3
+wrdata ib3.dat onoise_spectrum
+.endc
+"""
+
+PHASES = {
+    "t1": {"p_level": "0", "ramp": "vc1", "hold_ref": "0", "output": "v(vbe1)"},
+    "t2": {"p_level": "{vddd}", "ramp": "vc2", "hold_ref": "xsense.vq2", "output": "v(xsense.vq2, vbe1)"},
+}
+
+
+def core_body():
+    """The analog core's instances at the top level, VSSA on ground and IB3 opened for a sense source."""
+    text = frontend.flat(frontend.ROOT / "top/lortherm_pwm_core.spice")
+    body = re.search(r"(?ims)^\.subckt\s+lortherm_pwm_core\b[^\n]*\n(.*?)^\.ends", text)
+    if not body:
+        raise ValueError("top/lortherm_pwm_core.spice has no .subckt lortherm_pwm_core")
+    lines = re.sub(r"(?i)\bVSSA\b", "0", body[1]).split("\n")
+    bias = [index for index, line in enumerate(lines) if re.match(r"(?i)xbias\s", line)]
+    if len(bias) != 1 or len(re.findall(r"(?i)\bIB3\b", lines[bias[0]])) != 1:
+        raise ValueError("the core has no single xbias line with one IB3 node")
+    lines[bias[0]] = re.sub(r"(?i)\bIB3\b", "ib3_out", lines[bias[0]])
+    return "\n".join(lines)
+
+
+def phase_spectra(code, folder, phase):
+    """.noise of the real bias and sense devices with the switches of phase t1 or t2."""
+    settings = PHASES[phase]
+    deck = PHASE_DECK.format(name=phase, header=frontend.header(), vddd=vddd(), code=int(code),
+                             core=core_body(), f_low=F_LOW, f_high=F_HIGH,
+                             p_level=settings["p_level"], ramp=settings["ramp"],
+                             hold_ref=settings["hold_ref"], output=settings["output"])
+    where = Path(folder) / phase
+    values = frontend.run(deck, where, phase)
+    if not abs(values["ramp_v"] - values["vbe1_v"]) < 1e-3:
+        raise ValueError(f"{phase}: the ramp node sits at {values['ramp_v']:.4g} V, VBE1 at {values['vbe1_v']:.4g} V")
+    current = abs(values["ib3_a"])
+    if not 20e-9 < current < 500e-9:
+        raise ValueError(f"{phase}: IB3 is {current:.4g} A at the operating point")
+    node = np.loadtxt(where / "node.dat", ndmin=2)
+    ib3 = np.loadtxt(where / "ib3.dat", ndmin=2)
+    if node.shape != ib3.shape or node.shape[0] < 20:
+        raise ValueError(f"{phase}: the .noise spectra are incomplete")
+    return node[:, 0], node[:, 1] ** 2, ib3[:, 1] ** 2, current, values
 
 
 def main():
@@ -110,45 +301,43 @@ def main():
 
     hot, hot_values = whole_run(temp, folder)
     cool, _ = whole_run(temp - 25, folder)
-    hot_pwm = pwm.measure(hot["time"], hot["pwm"], hot["done"], 8)
-    cool_pwm = pwm.measure(cool["time"], cool["pwm"], cool["done"], 8)
+    hot_pwm = pwm.measure(hot["time"], hot["pwm"], hot["vddd"], hot["done"], 8)
+    cool_pwm = pwm.measure(cool["time"], cool["pwm"], cool["vddd"], cool["done"], 8)
     d = hot_pwm["d_pct"] / 100
     dd_dt = (hot_pwm["d_pct"] - cool_pwm["d_pct"]) / 100 / 25
-    period = hot_pwm["period_us"] * 1e-6
-    t1, t2 = hot_pwm["t1_us"] * 1e-6, hot_pwm["t2_us"] * 1e-6
     end = hot["time"] > hot["time"][-1] - 20e-6
     vbe1 = float(np.mean(hot["vbe1"][end]))
-    dvbe = vbe1 - float(np.mean(hot["vq2"][end]))
     td1, td2 = crossing_delays(hot)
+    timing = {"d": d, "dvbe": vbe1 - float(np.mean(hot["vq2"][end])), "vbe1": vbe1, "dd_dt": dd_dt,
+              "period": hot_pwm["period_us"] * 1e-6, "t1": hot_pwm["t1_us"] * 1e-6,
+              "t2": hot_pwm["t2_us"] * 1e-6, "td1": td1, "td2": td2}
+    caps = {"c1": capacitance(netlist, "sense", "VC1", "VSSA"), "c2": capacitance(netlist, "sense", "VC2", "VQ2")}
 
-    c1 = capacitance(netlist, "sense", "VC1", "VSSA")
-    c2 = capacitance(netlist, "sense", "VC2", "VQ2")
-    c_vbe1 = capacitance(netlist, "sense", "VBE1", "VSSA")
-    c_vq2 = capacitance(netlist, "sense", "VQ2", "VSSA")
-    ib3 = c1 * vbe1 / (t1 - td1)
+    code = hot_values["trim_code"]
+    f, amplifier, trip = amplifier_spectrum(code, folder)
+    f1, node1, ib3_t1, current_t1, _ = phase_spectra(code, folder, "t1")
+    f2, node2, ib3_t2, current_t2, _ = phase_spectra(code, folder, "t2")
+    if not np.allclose(f1, f2, rtol=1e-9):
+        raise ValueError("the two phases' .noise sweeps differ in frequency")
 
-    f, psd, trip = amplifier_spectrum(hot_values["trim_code"], folder)
-    amplifier = noise.band_rms(f, psd, 1 / period, 1 / (2 * td2))
-    slow = noise.band_rms(f, psd, F_LOW, 1 / period)
+    # IB3 charges both ramps, so its noise is one process; the larger phase spectrum stands for it
+    ib3 = (f1, np.maximum(ib3_t1, ib3_t2), 0.5 * (current_t1 + current_t2))
+    terms = noise.crossing_terms(timing, (f, amplifier), (f1, node1), (f2, node2), ib3, caps, temp, F_LOW)
+    result = noise.per_period(terms)
 
-    # weak-inversion mirror: shot noise of the output device and of the reference
-    s_ib3 = 4 * CHARGE * ib3
-    node = lambda c: math.sqrt(noise.BOLTZMANN * (temp + 273.15) / (2 * c))
-    result = noise.per_period({
-        "d": d, "dvbe": dvbe, "vbe1": vbe1, "dd_dt": dd_dt,
-        "c2": {"amplifier": amplifier, "ktc2": noise.ktc_v(c2, temp), "ib3_charge": noise.charge_noise_v(s_ib3, t2, c2),
-               "vbe1_node": node(c_vbe1), "q2_node": node(c_vq2)},
-        "c1": {"amplifier": amplifier, "ktc1": noise.ktc_v(c1, temp), "ib3_charge": noise.charge_noise_v(s_ib3, t1, c1),
-               "vbe1_node": node(c_vbe1)},
-        "slow": {"amplifier": slow},
-    })
     print(f"td1_us = {td1 * 1e6:.4f}")
     print(f"td2_us = {td2 * 1e6:.4f}")
-    print(f"trip_code = {hot_values['trim_code']:g}")
+    print(f"trip_code = {code:g}")
+    print(f"trip_uv = {trip['trip'] * 1e6:.3f}")
+    print(f"aout_trip_v = {trip['aout_trip']:.4f}")
     print(f"gain_trip = {trip['gain_trip']:.5g}")
+    print(f"gain_peak = {trip['gain_peak']:.5g}")
+    print(f"ib3_na = {ib3[2] * 1e9:.3f}")
+    print(f"ib3_noise_t1_fa_rthz = {math.sqrt(noise.band_rms(f1, ib3_t1, 1e3, 1e5) ** 2 / 99e3) * 1e15:.4g}")
+    print(f"ib3_noise_t2_fa_rthz = {math.sqrt(noise.band_rms(f2, ib3_t2, 1e3, 1e5) ** 2 / 99e3) * 1e15:.4g}")
     print(f"dd_dt_pp_per_c = {dd_dt * 100:.5f}")
-    for group, terms in result.referred.items():
-        for name, value in terms.items():
+    for group, values in result.referred.items():
+        for name, value in values.items():
             print(f"{group}_{name}_uv = {value * 1e6:.3f}")
     print(f"v_total_uv = {result.v_total * 1e6:.3f}")
     print(f"temp_noise_c = {result.temp_noise_c:.5f}")

@@ -1,15 +1,15 @@
-"""make typ: D, the locked trim code and the supply current at typical, each with its run."""
+"""make typ and make noise: the figures of one bench each, with the run that made them."""
 
 import re
 import subprocess
 import sys
 
 
-def bench(config, name):
-    """The figures that 'signoff sim' prints for one bench at the typical corner."""
-    done = subprocess.run(["signoff", "sim", config, name, "--corner", "tt"], capture_output=True, text=True)
+def bench(config, name, corner="tt"):
+    """The figures that 'signoff sim' prints for one bench at one corner."""
+    done = subprocess.run(["signoff", "sim", config, name, "--corner", corner], capture_output=True, text=True)
     text = done.stdout + done.stderr
-    line = re.search(rf"(?m)^{name} tt: (.*)$", text)
+    line = re.search(rf"(?m)^{name} {corner}\b[^:\n]*: (.*)$", text)
     if not line:
         raise RuntimeError(f"signoff sim printed no line for bench {name}:\n{text}")
     figures = {}
@@ -35,9 +35,25 @@ def main(config):
     return 0
 
 
+def noise(config):
+    """make noise: the per-period temperature noise and its terms, labelled as the estimate it is."""
+    figures, _ = bench(config, "noise", "slow")
+    if "temp_noise_c" not in figures:
+        raise RuntimeError("the noise bench gave no temp_noise_c")
+    print(f"temperature noise = {figures['temp_noise_c']:.4f} C rms per period, an estimate from .noise "
+          f"plus sampled kT/C (noise bench, slow corner at 125 C, schematic netlists)")
+    print(f"total at the C2 crossing = {figures['v_total_uv']:.1f} uV rms, terms referred to that crossing:")
+    for key, value in figures.items():
+        if key.endswith("_uv") and key != "v_total_uv":
+            print(f"  {key[:-3]:<20} {value:8.2f} uV")
+    return 0
+
+
 if __name__ == "__main__":
+    arguments = [word for word in sys.argv[1:] if word != "--noise"]
+    config = arguments[0] if arguments else "signoff/lortherm-pwm.toml"
     try:
-        sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "signoff/lortherm-pwm.toml"))
+        sys.exit(noise(config) if "--noise" in sys.argv[1:] else main(config))
     except RuntimeError as error:
         print(f"make typ: {error}", file=sys.stderr)
         sys.exit(1)

@@ -77,7 +77,8 @@ def ramps(td1, td2, periods=6):
         cmp[(time >= c2_end) & (time < c2_end + 0.3e-6)] = 1.2
         edge = c2_end
     done = np.where(time > 5e-6, 1.2, 0.0)
-    return {"time": time, "vc1": vc1, "vc2": vc2, "vbe1": np.full_like(time, 0.6), "cmp": cmp, "pwm": pwm, "done": done}
+    return {"time": time, "vc1": vc1, "vc2": vc2, "vbe1": np.full_like(time, 0.6), "cmp": cmp, "pwm": pwm,
+            "done": done, "vdda": np.full_like(time, 1.2), "vddd": np.full_like(time, 1.2)}
 
 
 def test_crossing_delays_known_answer_both_orders():
@@ -92,3 +93,56 @@ def test_crossing_delays_known_answer_both_orders():
 def test_crossing_delays_need_enough_edges():
     with pytest.raises(ValueError):
         noise_bench.crossing_delays(ramps(0.4e-6, 1.5e-6, periods=2))
+
+
+def test_crossing_delays_reject_a_comparator_glitch():
+    data = ramps(0.4e-6, 1.5e-6)
+    data["cmp"][(data["time"] >= 110e-6) & (data["time"] < 110.01e-6)] = 1.2
+    with pytest.raises(ValueError, match="glitch"):
+        noise_bench.crossing_delays(data)
+
+
+def test_crossing_delays_take_thresholds_from_the_supplies():
+    # CMP swinging to 0.5 V never reaches 0.6 of a 1.2 V VDDA, whatever its own extremes
+    data = ramps(0.4e-6, 1.5e-6)
+    data["cmp"] *= 0.5 / 1.2
+    with pytest.raises(ValueError, match="too few ramp crossings"):
+        noise_bench.crossing_delays(data)
+    data["vdda"][:] = 0.8
+    assert noise_bench.crossing_delays(data)[1] == pytest.approx(1.5e-6, abs=2e-8)
+
+
+# trip point and gain of the comparator's sweep
+
+def transfer(gain, trip, polarity=-1, step=1e-6):
+    """AOUT as a tanh of the input with the given small-signal gain at its centre, CMP rising
+    once AOUT has gone 40 % of the way from its start (the Schmitt's far threshold)."""
+    vin = np.arange(-400e-6, 400e-6 + step / 2, step)
+    swing = 1.2
+    aout = 0.6 + polarity * 0.5 * swing * np.tanh(2 * gain * (vin - trip) / swing)
+    cmp = np.where((aout - aout[0]) / (aout[-1] - aout[0]) >= 0.4, 1.2, 0.0)
+    return vin, aout, cmp, np.full_like(vin, 1.2)
+
+
+@pytest.mark.parametrize("polarity", [-1, 1])
+def test_trip_and_gain_known_answer(polarity):
+    vin, aout, cmp, vdda = transfer(2e4, 50e-6, polarity)
+    trip, k = noise_bench.cmp_trip(vin, cmp, vdda)
+    # 40 % of the way is tanh = -0.2 of the move, atanh(0.2) * 0.6 V / 2e4 before the centre,
+    # where the gain is 0.96 of its peak
+    centre_offset = np.arctanh(0.2) * 0.6 / 2e4
+    assert trip == pytest.approx(50e-6 - centre_offset, abs=1.1e-6)
+    gain_trip, gain_peak = noise_bench.gain_at(vin, aout, trip)
+    assert gain_peak == pytest.approx(2e4, rel=0.01)
+    assert gain_trip == pytest.approx(2e4 * (1 - 0.2 ** 2), rel=0.05)
+    start, stop = noise_bench.linear_window(vin, aout, k)
+    assert start < trip < stop
+    assert stop - start < 200e-6
+
+
+def test_trip_needs_cmp_low_then_rising():
+    vin, aout, cmp, vdda = transfer(2e4, 50e-6)
+    with pytest.raises(ValueError, match="starts high"):
+        noise_bench.cmp_trip(vin, 1.2 - cmp, vdda)
+    with pytest.raises(ValueError, match="never rises"):
+        noise_bench.cmp_trip(vin, np.zeros_like(cmp), vdda)

@@ -73,21 +73,116 @@ def test_ktc():
     assert abs(noise.ktc_v(1e-12, 327.15) - noise.ktc_v(1e-12, 27.0) * math.sqrt(2)) < 1e-15
 
 
-def test_charge_noise():
-    # 2qI for 100 nA is 3.2e-26 A^2/Hz; over 25 us on 33 pF: sqrt(4e-31) / 33e-12 = 19.17 uV
-    assert abs(noise.charge_noise_v(3.2e-26, 25e-6, 33e-12) - math.sqrt(4e-31) / 33e-12) < 1e-15
-
-
 @pytest.mark.parametrize("call", [
     lambda: noise.ktc_v(0, 27),
     lambda: noise.ktc_v(1e-12, -300),
-    lambda: noise.charge_noise_v(-1e-26, 25e-6, 33e-12),
-    lambda: noise.charge_noise_v(1e-26, 0, 33e-12),
-    lambda: noise.charge_noise_v(1e-26, 25e-6, 0),
 ])
-def test_small_sources_bad_input_raise(call):
+def test_ktc_bad_input_raises(call):
     with pytest.raises(ValueError):
         call()
+
+
+# charge that IB3's noise adds over the ramps; 2qI for 100 nA is 3.2e-26 A^2/Hz
+
+def test_ramp_charge_white_one_window():
+    # sqrt(S L / 2) / (I L) = sqrt(4e-31) / 2.5e-12 = 2.530e-4 for L = 25 us
+    got = noise.ramp_charge_noise(F, np.full_like(F, 3.2e-26), 1e-7, [(0.0, 25e-6, 1.0)])
+    assert abs(got - math.sqrt(4e-31) / 2.5e-12) < 1e-3 * got
+
+
+@pytest.mark.parametrize("weights", [(0.3, -0.2), (-0.2, 0.3)])
+def test_ramp_charge_white_two_windows_both_orders(weights):
+    # disjoint windows of 15 and 25 us are independent under white noise
+    windows = [(0.0, 15e-6, weights[0]), (17e-6, 25e-6, weights[1])]
+    got = noise.ramp_charge_noise(F, np.full_like(F, 3.2e-26), 1e-7, windows)
+    want = math.sqrt(sum(weight ** 2 * 3.2e-26 / (2 * 1e-14 * length) for _, length, weight in windows))
+    assert abs(got - want) < 1e-3 * want
+
+
+def test_ramp_charge_slow_noise_cancels_between_ramps():
+    # noise far below 1/T moves both ramps alike, so opposite weights leave a twentieth of it
+    slow = 1e-20 / F ** 2
+    one = noise.ramp_charge_noise(F, slow, 1e-7, [(0.0, 20e-6, 1.0)])
+    both = noise.ramp_charge_noise(F, slow, 1e-7, [(0.0, 20e-6, 1.0), (20e-6, 20e-6, -1.0)])
+    assert abs(one - math.sqrt(1e-20 / 10) / 1e-7) < 0.05 * one
+    assert both < 0.1 * one
+
+
+def test_ramp_charge_scales_with_current():
+    windows = [(0.0, 15e-6, 0.3), (17e-6, 25e-6, -0.2)]
+    base = noise.ramp_charge_noise(F, np.full_like(F, 3.2e-26), 1e-7, windows)
+    assert abs(noise.ramp_charge_noise(F, np.full_like(F, 3.2e-26), 2e-7, windows) - base / 2) < 1e-9 * base
+
+
+@pytest.mark.parametrize("f, s_i, current, windows", [
+    (F, np.full_like(F, -1e-26), 1e-7, [(0.0, 1e-5, 1.0)]),
+    (F, np.full_like(F, 1e-26), 0.0, [(0.0, 1e-5, 1.0)]),
+    (F, np.full_like(F, 1e-26), 1e-7, [(0.0, 0.0, 1.0)]),
+    (F, np.full_like(F, 1e-26), 1e-7, []),
+    (F[::-1], np.full_like(F, 1e-26), 1e-7, [(0.0, 1e-5, 1.0)]),
+    (F, np.full(5, 1e-26), 1e-7, [(0.0, 1e-5, 1.0)]),
+    (F, np.where(F > 1e3, np.nan, 1e-26), 1e-7, [(0.0, 1e-5, 1.0)]),
+])
+def test_ramp_charge_bad_input_raises(f, s_i, current, windows):
+    with pytest.raises(ValueError):
+        noise.ramp_charge_noise(f, s_i, current, windows)
+
+
+# the terms of one period from flat spectra; T = 40 us, so 1/T = 25 kHz
+
+TIMING = {"d": 0.6, "dvbe": 0.072, "vbe1": 0.45, "dd_dt": 0.0014, "period": 40e-6, "t1": 16e-6,
+          "t2": 24e-6, "td1": 0.5e-6, "td2": 1.25e-6}
+CAPS = {"c1": 3e-12, "c2": 33e-12}
+
+
+def flat_terms(timing=TIMING):
+    flat = lambda value: (F, np.full_like(F, value))
+    return noise.crossing_terms(timing, flat(1e-15), flat(2e-16), flat(4e-16),
+                                (F, np.full_like(F, 3.2e-26), 1e-7), CAPS, 125.0, 10.0)
+
+
+def test_each_crossing_takes_its_own_band():
+    # c1 up to 1/(2 td1) = 1 MHz, c2 up to 1/(2 td2) = 400 kHz
+    terms = flat_terms()
+    assert terms["c1"]["amplifier"] == pytest.approx(math.sqrt(1e-15 * (1e6 - 25e3)), rel=1e-9)
+    assert terms["c2"]["amplifier"] == pytest.approx(math.sqrt(1e-15 * (4e5 - 25e3)), rel=1e-9)
+    assert terms["slow"]["amplifier"] == pytest.approx(math.sqrt(1e-15 * (25e3 - 10)), rel=1e-9)
+    assert terms["c1"]["node"] == pytest.approx(math.sqrt(2e-16 * (1e6 - 10)), rel=1e-9)
+    assert terms["c2"]["node"] == pytest.approx(math.sqrt(4e-16 * (4e5 - 10)), rel=1e-9)
+
+
+def test_crossing_bands_follow_their_delays_in_both_orders():
+    swapped = flat_terms(dict(TIMING, td1=1.25e-6, td2=0.5e-6))
+    assert swapped["c1"]["amplifier"] == pytest.approx(math.sqrt(1e-15 * (4e5 - 25e3)), rel=1e-9)
+    assert swapped["c2"]["amplifier"] == pytest.approx(math.sqrt(1e-15 * (1e6 - 25e3)), rel=1e-9)
+
+
+def test_ktc_terms_and_ib3_over_both_ramps():
+    terms = flat_terms()
+    assert terms["c2"]["ktc2"] == pytest.approx(noise.ktc_v(33e-12, 125.0))
+    assert terms["c1"]["ktc1"] == pytest.approx(noise.ktc_v(3e-12, 125.0))
+
+    # ramps of 15.5 and 22.75 us weighted t2 r1 / T^2 and -t1 r2 / T^2, then referred to the
+    # C2 crossing by dVBE / (D (1 - D)) = 0.3 V
+    ramp1, ramp2 = 15.5e-6, 22.75e-6
+    weights = (24e-6 * ramp1 / 1.6e-9, -16e-6 * ramp2 / 1.6e-9)
+    sigma_d = math.sqrt(sum(weight ** 2 * 3.2e-26 / (2 * 1e-14 * ramp)
+                            for weight, ramp in zip(weights, (ramp1, ramp2))))
+    assert terms["c2"]["ib3_ramps"] == pytest.approx(0.3 * sigma_d, rel=2e-3)
+    assert "ib3_ramps" not in terms["c1"]
+
+
+def test_terms_feed_the_sum():
+    result = noise.per_period(flat_terms())
+    assert set(result.referred["c2"]) == {"amplifier", "node", "ktc2", "ib3_ramps"}
+    assert set(result.referred["c1"]) == {"amplifier", "node", "ktc1"}
+    assert result.temp_noise_c > 0
+
+
+@pytest.mark.parametrize("change", [{"td1": 16e-6}, {"td2": 0.0}, {"period": 0.0}])
+def test_crossing_terms_bad_timing_raises(change):
+    with pytest.raises(ValueError):
+        flat_terms(dict(TIMING, **change))
 
 
 # sensitivities against D = t2 / (t1 + t2) with t1 = C1 VBE1 / I and t2 = C2 dVBE / I

@@ -14,6 +14,12 @@ starts low (t1) and every period runs from a rising edge to the next one.
 |---|---|---|
 | typical.dat | 9, t1 16.5 to 19.5 us, t2 21.3 to 25 us | command line, per-period D |
 | short.dat | 5 | truncation (`--periods 8` must fail and report 5) |
+| overshoot.dat | 11 of 40 us, five at D = 55 % then six at 45 %, 1.14 V supply, 5 ns to 2.4 V on every rising edge | thresholds from the supply column |
+| glitch.dat | 11 at D = 55 % on 1.2 V, with a 5 ns full-swing spike inside a t1 | glitch rejection |
+| stuck.dat | none, P held at 0 V with 1 uV of seeded noise | stuck-line rejection |
+
+The last three have a third vector, the supply (wrdata `v(p) v(done) v(vddd)`), so six columns.
+The tests build the same waveforms in the other order and with other glitch widths in memory.
 
 The files with errors (empty, garbled, NaN, time out of order) are derived from `typical.dat`
 inside the tests.
