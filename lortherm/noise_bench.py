@@ -72,7 +72,10 @@ def capacitance(netlist, cell, plus, minus):
 
 
 def vddd():
-    return os.environ.get("SIGNOFF_VDDD", "1.2")
+    try:
+        return os.environ["SIGNOFF_VDDD"]
+    except KeyError:
+        raise frontend.SimulationError("SIGNOFF_VDDD is not set: run this bench through signoff") from None
 
 
 # comparator
@@ -84,16 +87,15 @@ SWEEP_DECK = """* noise: comparator input swept upward at the locked code
 .control
 dc vdiff {start} {stop} {step}
 wrdata sweep.dat v(aout) v(cmp) v(vdda)
-{tail}
 .endc
 """
 
-NOISE_TAIL = """let step = {step}
-let half = v(vdda)[0] / 2
-meas dc trip when v(cmp)=$&half rise=1
-let before = trip - step
-print trip before
-alter vdiff dc = $&before
+NOISE_DECK = """* noise: comparator just before CMP rises, at the locked code
+{header}
+.param vddd={vddd} code={code}
+{fixture}
+.control
+alter vdiff dc = {vin}
 op
 let aout_noise = v(aout)
 let cmp_noise = v(cmp)
@@ -101,28 +103,35 @@ print aout_noise cmp_noise
 noise v(aout) vdiff dec 20 {f_low} {f_high}
 setplot noise1
 wrdata inoise.dat inoise_spectrum
+.endc
 """
 
 
-def trim_fixture():
-    """The trim bench less its title, vddd and control block: the comparator in its PWM state."""
+def trim_fixture(nodeset=None):
+    """The trim bench less its title, vddd and control block: the comparator in its PWM state.
+    A nodeset given as {node: volts} replaces the bench's own."""
     lines = (frontend.ROOT / "benches/trim.sp").read_text().split("\n")
-    text = "\n".join(line for line in lines[1:] if not line.startswith(".param vddd"))
-    if ".control" not in text:
+    lines = [line for line in lines[1:] if not line.startswith(".param vddd")]
+    if ".control" not in lines:
         raise ValueError("benches/trim.sp has no .control block")
-    return text[:text.index(".control")]
+    lines = lines[:lines.index(".control")]
+    if nodeset:
+        lines = [line for line in lines if not line.lower().startswith(".nodeset")]
+        lines.append(".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in nodeset.items()))
+    return "\n".join(lines) + "\n"
 
 
-def sweep(code, folder, start, stop, points, tail=""):
+def sweep(code, folder, start, stop, points):
+    """AOUT, CMP and VDDA over an upward .dc sweep of the input; a sweep that stops short fails."""
     step = (stop - start) / points
     deck = SWEEP_DECK.format(header=frontend.header(), vddd=vddd(), code=int(code), fixture=trim_fixture(),
-                             start=f"{start:.9g}", stop=f"{stop:.9g}", step=f"{step:.6g}",
-                             tail=tail.format(step=f"{step:.6g}", f_low=F_LOW, f_high=F_HIGH))
-    values = frontend.run(deck, folder, "sweep")
+                             start=f"{start:.9g}", stop=f"{stop:.9g}", step=f"{step:.6g}")
+    frontend.run(deck, folder, "sweep")
     table = np.loadtxt(Path(folder) / "sweep.dat", ndmin=2)
-    if table.shape[1] != 6 or table.shape[0] < points // 2:
-        raise ValueError(f"{folder}/sweep.dat: {table.shape} is not a sweep of aout, cmp and vdda")
-    return table[:, 0], table[:, 1], table[:, 3], table[:, 5], values
+    if table.shape[1] != 6 or table.shape[0] < points or abs(table[-1, 0] - stop) > step:
+        raise ValueError(f"{folder}/sweep.dat: the sweep from {start:.4g} to {stop:.4g} V stopped at "
+                         f"{table[-1, 0]:.4g} V after {table.shape[0]} points")
+    return table[:, 0], table[:, 1], table[:, 3], table[:, 5]
 
 
 def cmp_trip(vin, cmp, vdda):
@@ -149,42 +158,55 @@ def linear_window(vin, aout, k):
     return vin[first], vin[last]
 
 
-def gain_at(vin, aout, trip):
-    gain = np.abs(np.gradient(aout, vin))
-    return float(np.interp(trip, vin, gain)), float(gain.max())
+def gain(vin, aout):
+    return np.abs(np.gradient(aout, vin))
 
 
 def amplifier_spectrum(code, folder):
     """Input-referred noise of the comparator just before CMP rises, at the locked code.
 
-    A coarse sweep finds the edge and the amplifier's linear window, and a fine sweep over that
-    window gives the trip, the gain and the point for .noise, so the resolution follows
-    whatever gain the amplifier has.
+    A coarse sweep through the Schmitt's snap finds the trip and the amplifier's linear window.
+    A fine sweep then runs from the window's start to the last coarse point before the snap,
+    so that its resolution follows whatever gain the amplifier has. A fine sweep through the
+    snap itself stopped ngspice in one run.
     """
-    vin, aout, cmp, vdda, _ = sweep(code, Path(folder) / "coarse", -4e-3, 4e-3, 4000)
-    _, k = cmp_trip(vin, cmp, vdda)
+    vin, aout, cmp, vdda = sweep(code, Path(folder) / "coarse", -4e-3, 4e-3, 4000)
+    trip, k = cmp_trip(vin, cmp, vdda)
     if not abs(aout[-1] - aout[0]) > 0.5 * vdda[0]:
         raise ValueError(f"AOUT moves by {abs(aout[-1] - aout[0]):.3g} V over the sweep, less than half the supply")
     start, stop = linear_window(vin, aout, k)
+    stop = vin[k - 1]
+    coarse_peak = float(gain(vin, aout)[:min(k + 20, vin.size)].max())
 
-    where = Path(folder) / "fine"
-    vin, aout, cmp, vdda, values = sweep(code, where, start, stop, 800, NOISE_TAIL)
-    trip, k = cmp_trip(vin, cmp, vdda)
-    gain_trip, gain_peak = gain_at(vin, aout, trip)
-    if abs(values["trip"] - trip) > 2 * (stop - start) / 800:
-        raise ValueError(f"ngspice put the trip at {values['trip']:.6g} V, the sweep at {trip:.6g} V")
+    fine_vin, fine_aout, fine_cmp, fine_vdda = sweep(code, Path(folder) / "fine", start, stop, 800)
+    if np.any(fine_cmp >= 0.5 * fine_vdda):
+        raise ValueError("CMP rose in the fine sweep, before the coarse sweep's trip")
+    fine_gain = gain(fine_vin, fine_aout)
+    gain_trip, gain_peak = float(fine_gain[-1]), max(float(fine_gain.max()), coarse_peak)
     if not gain_trip >= 0.5 * gain_peak:
         raise ValueError(f"gain at the trip point {gain_trip:.4g} is under half its peak "
                          f"{gain_peak:.4g}, so the operating point is off the linear window")
-    if not values["cmp_noise"] < 0.5 * vdda[0]:
-        raise ValueError(f"the .noise operating point has CMP at {values['cmp_noise']:.3g} V, past the edge")
-    aout_before = float(np.interp(values["before"], vin, aout))
-    if abs(values["aout_noise"] - aout_before) > 0.05:
-        raise ValueError(f"the .noise operating point has AOUT at {values['aout_noise']:.4g} V, "
-                         f"the sweep {aout_before:.4g} V there")
+
+    # Close to the snap the Schmitt has a second, unstable solution with CMP partly up, which an
+    # operating point can land on, so .noise runs at the last point with CMP within 1 % of VDDA
+    # of ground.
+    settled = np.flatnonzero(fine_cmp <= 0.01 * fine_vdda)
+    if settled.size == 0:
+        raise ValueError("CMP is never settled low in the fine sweep")
+    point = settled[-1]
+    where = Path(folder) / "trip"
+    fixture = trim_fixture({"aout": fine_aout[point], "cmp": fine_cmp[point]})
+    deck = NOISE_DECK.format(header=frontend.header(), vddd=vddd(), code=int(code), fixture=fixture,
+                             vin=f"{fine_vin[point]:.9g}", f_low=F_LOW, f_high=F_HIGH)
+    values = frontend.run(deck, where, "trip")
+    if (abs(values["cmp_noise"] - fine_cmp[point]) > 0.01 * fine_vdda[point]
+            or abs(values["aout_noise"] - fine_aout[point]) > 5e-3):
+        raise ValueError(f"the .noise operating point has AOUT at {values['aout_noise']:.4g} V and CMP at "
+                         f"{values['cmp_noise']:.3g} V, the sweep {fine_aout[point]:.4g} and {fine_cmp[point]:.3g} V")
     spectrum = np.loadtxt(where / "inoise.dat", ndmin=2)
-    return spectrum[:, 0], spectrum[:, 1] ** 2, {"trip": trip, "gain_trip": gain_trip,
-                                                 "gain_peak": gain_peak, "aout_trip": values["aout_noise"]}
+    return spectrum[:, 0], spectrum[:, 1] ** 2, {
+        "trip": trip, "noise_at": fine_vin[point], "gain_trip": gain_trip, "gain_peak": gain_peak,
+        "gain_noise": float(fine_gain[point]), "aout_noise": values["aout_noise"]}
 
 
 # bias and sense devices in each phase
@@ -329,8 +351,10 @@ def main():
     print(f"td2_us = {td2 * 1e6:.4f}")
     print(f"trip_code = {code:g}")
     print(f"trip_uv = {trip['trip'] * 1e6:.3f}")
-    print(f"aout_trip_v = {trip['aout_trip']:.4f}")
+    print(f"noise_at_uv = {trip['noise_at'] * 1e6:.3f}")
+    print(f"aout_noise_v = {trip['aout_noise']:.4f}")
     print(f"gain_trip = {trip['gain_trip']:.5g}")
+    print(f"gain_noise = {trip['gain_noise']:.5g}")
     print(f"gain_peak = {trip['gain_peak']:.5g}")
     print(f"ib3_na = {ib3[2] * 1e9:.3f}")
     print(f"ib3_noise_t1_fa_rthz = {math.sqrt(noise.band_rms(f1, ib3_t1, 1e3, 1e5) ** 2 / 99e3) * 1e15:.4g}")

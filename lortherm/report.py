@@ -37,9 +37,9 @@ def main(config):
 
 def noise(config):
     """make noise: the per-period temperature noise and its terms, labelled as the estimate it is."""
-    figures, _ = bench(config, "noise", "slow")
+    figures, raw = bench(config, "noise", "slow")
     if "temp_noise_c" not in figures:
-        raise RuntimeError("the noise bench gave no temp_noise_c")
+        raise RuntimeError(f"the noise bench gave no temp_noise_c ({raw[:300]})")
     print(f"temperature noise = {figures['temp_noise_c']:.4f} C rms per period, an estimate from .noise "
           f"plus sampled kT/C (noise bench, slow corner at 125 C, schematic netlists)")
     print(f"total at the C2 crossing = {figures['v_total_uv']:.1f} uV rms, terms referred to that crossing:")
@@ -55,5 +55,5 @@ if __name__ == "__main__":
     try:
         sys.exit(noise(config) if "--noise" in sys.argv[1:] else main(config))
     except RuntimeError as error:
-        print(f"make typ: {error}", file=sys.stderr)
+        print(f"make {'noise' if '--noise' in sys.argv[1:] else 'typ'}: {error}", file=sys.stderr)
         sys.exit(1)

@@ -132,7 +132,8 @@ def test_trip_and_gain_known_answer(polarity):
     # where the gain is 0.96 of its peak
     centre_offset = np.arctanh(0.2) * 0.6 / 2e4
     assert trip == pytest.approx(50e-6 - centre_offset, abs=1.1e-6)
-    gain_trip, gain_peak = noise_bench.gain_at(vin, aout, trip)
+    gain = noise_bench.gain(vin, aout)
+    gain_trip, gain_peak = np.interp(trip, vin, gain), gain.max()
     assert gain_peak == pytest.approx(2e4, rel=0.01)
     assert gain_trip == pytest.approx(2e4 * (1 - 0.2 ** 2), rel=0.05)
     start, stop = noise_bench.linear_window(vin, aout, k)
@@ -146,3 +147,27 @@ def test_trip_needs_cmp_low_then_rising():
         noise_bench.cmp_trip(vin, 1.2 - cmp, vdda)
     with pytest.raises(ValueError, match="never rises"):
         noise_bench.cmp_trip(vin, np.zeros_like(cmp), vdda)
+
+
+def test_core_body_opens_ib3_and_grounds_vssa():
+    lines = noise_bench.core_body().split("\n")
+    bias = [line for line in lines if line.lower().startswith("xbias")]
+    sense = [line for line in lines if line.lower().startswith("xsense")]
+    assert len(bias) == 1 and bias[0].split()[6] == "ib3_out"
+    assert len(sense) == 1 and "IB3" in sense[0].split()
+    assert not any("VSSA" in line for line in lines)
+    assert bias[0].split()[2] == "0"
+
+
+def test_vddd_needs_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDDD", raising=False)
+    with pytest.raises(frontend.SimulationError):
+        noise_bench.vddd()
+
+
+def test_trim_fixture_takes_a_nodeset():
+    plain = noise_bench.trim_fixture()
+    assert ".nodeset v(cmp)=0" in plain and ".control" not in plain and ".end" not in plain.split()
+    mine = noise_bench.trim_fixture({"aout": 0.36, "cmp": 0.02})
+    assert ".nodeset v(aout)=0.36 v(cmp)=0.02" in mine
+    assert mine.count(".nodeset") == 1
