@@ -44,7 +44,7 @@ def noise(config):
           f"plus sampled kT/C (noise bench, slow corner at 125 C, schematic netlists)")
     print(f"total at the C2 crossing = {figures['v_total_uv']:.1f} uV rms, terms referred to that crossing:")
     for key, value in figures.items():
-        if key.endswith("_uv") and key != "v_total_uv":
+        if key.endswith("_uv") and key.startswith(("c2_", "c1_", "slow_")):
             print(f"  {key[:-3]:<20} {value:8.2f} uV")
     return 0
 

@@ -110,7 +110,7 @@ def shaped(lows, highs, vdd=VDD, done=20e-6, tail=9e-6, overshoot=None, glitch=N
     time = time[time <= end]
     p = pwm_level(time, rises, falls, vdd)
 
-    # the overshoot sits on top of the settled edge, up to twice the supply
+    # the overshoot sits on top of the settled edge and peaks at the given level
     if overshoot:
         for rise in rises:
             p += bump(time, rise + 3 * TAU, overshoot[0], overshoot[1] - vdd)
@@ -130,7 +130,8 @@ def stuck(level, vdd=VDD, done=20e-6, end=400e-6, noise=1e-6, seed=7):
 
 # committed records with a supply column: p, done, vddd
 OVERSHOOT = {"first": 0.55, "second": 0.45, "vdd": 1.14, "overshoot": (5e-9, 2.4)}
-GLITCH = {"first": 0.55, "second": 0.55, "vdd": 1.2, "glitch": (15e-6 + 20e-6 + 3 * PERIOD + 30e-6, 5e-9)}
+# the glitch comes 30 us into the fourth period, inside its t1
+GLITCH = {"duty": 0.55, "vdd": 1.2, "glitch": (20e-6 + 15e-6 + 3 * PERIOD + 30e-6, 5e-9)}
 STUCK = {"level": 0.0, "vdd": 1.2}
 
 
@@ -154,7 +155,7 @@ def records():
     time, p, done, _ = overshoot_case(OVERSHOOT["first"], OVERSHOOT["second"], OVERSHOOT["vdd"],
                                       OVERSHOOT["overshoot"])
     yield "overshoot", time, (p, done, np.full_like(time, OVERSHOOT["vdd"]))
-    time, p, done, _ = glitch_case(*GLITCH["glitch"], GLITCH["first"], GLITCH["vdd"])
+    time, p, done, _ = glitch_case(*GLITCH["glitch"], GLITCH["duty"], GLITCH["vdd"])
     yield "glitch", time, (p, done, np.full_like(time, GLITCH["vdd"]))
     time, p, done = stuck(STUCK["level"], STUCK["vdd"])
     yield "stuck", time, (p, done, np.full_like(time, STUCK["vdd"]))
