@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/lortherm-pwm.toml
 PYTHON ?= python3
 
-.PHONY: all cells logic typ corners mc noise test pytest signoff pex model datasheet clean
+.PHONY: all cells logic typ corners mc noise crossings test pytest signoff pex model datasheet clean
 
 all: cells logic
 
@@ -35,6 +35,15 @@ mc: all
 
 noise: all
 	$(PYTHON) -m lortherm.report --noise $(CONFIG)
+
+# once per design change, outside CI: the short benches at the crossings of the ranges
+CROSSINGS := ss_hot ff_cold_low ff_wcs ss_bcs sf_27 sf_125 fs_27 fs_125
+crossings: all
+	@for corner in $(CROSSINGS); do \
+		for bench in trim offset; do \
+			signoff sim benches/crossings.toml $$bench --corner $$corner || exit 1; \
+		done; \
+	done
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,5 +1,5 @@
 * offset: calibrate, then the input offset on the VC2 path at the locked code and at mid-scale
-.param vddd=1.2 trst=5u ovr=0 code=32
+.param trst=5u ovr=0 code=32
 .param rovr='ovr > 0.5 ? 10 : 1e12'
 
 vsupa vdda_src 0 {vdd}
@@ -14,7 +14,7 @@ cref iref 0 1p
 * Q1 stands in for the sense block, so VBE1 is real and biased by IB1
 xbias vdda 0 iref vbe1 ib2 ib3 vbpc vbn vbd bias
 xq1 vbe1 vbe1 0 0 npn13G2 Nx=1
-cvbe1 vbe1 0 6p
+xcvbe1 vbe1 0 cap_cmim w=63.2u l=63.2u
 rib2 ib2 0 1meg
 rib3 ib3 0 1meg
 

@@ -1,5 +1,5 @@
 * trim: reach of the trim DAC, trip points (CMP rising) at codes 0, 31, 32 and 63
-.param vddd=1.2 code=0 vdiff=0
+.param code=0 vdiff=0
 
 vsupa vdda_src 0 {vdd}
 rsupa vdda_src vdda 10
@@ -11,7 +11,7 @@ cref iref 0 1p
 * Q1 stands in for the sense block, so VBE1 is real and biased by IB1
 xbias vdda 0 iref vbe1 ib2 ib3 vbpc vbn vbd bias
 xq1 vbe1 vbe1 0 0 npn13G2 Nx=1
-cvbe1 vbe1 0 6p
+xcvbe1 vbe1 0 cap_cmim w=63.2u l=63.2u
 rib2 ib2 0 1meg
 rib3 ib3 0 1meg
 
@@ -51,11 +51,6 @@ rtr4 tr4 trim4 1k
 vtr5 tr5 0 {bit5*vddd}
 rtr5 tr5 trim5 1k
 
-* The gain of 1e5 and more makes Newton miss the default 1 uV node tolerance near the
-* trip, and a point that fails restarts from scratch in the hysteresis band. 10 uV still
-* resolves the input, which the source sets exactly.
-.option vntol=10u
-
 * Sweeps start far below the trip: AOUT high, CMP low
 .nodeset v(cmp)=0 v(aout)={vdd}
 
@@ -63,8 +58,7 @@ rtr5 tr5 trim5 1k
 let trips = vector(4)
 let n = 0
 let vdd_logic = 0
-* The code is changed on the sources, not by reset, so that each sweep's operating point
-* starts from the last solution. From scratch, the one at code 63 needs the transient fallback.
+* The code is set on the sources, so the netlist is parsed once
 foreach c 0 31 32 63
   let code = $c
   let level = vector(6)

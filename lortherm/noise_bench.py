@@ -108,10 +108,10 @@ wrdata inoise.dat inoise_spectrum
 
 
 def trim_fixture(nodeset=None):
-    """The trim bench less its title, vddd and control block: the comparator in its PWM state.
+    """The trim bench less its title, code parameter and control block: the comparator in its PWM state.
     A nodeset given as {node: volts} replaces the bench's own."""
     lines = (frontend.ROOT / "benches/trim.sp").read_text().split("\n")
-    lines = [line for line in lines[1:] if not line.startswith(".param vddd")]
+    lines = [line for line in lines[1:] if not line.startswith(".param code")]
     if ".control" not in lines:
         raise ValueError("benches/trim.sp has no .control block")
     lines = lines[:lines.index(".control")]
