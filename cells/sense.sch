@@ -191,3 +191,15 @@ C {capa.sym} 1040 2080 0 0 {name=CW4 m=1 value=30f footprint=1206 device="cerami
 C {lab_pin.sym} 1040 2050 0 0 {name=l_CW4_p sig_type=std_logic lab=VQ2}
 C {lab_pin.sym} 1040 2110 0 0 {name=l_CW4_m sig_type=std_logic lab=VSSA}
 T {estimated wire load inside sense} 1100 2060 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 2080 0 0 {name=SD1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 2110 0 0 {name=l_XSD1_D sig_type=std_logic lab=VC1}
+C {lab_pin.sym} 1440 2080 0 1 {name=l_XSD1_G sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1480 2050 0 0 {name=l_XSD1_S sig_type=std_logic lab=VC1}
+C {lab_pin.sym} 1480 2080 0 0 {name=l_XSD1_B sig_type=std_logic lab=VDDA}
+T {dummy of S2P's drain junction on VC2: two 0.5 um halves, both on VC1, so no channel current flows} 1520 2060 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2340 0 0 {name=SD2 w=0.75u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2310 0 0 {name=l_XSD2_D sig_type=std_logic lab=VC1}
+C {lab_pin.sym} 180 2340 0 1 {name=l_XSD2_G sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 220 2370 0 0 {name=l_XSD2_S sig_type=std_logic lab=VC1}
+C {lab_pin.sym} 220 2340 0 0 {name=l_XSD2_B sig_type=std_logic lab=VSSA}
+T {dummy of the NMOS junctions on VC2 (S2N's drain, 1 um, and the mux's VC2 NMOS, 0.5 um): two 0.75 um halves on VC1 match both in area and perimeter} 260 2320 0 0 0.22 0.22 {}
