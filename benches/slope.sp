@@ -103,6 +103,8 @@ alterparam rhold2=1e15
 alterparam p0=0
 alterparam done0=0
 reset
+* The step is held to 10 ns: with ngspice's own choice the tt run stopped with 'timestep too
+* small' where the Schmitt trigger snaps back after t2 starts.
 tran 10n 70u 0 10n
 let below1 = v(vc1) - v(vbe1)
 let below2 = v(vc2) - v(vbe1)
