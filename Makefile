@@ -40,7 +40,7 @@ noise: all
 CROSSINGS := ss_hot ff_cold_low ff_wcs ss_bcs sf_27 sf_125 fs_27 fs_125
 crossings: all
 	@for corner in $(CROSSINGS); do \
-		for bench in trim offset; do \
+		for bench in trim offset slope; do \
 			signoff sim benches/crossings.toml $$bench --corner $$corner || exit 1; \
 		done; \
 	done

@@ -94,7 +94,7 @@ meas dc coarse when v(cmp)=$&half rise=1
 let fine_from = coarse - 100u
 let fine_to = coarse + 60u
 reset
-dc vdiff $&fine_from $&fine_to 0.5u
+dc vdiff $&fine_from $&fine_to 2u
 let half = v(vdda)[0] / 2
 meas dc trip when v(cmp)=$&half rise=1
 let offset_mv = 1000 * trip

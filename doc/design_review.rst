@@ -82,3 +82,90 @@ test that covers it. Benches are named as in signoff/lortherm-pwm.toml and run i
      - The amplifier's input noise is integrated from 10 Hz to 1/T as well, weighted by
        1 - dVBE/VBE1 and added to the per-period sum.
      - noise bench prints ``slow_amplifier_uv``; tests/test_noise.py
+   * - 11
+     - ff, 1.26 V, 125 C, code 36: the calibration decided where CMP fell (AOUT rising
+       through the Schmitt's upper threshold, 0.0095 mV at the input) and PWM mode ends t1
+       and t2 where CMP rises (0.190 mV), because the pre-set left AOUT below the lower
+       threshold and the DC gain there was only 1657.
+     - misses residual_offset (fast)
+     - The Schmitt's CMP is pulled low during each pre-set and X2 is pre-set to the second
+       stage's balance level, so every trial ends in CMP rising, as t1 and t2 do. A classic
+       cascode mirror and a weak second-stage NMOS restore the first stage's gain at fast:
+       the DC gain across the Schmitt's window is 2.4e5 (tt), 3.8e5 (slow) and 5.1e4
+       (fast). The trim, offset and noise benches take the trip where CMP rises.
+     - trim bench, row comparator_gain (every corner); offset bench, rows residual_offset
+       and residual_offset_mc
+   * - 12
+     - ff, 1.26 V, 125 C, nodes held near their crossings: 308 pA (0.31 % of IB3) into VC1
+       in t1 and 544 pA into VC2 in t2, from PMOS and NMOS switch junctions that only VC2
+       carried. The 0.24 % difference lowers D by about 0.055 pp (0.35 C at 125 C).
+     - margin on residual (fast)
+     - Junction dummies on VC1 (SD1, SD2) match S2's and the mux's VC2 diffusions. The
+       difference of the leakage averaged along each ramp is 0.039 % of IB3 at fast.
+     - slope bench, row ramp_leakage_match (every corner)
+   * - 13
+     - With the planted SAR fault every run locks code 0 or 63, the offset bench's
+       +/-2 mV sweep never crosses the trip, and the fault is caught only because the
+       measurement fails.
+     - a fault caught for the wrong reason
+     - The offset bench sweeps +/-20 mV, the whole trim reach, in 20 uV steps and then the
+       edge in 2 uV steps, so a search that misses prints its residual in millivolts. The
+       half-MSB DAC fault is caught only at slow, and its patch says so.
+     - fault tests/faults/sar_keep_sense.patch on row residual_offset; fault
+       tests/faults/dac_msb_half.patch on row trim_range
+   * - 14
+     - signoff/pending lacked the fast-corner gain, the crossing runs and the slope check.
+     - open parts unlisted
+     - Each open part stands in signoff/pending until it is done. The gain and slope rows
+       are now rows of the project's configuration, and the crossings are recorded in
+       doc/crossings.md.
+     - signoff/pending, printed by CI
+   * - 15
+     - The trim and offset benches' .dc operating points converged only through ngspice's
+       transient fallback.
+     - a figure taken from an undefined state
+     - Two causes were found. The pre-set switch from X2 to AOUT coupled AOUT back into X2
+       in its off state and stalled Newton near the trip, so the pre-set now goes to a
+       replica level. The bench's ideal 6 pF on VBE1 is the kit's MIM capacitor, and the
+       global rshunt is gone. The fine sweep of the offset bench uses 2 uV steps, so fewer
+       points fall in the steepest part of the transfer.
+     - trim and offset benches at tt, slow and fast run without the fallback (runs of this
+       change); CI shows any note that remains
+   * - 16
+     - The typ bench's 700 us gave exactly 8 periods at ss, 1.14 V and 125 C (41.9 us a
+       period).
+     - margin on function
+     - 850 us, which leaves ten periods at the slowest crossing.
+     - typ bench, rows function and function_tt
+   * - 17
+     - The duty-cycle extractor took its threshold midway between the record's extremes
+       with no hysteresis or width check: a 2 to 9 ns glitch counted as a period, a 5 ns
+       overshoot moved D to 47 %, and a stuck line with 1 uV of noise passed as 86 periods.
+     - wrong function figures
+     - Thresholds at 0.6 and 0.4 of VDDD from the saved supply, pulses under 1 us rejected
+       as glitches, a line without both edges after done rejected as stuck.
+     - tests/test_pwm.py with tests/cases/overshoot.dat, glitch.dat and stuck.dat
+   * - 18
+     - The noise bench gave the C1 crossing the C2 band, took the node and IB3 terms from
+       formulas, and printed its figure without the word estimate.
+     - wrong noise figure
+     - A band 1/(2 td) per crossing, .noise of the bias and sense devices in each phase,
+       IB3's .noise current over both ramps, the trip where CMP rises; `make noise` says
+       that the figure is an estimate.
+     - noise bench at slow and 125 C, row noise; tests/test_noise.py
+   * - 19
+     - The comparator's input capacitance loads C1, so t2/t1 was 0.902 of the drawn ratio
+       at tt and the effective m about 9.9 where 11 was planned. With 11 units the
+       two-point residual at tt was 0.58 C.
+     - margin on residual_tt
+     - C2 has 9.5 units, tuned by a sweep of the corners bench at tt (9, 9.5, 10 and 11
+       units). The effective m is about 9.9 at 27 C.
+     - corners bench, rows residual_tt and residual; slope bench prints c_ratio
+   * - 20
+     - The supply bench's standard-cell logic stopped ngspice with 'timestep too small' at
+       clock edges, so the supply row had no figure.
+     - supply not measured
+     - A command bench: the whole front end for VDDA, and the logic alone on the kit's
+       transistor netlists at reltol 1e-5 for 13 whole clock cycles, its counter checked
+       against the RTL at every cycle.
+     - supply bench, row supply; tests/test_supply.py

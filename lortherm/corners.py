@@ -1,6 +1,7 @@
 """Corners bench: the whole front end at 0, 20, 100 and 125 C, and the two-point residual."""
 
 import os
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import fit, frontend
@@ -10,9 +11,11 @@ TEMPERATURES = (0, 20, 100, 125)
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/corners"))
+    # four runs side by side, one ngspice thread each
+    with ThreadPoolExecutor(len(TEMPERATURES)) as pool:
+        runs = list(pool.map(lambda temp: frontend.whole_front_end(temp, folder / f"t{temp}"), TEMPERATURES))
     duty = {}
-    for temp in TEMPERATURES:
-        values = frontend.whole_front_end(temp, folder / f"t{temp}")
+    for temp, values in zip(TEMPERATURES, runs):
         duty[temp] = frontend.duty(folder / f"t{temp}")["d_pct"]
         print(f"d_{temp}c_pct = {duty[temp]:.5f}")
         print(f"trim_code_{temp}c = {values.get('trim_code', float('nan')):g}")

@@ -6,6 +6,7 @@ phase, and the sampled kT/C terms are added by hand.
 """
 
 import math
+from concurrent.futures import ThreadPoolExecutor
 import os
 import re
 from pathlib import Path
@@ -321,8 +322,8 @@ def main():
     temp = float(os.environ.get("SIGNOFF_TEMP", "125"))
     netlist = os.environ["SIGNOFF_NETLIST"]
 
-    hot, hot_values = whole_run(temp, folder)
-    cool, _ = whole_run(temp - 25, folder)
+    with ThreadPoolExecutor(2) as pool:
+        (hot, hot_values), (cool, _) = pool.map(lambda at: whole_run(at, folder), (temp, temp - 25))
     hot_pwm = pwm.measure(hot["time"], hot["pwm"], hot["vddd"], hot["done"], 8)
     cool_pwm = pwm.measure(cool["time"], cool["pwm"], cool["vddd"], cool["done"], 8)
     d = hot_pwm["d_pct"] / 100

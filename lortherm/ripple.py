@@ -1,6 +1,7 @@
 """Ripple bench: shift of D under 20 mV peak at 100 kHz on VDDA, in C."""
 
 import os
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import frontend
@@ -12,10 +13,10 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/ripple"))
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
     other = temp - 20 if temp > 60 else temp + 20
-    duty = {}
-    for name, at, replace in (("clean", temp, None), ("ripple", temp, RIPPLE), ("other", other, None)):
-        frontend.whole_front_end(at, folder / name, replace=replace)
-        duty[name] = frontend.duty(folder / name)["d_pct"]
+    cases = (("clean", temp, None), ("ripple", temp, RIPPLE), ("other", other, None))
+    with ThreadPoolExecutor(len(cases)) as pool:
+        list(pool.map(lambda case: frontend.whole_front_end(case[1], folder / case[0], replace=case[2]), cases))
+    duty = {name: frontend.duty(folder / name)["d_pct"] for name, _, _ in cases}
     slope = (duty["other"] - duty["clean"]) / (other - temp)
     print(f"d_clean_pct = {duty['clean']:.5f}")
     print(f"d_ripple_pct = {duty['ripple']:.5f}")

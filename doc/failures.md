@@ -60,11 +60,96 @@ Fix: the swept source in the trim bench carries `ac 1`.
 
 ## Standard-cell logic stops ngspice
 Cause: the synthesised logic on the kit's transistor netlists stops ngspice with 'timestep
-too small' at clock edges, alone as well as in the whole front end, for every setting
-tried (reltol, trtol, chgtol, itl4, gmin, rshunt, cshunt, trap, Gear order 1). A plain
-chain of the kit's flip-flops fails the same way. In a scratch copy of the models,
-switching off the PSP gate-current term (swigate = 0) removed the failure, but reltol 1e-4
-then gave wrong logic, and reltol 1e-5 took 25 minutes for 350 us. The sign-off runs load
-the kit's models as installed, so neither is open to the supply bench.
-Fix: none yet, so the supply row is open. The analog part alone is measured by the typ
-bench, and the scratch run gave 0.67 uA for the logic during calibration.
+too small' at clock edges at reltol 1e-4, alone as well as in the whole front end, for
+every other setting tried (trtol, chgtol, itl4, gmin, rshunt, cshunt, trap, Gear order 1).
+A plain chain of the kit's flip-flops fails the same way.
+Fix: the supply bench runs the logic alone at reltol 1e-5 for 20 us (13 whole clock cycles
+after reset), which completes in about 300 s of one core, and checks its reset
+synchroniser and settle counter against the RTL at every cycle. The whole front end runs
+separately with the logic in d_cosim for the VDDA current.
+
+## First stage's gain collapsed at fast and 125 C
+Cause: with the low-voltage cascode mirror, the mirror devices (1/10 um) ran near strong
+inversion at ff and 125 C, where the long-channel NMOS threshold is near zero. Their drains
+sat at 0.13 V, below their saturation voltage, and X2 tripped at 0.20 V, so the output
+cascode had 76 mV across it. The first stage's gain was about 30 and the comparator's DC
+gain 1650, which referred the Schmitt's hysteresis to 0.18 mV at the input.
+Fix: a classic cascode mirror (2/10 um mirror, 2/4 um cascodes with their gates on X1), so
+both mirror drains sit at one gate-source voltage whatever the threshold. The second-stage
+NMOS is 0.5/40 um, so X2 trips at 0.46 V or more, and the PMOS cascodes are 2 um long. The
+DC gain is now 5e4 at fast and over 2e5 at tt and slow (trim bench), and the VBNC bias
+branch is gone (50 nA less).
+
+## Calibration decided at the Schmitt's upper threshold
+Cause: the pre-set shorted X2 to AOUT, which leaves AOUT at about 0.2 V, below the Schmitt's
+low threshold, so CMP started high and a bit was cleared only when AOUT rose through the
+upper threshold. PWM mode ends t1 and t2 when AOUT falls through the lower one, so the two
+modes decided 0.29 V of AOUT apart.
+Fix: the Schmitt's CMP is pulled low while PRE is asserted, and the pre-set holds X2 at the
+level where the second stage balances, so AOUT starts inside the hysteresis band with CMP
+low. A trial then ends in CMP rising exactly when AOUT falls through the lower threshold,
+as t1 and t2 do.
+
+## Newton stalled near the trip with a switch from X2 to AOUT
+Cause: the pre-set switch between X2 and AOUT, off in PWM mode, couples AOUT back into X2
+through its off state while AOUT crosses X2. Near the trip ngspice's .dc sweeps lost
+convergence on single points, restarted from scratch, and fell back on the transient
+operating point, which moved one trip by 25 uV.
+Fix: the pre-set takes X2 to VREF, a diode-connected replica of the second stage (M5R and
+M6R, 0.2 uA). The .dc sweeps at fast and tt now run without the fallback.
+
+## Slow, high-gain .dc sweeps still fall back
+Cause: at slow the comparator's gain is over 3e5, and with the Schmitt trigger on AOUT the
+cascade from the input to CMP is near 1e7. A few sweep points near the trip miss
+convergence, and ngspice solves them by source stepping or, once or twice a run, by the
+transient operating point. Without the Schmitt the same sweeps converge at every point.
+Tried without success: a finer or coarser step, vntol, abstol, gmin, itl2, KLU, node sets of
+the amplifier's nodes, starting each sweep from the last solution, and, in place of the
+sweeps, slow transient ramps (these stop with 'timestep too small' at the Schmitt's snap).
+Fix: none yet. The trips are still read where CMP rises, and the case stays open in
+signoff/pending.
+
+## Unequal leakage on the ramps at fast and 125 C
+Cause: VC2 carried S2's PMOS drain junction and two NMOS junctions (S2's NMOS and the mux's
+VC2 NMOS) that VC1 did not, so at ff and 125 C VC2 took 0.2 % of IB3 more than VC1 near
+the crossing.
+Fix: junction dummies on VC1 (SD1, a PMOS with drain and source on VC1 and its gate at
+VDDA, and SD2, the NMOS equivalent). A gate-on NMOS dummy matched the mux's gate current
+at the crossing but leaked 1.3 nA with VC1 at 0 V and moved D by 0.074 pp, so it was
+dropped. The averaged difference along the ramps is 0.039 % of IB3 at fast (slope bench).
+
+## Leakage probe on VC2 returned to ground
+Cause: C2 passes no DC current, so with the slope bench's probe returned to ground Q2
+carried nothing. Q2's node fell to 80 mV and S2's NMOS leaked 450 pA out of VC2.
+Fix: the probe returns its current into Q2's node, as C2 does.
+
+## Slope bench stopped at the Schmitt snap
+Cause: 'timestep too small' at 35.9 us at tt, where the Schmitt trigger snaps back after
+t2 starts. The message named Q1.
+Fix: a 10 ns maximum step in the slope bench's transient.
+
+## Duty-cycle extractor passed glitches, overshoot and a stuck line
+Cause: one threshold midway between the record's minimum and maximum, no hysteresis and no
+width check. A 2 to 9 ns full-swing glitch counted as a period (12 instead of 11, D = 50.1 %
+for 55 %), a 5 ns overshoot to 2.4 V moved D to 47 %, and a constant line with 1 uV of noise
+passed as 86 periods at D = 42 %.
+Fix: edges at 0.6 (rising) and 0.4 (falling) of VDDD from the saved v(vddd) column. A pulse
+under 1 us after done fails as a glitch, and a line without both edges after done fails as
+stuck. Cases in tests/cases (overshoot.dat, glitch.dat, stuck.dat).
+
+## Typ bench ended after exactly eight periods at slow and 125 C
+Cause: 700 us with DONE at 310 us left room for 8 periods of 41.9 us.
+Fix: 850 us.
+
+## Logic at 1.2 V at every corner
+Cause: .param vddd=1.2 in the typ, trim and offset benches came after the corner's vddd
+and replaced it, because ngspice keeps the last definition. PWM reached 1.2018 V in a slow
+run.
+Fix: the benches take vddd from the corner.
+
+## Noise bench band, sources and trip point
+Cause: the C1 crossing used the C2 band 1/(2 td2) although td1 is about half of td2. The
+VBE1 node, Q2's node and IB3 were formulas (kT/2C, 4qI). The trip was where AOUT crossed
+VDDA/2.
+Fix: a band per crossing, .noise of the analog core in each phase for the nodes, IB3's
+.noise current integrated over both ramps, and the trip where CMP rises in an upward sweep.
