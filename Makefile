@@ -1,6 +1,6 @@
 # lortherm-pwm: netlists, logic, benches and sign-off
 
-CELLS := bias sense mux amp trimdac schmitt drivers
+CELLS := bias sense mux amp trimdac schmitt drivers core
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/lortherm-pwm.toml
@@ -8,9 +8,10 @@ PYTHON ?= python3
 
 .PHONY: all cells logic typ corners mc noise test pytest signoff pex model datasheet clean
 
-all: cells logic
+all: cells logic layout
 
 include mk/logic.mk
+include mk/layout.mk
 
 cells: $(CELL_NETLISTS)
 
@@ -18,11 +19,24 @@ logic: cosim gates
 
 # xschem needs a ~/.xschem folder, and runs started in the same second can drop their
 # netlist, so the cells are netlisted one after another.
+# cells/ joins the symbol path so that the core finds its leaves' symbols.
+XSCHEM_NETLIST = xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	--tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(abspath cells)' \
+	-o $(abspath build/cells) $< > build/cells/$*.log 2>&1
+
 build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
-		-o $(abspath build/cells) $< > build/cells/$*.log 2>&1
+	$(XSCHEM_NETLIST)
 	@grep -q '^.subckt $* ' $@ || { cat build/cells/$*.log; echo "no .subckt $* in $@"; exit 1; }
+
+# The core is hierarchical: its netlist must hold its three leaves too.
+build/cells/core.spice: build/cells/%.spice: cells/%.sch cells/mux.sch cells/amp.sch cells/trimdac.sch \
+		cells/mux.sym cells/amp.sym cells/trimdac.sym
+	@mkdir -p build/cells $(HOME)/.xschem
+	$(XSCHEM_NETLIST)
+	@for sub in core mux amp trimdac; do \
+		grep -q "^.subckt $$sub " $@ || { cat build/cells/$*.log; echo "no .subckt $$sub in $@"; exit 1; }; \
+	done
 
 typ: all
 	$(PYTHON) -m lortherm.report $(CONFIG)

@@ -59,11 +59,3 @@ C {lab_pin.sym} 1020 260 0 1 {name=l_XSNN_G sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1060 290 0 0 {name=l_XSNN_S sig_type=std_logic lab=VBE1}
 C {lab_pin.sym} 1060 260 0 0 {name=l_XSNN_B sig_type=std_logic lab=VSSA}
 T {always-on copy, NMOS half} 1100 240 0 0 0.22 0.22 {}
-C {capa.sym} 1460 260 0 0 {name=CW1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1460 230 0 0 {name=l_CW1_p sig_type=std_logic lab=INP}
-C {lab_pin.sym} 1460 290 0 0 {name=l_CW1_m sig_type=std_logic lab=VSSA}
-T {estimated wire load, mux to amp} 1520 240 0 0 0.22 0.22 {}
-C {capa.sym} 200 520 0 0 {name=CW2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 490 0 0 {name=l_CW2_p sig_type=std_logic lab=INN}
-C {lab_pin.sym} 200 550 0 0 {name=l_CW2_m sig_type=std_logic lab=VSSA}
-T {estimated wire load, mux to amp} 260 500 0 0 0.22 0.22 {}

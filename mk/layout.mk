@@ -1,0 +1,25 @@
+# Drawn core: Magic Tcl script, then a GDS for the deck and the picture
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout symbols layout-png
+
+layout: build/layout/core.gds
+
+# Magic wants a writable HOME for its history, and CI gives an empty one.
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout $(HOME)
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/core.tcl) < /dev/null > core.log 2>&1 \
+		|| { tail -30 core.log; exit 1; }
+	@test -s build/layout/core.gds && test -s build/layout/core.mag || { tail -30 build/layout/core.log; echo "no layout written"; exit 1; }
+
+# Symbols of the core's leaves, written by xschem from each schematic's pins
+symbols:
+	@mkdir -p $(HOME)/.xschem
+	cd cells && for cell in mux amp trimdac; do \
+		xschem -n -q -x --rcfile $(XSCHEMRC) --command 'xschem make_symbol; xschem exit closewindow' $$cell.sch > /dev/null 2>&1 || exit 1; \
+	done
+
+layout-png: build/layout/core.gds
+	$(PYTHON_EXE) doc/layout_png.py build/layout/core.gds doc/core_layout.png
