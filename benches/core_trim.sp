@@ -29,8 +29,9 @@ xmnd nd nd 0 0 sg13_lv_nmos w=3u l=60u ng=10 m=1
 xmsd vbd nd 0 0 sg13_lv_nmos w=0.3u l=60u ng=1 m=1
 xmpd vbd vbd vdda vdda sg13_lv_pmos w=2.7u l=80u ng=9 m=1
 
-* VBE1 from Q1 on IB1
-xq1 vbe1 vbe1 0 0 npn13G2 Nx=1
+* VBE1 from Q1 on IB1. Its self-heating is off: at 100 nA it is negligible, and at 0 C
+* the thermal node sends Newton to NaN from the start.
+xq1 vbe1 vbe1 0 0 npn13G2 Nx=1 selft=0
 cvbe1 vbe1 0 6p
 
 * VC2 input: VBE1 plus the swept difference, through 10 kohm
@@ -96,7 +97,10 @@ rt4b t4b_src t4b 1k
 vt5b t5b_src 0 {(1-bit5)*vdd}
 rt5b t5b_src t5b 1k
 
+* The sweep starts 16 mV below the trip, where AOUT is high and CMP low. More gmin steps
+* let every code's first point converge at the slow corner without the transient fallback.
 .nodeset v(cmp)=0 v(aout)={vdd}
+.option gminsteps=50
 
 .control
 let trips = vector(4)

@@ -7,11 +7,13 @@ PYTHON_EXE ?= python3
 
 layout: build/layout/core.gds
 
-# Magic wants a writable HOME for its history, and CI gives an empty one.
+# Magic carries on after a Tcl error, so the old views are removed first and the log is read.
 build/layout/core.gds: layout/core.tcl
-	@mkdir -p build/layout $(HOME)
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/core.gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/core.tcl) < /dev/null > core.log 2>&1 \
 		|| { tail -30 core.log; exit 1; }
+	@! grep -q '^Error' build/layout/core.log || { grep -A3 '^Error' build/layout/core.log; exit 1; }
 	@test -s build/layout/core.gds && test -s build/layout/core.mag || { tail -30 build/layout/core.log; echo "no layout written"; exit 1; }
 
 # Symbols of the core's leaves, written by xschem from each schematic's pins
