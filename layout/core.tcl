@@ -74,9 +74,10 @@ set spine 0.6
 set wire 0.3
 set gap 0.6
 
-# Spines right of the rings; paired nets side by side
-set spine_order {VDDA VSSA INP INN FA FB TAIL X1 X2 AOUT VC1 VC2 VBE1 SEL1B SEL2B SEL2 SELCB
-    HALF HALFB T0 T0B T1 T1B T2 T2B T3 T3B T4 T4B T5 T5B PRE VBP VBPC VBN VBNC}
+# Spines right of the rings. Each matched pair has a quiet bias line between its two
+# halves, which couples equally to both and keeps their mutual capacitance small.
+set spine_order {VDDA INP VBNC INN VSSA FA VBN FB TAIL X1 X2 AOUT VC1 VC2 VBE1 SEL1B SEL2B SEL2 SELCB
+    HALF HALFB T0 T0B T1 T1B T2 T2B T3 T3B T4 T4B T5 T5B PRE VBP VBPC}
 set dac_spines {D0 D1 D2 D3 D4 D5 DH}
 set matched {{INP INN} {FA FB}}
 
@@ -245,7 +246,26 @@ proc row_nets {devices which} {
             }
         }
     }
-    return $nets
+    return [lsort -command lane_rank $nets]
+}
+
+# Lane order in a channel: the second stage's nets first and the inputs last. Supply and
+# tail lanes sit between FA and FB and between them and the inputs, to keep the folding
+# nodes' mutual capacitance and their coupling to INP and INN small.
+proc lane_rank {a b} {
+    set order {AOUT X2 X1 PRE}
+    set last {FA VDDA TAIL FB VSSA INP INN}
+    foreach net {a b} {
+        set value [set $net]
+        if {[lsearch -exact $order $value] >= 0} {
+            set rank($net) [lsearch -exact $order $value]
+        } elseif {[lsearch -exact $last $value] >= 0} {
+            set rank($net) [expr {20 + [lsearch -exact $last $value]}]
+        } else {
+            set rank($net) 10
+        }
+    }
+    return [expr {$rank(a) - $rank(b)}]
 }
 
 set y [expr {$dac_bottom - 1.2}]
