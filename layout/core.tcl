@@ -268,10 +268,26 @@ proc lane_rank {a b} {
     return [expr {$rank(a) - $rank(b)}]
 }
 
+# Rows end at the right ring side, next to the spines
+proc advance {dev} {
+    global size gap
+    set key [lindex $dev 0]
+    if {$key eq "tie"} {return [expr {0.6 + $gap}]}
+    lassign $size($key) kind w l
+    set step [expr {$l + 0.68 + $gap}]
+    if {$kind eq "sg13_hv_nmos"} {set step [expr {$step + 2.0}]}
+    return $step
+}
+
 set y [expr {$dac_bottom - 1.2}]
-set xstart -40.0
 set previous_well p
+set n_ring_left $ring_right
 foreach {rowname well devices} $rows {
+    set width 0
+    foreach dev $devices {set width [expr {$width + [advance $dev]}]}
+    set xstart [expr {$ring_right - 1.0 - $width}]
+    if {$well eq "n"} {set n_ring_left [expr {min($n_ring_left, $xstart - 1.0)}]}
+
     if {$well ne $previous_well} {
         set p_ring_bottom [expr {$y + $lane - 0.9}]
         set n_ring_top [expr {$p_ring_bottom - 3.0}]
@@ -332,11 +348,10 @@ foreach {rowname well devices} $rows {
 set n_ring_bottom [expr {$y + $lane - 0.9}]
 
 # Rings, wells
-set ring_right [expr {max($ring_right, [tcl::mathfunc::max {*}[lmap {n v} [array get rowend] {set v}]] + 0.6)}]
 set p_ring_top [expr {$dac_top + 0.3}]
 ring $ring_left $p_ring_bottom $ring_right $p_ring_top nsd nsc
 rect nwell [expr {$ring_left - 0.8}] [expr {$p_ring_bottom - 0.8}] [expr {$ring_right + 0.8}] [expr {$p_ring_top + 0.8}]
-ring $ring_left $n_ring_bottom $ring_right $n_ring_top psd psc
+ring $n_ring_left $n_ring_bottom $ring_right $n_ring_top psd psc
 
 # Spine x positions
 set x0 [expr {$ring_right + 2.0}]
@@ -393,20 +408,21 @@ foreach {rowname well devices} $rows {
     lappend taps($net) $ry
 }
 
-# Cap on the second stage's gate, right of the spines
-set cap_x [expr {$spine_end + 10.0}]
+# Cap on the second stage's gate, left of the NMOS ring; Metal4 straps run over the
+# ring to the spines. The top plate leaves on TopMetal1 to a Metal5 island.
+set cap_x [expr {$n_ring_left - 9.0}]
 set cap_y $rowys(N2)
 place CX $cap_x $cap_y
 set tab_y [expr {$cap_y - 3.5}]
-rect m5 [expr {$cap_x - 8.0}] [expr {$tab_y - 0.3}] [expr {$cap_x - 5.0}] [expr {$tab_y + 0.3}]
-stack [expr {$cap_x - 7.6}] $tab_y 4 5
-hwire m4 $tab_y [expr {$cap_x - 7.6}] $spinex(VSSA)
+rect m5 [expr {$cap_x + 5.0}] [expr {$tab_y - 0.3}] [expr {$cap_x + 8.0}] [expr {$tab_y + 0.3}]
+stack [expr {$cap_x + 7.6}] $tab_y 4 5
+hwire m4 $tab_y [expr {$cap_x + 7.6}] $spinex(VSSA)
 via 3 $spinex(VSSA) $tab_y
 lappend taps(VSSA) $tab_y
 set top_y [expr {$cap_y + 3.0}]
 rect m6 [expr {$cap_x - 4.3}] [expr {$cap_y - 4.3}] [expr {$cap_x + 4.3}] [expr {$cap_y + 4.3}]
-rect m6 [expr {$cap_x - 9.8}] [expr {$top_y - 1.0}] [expr {$cap_x - 4.3}] [expr {$top_y + 1.0}]
-set island_x [expr {$cap_x - 8.8}]
+rect m6 [expr {$cap_x + 4.3}] [expr {$top_y - 1.0}] [expr {$cap_x + 9.8}] [expr {$top_y + 1.0}]
+set island_x [expr {$cap_x + 8.8}]
 rect m5 [expr {$island_x - 0.5}] [expr {$top_y - 0.5}] [expr {$island_x + 0.5}] [expr {$top_y + 0.5}]
 rect via5 [expr {$island_x - 0.31}] [expr {$top_y - 0.31}] [expr {$island_x + 0.31}] [expr {$top_y + 0.31}]
 stack $island_x $top_y 4 5
