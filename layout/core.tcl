@@ -1,13 +1,14 @@
 # Magic layout of core (mux, trimdac, amp); run from build/layout, writes core.mag and core.gds
 
-# Device sizes, um: kind, W of one part, L, parts in parallel
+# Device sizes from the schematics, um: kind, W, L, and the number of equal parts
+# that W is drawn in (LVS merges them back)
 array set size {
     unit  {sg13_lv_pmos 0.3 80 1}
     sw    {sg13_lv_pmos 0.5 0.5 1}
     swn   {sg13_lv_nmos 0.5 0.5 1}
-    M1    {sg13_lv_nmos 5 2 4}
+    M1    {sg13_lv_nmos 20 2 4}
     MT    {sg13_lv_nmos 5.5 10 1}
-    MF    {sg13_lv_pmos 3.5 10 2}
+    MF    {sg13_lv_pmos 7 10 2}
     MC    {sg13_lv_pmos 4 1 1}
     MNC   {sg13_lv_nmos 2 2 1}
     MN    {sg13_lv_nmos 1 10 1}
@@ -16,6 +17,9 @@ array set size {
     MPR   {sg13_hv_nmos 0.5 0.5 1}
     CX    {cap_cmim 9 9 1}
 }
+# unit: trimdac U*; sw: trimdac SA*, SB*, SHB, SHD and mux S1, S2, SC, SN;
+# swn: mux S2N, SCN, SNN; M1: amp M1 and M2; MF: MFA and MFB; MC: MCA and MCB;
+# MNC: MNCA and MNCB; MN: MNA and MNB; the rest as in amp
 
 set ports {VDDA VSSA VC1 VC2 VBE1 SEL1B SEL2B SEL2 SELCB HALF HALFB T0 T1 T2 T3 T4 T5
     T0B T1B T2B T3B T4B T5B PRE VBP VBPC VBN VBNC VBD AOUT}
@@ -67,11 +71,24 @@ for {set r 0} {$r < 64} {incr r} {
 }
 lappend dacrows tap dummy dummy
 
+# Every group must hold its binary weight of units, centred on the array
+set index 0
+foreach group $dacrows {
+    if {[string match D* $group]} {
+        incr count($group)
+        set sum($group) [expr {[info exists sum($group)] ? $sum($group) + $index : $index}]
+        incr index
+    }
+}
+foreach {group weight} {D0 1 D1 2 D2 4 D3 8 D4 16 D5 32 DH 1} {
+    if {$count($group) != $weight} {error "DAC group $group holds $count($group) units"}
+    if {$weight > 1 && $sum($group) != $weight * 63 / 2.0} {error "DAC group $group is off centre"}
+}
+
 # Grid, um
 set pitch_dac 1.2
 set lane 0.6
 set spine 0.6
-set wire 0.3
 set gap 0.6
 
 # Spines right of the rings. Each matched pair has a quiet bias line between its two
@@ -120,10 +137,17 @@ proc tie {x1 y1 x2 y2 diff cont {inset 0.1}} {
     rect $cont [expr {$x1 + $inset}] [expr {$y1 + 0.1}] [expr {$x2 - $inset}] [expr {$y2 - 0.1}]
 }
 
+# Kind, W and L of one drawn part
+proc part {key} {
+    global size
+    lassign $size($key) kind w l parts
+    return [list $kind [expr {$w / double($parts)}] $l]
+}
+
 # One cell for each device size, drawn by the kit's generator at its origin
 proc devcell {key} {
-    global size made bbox
-    lassign $size($key) kind w l
+    global made bbox
+    lassign [part $key] kind w l
     set name [string map {. p} "${kind}_w${w}_l${l}"]
     if {![info exists made($name)]} {
         load $name
@@ -155,8 +179,7 @@ proc place {key x y} {
 # Terminals of a device at origin (x, y): drawn with its gate contact on top only,
 # so the diffusion centre sits 0.095 um below the origin.
 proc terminals {key x y} {
-    global size
-    lassign $size($key) kind w l
+    lassign [part $key] kind w l
     set yd [expr {$y - 0.095}]
     set dx [expr {$l / 2.0 + 0.19}]
     return [list [expr {$x - $dx}] $yd $x [expr {$yd + $w / 2.0 + 0.22}] [expr {$x + $dx}] $yd]
@@ -177,7 +200,8 @@ proc ring {x1 y1 x2 y2 diff cont} {
 }
 
 proc portlabel {name x y layer} {
-    global ports
+    global ports labelled
+    set labelled($name) 1
     box ${x}um ${y}um ${x}um ${y}um
     label $name c $layer
     port make [expr {[lsearch -exact $ports $name] + 1}]
@@ -270,10 +294,10 @@ proc lane_rank {a b} {
 
 # Rows end at the right ring side, next to the spines
 proc advance {dev} {
-    global size gap
+    global gap
     set key [lindex $dev 0]
     if {$key eq "tie"} {return [expr {0.6 + $gap}]}
-    lassign $size($key) kind w l
+    lassign [part $key] kind w l
     set step [expr {$l + 0.68 + $gap}]
     if {$kind eq "sg13_hv_nmos"} {set step [expr {$step + 2.0}]}
     return $step
@@ -304,13 +328,12 @@ foreach {rowname well devices} $rows {
     set bottom_ext 0
     foreach dev $devices {
         if {[lindex $dev 0] eq "tie"} continue
-        lassign $size([lindex $dev 0]) kind w l
+        lassign [part [lindex $dev 0]] kind w l
         set top_ext [expr {max($top_ext, $w / 2.0 + 0.45)}]
         set bottom_ext [expr {max($bottom_ext, $w / 2.0 + 0.55)}]
     }
     set rowy [expr {$y + $lane - 0.6 - $top_ext}]
     set x $xstart
-    set k 0
     foreach dev $devices {
         lassign $dev key left gate right
         if {$key eq "tie"} {
@@ -324,7 +347,7 @@ foreach {rowname well devices} $rows {
             set x [expr {$x + 0.3 + $gap}]
             continue
         }
-        lassign $size($key) kind w l
+        lassign [part $key] kind w l
         set half [expr {$l / 2.0 + 0.34}]
         if {$kind eq "sg13_hv_nmos"} {set x [expr {$x + 2.0}]}
         set x [expr {$x + $half}]
@@ -334,9 +357,7 @@ foreach {rowname well devices} $rows {
         lappend drops($rowname,sd,$right) [list $xr $yr]
         lappend drops($rowname,gate,$gate) [list $xg $yg]
         set x [expr {$x + $half + $gap}]
-        incr k
     }
-    set rowend($rowname) $x
     set rowys($rowname) $rowy
 
     set y [expr {$rowy - $bottom_ext - 0.6}]
@@ -454,6 +475,9 @@ foreach net [array names span] {
     }
 }
 portlabel VBD 0 $vbd_y m2
+foreach net $ports {
+    if {![info exists labelled($net)]} {error "port $net has no label"}
+}
 
 # ---- write ----
 select top cell
