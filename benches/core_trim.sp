@@ -10,7 +10,7 @@ cref iref 0 1p
 
 * Bench bias from kit devices at the bias cell's sizes, so that only the drawn core
 * is a project block here: reference diode on IREF (the amplifier's VBP), IB1 into Q1,
-* and the gate lines VBPC, VBN, VBNC and VBD
+* and the gate lines VBPC, VBN and VBD
 xmr nr iref vdda vdda sg13_lv_pmos w=1u l=10u ng=1 m=1
 xmrc iref vbpc nr vdda sg13_lv_pmos w=2u l=1u ng=1 m=1
 xm1 n1 iref vdda vdda sg13_lv_pmos w=1u l=10u ng=1 m=1
@@ -18,9 +18,6 @@ xmc1 vbe1 vbpc n1 vdda sg13_lv_pmos w=2u l=1u ng=1 m=1
 xm4 n4 iref vdda vdda sg13_lv_pmos w=1u l=20u ng=1 m=1
 xmc4 vbn vbpc n4 vdda sg13_lv_pmos w=2u l=1u ng=1 m=1
 xmnb vbn vbn 0 0 sg13_lv_nmos w=0.5u l=10u ng=1 m=1
-xm5 n5 iref vdda vdda sg13_lv_pmos w=1u l=20u ng=1 m=1
-xmc5 vbnc vbpc n5 vdda sg13_lv_pmos w=2u l=1u ng=1 m=1
-xmnc vbnc vbnc 0 0 sg13_lv_nmos w=0.5u l=40u ng=1 m=1
 xmpb vbpc vbpc vdda vdda sg13_lv_pmos w=0.5u l=40u ng=1 m=1
 xmns vbpc vbn 0 0 sg13_lv_nmos w=0.5u l=10u ng=1 m=1
 xm6 n6 iref vdda vdda sg13_lv_pmos w=1u l=10u ng=1 m=1
@@ -41,9 +38,10 @@ rvc2 vc2_off vc2 10k
 rvc1 vc1 0 10k
 
 xcore vdda 0 vc1 vc2 vbe1 sel1b sel2b sel2 selcb half halfb t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b
-+ pre iref vbpc vbn vbnc vbd aout core
++ pre iref vbpc vbn vbd aout core
 
-* Schmitt trigger on AOUT from kit devices at the schmitt cell's sizes, as the load
+* Schmitt trigger on AOUT from kit devices at the schmitt cell's sizes, with its estimated
+* wire load, as the load
 xs1 nx aout 0 0 sg13_lv_nmos w=0.5u l=2u ng=1 m=1
 xs2 cmp aout nx 0 sg13_lv_nmos w=0.5u l=2u ng=1 m=1
 xs3 vdda cmp nx 0 sg13_lv_nmos w=0.5u l=2u ng=1 m=1
@@ -52,6 +50,8 @@ xs5 cmp aout px vdda sg13_lv_pmos w=0.5u l=2u ng=1 m=1
 xs6 0 cmp px vdda sg13_lv_pmos w=0.5u l=2u ng=1 m=1
 xsn nx 0 cap_cmim w=2u l=2u m=1
 xsp px 0 cap_cmim w=2u l=2u m=1
+xsr cmp pre 0 0 sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
+caout aout 0 10f
 ccmp cmp 0 5f
 
 * Control pins in PWM mode, t2 (INP on VC2) and done, as the drivers set them, through 1 kohm:
@@ -97,20 +97,50 @@ rt4b t4b_src t4b 1k
 vt5b t5b_src 0 {(1-bit5)*vdd}
 rt5b t5b_src t5b 1k
 
-* The sweep starts 16 mV below the trip, where AOUT is high and CMP low. More gmin steps
-* let every code's first point converge at the slow corner without the transient fallback.
-.nodeset v(cmp)=0 v(aout)={vdd}
-.option gminsteps=50
+* The sweeps start 16 mV below the trip: AOUT high, CMP low, the amplifier's inner
+* nodes near their values there at the slow corner.
+.nodeset v(cmp)=0 v(aout)={vdd} v(nx)=0 v(px)=0.08
+.nodeset v(iref)={vdd-0.54} v(vbpc)={vdd-0.69} v(vbn)=0.31 v(vbd)={vdd-0.46} v(vbe1)=0.66
+.nodeset v(xcore.xamp.x1)=0.65 v(xcore.xamp.x2)=0.02 v(xcore.xamp.na)=0.32 v(xcore.xamp.nb)=0.02
+.nodeset v(xcore.xamp.tail)=0.39 v(xcore.xamp.vref)=0.52 v(xcore.fa)={vdd-0.23} v(xcore.fb)={vdd-0.25}
+
+* With a gain of some 1e5, Newton misses the default 1 uV node tolerance at the points
+* next to the trip and restarts them from scratch, which at the slow corner ends in the
+* transient fallback. 100 uV on AOUT is well under a nanovolt at the input.
+.option vntol=100u
 
 .control
 let trips = vector(4)
 let n = 0
+let vdd_now = 0
+* The code is changed on the sources, not by reset, so that each sweep starts from the
+* last solution.
 foreach c 0 31 32 63
-  alterparam code=$c
-  reset
+  if n gt 0
+    let code = $c
+    let bit = vector(6)
+    let k = 0
+    while k lt 6
+      let bit[k] = floor(code / 2^k) - 2 * floor(code / 2^(k + 1))
+      let k = k + 1
+    end
+    alter vt0 dc = bit[0] * vdd_now
+    alter vt1 dc = bit[1] * vdd_now
+    alter vt2 dc = bit[2] * vdd_now
+    alter vt3 dc = bit[3] * vdd_now
+    alter vt4 dc = bit[4] * vdd_now
+    alter vt5 dc = bit[5] * vdd_now
+    alter vt0b dc = (1 - bit[0]) * vdd_now
+    alter vt1b dc = (1 - bit[1]) * vdd_now
+    alter vt2b dc = (1 - bit[2]) * vdd_now
+    alter vt3b dc = (1 - bit[3]) * vdd_now
+    alter vt4b dc = (1 - bit[4]) * vdd_now
+    alter vt5b dc = (1 - bit[5]) * vdd_now
+  end
   dc vdiff -16m 16m 10u
+  let vdd_now = v(vdda_src)[0]
   let level = v(vdda)[0] / 2
-  meas dc trip when v(aout)=level
+  meas dc trip when v(aout)=level fall=1
   let trips[n] = trip
   let n = n + 1
 end

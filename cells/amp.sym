@@ -4,41 +4,38 @@ format="@name @pinlist @symname"
 template="name=x1"
 }
 T {@symname} -31.5 -6 0 0 0.3 0.3 {}
-T {@name} 135 -132 0 0 0.2 0.2 {}
-P 4 5 130 -120 -130 -120 -130 120 130 120 130 -120 {}
-B 5 147.5 -112.5 152.5 -107.5 {name=VDDA dir=inout}
-L 7 130 -110 150 -110 {}
-T {VDDA} 125 -114 0 1 0.2 0.2 {}
-B 5 147.5 -92.5 152.5 -87.5 {name=VSSA dir=inout}
-L 7 130 -90 150 -90 {}
-T {VSSA} 125 -94 0 1 0.2 0.2 {}
-B 5 147.5 -72.5 152.5 -67.5 {name=INP dir=inout}
-L 7 130 -70 150 -70 {}
-T {INP} 125 -74 0 1 0.2 0.2 {}
-B 5 147.5 -52.5 152.5 -47.5 {name=INN dir=inout}
-L 7 130 -50 150 -50 {}
-T {INN} 125 -54 0 1 0.2 0.2 {}
-B 5 147.5 -32.5 152.5 -27.5 {name=FA dir=inout}
-L 7 130 -30 150 -30 {}
-T {FA} 125 -34 0 1 0.2 0.2 {}
-B 5 147.5 -12.5 152.5 -7.5 {name=FB dir=inout}
-L 7 130 -10 150 -10 {}
-T {FB} 125 -14 0 1 0.2 0.2 {}
-B 5 147.5 7.5 152.5 12.5 {name=AOUT dir=inout}
-L 7 130 10 150 10 {}
-T {AOUT} 125 6 0 1 0.2 0.2 {}
-B 5 147.5 27.5 152.5 32.5 {name=PRE dir=inout}
-L 7 130 30 150 30 {}
-T {PRE} 125 26 0 1 0.2 0.2 {}
-B 5 147.5 47.5 152.5 52.5 {name=VBP dir=inout}
-L 7 130 50 150 50 {}
-T {VBP} 125 46 0 1 0.2 0.2 {}
-B 5 147.5 67.5 152.5 72.5 {name=VBPC dir=inout}
-L 7 130 70 150 70 {}
-T {VBPC} 125 66 0 1 0.2 0.2 {}
-B 5 147.5 87.5 152.5 92.5 {name=VBN dir=inout}
-L 7 130 90 150 90 {}
-T {VBN} 125 86 0 1 0.2 0.2 {}
-B 5 147.5 107.5 152.5 112.5 {name=VBNC dir=inout}
-L 7 130 110 150 110 {}
-T {VBNC} 125 106 0 1 0.2 0.2 {}
+T {@name} 135 -122 0 0 0.2 0.2 {}
+P 4 5 130 -110 -130 -110 -130 110 130 110 130 -110 {}
+B 5 147.5 -102.5 152.5 -97.5 {name=VDDA dir=inout}
+L 7 130 -100 150 -100 {}
+T {VDDA} 125 -104 0 1 0.2 0.2 {}
+B 5 147.5 -82.5 152.5 -77.5 {name=VSSA dir=inout}
+L 7 130 -80 150 -80 {}
+T {VSSA} 125 -84 0 1 0.2 0.2 {}
+B 5 147.5 -62.5 152.5 -57.5 {name=INP dir=inout}
+L 7 130 -60 150 -60 {}
+T {INP} 125 -64 0 1 0.2 0.2 {}
+B 5 147.5 -42.5 152.5 -37.5 {name=INN dir=inout}
+L 7 130 -40 150 -40 {}
+T {INN} 125 -44 0 1 0.2 0.2 {}
+B 5 147.5 -22.5 152.5 -17.5 {name=FA dir=inout}
+L 7 130 -20 150 -20 {}
+T {FA} 125 -24 0 1 0.2 0.2 {}
+B 5 147.5 -2.5 152.5 2.5 {name=FB dir=inout}
+L 7 130 0 150 0 {}
+T {FB} 125 -4 0 1 0.2 0.2 {}
+B 5 147.5 17.5 152.5 22.5 {name=AOUT dir=inout}
+L 7 130 20 150 20 {}
+T {AOUT} 125 16 0 1 0.2 0.2 {}
+B 5 147.5 37.5 152.5 42.5 {name=PRE dir=inout}
+L 7 130 40 150 40 {}
+T {PRE} 125 36 0 1 0.2 0.2 {}
+B 5 147.5 57.5 152.5 62.5 {name=VBP dir=inout}
+L 7 130 60 150 60 {}
+T {VBP} 125 56 0 1 0.2 0.2 {}
+B 5 147.5 77.5 152.5 82.5 {name=VBPC dir=inout}
+L 7 130 80 150 80 {}
+T {VBPC} 125 76 0 1 0.2 0.2 {}
+B 5 147.5 97.5 152.5 102.5 {name=VBN dir=inout}
+L 7 130 100 150 100 {}
+T {VBN} 125 96 0 1 0.2 0.2 {}

@@ -32,9 +32,8 @@ C {iopin.sym} -400 920 0 0 {name=p24 lab=PRE}
 C {iopin.sym} -400 960 0 0 {name=p25 lab=VBP}
 C {iopin.sym} -400 1000 0 0 {name=p26 lab=VBPC}
 C {iopin.sym} -400 1040 0 0 {name=p27 lab=VBN}
-C {iopin.sym} -400 1080 0 0 {name=p28 lab=VBNC}
-C {iopin.sym} -400 1120 0 0 {name=p29 lab=VBD}
-C {iopin.sym} -400 1160 0 0 {name=p30 lab=AOUT}
+C {iopin.sym} -400 1080 0 0 {name=p28 lab=VBD}
+C {iopin.sym} -400 1120 0 0 {name=p29 lab=AOUT}
 C {mux.sym} 0 0 0 0 {name=xmux}
 C {lab_pin.sym} 150 -110 0 1 {name=l_xmux_VDDA sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 150 -90 0 1 {name=l_xmux_VSSA sig_type=std_logic lab=VSSA}
@@ -50,19 +49,18 @@ C {lab_pin.sym} 150 90 0 1 {name=l_xmux_INP sig_type=std_logic lab=INP}
 C {lab_pin.sym} 150 110 0 1 {name=l_xmux_INN sig_type=std_logic lab=INN}
 T {input switches, SELC driven by HALF as in the top level} 200 -150 0 0 0.22 0.22 {}
 C {amp.sym} 0 500 0 0 {name=xamp}
-C {lab_pin.sym} 150 390 0 1 {name=l_xamp_VDDA sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 150 410 0 1 {name=l_xamp_VSSA sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 150 430 0 1 {name=l_xamp_INP sig_type=std_logic lab=INP}
-C {lab_pin.sym} 150 450 0 1 {name=l_xamp_INN sig_type=std_logic lab=INN}
-C {lab_pin.sym} 150 470 0 1 {name=l_xamp_FA sig_type=std_logic lab=FA}
-C {lab_pin.sym} 150 490 0 1 {name=l_xamp_FB sig_type=std_logic lab=FB}
-C {lab_pin.sym} 150 510 0 1 {name=l_xamp_AOUT sig_type=std_logic lab=AOUT}
-C {lab_pin.sym} 150 530 0 1 {name=l_xamp_PRE sig_type=std_logic lab=PRE}
-C {lab_pin.sym} 150 550 0 1 {name=l_xamp_VBP sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 150 570 0 1 {name=l_xamp_VBPC sig_type=std_logic lab=VBPC}
-C {lab_pin.sym} 150 590 0 1 {name=l_xamp_VBN sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 150 610 0 1 {name=l_xamp_VBNC sig_type=std_logic lab=VBNC}
-T {comparator amplifier, INP INN FA FB are inner nets} 200 350 0 0 0.22 0.22 {}
+C {lab_pin.sym} 150 400 0 1 {name=l_xamp_VDDA sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 150 420 0 1 {name=l_xamp_VSSA sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 150 440 0 1 {name=l_xamp_INP sig_type=std_logic lab=INP}
+C {lab_pin.sym} 150 460 0 1 {name=l_xamp_INN sig_type=std_logic lab=INN}
+C {lab_pin.sym} 150 480 0 1 {name=l_xamp_FA sig_type=std_logic lab=FA}
+C {lab_pin.sym} 150 500 0 1 {name=l_xamp_FB sig_type=std_logic lab=FB}
+C {lab_pin.sym} 150 520 0 1 {name=l_xamp_AOUT sig_type=std_logic lab=AOUT}
+C {lab_pin.sym} 150 540 0 1 {name=l_xamp_PRE sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 150 560 0 1 {name=l_xamp_VBP sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 150 580 0 1 {name=l_xamp_VBPC sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 150 600 0 1 {name=l_xamp_VBN sig_type=std_logic lab=VBN}
+T {comparator amplifier, INP INN FA FB are inner nets} 200 360 0 0 0.22 0.22 {}
 C {trimdac.sym} 0 1100 0 0 {name=xtrimdac}
 C {lab_pin.sym} 150 920 0 1 {name=l_xtrimdac_VDDA sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 150 940 0 1 {name=l_xtrimdac_VSSA sig_type=std_logic lab=VSSA}

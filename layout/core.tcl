@@ -9,20 +9,20 @@ array set size {
     M1    {sg13_lv_nmos 20 2 4}
     MT    {sg13_lv_nmos 5.5 10 1}
     MF    {sg13_lv_pmos 7 10 2}
-    MC    {sg13_lv_pmos 4 1 1}
-    MNC   {sg13_lv_nmos 2 2 1}
-    MN    {sg13_lv_nmos 1 10 1}
-    M5    {sg13_lv_nmos 1 10 1}
+    MC    {sg13_lv_pmos 4 2 1}
+    MNC   {sg13_lv_nmos 2 4 1}
+    MN    {sg13_lv_nmos 2 10 1}
+    M5    {sg13_lv_nmos 0.5 40 1}
     M6    {sg13_lv_pmos 2 10 1}
     MPR   {sg13_hv_nmos 0.5 0.5 1}
     CX    {cap_cmim 9 9 1}
 }
 # unit: trimdac U*; sw: trimdac SA*, SB*, SHB, SHD and mux S1, S2, SC, SN;
 # swn: mux S2N, SCN, SNN; M1: amp M1 and M2; MF: MFA and MFB; MC: MCA and MCB;
-# MNC: MNCA and MNCB; MN: MNA and MNB; the rest as in amp
+# MNC: MNCA and MNCB; MN: MNA and MNB; M5: M5 and M5R; M6: M6 and M6R; the rest as in amp
 
 set ports {VDDA VSSA VC1 VC2 VBE1 SEL1B SEL2B SEL2 SELCB HALF HALFB T0 T1 T2 T3 T4 T5
-    T0B T1B T2B T3B T4B T5B PRE VBP VBPC VBN VBNC VBD AOUT}
+    T0B T1B T2B T3B T4B T5B PRE VBP VBPC VBN VBD AOUT}
 
 # Rows from top to bottom: name, well, devices as {size left gate right}
 set rows {
@@ -35,11 +35,14 @@ set rows {
     }
     P3 p {
         {tie VDDA} {MF VDDA VBP FA} {MF VDDA VBP FB} {tie VDDA} {MF FB VBP VDDA} {MF FA VBP VDDA}
-        {tie VDDA} {MC FA VBPC X1} {MC FB VBPC X2} {M6 VDDA VBP AOUT} {tie VDDA}
+        {tie VDDA} {MC FA VBPC X1} {MC FB VBPC X2} {M6 AOUT VBP VDDA} {M6 VDDA VBP VREF} {tie VDDA}
     }
     N1 n {
-        {MNC X1 VBNC NA} {MN NA X1 VSSA} {MN NB X1 VSSA} {MNC X2 VBNC NB} {M5 AOUT X2 VSSA}
-        {swn INP SEL2 VC2} {swn INP HALF VBE1} {swn INN VDDA VBE1} {MPR X2 PRE AOUT}
+        {MNC X1 X1 NA} {MN NA NA VSSA} {MN VSSA NA NB} {MNC NB X1 X2}
+        {swn INP SEL2 VC2} {swn INP HALF VBE1} {swn INN VDDA VBE1} {MPR X2 PRE VREF}
+    }
+    N5 n {
+        {M5 AOUT X2 VSSA} {M5 VSSA VREF VREF}
     }
     N2 n {
         {M1 VSSA VSSA VSSA} {M1 FA INP TAIL} {M1 FB INN TAIL} {M1 TAIL INN FB} {M1 TAIL INP FA} {M1 VSSA VSSA VSSA}
@@ -93,8 +96,8 @@ set gap 0.6
 
 # Spines right of the rings. Each matched pair has a quiet bias line between its two
 # halves, which couples equally to both and keeps their mutual capacitance small.
-set spine_order {VDDA INP VBNC INN VSSA FA VBN FB TAIL X1 X2 AOUT VC1 VC2 VBE1 SEL1B SEL2B SEL2 SELCB
-    HALF HALFB T0 T0B T1 T1B T2 T2B T3 T3B T4 T4B T5 T5B PRE VBP VBPC}
+set spine_order {VDDA INP VBPC INN VSSA FA VBN FB TAIL X1 NA X2 VREF AOUT VC1 VC2 VBE1 SEL1B SEL2B
+    SEL2 SELCB HALF HALFB T0 T0B T1 T1B T2 T2B T3 T3B T4 T4B T5 T5B PRE VBP}
 set dac_spines {D0 D1 D2 D3 D4 D5 DH}
 set matched {{INP INN} {FA FB}}
 
@@ -277,7 +280,7 @@ proc row_nets {devices which} {
 # tail lanes sit between FA and FB and between them and the inputs, to keep the folding
 # nodes' mutual capacitance and their coupling to INP and INN small.
 proc lane_rank {a b} {
-    set order {AOUT X2 X1 PRE}
+    set order {AOUT VREF X2 X1 NA NB PRE}
     set last {FA VDDA TAIL FB VSSA INP INN}
     foreach net {a b} {
         set value [set $net]
@@ -402,6 +405,15 @@ foreach key [array names lanes] {
     set lane_x($key) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
 }
 
+# A net on lanes in two channels needs a spine to join them
+foreach key [array names lanes] {
+    set net [lindex [split $key ,] 2]
+    if {![info exists spinex($net)]} {lappend channels($net) $key}
+}
+foreach net [array names channels] {
+    if {[llength $channels($net)] > 1} {error "net $net lies in [llength $channels($net)] channels and has no spine"}
+}
+
 # Matched pairs: both lanes of a row span the same length
 foreach pair $matched {
     lassign $pair a b
@@ -429,10 +441,10 @@ foreach {rowname well devices} $rows {
     lappend taps($net) $ry
 }
 
-# Cap on the second stage's gate, left of the NMOS ring; Metal4 straps run over the
-# ring to the spines. The top plate leaves on TopMetal1 to a Metal5 island.
-set cap_x [expr {$n_ring_left - 9.0}]
-set cap_y $rowys(N2)
+# Cap on the second stage's gate, inside the NMOS ring left of the input pair; Metal4
+# straps run over the rows to the spines. The top plate leaves on TopMetal1 to a Metal5 island.
+set cap_x [expr {$n_ring_left + 7.0}]
+set cap_y $rowys(N3)
 place CX $cap_x $cap_y
 set tab_y [expr {$cap_y - 3.5}]
 rect m5 [expr {$cap_x + 5.0}] [expr {$tab_y - 0.3}] [expr {$cap_x + 8.0}] [expr {$tab_y + 0.3}]

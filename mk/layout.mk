@@ -16,11 +16,16 @@ build/layout/core.gds: layout/core.tcl
 	@! grep -q '^Error' build/layout/core.log || { grep -A3 '^Error' build/layout/core.log; exit 1; }
 	@test -s build/layout/core.gds && test -s build/layout/core.mag || { tail -30 build/layout/core.log; echo "no layout written"; exit 1; }
 
-# Symbols of the core's leaves, written by xschem from each schematic's pins
+# Symbols of the core's leaves, written by xschem from each schematic's pins. xschem
+# saves the schematic it reads and will not overwrite a symbol in batch mode, so it
+# works on a copy in an empty folder.
 symbols:
 	@mkdir -p $(HOME)/.xschem
-	cd cells && for cell in mux amp trimdac; do \
-		xschem -n -q -x --rcfile $(XSCHEMRC) --command 'xschem make_symbol; xschem exit closewindow' $$cell.sch > /dev/null 2>&1 || exit 1; \
+	for cell in mux amp trimdac; do \
+		rm -rf build/symbols && mkdir -p build/symbols && cp cells/$$cell.sch build/symbols/ && \
+		(cd build/symbols && xschem -n -q -x --rcfile $(XSCHEMRC) \
+			--command 'xschem make_symbol; xschem exit closewindow' $$cell.sch > /dev/null 2>&1) && \
+		cp build/symbols/$$cell.sym cells/ || exit 1; \
 	done
 
 layout-png: build/layout/core.gds
