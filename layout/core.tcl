@@ -240,15 +240,15 @@ foreach group $dacrows {
     lassign [terminals unit 0 $y] xs ys xg yg xd yd
     hwire m1 $ys $ring_left $xs 0.2
     if {$group eq "dummy"} {
+        # all terminals on VDDA, gate tied to the drain, so that LVS drops the dummies
         hwire m1 $yd $xd $ring_right 0.2
         rect m1 [expr {$xd - 0.4}] [expr {$yd - 0.1}] [expr {$xd + 0.1}] [expr {$yg + 0.1}]
         incr r
         continue
-    } else {
-        hwire m1 $yd $xd $spinex($group) 0.2
-        stack $spinex($group) $yd 1 3
-        lappend taps($group) $yd
     }
+    hwire m1 $yd $xd $spinex($group) 0.2
+    stack $spinex($group) $yd 1 3
+    lappend taps($group) $yd
     via 1 0 $yg
     set gate_y $yg
     if {![info exists gate_top]} {set gate_top $yg}
