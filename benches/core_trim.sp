@@ -26,8 +26,8 @@ xmnd nd nd 0 0 sg13_lv_nmos w=3u l=60u ng=10 m=1
 xmsd vbd nd 0 0 sg13_lv_nmos w=0.3u l=60u ng=1 m=1
 xmpd vbd vbd vdda vdda sg13_lv_pmos w=2.7u l=80u ng=9 m=1
 
-* VBE1 from Q1 on IB1. Its self-heating is off: at 100 nA it is negligible, and at 0 C
-* the thermal node sends Newton to NaN from the start.
+* VBE1 from Q1 on IB1. Its self-heating is off: at 100 nA it is negligible, and with it
+* on the operating point needed the transient fallback at slow and failed at fast.
 xq1 vbe1 vbe1 0 0 npn13G2 Nx=1 selft=0
 cvbe1 vbe1 0 6p
 
