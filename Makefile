@@ -70,7 +70,12 @@ signoff: all
 
 test: logic-test pytest signoff
 
-pex model datasheet:
+# the core's DRC, LVS, extraction and trim row, then calibration and noise on its extraction
+pex: all
+	signoff run signoff/core.toml
+	$(PYTHON) -m lortherm.report $(CONFIG) --pex
+
+model datasheet:
 	@echo "make $@: not built yet"; exit 1
 
 clean:

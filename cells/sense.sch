@@ -86,39 +86,35 @@ T {C1, one 3 pF unit} 1520 500 0 0 0.22 0.22 {}
 C {sg13g2_pr/cap_cmim.sym} 200 780 0 0 {name=C2a model=cap_cmim spiceprefix=X w=44.7u l=44.7u m=1}
 C {lab_pin.sym} 200 750 0 0 {name=l_XC2a_c0 sig_type=std_logic lab=VC2}
 C {lab_pin.sym} 200 810 0 0 {name=l_XC2a_c1 sig_type=std_logic lab=VQ2}
-T {C2 unit a, nine and a half units: the smallest two-point residual at tt} 260 760 0 0 0.22 0.22 {}
+T {C2 unit a, eight and a half units: the smallest two-point residual at tt on the extracted core} 260 760 0 0 0.22 0.22 {}
 C {sg13g2_pr/cap_cmim.sym} 620 780 0 0 {name=C2b model=cap_cmim spiceprefix=X w=44.7u l=44.7u m=1}
 C {lab_pin.sym} 620 750 0 0 {name=l_XC2b_c0 sig_type=std_logic lab=VC2}
 C {lab_pin.sym} 620 810 0 0 {name=l_XC2b_c1 sig_type=std_logic lab=VQ2}
-T {C2 unit b, nine and a half units: the smallest two-point residual at tt} 680 760 0 0 0.22 0.22 {}
+T {C2 unit b, eight and a half units: the smallest two-point residual at tt on the extracted core} 680 760 0 0 0.22 0.22 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 780 0 0 {name=C2c model=cap_cmim spiceprefix=X w=44.7u l=44.7u m=1}
 C {lab_pin.sym} 1040 750 0 0 {name=l_XC2c_c0 sig_type=std_logic lab=VC2}
 C {lab_pin.sym} 1040 810 0 0 {name=l_XC2c_c1 sig_type=std_logic lab=VQ2}
-T {C2 unit c, nine and a half units: the smallest two-point residual at tt} 1100 760 0 0 0.22 0.22 {}
+T {C2 unit c, eight and a half units: the smallest two-point residual at tt on the extracted core} 1100 760 0 0 0.22 0.22 {}
 C {sg13g2_pr/cap_cmim.sym} 1460 780 0 0 {name=C2d model=cap_cmim spiceprefix=X w=44.7u l=44.7u m=1}
 C {lab_pin.sym} 1460 750 0 0 {name=l_XC2d_c0 sig_type=std_logic lab=VC2}
 C {lab_pin.sym} 1460 810 0 0 {name=l_XC2d_c1 sig_type=std_logic lab=VQ2}
-T {C2 unit d, nine and a half units: the smallest two-point residual at tt} 1520 760 0 0 0.22 0.22 {}
+T {C2 unit d, eight and a half units: the smallest two-point residual at tt on the extracted core} 1520 760 0 0 0.22 0.22 {}
 C {sg13g2_pr/cap_cmim.sym} 200 1040 0 0 {name=C2e model=cap_cmim spiceprefix=X w=44.7u l=44.7u m=1}
 C {lab_pin.sym} 200 1010 0 0 {name=l_XC2e_c0 sig_type=std_logic lab=VC2}
 C {lab_pin.sym} 200 1070 0 0 {name=l_XC2e_c1 sig_type=std_logic lab=VQ2}
-T {C2 unit e, nine and a half units: the smallest two-point residual at tt} 260 1020 0 0 0.22 0.22 {}
+T {C2 unit e, eight and a half units: the smallest two-point residual at tt on the extracted core} 260 1020 0 0 0.22 0.22 {}
 C {sg13g2_pr/cap_cmim.sym} 620 1040 0 0 {name=C2f model=cap_cmim spiceprefix=X w=44.7u l=44.7u m=1}
 C {lab_pin.sym} 620 1010 0 0 {name=l_XC2f_c0 sig_type=std_logic lab=VC2}
 C {lab_pin.sym} 620 1070 0 0 {name=l_XC2f_c1 sig_type=std_logic lab=VQ2}
-T {C2 unit f, nine and a half units: the smallest two-point residual at tt} 680 1020 0 0 0.22 0.22 {}
+T {C2 unit f, eight and a half units: the smallest two-point residual at tt on the extracted core} 680 1020 0 0 0.22 0.22 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 1040 0 0 {name=C2g model=cap_cmim spiceprefix=X w=44.7u l=44.7u m=1}
 C {lab_pin.sym} 1040 1010 0 0 {name=l_XC2g_c0 sig_type=std_logic lab=VC2}
 C {lab_pin.sym} 1040 1070 0 0 {name=l_XC2g_c1 sig_type=std_logic lab=VQ2}
-T {C2 unit g, nine and a half units: the smallest two-point residual at tt} 1100 1020 0 0 0.22 0.22 {}
+T {C2 unit g, eight and a half units: the smallest two-point residual at tt on the extracted core} 1100 1020 0 0 0.22 0.22 {}
 C {sg13g2_pr/cap_cmim.sym} 1460 1040 0 0 {name=C2h model=cap_cmim spiceprefix=X w=44.7u l=44.7u m=1}
 C {lab_pin.sym} 1460 1010 0 0 {name=l_XC2h_c0 sig_type=std_logic lab=VC2}
 C {lab_pin.sym} 1460 1070 0 0 {name=l_XC2h_c1 sig_type=std_logic lab=VQ2}
-T {C2 unit h, nine and a half units: the smallest two-point residual at tt} 1520 1020 0 0 0.22 0.22 {}
-C {sg13g2_pr/cap_cmim.sym} 200 1300 0 0 {name=C2i model=cap_cmim spiceprefix=X w=44.7u l=44.7u m=1}
-C {lab_pin.sym} 200 1270 0 0 {name=l_XC2i_c0 sig_type=std_logic lab=VC2}
-C {lab_pin.sym} 200 1330 0 0 {name=l_XC2i_c1 sig_type=std_logic lab=VQ2}
-T {C2 unit i, nine and a half units: the smallest two-point residual at tt} 260 1280 0 0 0.22 0.22 {}
+T {C2 unit h, eight and a half units: the smallest two-point residual at tt on the extracted core} 1520 1020 0 0 0.22 0.22 {}
 C {lab_pin.sym} 620 1270 0 0 {name=l_XC2j_c0 sig_type=std_logic lab=VC2}
 C {lab_pin.sym} 620 1330 0 0 {name=l_XC2j_c1 sig_type=std_logic lab=VQ2}
 C {lab_pin.sym} 1040 1270 0 0 {name=l_XC2k_c0 sig_type=std_logic lab=VC2}
@@ -202,4 +198,4 @@ T {dummy of the NMOS junctions on VC2 (S2N's drain, 1 um, and the mux's VC2 NMOS
 C {sg13g2_pr/cap_cmim.sym} 620 2340 0 0 {name=C2half model=cap_cmim spiceprefix=X w=31.6u l=31.6u m=1}
 C {lab_pin.sym} 620 2310 0 0 {name=l_XC2half_c0 sig_type=std_logic lab=VC2}
 C {lab_pin.sym} 620 2370 0 0 {name=l_XC2half_c1 sig_type=std_logic lab=VQ2}
-T {C2 half unit, 31.6 um square, for m = 9.5} 680 2320 0 0 0.22 0.22 {}
+T {C2 half unit, 31.6 um square, for m = 8.5} 680 2320 0 0 0.22 0.22 {}
