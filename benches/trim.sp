@@ -8,9 +8,10 @@ iref iref 0 100n
 rref iref 0 100meg
 cref iref 0 1p
 
-* Q1 stands in for the sense block, so VBE1 is real and biased by IB1
+* Q1 stands in for the sense block, so VBE1 is real and biased by IB1. Its self-heating is
+* off: at 60 nW it warms by well under 1 mK, and its thermal node stalls Newton near the trip.
 xbias vdda 0 iref vbe1 ib2 ib3 vbpc vbn vbd bias
-xq1 vbe1 vbe1 0 0 npn13G2 Nx=1
+xq1 vbe1 vbe1 0 0 npn13G2 Nx=1 selft=0
 xcvbe1 vbe1 0 cap_cmim w=63.2u l=63.2u
 rib2 ib2 0 1meg
 rib3 ib3 0 1meg

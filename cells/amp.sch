@@ -98,12 +98,12 @@ C {sg13g2_pr/cap_cmim.sym} 620 780 0 0 {name=CX model=cap_cmim spiceprefix=X w=9
 C {lab_pin.sym} 620 750 0 0 {name=l_XCX_c0 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 620 810 0 0 {name=l_XCX_c1 sig_type=std_logic lab=VSSA}
 T {0.12 pF sets the crossing delay and the noise band} 680 760 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 780 0 0 {name=MPR w=0.5u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 780 0 0 {name=MPR w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 750 0 0 {name=l_XMPR_D sig_type=std_logic lab=X2}
 C {lab_pin.sym} 1020 780 0 1 {name=l_XMPR_G sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 1060 810 0 0 {name=l_XMPR_S sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 1060 780 0 0 {name=l_XMPR_B sig_type=std_logic lab=VSSA}
-T {pre-set of X2 to the replica's level, thick oxide, a thin one leaks nA into X2 at 125 C} 1100 760 0 0 0.22 0.22 {}
+T {pre-set of X2 to the replica's level. Thin oxide: a thick one, at 1.2 V on its gate, is barely on and left X2 0.4 V short in 4 us. X2 and VREF meet at the trip, so its off leakage is nil where it matters} 1100 760 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 780 0 0 {name=M5R w=0.5u l=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 750 0 0 {name=l_XM5R_D sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 1440 780 0 1 {name=l_XM5R_G sig_type=std_logic lab=VREF}

@@ -1,7 +1,8 @@
 Design review
 =============
 
-The plan was reviewed once before design work, and a second list of cases came later. Each
+The plan was reviewed once before design work, a second list of cases came later, and a
+review of the first whole circuit over its corners added rows 11 to 20. Each
 row gives the failing case, its severity, the fix or the reason for none, and the bench or
 test that covers it. Benches are named as in signoff/lortherm-pwm.toml and run in CI.
 
@@ -110,9 +111,11 @@ test that covers it. Benches are named as in signoff/lortherm-pwm.toml and run i
      - a fault caught for the wrong reason
      - The offset bench sweeps +/-20 mV, the whole trim reach, in 20 uV steps and then the
        edge in 2 uV steps, so a search that misses prints its residual in millivolts. The
-       half-MSB DAC fault is caught only at slow, and its patch says so.
+       half-MSB DAC fault was caught only at slow, and it patched a schematic that the
+       drawn core replaced, so the circuit fault is now the DAC's reference diode drawn
+       with 18 fingers for 9. Its patch says that tt and slow catch it and fast does not.
      - fault tests/faults/sar_keep_sense.patch on row residual_offset; fault
-       tests/faults/dac_msb_half.patch on row trim_range
+       tests/faults/dac_reference_double.patch on row trim_range
    * - 14
      - signoff/pending lacked the fast-corner gain, the crossing runs and the slope check.
      - open parts unlisted
@@ -158,8 +161,9 @@ test that covers it. Benches are named as in signoff/lortherm-pwm.toml and run i
        at tt and the effective m about 9.9 where 11 was planned. With 11 units the
        two-point residual at tt was 0.58 C.
      - margin on residual_tt
-     - C2 has 9.5 units, tuned by a sweep of the corners bench at tt (9, 9.5, 10 and 11
-       units). The effective m is about 9.9 at 27 C.
+     - C2 has 8.5 units, tuned by sweeps of the corners bench at tt. With the drawn core
+       extracted, 8.5, 9 and 9.5 units gave residuals of 0.083, 0.223 and 0.364 C. The sweep
+       and the effective m are in README.md.
      - corners bench, rows residual_tt and residual; slope bench prints c_ratio
    * - 20
      - The supply bench's standard-cell logic stopped ngspice with 'timestep too small' at

@@ -14,7 +14,7 @@ array set size {
     MN    {sg13_lv_nmos 2 10 1}
     M5    {sg13_lv_nmos 0.5 40 1}
     M6    {sg13_lv_pmos 2 10 1}
-    MPR   {sg13_hv_nmos 0.5 0.5 1}
+    MPR   {sg13_lv_nmos 0.5 0.5 1}
     CX    {cap_cmim 9 9 1}
 }
 # unit: trimdac U*; sw: trimdac SA*, SB*, SHB, SHD and mux S1, S2, SC, SN;

@@ -10,25 +10,28 @@ comparator trims its own offset with a successive-approximation search at every 
 
 Three equal currents IB1, IB2 and IB3 (100 nA) come from a low-voltage PMOS cascode mirror.
 IB1 biases Q1 (one npn13G2 emitter) at VBE1, and IB2 biases Q2 (eight emitters) at VBE2.
-IB3 charges C1 (3 pF) from ground up to VBE1 in t1, then C2 (33 pF) in t2. The bottom plate
+IB3 charges C1 (3 pF) from ground up to VBE1 in t1, then C2 (25.5 pF) in t2. The bottom plate
 of C2 sits on Q2's node, so C2 ramps from VBE2 to VBE1, and Q2 carries IB2 in t1 and IB3
 through C2 in t2, exactly one IB in both phases. C2 resets by shorting its plates. So t1
-follows VBE1 and t2 follows delta-VBE, and with m = C2/C1 = 11
+follows VBE1 and t2 follows delta-VBE, and with m = C2/C1 = 8.5
 
     D = m dVBE / (VBE1 + m dVBE)
 
 which is close to proportional to absolute temperature. IB3 drops out of D, since it
-charges both capacitors.
+charges both capacitors. m sets how much the curvature of VBE1 bends D. It was chosen by
+sweeping C2's unit count with the whole front end at tt (see Results). It comes out below
+the first estimate of 11 because the two crossing delays and the load of the comparator's
+input on C1 (about 3.5 % of it at tt) both move the best ratio.
 
 ```
             IREF
              |
    +------ bias ------+---------------+-------------------+
-   | IB1   IB2   IB3  | VBP VBPC      | VBN VBNC          | VBD
+   | IB1   IB2   IB3  | VBP VBPC      | VBN               | VBD
    v       v     v    v               v                   v
  +-----------------------+   VC1 +-------+  INP  +--------------+ AOUT +---------+ CMP
  | sense: Q1, Q2 (1:8)   |------>|  mux  |------>| amp: folded  |----->| schmitt |----+
- | C1, C2 = 11 C1, S1,S2 |  VC2  |       |  INN  | cascode + CS |      +---------+    |
+ | C1, C2 = 8.5 C1, S1,S2|  VC2  |       |  INN  | cascode + CS |      +---------+    |
  | IB2, IB3 steering     |------>|       |------>|   FA    FB   |                     |
  +-----------------------+ VBE1  +-------+       +---^------^---+                     |
         ^  PH1/PH2, RST1            ^ SEL        |  trimdac     |                     |
@@ -45,27 +48,43 @@ charges both capacitors.
 
 At reset the logic holds DONE low: S1 and S2 are closed and both comparator inputs sit on
 VBE1. sar_cal waits 64 clocks of the 1 MHz bench clock, then tries each trim bit from the
-MSB down for 40 clocks, with PRE shorting the second stage for the first 4. A half-LSB cell
-is on during the search, so that it rounds instead of truncating. DONE rises at cycle 305,
-the code is held, and phase_seq then toggles P on every rising comparator edge.
+MSB down for 40 clocks, with PRE asserted for the first 4. PRE holds X2, the second
+stage's input, at VREF, the level where a replica of the second stage balances, and pulls
+the Schmitt trigger's output low. AOUT then starts inside the hysteresis band with CMP low,
+and the trial ends in CMP rising exactly when AOUT falls through the lower threshold, the
+same edge that ends t1 and t2 in PWM mode. A half-LSB cell is on during the search, so that
+it rounds instead of truncating. DONE rises at cycle 305, the code is held, and phase_seq
+then toggles P on every rising comparator edge.
 
 ## Blocks
 
 | cell | what it holds |
 |---|---|
-| bias | PMOS cascode mirror from IREF (IREF is the mirror gate line VBP), IB1 to IB3, VBPC, VBN, VBNC and the trim DAC's PMOS gate VBD |
-| sense | Q1, Q2, C1, C2, equal 6 pF decoupling on VBE1 and Q2's node, S1 (thick oxide) and its always-off copy on VC2, S2, steering of IB2 and IB3 |
+| bias | PMOS cascode mirror from IREF (IREF is the mirror gate line VBP), IB1 to IB3, VBPC, VBN and the trim DAC's PMOS gate VBD |
+| sense | Q1, Q2, C1, C2 (8.5 units), equal 6 pF decoupling on VBE1 and Q2's node, S1 (thick oxide) and its always-off copy on VC2, S2, steering of IB2 and IB3, junction dummies of S2 and the mux's VC2 NMOS on VC1 |
+| core | the drawn cell (layout/core.tcl): mux, amp and trimdac below |
 | mux | PMOS switches from VC1, VC2 or VBE1 to INP, and an always-on copy from VBE1 to INN |
-| amp | NMOS-input folded cascode with a low-voltage cascode mirror, common-source second stage, pre-set switch |
+| amp | NMOS-input folded cascode with a classic cascode NMOS mirror, common-source second stage, pre-set of X2 to a replica level |
 | trimdac | 6-bit offset-binary PMOS current DAC (1.1 nA units, 24 um2 each) into FA and FB, and the half-LSB cell |
-| schmitt | CMOS Schmitt trigger, AOUT to CMP |
+| schmitt | CMOS Schmitt trigger, AOUT to CMP, with CMP cleared during each pre-set |
 | drivers | break-before-make phases PH1 and PH2, S1 control, one-hot mux selects, trim bits and complements, HALF, PRE |
 | logic | rtl/: sar_cal, phase_seq and the clock gate, run in ngspice through d_cosim with Verilator |
 
 Leaf cells are xschem schematics in cells/ with the reason for each size beside the
-device. The top level is hand-written SPICE in top/. `make` netlists the cells into
-build/cells/, builds the Verilator library and synthesises the logic to sg13g2 standard
+device, and cells/core.sch holds the three drawn ones. The top level is hand-written SPICE
+in top/. `make` netlists the cells into build/cells/, draws the core with Magic into
+build/layout/, builds the Verilator library and synthesises the logic to sg13g2 standard
 cells for the supply bench.
+
+The core is one Magic Tcl script on the kit's device generators. The input pair is split
+into four fingers a side in two rows, ABBA over BAAB, with dummies at the row ends. The 64
+DAC units stand in one row with two dummies at each end, the binary groups interleaved
+about the centre so that a linear gradient cancels. FA and FB, and INP and INN, run on
+lanes and spines of equal length with a bias line between them, and the NMOS and PMOS sit
+in their own guard rings. signoff/core.toml judges the cell alone: DRC in the kit's KLayout
+deck, LVS, capacitance extraction and a trim-reach row on a core-only bench.
+
+![the drawn core](doc/core_layout.png)
 
 ## Results
 
