@@ -90,7 +90,7 @@ alter vtr4 dc = 0
 alter vtr5 dc = vdd_logic
 let gain_from = trips[2] - 60u
 let gain_to = trips[2] + 30u
-dc vdiff $&gain_from $&gain_to 0.2u
+dc vdiff $&gain_from $&gain_to 0.1u
 let vdd_now = v(vdda)[0]
 let aout_high = 0.6 * vdd_now
 let aout_low = 0.3 * vdd_now

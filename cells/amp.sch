@@ -88,12 +88,12 @@ C {lab_pin.sym} 1440 520 0 1 {name=l_XM5_G sig_type=std_logic lab=X2}
 C {lab_pin.sym} 1480 550 0 0 {name=l_XM5_S sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1480 520 0 0 {name=l_XM5_B sig_type=std_logic lab=VSSA}
 T {second stage, weak so X2 trips at 0.46 V or more, where MNCB stays saturated} 1520 500 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 780 0 0 {name=M6 w=1u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 780 0 0 {name=M6 w=1.5u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 810 0 0 {name=l_XM6_D sig_type=std_logic lab=AOUT}
 C {lab_pin.sym} 180 780 0 1 {name=l_XM6_G sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 220 750 0 0 {name=l_XM6_S sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 220 780 0 0 {name=l_XM6_B sig_type=std_logic lab=VDDA}
-T {second stage load, 0.1 uA: M5 then stays well above its saturation voltage at the lower Schmitt threshold, so the gain there is over 0.8 of its peak} 260 760 0 0 0.22 0.22 {}
+T {second stage load, 0.15 uA: M5 then stays above its saturation voltage at the lower Schmitt threshold, so the gain there is two thirds of its peak at slow and 125 C; less current raises the gain at slow past 1e6, where .dc sweeps stop converging} 260 760 0 0 0.22 0.22 {}
 C {sg13g2_pr/cap_cmim.sym} 620 780 0 0 {name=CX model=cap_cmim spiceprefix=X w=9u l=9u m=1}
 C {lab_pin.sym} 620 750 0 0 {name=l_XCX_c0 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 620 810 0 0 {name=l_XCX_c1 sig_type=std_logic lab=VSSA}
@@ -110,9 +110,9 @@ C {lab_pin.sym} 1440 780 0 1 {name=l_XM5R_G sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 1480 810 0 0 {name=l_XM5R_S sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1480 780 0 0 {name=l_XM5R_B sig_type=std_logic lab=VSSA}
 T {replica of M5 as a diode: VREF is the X2 level where the second stage balances. A switch from X2 to AOUT would do the same, but its off state couples AOUT back into X2 and stalls Newton near the trip} 1520 760 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1040 0 0 {name=M6R w=1u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1040 0 0 {name=M6R w=1.5u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1070 0 0 {name=l_XM6R_D sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 180 1040 0 1 {name=l_XM6R_G sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 220 1010 0 0 {name=l_XM6R_S sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 220 1040 0 0 {name=l_XM6R_B sig_type=std_logic lab=VDDA}
-T {replica of M6, 0.1 uA} 260 1020 0 0 0.22 0.22 {}
+T {replica of M6, 0.15 uA} 260 1020 0 0 0.22 0.22 {}

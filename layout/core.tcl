@@ -13,7 +13,7 @@ array set size {
     MNC   {sg13_lv_nmos 2 4 1}
     MN    {sg13_lv_nmos 2 10 1}
     M5    {sg13_lv_nmos 0.5 40 1}
-    M6    {sg13_lv_pmos 1 10 1}
+    M6    {sg13_lv_pmos 1.5 10 1}
     MPR   {sg13_lv_nmos 0.5 0.5 1}
     CX    {cap_cmim 9 9 1}
 }
