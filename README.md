@@ -137,12 +137,15 @@ Test: `make test`
 
 | target | what it does |
 |---|---|
-| `make typ` | whole front end at typical and 27 C: reset, calibration, eight periods; prints D, the locked trim code and the supply current |
+| `make typ` | whole front end at typical and 27 C: reset, calibration, then PWM; prints D, the locked trim code and the supply current |
 | `make corners` | the whole front end at 0, 20, 100 and 125 C at every corner, with the two-point residual |
 | `make mc` | the offset bench over the 30 fixed mismatch seeds at typical |
-| `make noise` | per-period temperature noise at the slow corner and 125 C, an estimate |
+| `make noise` | per-period temperature noise at the slow corner and 125 C, printed as an estimate from .noise plus sampled kT/C, with its terms |
+| `make pex` | draws the core, runs `signoff run signoff/core.toml` (DRC, LVS, extraction, the core's trim row), then reruns calibration (offset bench) and noise on the extraction |
+| `make crossings` | the trim, offset and slope benches at the crossings of the ranges (benches/crossings.toml), once per design change and outside CI |
+| `make layout`, `make layout-png` | the core's layout from layout/core.tcl, and its picture in doc/ |
 | `make test` | pytest, then `signoff run` on every configuration in signoff/ |
-| `make pex`, `make model`, `make datasheet` | not built yet; they stop with an error |
+| `make model`, `make datasheet` | not built yet; they stop with an error |
 
 ## Sign-off
 
@@ -151,5 +154,10 @@ it against the locked limits in signoff/lortherm-pwm.limits.toml. Only a last li
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list
 of open items, signoff/pending, which CI prints.
 
-Other tools used: ngspice 45 with the IHP SG13G2 models under $PDK_ROOT, xschem, Verilator,
-Icarus Verilog, Yosys and Python 3 with NumPy and pytest. `.ci/run` installs what is missing.
+There are two configurations. signoff/lortherm-pwm.toml holds the specification's rows on
+the whole front end, with the drawn core simulated from its extraction. signoff/core.toml
+judges the core alone (DRC, LVS, extraction and one trim row), and `make test` runs both.
+
+Other tools used: ngspice 45 with the IHP SG13G2 models under $PDK_ROOT, xschem, Magic and
+KLayout, Verilator, Icarus Verilog, Yosys and Python 3 with NumPy and pytest (matplotlib for
+the plots in doc/). `.ci/run` installs what is missing.

@@ -99,8 +99,8 @@ Fix: the pre-set takes X2 to VREF, a diode-connected replica of the second stage
 M6R, 0.2 uA). The .dc sweeps at fast and tt now run without the fallback.
 
 ## Slow, high-gain .dc sweeps still fall back
-Cause: at slow the comparator's gain is over 3e5, and with the Schmitt trigger on AOUT the
-cascade from the input to CMP is near 1e7. A few sweep points near the trip miss
+Cause: at slow the comparator's gain is over 3e5 (near 1e7 right at the window), and with the
+Schmitt trigger on AOUT the cascade from the input to CMP is higher still. A few sweep points near the trip miss
 convergence, and ngspice solves them by source stepping or, once or twice a run, by the
 transient operating point. Without the Schmitt the same sweeps converge at every point.
 Tried without success: a finer or coarser step, vntol, abstol, gmin, itl2, KLU, node sets of
@@ -153,3 +153,27 @@ VBE1 node, Q2's node and IB3 were formulas (kT/2C, 4qI). The trip was where AOUT
 VDDA/2.
 Fix: a band per crossing, .noise of the analog core in each phase for the nodes, IB3's
 .noise current integrated over both ramps, and the trip where CMP rises in an upward sweep.
+
+## Pre-set through a thick-oxide switch missed the replica level
+Cause: the thick-oxide NMOS from X2 to VREF, with 1.2 V on its gate and its source near
+0.5 V, was barely on. In 4 us it brought X2 only from 1.05 V to 0.7 V, so the first trial
+started far from the balance, and three of 30 mismatch seeds kept the MSB wrongly and
+missed the residual offset (0.29 mV worst).
+Fix: a thin-oxide 0.5/0.5 um NMOS. X2 and VREF meet at the trip, so its off leakage does not
+matter there. All 30 seeds then met the row (0.095 mV worst).
+
+## Gain at the lower Schmitt threshold under half its peak
+Cause: with 0.2 uA in the second stage, the 0.5/40 um NMOS neared its saturation voltage at
+the Schmitt's lower threshold, so at slow and 125 C the gain at the trip was 0.43 of its
+peak and the noise bench stopped on its own check.
+Fix: 0.15 uA (M6 and M6R 1.5/10 um), which gives two thirds of the peak there. 0.1 uA gave
+0.8, but raised the gain at slow and 0 C towards 1e7, where the trim bench's .dc sweeps
+lost the trip.
+
+## Whole-front-end run stopped at a comparator edge at slow
+Cause: with the default charge tolerance of 10 fC, the time step at a comparator edge with fF
+nodes was left to chance, and one corners-bench run at slow and 20 C stopped with 'timestep
+too small' at 501 us, naming Q1.
+Fix: none in this revision. The same run completes with chgtol = 1e-16 (checked alone), but
+a whole sign-off run with that option was not finished in time, so the row stands in
+signoff/pending with the figures of the other corners.
