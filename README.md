@@ -88,46 +88,64 @@ deck, LVS, capacitance extraction and a trim-reach row on a core-only bench.
 
 ## Results
 
-Every figure below comes from the schematic netlists (the core is not drawn yet), with
-estimated wire loads, in the `signoff run` of this commit. Corners: tt (1.2 V, 27 C),
-slow (ss, 1.14 V, 0 C, wcs passives and bipolars), fast (ff, 1.26 V, 125 C, bcs).
+The figures below come from one `bash .ci/run` on a fresh clone of this revision (CI's own
+`signoff run`). The core (mux, amp, trimdac) is simulated from its extraction (capacitance
+only); bias, sense, schmitt and drivers are schematics with estimated wire loads. Corners:
+tt (1.2 V, 27 C), slow (ss, 1.14 V, 0 C, wcs passives and bipolars), fast (ff, 1.26 V,
+125 C, bcs).
 
 | row | limit | result | run and corner |
 |---|---|---|---|
-| periods after done | at least 8 | 9 to 11 | typ bench, all corners |
-| mean D | 35 to 75 % | 46.7 % (slow), 50.8 % (tt), 64.9 % (fast) | typ bench |
+| periods after done | at least 8 | 13 (slow) to 16; 15 at tt | typ bench, all corners |
+| mean D | 35 to 75 % | 42.0 % (slow) to 59.9 % (fast) | typ bench |
 | calibration cycles | at most 400 | 305 | typ bench, all corners |
-| trim reach, smaller side | at least 4 mV | 4.28 mV (slow), 5.85 (tt), 9.84 (fast); LSB 0.136, 0.186, 0.313 mV | trim bench |
-| residual offset | at most 0.2 mV | 0.067 mV worst (slow) | offset bench, all corners |
-| residual offset, 30 seeds | at most 0.2 mV | 0.091 mV worst | offset bench, tt |
-| offset before trim, 30 seeds | reported | -3.27 to +2.72 mV (mean plus and minus 3 sigma) | offset bench, tt |
-| two-point residual at typical | at most 1.0 C | 0.69 C | corners bench, tt |
-| two-point residual, every corner | at most 1.5 C | 1.05 C (fast, at 0 C) | corners bench |
-| temperature noise, estimate | at most 0.25 C rms | 0.184 C rms | noise bench, slow at 125 C |
-| temperature noise, stretch | at most 0.15 C rms | 0.184 C rms, missed | noise bench, slow at 125 C |
-| supply current with logic | at most 5 uA | not measured (see below) | supply bench, tt |
-| D shift under 20 mV ripple, stretch | at most 0.3 C | 0.04 C (tt), 0.08 C (fast), 1.09 C (slow), missed | ripple bench |
+| trim reach, smaller side | at least 4 mV | 4.30 mV (slow) to 10.0 mV (fast) | trim bench |
+| comparator DC gain across the Schmitt window (project row) | at least 15000 | 5.95e4 (fast) to 9.9e6 (slow) | trim bench |
+| residual offset | at most 0.2 mV | 0.045 to 0.123 mV (fast worst) | offset bench, all corners |
+| residual offset, 30 seeds | at most 0.2 mV | 0.095 mV worst | offset bench, tt |
+| offset before trim, 30 seeds | reported | -4.20 to +3.66 mV (mean plus and minus 3 sigma) | offset bench, tt |
+| two-point residual at typical | at most 1.0 C | 0.124 C | corners bench, tt |
+| two-point residual, every corner | at most 1.5 C | 0.388 C (fast); slow not measured, see below | corners bench |
+| temperature noise, estimate | at most 0.25 C rms | 0.168 C rms | noise bench, slow at 125 C |
+| temperature noise, stretch | at most 0.15 C rms | 0.168 C rms, missed | noise bench, slow at 125 C |
+| supply current with logic | at most 5 uA | 3.05 uA | supply bench, tt |
+| ramp leakage difference (project row) | at most 0.1 % of IB3 | 0.036 % worst (fast) | slope bench |
+| D shift under 20 mV ripple, stretch | at most 0.3 C | not measured: a whole-front-end run stopped (see below) | ripple bench |
+| trim reach on the core alone | at least 4 mV | 4.32 mV (slow) to 9.94 mV (fast) | core_trim bench, signoff/core.toml |
+| core DRC, LVS | zero errors, match | 0 errors, match; 20022 um2, 1338 fF of wiring | signoff/core.toml |
 | model agreement | at most 0.05 pp | not built yet | |
 | logic bench, reset test, flow | | not built yet | |
 
-The analog part draws 2.27 uA at tt during calibration and 2.13 uA in PWM mode (typ bench),
-and 2.93 uA at most at fast. The supply bench, with the logic as standard cells on the kit's
-transistor netlists, stops ngspice with 'timestep too small' at clock edges. A scratch run
-outside CI, with the transistor models' gate-current term switched off and reltol 1e-5, took
-25 minutes and gave 0.67 uA for the logic during calibration, so the total at tt is about
-3.0 uA. That estimate is not a sign-off figure, and the row stays open.
+At slow, one of the corners bench's four whole-front-end runs (20 C) stopped with 'timestep
+too small' at a comparator edge, and the ripple bench lost a run the same way, so the
+residual row stands in signoff/pending. The same run completes with a charge tolerance of
+1e-16 C in place of ngspice's 10 fC, but a whole sign-off run with that option was not
+finished in this revision.
 
-The noise bench finds a crossing delay of 0.72 us on the C1 ramp and 1.47 us on the C2 ramp
-at slow and 125 C. The amplifier contributes 55 uV of the 82 uV total at the C2 crossing,
-and the noise below 1/T adds 17 uV after weighting.
+The supply figure is the whole front end's VDDA current during calibration plus the
+logic's VDDD current, measured with the logic alone on the kit's standard-cell transistor
+netlists at reltol 1e-5 over 13 clock cycles after reset. In PWM mode only the clock gate
+sees the clock, so calibration bounds the logic's current. A supply-bench run with the
+first comparator gave 2.27 uA of VDDA in calibration, 2.13 uA in PWM mode and 0.66 uA of
+logic; the split was not printed again for this revision.
+
+C2's unit count was chosen with the corners bench at tt. On the schematic core with the
+first comparator, 9, 9.5, 10 and 11 units gave residuals of 0.155, 0.058, 0.243 and
+0.580 C. On the extracted core with the repaired comparator, 8.5, 9 and 9.5 units gave
+0.083, 0.223 and 0.364 C, so C2 has 8.5 units. Worked by hand from this revision's runs
+(D at 27 C interpolated from the corners bench at tt, VBE1 = 0.606 V from the offset bench,
+dVBE = (kT/q) ln 8), the effective m = D/(1-D) VBE1/dVBE is about 9.6. The model will take
+it from a block run.
 
 ![D and the two-point residual over temperature](doc/duty_vs_temperature.png)
 
 The plot is written by doc/plots.py (matplotlib) from the corners bench of a sign-off run.
+It was not redrawn for this revision and shows the first comparator.
 
-A whole-front-end run (700 us: reset, calibration and about ten periods) takes 75 to 85 s of
-one core. The whole `signoff run`, faults included, took 10.5 minutes on 8 cores
-(68 minutes of CPU), and `bash .ci/run` on a fresh clone about 16 minutes.
+A whole-front-end run (850 us: reset, calibration and 13 to 16 periods) took 140 to 155 s
+of one core in this session's runs on a loaded machine. `bash .ci/run` on a fresh clone took
+28 minutes on 8 cores and 181 CPU minutes, faults included; the corners, ripple and noise
+benches run their whole-front-end cases side by side.
 
 ## Commands
 
