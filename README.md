@@ -118,9 +118,10 @@ tt (1.2 V, 27 C), slow (ss, 1.14 V, 0 C, wcs passives and bipolars), fast (ff, 1
 
 At slow, one of the corners bench's four whole-front-end runs (20 C) stopped with 'timestep
 too small' at a comparator edge, and the ripple bench lost a run the same way, so the
-residual row stands in signoff/pending. The same run completes with a charge tolerance of
-1e-16 C in place of ngspice's 10 fC, but a whole sign-off run with that option was not
-finished in this revision.
+residual row stands in signoff/pending. The same run completes alone with a charge
+tolerance of 1e-16 C in place of ngspice's 10 fC, but in a whole sign-off run with that
+option the slow runs wrote repeated time stamps, which the duty-cycle extractor rejects, so
+the option was not kept.
 
 The supply figure is the whole front end's VDDA current during calibration plus the
 logic's VDDD current, measured with the logic alone on the kit's standard-cell transistor

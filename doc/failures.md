@@ -174,6 +174,7 @@ lost the trip.
 Cause: with the default charge tolerance of 10 fC, the time step at a comparator edge with fF
 nodes was left to chance, and one corners-bench run at slow and 20 C stopped with 'timestep
 too small' at 501 us, naming Q1.
-Fix: none in this revision. The same run completes with chgtol = 1e-16 (checked alone), but
-a whole sign-off run with that option was not finished in time, so the row stands in
+Fix: none in this revision. The same run completes alone with chgtol = 1e-16, but in a
+whole sign-off run with that option the slow runs wrote time stamps that repeat within the
+printed digits, and the duty-cycle extractor rejected them. The row stands in
 signoff/pending with the figures of the other corners.
