@@ -39,7 +39,7 @@ build/cells/core.spice: build/cells/%.spice: cells/%.sch cells/mux.sch cells/amp
 	done
 
 typ: all
-	$(PYTHON) -m lortherm.report $(CONFIG)
+	$(PYTHON) -m benches.report $(CONFIG)
 
 corners: all
 	signoff sim $(CONFIG) corners
@@ -48,7 +48,7 @@ mc: all
 	signoff sim $(CONFIG) offset --corner tt --samples 30
 
 noise: all
-	$(PYTHON) -m lortherm.report --noise $(CONFIG)
+	$(PYTHON) -m benches.report --noise $(CONFIG)
 
 # once per design change, outside CI: the short benches at the crossings of the ranges
 CROSSINGS := ss_hot ff_cold_low ff_wcs ss_bcs sf_27 sf_125 fs_27 fs_125
@@ -73,7 +73,7 @@ test: logic-test pytest signoff
 # the core's DRC, LVS, extraction and trim row, then calibration and noise on its extraction
 pex: all
 	signoff run signoff/core.toml
-	$(PYTHON) -m lortherm.report $(CONFIG) --pex
+	$(PYTHON) -m benches.report $(CONFIG) --pex
 
 model datasheet:
 	@echo "make $@: not built yet"; exit 1

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lortherm import frontend, noise_bench
+from benches import frontend, noise as noise_bench
 
 
 def test_flat_reads_project_includes_and_root(tmp_path):

@@ -1,6 +1,6 @@
 import pytest
 
-from lortherm import slope
+from benches import slope
 
 NETLIST = """.subckt sense VDDA VSSA VC1 VC2 VQ2
 XC1 VC1 VSSA cap_cmim w=44.7u l=44.7u m=1

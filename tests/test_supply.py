@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lortherm import supply
+from benches import supply
 
 
 def flop_waveforms(counts, sync0, reset_n, vddd=1.2):

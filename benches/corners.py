@@ -4,7 +4,9 @@ import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import fit, frontend
+from lortherm import fit
+
+from . import frontend
 
 TEMPERATURES = (0, 20, 100, 125)
 

@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import pwm
+from lortherm import pwm
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_FILES = re.compile(r"/libs\.tech/|/libs\.ref/")

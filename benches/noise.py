@@ -13,7 +13,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import frontend, noise, pwm
+from lortherm import noise, pwm
+
+from . import frontend
 
 MIM_F_PER_UM2 = 1.5e-15
 F_LOW = 10.0

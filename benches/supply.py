@@ -8,7 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import frontend, pwm
+from lortherm import pwm
+
+from . import frontend
 
 SAMPLES = [k * 1e-6 + 0.4e-6 for k in range(20)]
 FLOPS = ["sync0", "reset_n"] + [f"count{bit}" for bit in range(6)]
