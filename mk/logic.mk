@@ -16,7 +16,7 @@ LOGIC_PYTHON ?= python3
 LOGIC_COSIM_INPUTS := clk rst_n cmp
 LOGIC_COSIM_OUTPUTS := done p pre trim
 
-.PHONY: cosim gates logic-test logic-test-gates
+.PHONY: cosim gates logic-test logic-test-gates flow
 
 cosim: $(LOGIC_COSIM_LIB)
 
@@ -27,6 +27,10 @@ logic-test: $(LOGIC_BUILD)/tb_lortherm_logic.vvp
 
 logic-test-gates: $(LOGIC_BUILD)/tb_lortherm_logic_gates.vvp
 	vvp -n $<
+
+# stock ORFS flow and derated slack (flow/), in build/flow
+flow:
+	$(LOGIC_PYTHON) -m benches.flow
 
 # vlnggen names its output after the first argument ending in .v, so the top file is
 # linked in under that extension. It exits 0 on failure, hence the checks on its output.

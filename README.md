@@ -114,7 +114,10 @@ tt (1.2 V, 27 C), slow (ss, 1.14 V, 0 C, wcs passives and bipolars), fast (ff, 1
 | trim reach on the core alone | at least 4 mV | 4.32 mV (slow) to 9.94 mV (fast) | core_trim bench, signoff/core.toml |
 | core DRC, LVS | zero errors, match | 0 errors, match; 20022 um2, 1338 fF of wiring | signoff/core.toml |
 | model agreement | at most 0.05 pp | not built yet | |
-| logic bench, reset test, flow | | not built yet | |
+| logic flow: routing, DRC and antenna violations | 0 | 0 (15 die-level density markers not counted) | flow bench (`signoff sim`, tt) |
+| logic flow: setup slack, 5 % derate | at least 0 ns | 19.45 ns (slow, the 20 ns bound on a crossing) | flow bench (`signoff sim`, tt) |
+| logic flow: hold slack, 5 % derate | at least 0 ns | 0.099 ns (fast) | flow bench (`signoff sim`, tt) |
+| logic bench, reset test | | not built yet | |
 
 At slow, one of the corners bench's four whole-front-end runs (20 C) stopped with 'timestep
 too small' at a comparator edge, and the ripple bench lost a run the same way, so the
@@ -148,6 +151,41 @@ of one core in this session's runs on a loaded machine. `bash .ci/run` on a fres
 28 minutes on 8 cores and 181 CPU minutes, faults included; the corners, ripple and noise
 benches run their whole-front-end cases side by side.
 
+### Logic layout
+
+The flow bench (benches/flow.py, `make flow`) takes lortherm_logic from the RTL through the
+stock OpenROAD flow of ORFS for ihp-sg13g2, with the design configuration, SDC, track grid and
+slack script in flow/. It runs synthesis, floorplan, placement, clock tree, routing, the
+final report and the flow's KLayout DRC on 2 cores, then times the routed netlist with its
+SPEF in OpenSTA, once with the slow Liberty (1.08 V, 125 C) and once with the fast one
+(1.32 V, -40 C), each with a 5 % early and late derate on cells and wires. The flow itself
+repairs both corners at once with a hold margin of 0.1 ns.
+
+clk is the 1 MHz bench clock and reaches sar_cal through the clock gate. cmp clocks
+phase_seq and is constrained as a 100 ns clock, although its rising edges are at least one
+ramp (over 10 us) apart. rst_n, cmp into sar_cal's synchronizer, and done into phase_seq's
+reset cross between the two clocks or arrive at any time, so each has a 20 ns bound without
+a hold check. That bound sets the worst setup slack. The outputs have a tenth of their
+clock's period (100 ns on clk, 10 ns for p on cmp).
+
+| figure | value |
+|---|---|
+| standard cells | 157 (24 flip-flops, 1 clock gate, 10 clock buffers, 22 repair buffers) |
+| cell area | 2488 um2 in a core of 7145 um2 (die 14685 um2 with the supply rings) |
+| violations | 0 after detailed routing, 0 DRC, 0 antenna |
+| setup slack | 19.45 ns (slow), 19.78 ns (fast) |
+| hold slack | 0.305 ns (slow), 0.099 ns (fast) |
+
+The KLayout deck also flags its 15 density rules, which judge a whole die's fill over tiles
+of 800 um. A block of 121 um cannot meet them alone, so the bench prints them as
+drc_density_markers and leaves them out of the violation count. The rules are taken from
+the deck's own density switch, not from a list of ours. The flow's `make lvs` is left out
+because it fails as installed: with the platform's settings it writes "LVS not supported on
+this platform" and runs nothing, and with the platform's deck named it stops with "'source':
+No layout loaded". The figures above come from `signoff sim signoff/lortherm-pwm.toml flow
+--corner tt` (run folder build/signoff/lortherm-pwm.sim.flow), which took 95 s and 2.2 CPU
+minutes, and the bench's `make flow` gives the same figures.
+
 ## Commands
 
 Run: `make typ`
@@ -163,6 +201,7 @@ Test: `make test`
 | `make pex` | draws the core, runs `signoff run signoff/core.toml` (DRC, LVS, extraction, the core's trim row), then reruns calibration (offset bench) and noise on the extraction |
 | `make crossings` | the trim, offset and slope benches at the crossings of the ranges (benches/crossings.toml), once per design change and outside CI |
 | `make layout`, `make layout-png` | the core's layout from layout/core.tcl, and its picture in doc/ |
+| `make flow` | the logic through the stock ORFS flow on 2 cores, then its violations and derated slack at slow and fast (build/flow/) |
 | `make test` | pytest, then `signoff run` on every configuration in signoff/ |
 | `make model`, `make datasheet` | not built yet; they stop with an error |
 
@@ -178,5 +217,5 @@ the whole front end, with the drawn core simulated from its extraction. signoff/
 judges the core alone (DRC, LVS, extraction and one trim row), and `make test` runs both.
 
 Other tools used: ngspice 45 with the IHP SG13G2 models under $PDK_ROOT, xschem, Magic and
-KLayout, Verilator, Icarus Verilog, Yosys and Python 3 with NumPy and pytest (matplotlib for
-the plots in doc/). `.ci/run` installs what is missing.
+KLayout, Verilator, Icarus Verilog, Yosys, OpenROAD and OpenSTA with the ORFS flow under
+$FLOW_HOME, and Python 3 with NumPy and pytest (matplotlib for the plots in doc/). `.ci/run` installs what is missing.

@@ -23,3 +23,12 @@ The tests build the same waveforms in the other order and with other glitch widt
 
 The files with errors (empty, garbled, NaN, time out of order) are derived from `typical.dat`
 inside the tests.
+
+## Flow reports
+
+The `flow_*` files feed tests/test_flow.py. `flow_route.log` is cut down from a detailed-route
+log of the flow, with the counts changed so that the last pass (2 violations, 3 antenna nets)
+differs from the earlier ones. `flow_drc.lyrdb` is a KLayout report in the form that the
+flow's `make drc` writes, with three M1.b markers (one item has a multiplicity of 2) and one
+global density marker. `flow_density.lydrc` is two rules and two `$densityRules` blocks of
+the platform's minimal DRC deck.
