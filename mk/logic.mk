@@ -1,4 +1,4 @@
-# Logic: d_cosim library, standard-cell netlist and Icarus bench (run from the repo root)
+# Logic: d_cosim library, standard-cell netlist and Icarus benches (run from the repo root)
 
 LOGIC_RTL := rtl/clock_gate.sv rtl/sar_cal.sv rtl/phase_seq.sv rtl/lortherm_logic.sv
 LOGIC_TOP := lortherm_logic
@@ -22,8 +22,10 @@ cosim: $(LOGIC_COSIM_LIB)
 
 gates: $(LOGIC_GATES_SPICE)
 
+# the stand-in comparator bench on the RTL, then the benches around the real-number model
 logic-test: $(LOGIC_BUILD)/tb_lortherm_logic.vvp
 	vvp -n $<
+	$(LOGIC_PYTHON) -m benches.logic
 
 logic-test-gates: $(LOGIC_BUILD)/tb_lortherm_logic_gates.vvp
 	vvp -n $<

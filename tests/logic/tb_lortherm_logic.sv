@@ -98,6 +98,7 @@ module tb_lortherm_logic;
     check(p === 1'b0 && done === 1'b0 && trim === 6'd0, "asynchronous reset after done");
 
     $display("logic: %0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(1, "logic: %0d checks failed", failed);
     $finish;
   end
 

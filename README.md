@@ -114,7 +114,8 @@ tt (1.2 V, 27 C), slow (ss, 1.14 V, 0 C, wcs passives and bipolars), fast (ff, 1
 | trim reach on the core alone | at least 4 mV | 4.32 mV (slow) to 9.94 mV (fast) | core_trim bench, signoff/core.toml |
 | core DRC, LVS | zero errors, match | 0 errors, match; 20022 um2, 1338 fF of wiring | signoff/core.toml |
 | model agreement | at most 0.05 pp | not built yet | |
-| logic bench, reset test, flow | | not built yet | |
+| logic bench, reset test | | see Logic bench below, not yet from a CI run | |
+| logic flow | | not built yet | |
 
 At slow, one of the corners bench's four whole-front-end runs (20 C) stopped with 'timestep
 too small' at a comparator edge, and the ripple bench lost a run the same way, so the
@@ -148,6 +149,54 @@ of one core in this session's runs on a loaded machine. `bash .ci/run` on a fres
 28 minutes on 8 cores and 181 CPU minutes, faults included; the corners, ripple and noise
 benches run their whole-front-end cases side by side.
 
+## Logic bench
+
+We check the logic in Icarus inside the real-number model (model/lortherm_pwm_model.sv), so
+the RTL sees a comparator with the trip point, trim step and crossing delays of the front
+end. benches/logic_tb.sv locks the trim at offsets on and beside the LSB boundaries of
+twelve codes across the range (the ideal code k, and k plus and minus 0.49 and 0.51 LSB),
+at both ends of the trim reach and beyond it, where the code must clamp at 0 or 63. Every
+calibration must raise DONE at the 305th clock after RST_N is released, with six PRE pulses
+of 4 clocks. PWM must stay low until DONE and then toggle on every rising CMP and at no
+other time. D is measured over three periods at 0, 27, 60, 85 and 125 C and must match
+t2/(t1+t2) from the model's equations to within 1e-4.
+
+The expected code follows from the trial. A bit is kept when VOS + (code - 32) STEP < 0,
+that is when the trip point with the half-LSB cell on is below zero. With c = 31.5 - VOS/STEP,
+the continuous code where VTH is zero in PWM mode, the search ends on
+
+    code = min(63, max(0, ceil(c - 1/2)))
+
+which is c rounded to the nearest code. A tie (c = k + 1/2) goes to the lower code k,
+because CMP stays low when the trip point is exactly zero. A tie is only exact when the
+arithmetic is, so ten ties from c = -0.5 to 63.5 are checked on a second model with
+STEP = 2^-12 V. In the nominal model (0.2 mV) VOS = 0 is the one tie checked.
+
+benches/logic_reset_tb.sv asserts RST_N at points drawn with a fixed seed ($urandom seed
+12345) in eight states: settling, a trial with PRE high and with PRE low, the finish clock,
+the first phase after DONE, PWM with P low and with P high, and the 100 ns after a P edge
+while CMP is still high. There are eight points in each state plus power-on, and reset is
+held for up to 3 us. After every reset PWM, DONE, TRIM, PRE and CMP must be known and at
+their reset values (CMP low at first, then deciding on code 0), and the next calibration
+must complete as above. The figure counts each output once per reset point when it was
+found unknown, floating or wrong. Note that a bench must drive RST_N low by an assignment
+from X. A low initial value in the declaration makes no event in Icarus, so the flops
+would reset only at the first clock edge.
+
+`python3 -m benches.logic` compiles and runs both benches in build/logic-bench/ (in
+$SIGNOFF_DIR under signoff) and fails when either does not compile, does not finish or
+prints no figure. The stand-in comparator bench tests/logic/tb_lortherm_logic.sv stays as
+the check that `make logic-test-gates` also runs on the synthesised netlist.
+
+The figures below are from `signoff sim signoff/lortherm-pwm.toml logic --corner tt` on this
+revision, which takes about a second.
+
+| figure | limit | result |
+|---|---|---|
+| logic.failures | 0 | 0, with 26712 checks passed in 82 calibrations and 645 PWM edges |
+| logic.unknown_outputs | 0 | 0 at 65 reset points |
+| either, with tests/faults/sar_keep_sense.patch applied | above 0 | 82 failures, 65 unknown outputs |
+
 ## Commands
 
 Run: `make typ`
@@ -163,7 +212,8 @@ Test: `make test`
 | `make pex` | draws the core, runs `signoff run signoff/core.toml` (DRC, LVS, extraction, the core's trim row), then reruns calibration (offset bench) and noise on the extraction |
 | `make crossings` | the trim, offset and slope benches at the crossings of the ranges (benches/crossings.toml), once per design change and outside CI |
 | `make layout`, `make layout-png` | the core's layout from layout/core.tcl, and its picture in doc/ |
-| `make test` | pytest, then `signoff run` on every configuration in signoff/ |
+| `make logic-test` | the stand-in comparator bench on the RTL, then the logic bench and reset test around the model |
+| `make test` | `make logic-test`, pytest, then `signoff run` on every configuration in signoff/ |
 | `make model`, `make datasheet` | not built yet; they stop with an error |
 
 ## Sign-off

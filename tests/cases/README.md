@@ -23,3 +23,12 @@ The tests build the same waveforms in the other order and with other glitch widt
 
 The files with errors (empty, garbled, NaN, time out of order) are derived from `typical.dat`
 inside the tests.
+
+## Logic bench output
+
+`logic_tb_fault.log` is the output of `benches/logic_tb.sv` with the sar_keep_sense fault
+applied (tests/faults/sar_keep_sense.patch): 82 FAIL lines and `failures = 82`.
+`logic_reset_tb.log` is the output of a clean run of `benches/logic_reset_tb.sv`, with
+`reset_points = 65` and `unknown_outputs = 0`. Absolute paths in the `$finish` lines were cut to
+the project's own. The missing, repeated and garbled outputs are derived from these two
+inside tests/test_logic_bench.py.
