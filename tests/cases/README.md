@@ -32,3 +32,12 @@ differs from the earlier ones. `flow_drc.lyrdb` is a KLayout report in the form 
 flow's `make drc` writes, with three M1.b markers (one item has a multiplicity of 2) and one
 global density marker. `flow_density.lydrc` is two rules and two `$densityRules` blocks of
 the platform's minimal DRC deck.
+
+## Logic bench output
+
+`logic_tb_fault.log` is the output of `benches/logic_tb.sv` with the sar_keep_sense fault
+applied (tests/faults/sar_keep_sense.patch): 82 FAIL lines and `failures = 82`.
+`logic_reset_tb.log` is the output of a clean run of `benches/logic_reset_tb.sv`, with
+`reset_points = 65` and `unknown_outputs = 0`. Absolute paths in the `$finish` lines were cut to
+the project's own. The missing, repeated and garbled outputs are derived from these two
+inside tests/test_logic_bench.py.
