@@ -75,8 +75,13 @@ pex: all
 	signoff run signoff/core.toml
 	$(PYTHON) -m benches.report $(CONFIG) --pex
 
-model datasheet:
-	@echo "make $@: not built yet"; exit 1
+# the model bench at every corner, then the model's 5 C sweeps and offset draws (build/model/)
+model: all
+	$(PYTHON) -m benches.model_records
+
+# after make test and make model; the plots need matplotlib
+datasheet:
+	$(PYTHON) doc/datasheet.py
 
 clean:
 	rm -rf build

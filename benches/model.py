@@ -47,7 +47,9 @@ def blocks(temp, folder, transistors):
     ramps = block("model_ramps", temp, folder / "ramps", **phases)
     delays = block("model_delays", temp, folder / "delays", **phases, ramp1=ramps["ramp1_us"] * 1e-6,
                    ramp2=ramps["ramp2_us"] * 1e-6, slope1=ramps["slope1"], slope2=ramps["slope2"])
-    trim = block("trim", temp, folder / "trim")
+    # The core's own trim bench takes the trip where AOUT crosses half of VDDA. At the
+    # comparator_gain row's bound that lies within 20 uV of the Schmitt's lower threshold.
+    trim = block("core_trim", temp, folder / "trim")
     return {
         "vbe1": ramps["vbe1_v"], "dvbe": ramps["dvbe_v"],
         "slope1": ramps["slope1"], "slope2": ramps["slope2"],

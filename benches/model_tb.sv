@@ -25,9 +25,9 @@ module model_tb;
   logic rst_n = 1'b0;
   logic pwm, done;
   logic [5:0] trim;
-  realtime rise, fall, first_rise;
+  realtime rise, fall, first_rise, done_time;
   real high_time = 0.0;
-  int cycles = 0;
+  realtime released;
 
   lortherm_pwm_model #(
       .TEMP_C(TEMP_C),
@@ -58,10 +58,8 @@ module model_tb;
 
   initial begin
     #5100 rst_n = 1'b1;
-    while (!done) begin
-      @(posedge clk);
-      cycles++;
-    end
+    released = $realtime;
+    @(posedge done) done_time = $realtime;
 
     // periods from one rising PWM edge to the next
     @(posedge pwm) first_rise = $realtime;
@@ -72,7 +70,8 @@ module model_tb;
       @(posedge pwm) rise = $realtime;
     end
 
-    $display("cal_cycles = %0d", cycles);
+    // rising clock edges from the release up to the one that sets done
+    $display("cal_cycles = %0d", $rtoi((done_time - released) / 1000.0) + 1);
     $display("trim_code = %0d", trim);
     $display("d_pct = %.6f", 100.0 * high_time / (rise - first_rise));
     $display("period_us = %.6f", (rise - first_rise) / PERIODS / 1000.0);

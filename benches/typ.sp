@@ -2,7 +2,7 @@
 .include ../top/lortherm_pwm.spice
 
 * vddd comes with the corner, like vdd
-.param trst=5u
+.param trst=5u iref=100n
 
 * supplies through their source resistance
 vsupa vdda_src 0 {vdd}
@@ -11,7 +11,7 @@ vsupd vddd_src 0 {vddd}
 rsupd vddd_src vddd 10
 
 * bench reference, 100 nA sunk from the mirror diode
-iref iref 0 100n
+iref iref 0 {iref}
 rref iref 0 100meg
 cref iref 0 1p
 

@@ -1,0 +1,125 @@
+"""make model: the fitted model at every corner, and the records too long for CI (5 C steps, 300 offset draws)."""
+
+import json
+import math
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from lortherm import fit as two_point
+
+from . import model
+
+CONFIG = "signoff/lortherm-pwm.toml"
+CORNERS = ("tt", "slow", "fast")
+RUNS = Path("build/signoff/lortherm-pwm.sim.model/spec/model")
+OUT = Path("build/model")
+SWEEP = list(range(0, 130, 5))
+DRAWS = 300
+PER_TEMPERATURE = ("K1", "K2", "V1_0", "V2_0", "TD1", "TD2", "STEP", "VOS")
+
+
+def fitted(corner):
+    path = RUNS / corner / "params.json"
+    if not path.is_file():
+        raise RuntimeError(f"no fitted model at {corner} ({path}): the model bench did not finish there")
+    return json.loads(path.read_text())
+
+
+def at(params, temp):
+    """Parameters at any temperature: shared ones as fitted, the rest interpolated, the code searched."""
+    temps = sorted(int(key) for key in params)
+    first = params[str(temps[0])]
+    result = {key: value for key, value in first.items() if key not in PER_TEMPERATURE}
+    for key in PER_TEMPERATURE:
+        result[key] = float(np.interp(temp, temps, [params[str(t)][key] for t in temps]))
+    result.update(TEMP_C=temp, HOLD_CODE=-1)
+    return result
+
+
+def sweep(corner, params):
+    """D and the locked code in 5 C steps, each with the model's own search."""
+    with ThreadPoolExecutor(4) as pool:
+        runs = list(pool.map(lambda t: model.simulate(at(params, t), OUT / corner / f"sweep_t{t}"), SWEEP))
+    duty = [run["d_pct"] for run in runs]
+    worst, residuals = two_point.residual(SWEEP, duty)
+    return {"temps": SWEEP, "d_pct": duty, "codes": [run["trim_code"] for run in runs],
+            "residual_c": residuals, "worst_c": worst}
+
+
+def draws(params, sigma, temp=27):
+    """Calibration over offset draws of a fixed seed: locked code and the residual it leaves."""
+    base = at(params, temp)
+    offsets = np.random.default_rng(1).normal(0.0, sigma, DRAWS)
+
+    def one(index):
+        run = model.simulate(dict(base, VOS=float(offsets[index])), OUT / "draws" / f"d{index}")
+        code = run["trim_code"]
+        return code, abs(offsets[index] + (code - 31.5) * base["STEP"])
+
+    with ThreadPoolExecutor(4) as pool:
+        results = list(pool.map(one, range(DRAWS)))
+    return {"sigma_v": sigma, "offsets": offsets.tolist(), "codes": [r[0] for r in results],
+            "residual_v": [r[1] for r in results], "step_v": base["STEP"]}
+
+
+def untrimmed_sigma():
+    """Sigma of the offset before trim over the mismatch seeds of the last sign-off run."""
+    values = Path("build/signoff/lortherm-pwm/spec/values.csv")
+    if not values.is_file():
+        raise RuntimeError(f"{values} is missing: run 'make test' (or signoff run) first")
+    samples = []
+    for line in values.read_text().splitlines()[1:]:
+        row, where, value, *_ = line.split(",")
+        if row == "offset_untrimmed_mc" and "sample" in where:
+            samples.append(float(value) * 1e-3)
+    if len(samples) < 10:
+        raise RuntimeError(f"{values} holds {len(samples)} offset_untrimmed_mc samples, not 30")
+    return float(np.std(samples, ddof=1))
+
+
+def table(corner, data):
+    print(f"\n{corner}: model against the whole front end, parameters from block runs")
+    print(f"{'T (C)':>6} {'VBE1 (V)':>9} {'dVBE (mV)':>9} {'K1':>7} {'K2':>7} {'TD1 (ns)':>9} {'TD2 (ns)':>9} "
+          f"{'LSB (uV)':>9} {'code':>5} {'D model':>9} {'D trans.':>9} {'error pp':>9}")
+    for temp in model.TEMPERATURES:
+        params, run, transistors = data["params"][str(temp)], data["runs"][str(temp)], data["transistors"][str(temp)]
+        held = model.simulate(params, OUT / corner / f"held_t{temp}")
+        print(f"{temp:6d} {run['vbe1']:9.4f} {1e3 * run['dvbe']:9.3f} {params['K1']:7.4f} {params['K2']:7.4f} "
+              f"{1e9 * params['TD1']:9.1f} {1e9 * params['TD2']:9.1f} {1e6 * params['STEP']:9.1f} "
+              f"{transistors['code']:5d} {held['d_pct']:9.4f} {transistors['d_pct']:9.4f} "
+              f"{held['d_pct'] - transistors['d_pct']:9.4f}")
+
+
+def main():
+    if "--fitted" not in sys.argv:
+        for corner in CORNERS:
+            done = subprocess.run(["signoff", "sim", CONFIG, "model", "--corner", corner])
+            if done.returncode:
+                raise RuntimeError(f"signoff sim of the model bench failed at {corner}")
+    records = {}
+    for corner in CORNERS:
+        data = fitted(corner)
+        table(corner, data)
+        records[corner] = sweep(corner, data["params"])
+        print(f"{corner}: two-point residual in 5 C steps, worst {records[corner]['worst_c']:.3f} C (model)")
+    sigma = untrimmed_sigma()
+    records["draws"] = draws(fitted("tt")["params"], sigma)
+    residual = np.array(records["draws"]["residual_v"])
+    print(f"\ntt, 27 C: {DRAWS} offset draws, sigma {1e3 * sigma:.3f} mV from the last sign-off run's 30 seeds: "
+          f"residual at most {1e3 * residual.max():.4f} mV, {np.sum(residual > 0.2e-3)} above 0.2 mV (model)")
+    OUT.mkdir(parents=True, exist_ok=True)
+    (OUT / "records.json").write_text(json.dumps(records, indent=1))
+    print(f"records in {OUT / 'records.json'}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RuntimeError, model.frontend.SimulationError) as error:
+        print(f"make model: {error}", file=sys.stderr)
+        sys.exit(1)

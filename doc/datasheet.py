@@ -1,0 +1,298 @@
+"""Writes doc/datasheet.md and its plots from a sign-off run, the model records and a few typ runs.
+
+Run from the project root: python3 doc/datasheet.py [BUILD]   (make datasheet)
+BUILD is the build folder of a finished 'signoff run signoff/lortherm-pwm.toml' (default build).
+"""
+
+import csv
+import json
+import re
+import subprocess
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+CONFIG = "signoff/lortherm-pwm.toml"
+DOC = Path("doc")
+CORNERS = ("tt", "slow", "fast")
+SOURCE = {
+    "model_agreement": "model and transistors",
+    "logic_bench": "RTL in the model",
+    "logic_reset": "RTL in the model",
+    "flow_violations": "routed logic",
+    "flow_setup_slack": "routed logic",
+    "flow_hold_slack": "routed logic",
+}
+TRANSISTORS = "extracted core, other blocks schematic"
+
+
+def figures(log):
+    return {key: float(value) for key, value in re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+)\s*$", log.read_text())}
+
+
+def rows(spec):
+    """Each row's values by corner or sample, and its table line, from values.csv and table.md."""
+    values = defaultdict(list)
+    with open(spec / "values.csv") as handle:
+        for line in csv.DictReader(handle):
+            values[line["row"]].append((line["where"], float(line["value"]), line["unit"]))
+    table = {}
+    for line in (spec / "table.md").read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) == 8:
+            table[cells[0]] = cells
+    return values, table
+
+
+def characteristics(values, table, limits):
+    lines = ["| parameter | min | typ | max | unit | limit | run | from |", "|---|---|---|---|---|---|---|---|"]
+    for name, about, bench in limits:
+        found = values.get(name)
+        if not found:
+            lines.append(f"| {about} | | | | | | {bench} | not measured in this run |")
+            continue
+        numbers = [value for _, value, _ in found]
+        typical = next((value for where, value, _ in found if where == "tt"), None)
+        limit = table.get(about, [""] * 8)[1]
+        shown = [f"{min(numbers):.4g}", "" if typical is None else f"{typical:.4g}", f"{max(numbers):.4g}"]
+        lines.append(f"| {about} | {' | '.join(shown)} | {found[0][2]} | {limit} | {bench} | "
+                     f"{SOURCE.get(name, TRANSISTORS)} |")
+    return lines
+
+
+def limits_rows():
+    """Row names, descriptions and benches from the locked limits and the project's configuration."""
+    found = []
+    for path in ("signoff/lortherm-pwm.limits.toml", CONFIG):
+        text = Path(path).read_text()
+        for block in re.findall(r"(?ms)^\[\[spec\]\]\n(.*?)(?=^\[|\Z)", text):
+            name = re.search(r'(?m)^name = "(\w+)"', block)[1]
+            about = re.search(r'(?m)^about = "(.*)"', block)[1]
+            bench = re.search(r'(?m)^figure = "(\w+)\.', block)[1]
+            found.append((name, about, bench))
+    return found
+
+
+def typ_sweep(name, values):
+    """D of the typ bench at tt and 27 C for each value of one parameter, from signoff sim."""
+    done = subprocess.run(["signoff", "sim", CONFIG, "typ", "--corner", "tt", "--at",
+                           f"{name}={','.join(values)}"], capture_output=True, text=True)
+    found = {}
+    for value in values:
+        line = re.search(rf"(?m)^typ tt\S*{name}={re.escape(value)}\b[^:\n]*: (.*)$", done.stdout)
+        duty = line and re.search(r"\bd_pct=([-+0-9.eE]+)", line[1])
+        if not duty:
+            raise RuntimeError(f"signoff sim typ --at {name}={value} printed no D:\n{done.stdout[-2000:]}")
+        found[value] = float(duty[1])
+    return found
+
+
+def plot_duty(records, corners_runs):
+    figure, (duty_axis, residual_axis) = plt.subplots(1, 2, figsize=(9, 3.4))
+    for corner in CORNERS:
+        record = records[corner]
+        line, = duty_axis.plot(record["temps"], record["d_pct"], "-", label=f"{corner}, model")
+        residual_axis.plot(record["temps"], record["residual_c"], "-", color=line.get_color(),
+                           label=f"{corner}, model")
+        if corner in corners_runs:
+            points = corners_runs[corner]
+            temps = sorted(points)
+            duty_axis.plot(temps, [points[t][0] for t in temps], "o", color=line.get_color(),
+                           label=f"{corner}, transistors")
+            residual_axis.plot(temps, [points[t][1] for t in temps], "o", color=line.get_color())
+    duty_axis.set(xlabel="temperature (C)", ylabel="D (%)", title="duty cycle")
+    residual_axis.set(xlabel="temperature (C)", ylabel="residual (C)", title="two-point fit at 20 and 100 C")
+    for axis in (duty_axis, residual_axis):
+        axis.grid(True)
+    duty_axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(DOC / "datasheet_duty.png", dpi=80)
+    plt.close(figure)
+
+
+def plot_supply(vdda, iref):
+    figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.0))
+    left.plot([float(v) for v in vdda], list(vdda.values()), "o-")
+    left.set(xlabel="VDDA (V)", ylabel="D (%)", title="D against VDDA, tt, 27 C")
+    right.plot([float(v.rstrip("n")) for v in iref], list(iref.values()), "o-")
+    right.set(xlabel="IREF (nA)", ylabel="D (%)", title="D against the reference current, tt, 27 C")
+    for axis in (left, right):
+        axis.grid(True)
+        axis.ticklabel_format(useOffset=False)
+    figure.tight_layout()
+    figure.savefig(DOC / "datasheet_supply.png", dpi=80)
+    plt.close(figure)
+
+
+def plot_noise(terms):
+    figure, axis = plt.subplots(figsize=(6, 3.0))
+    names = list(terms)
+    axis.barh(names, [terms[name] for name in names])
+    axis.set(xlabel="uV rms at the C2 crossing", title="noise terms, slow, 125 C (estimate)")
+    axis.grid(True, axis="x")
+    figure.tight_layout()
+    figure.savefig(DOC / "datasheet_noise.png", dpi=80)
+    plt.close(figure)
+
+
+def plot_codes(seed_codes, draws):
+    figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.0))
+    left.hist(seed_codes, bins=range(int(min(seed_codes)) - 1, int(max(seed_codes)) + 3), rwidth=0.8)
+    left.set(xlabel="locked trim code", ylabel="seeds", title=f"{len(seed_codes)} mismatch seeds, tt (transistors)")
+    right.hist(draws["codes"], bins=range(int(min(draws["codes"])) - 1, int(max(draws["codes"])) + 3), rwidth=0.8)
+    right.set(xlabel="locked trim code", ylabel="draws", title=f"{len(draws['codes'])} offset draws, tt (model)")
+    for axis in (left, right):
+        axis.grid(True, axis="y")
+    figure.tight_layout()
+    figure.savefig(DOC / "datasheet_codes.png", dpi=80)
+    plt.close(figure)
+
+
+def main(build):
+    spec = build / "signoff/lortherm-pwm/spec"
+    for needed in (spec / "values.csv", spec / "table.md", Path("build/model/records.json")):
+        if not needed.is_file():
+            raise RuntimeError(f"{needed} is missing: run make test (or signoff run) and make model first")
+    values, table = rows(spec)
+    records = json.loads(Path("build/model/records.json").read_text())
+
+    corners_runs = {}
+    for corner in CORNERS:
+        log = spec / "corners" / corner / "command.log"
+        if log.is_file():
+            found = figures(log)
+            corners_runs[corner] = {t: (found[f"d_{t}c_pct"], found[f"residual_{t}c"]) for t in (0, 20, 100, 125)
+                                    if f"d_{t}c_pct" in found}
+    noise_log = spec / "noise" / "slow_temp_125" / "command.log"
+    noise = figures(noise_log) if noise_log.is_file() else {}
+    terms = {key[:-3]: value for key, value in noise.items()
+             if key.endswith("_uv") and key.startswith(("c2_", "c1_", "slow_"))}
+    seed_codes = []
+    for log in sorted(spec.glob("offset/tt_sample_*/run.log")):
+        code = figures(log).get("trim_code")
+        if code is not None:
+            seed_codes.append(code)
+
+    vdda = typ_sweep("vdd", ["1.14", "1.2", "1.26"])
+    iref = typ_sweep("iref", ["80n", "100n", "120n"])
+
+    plot_duty(records, corners_runs)
+    plot_supply(vdda, iref)
+    if terms:
+        plot_noise(terms)
+    if seed_codes:
+        plot_codes(seed_codes, records["draws"])
+
+    text = TEMPLATE.format(
+        characteristics="\n".join(characteristics(values, table, limits_rows())),
+        vdda=", ".join(f"{d:.3f} % at {v} V" for v, d in vdda.items()),
+        iref=", ".join(f"{d:.3f} % at {v.rstrip('n')} nA" for v, d in iref.items()),
+        sweep_tt=records["tt"]["worst_c"], sweep_slow=records["slow"]["worst_c"],
+        sweep_fast=records["fast"]["worst_c"],
+        draws=len(records["draws"]["codes"]), sigma=1e3 * records["draws"]["sigma_v"],
+        draw_worst=1e3 * max(records["draws"]["residual_v"]),
+        seeds=len(seed_codes),
+        noise=noise.get("temp_noise_c", float("nan")), transistors=TRANSISTORS)
+    (DOC / "datasheet.md").write_text(text)
+    print(f"wrote {DOC / 'datasheet.md'} and its plots from {spec} and build/model/records.json")
+    return 0
+
+
+TEMPLATE = """<!-- Generated by doc/datasheet.py (make datasheet) from the spec/table.md and spec/values.csv
+of a sign-off run, the model records of make model and typ runs at tt. Edit the generator, not this file. -->
+
+# lortherm-pwm datasheet
+
+lortherm-pwm turns die temperature into the duty cycle of a PWM for a passive HF RFID
+temperature tag. It runs from a regulated VDDA of 1.14 to 1.26 V over 0 to 125 C on IHP
+SG13G2. A delayed-phase generator charges C1 from ground to VBE1 in t1 and C2 from VBE2 to
+VBE1 in t2 with the same current, so D = t2/(t1+t2) rises by about 0.15 percentage point per
+C and does not depend on the bias current. The comparator trims its own offset with a 6-bit
+successive-approximation search at every power-up.
+
+```
+ IREF -> bias -> IB1, IB2, IB3 -> sense (Q1, Q2 1:8, C1, C2) -> VC1, VC2, VBE1
+      -> mux -> amp (folded cascode + CS) + trim DAC -> schmitt -> CMP
+ CMP -> logic (sar_cal on CLK, phase_seq) -> PWM, DONE, TRIM[5:0], PRE -> drivers -> switches
+```
+
+## Pins
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| VDDA, VSSA | supply | analog | 1.14 to 1.26 V, regulated |
+| VDDD, VSSD | supply | logic | logic supply, same range |
+| IREF | input | VDDA | sinks the 100 nA reference from the mirror's diode |
+| CLK | input | VDDD | 1 MHz clock for calibration; gated off after DONE |
+| RST_N | input | VDDD | asynchronous reset, low active; starts a calibration when released |
+| PWM | output | VDDD | D = t2/(t1+t2), high during t2; low until DONE |
+| DONE | output | VDDD | high once the trim code is locked |
+| TRIM[5:0] | output | VDDD | locked trim code, offset binary, 31.5 is no trim |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| VDDA, VDDD | 1.14 | 1.2 | 1.26 | V |
+| temperature | 0 | 27 | 125 | C |
+| IREF | | 100 | | nA |
+| CLK during calibration | | 1 | | MHz |
+
+## Calibration timing
+
+After RST_N rises the logic waits 64 clocks for the bias and the decoupling, then tries each
+trim bit from the MSB down for 40 clocks, with PRE asserted for the first 4. DONE rises 305
+clocks after the release (the limit is 400), and PWM starts with t1. A half-LSB cell is on
+during the search, so the code rounds to the nearest step.
+
+## Electrical characteristics
+
+Each figure is the least, the typical (tt) and the greatest value over the corners tt, slow
+(ss, 1.14 V, 0 C) and fast (ff, 1.26 V, 125 C), or over the mismatch seeds, of the sign-off
+run named by its bench.
+
+{characteristics}
+
+D at tt and 27 C against VDDA: {vdda}. Against IREF: {iref} (typ bench, `signoff sim --at`,
+{transistors}).
+
+## Curves
+
+![D and residual against temperature](datasheet_duty.png)
+
+D and the two-point residual in 5 C steps come from the model with its own trim search at
+each step (make model); the points are the corners bench on transistors. The worst model
+residual is {sweep_tt:.3f} C at tt, {sweep_slow:.3f} C at slow and {sweep_fast:.3f} C at fast.
+
+![D against VDDA and IREF](datasheet_supply.png)
+
+![noise terms](datasheet_noise.png)
+
+The per-period temperature noise at slow and 125 C is {noise:.3f} C rms, an estimate from
+.noise plus sampled kT/C (noise bench, {transistors}).
+
+![locked trim codes](datasheet_codes.png)
+
+The left histogram holds the codes locked by the offset bench over {seeds} mismatch seeds on
+transistors. The right one holds {draws} draws of the untrimmed offset in the model (sigma
+{sigma:.3f} mV, from those seeds), whose worst residual after calibration is {draw_worst:.4f} mV.
+
+## Stability and start-up
+
+The design has no feedback amplifier, because the comparator runs open loop, and no
+self-biased block, because the bias comes from the reference current on IREF. No stability
+or start-up figure applies. The relaxation loop starts from reset, and the function rows
+count its periods after DONE.
+"""
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build")))
+    except RuntimeError as error:
+        print(f"make datasheet: {error}", file=sys.stderr)
+        sys.exit(1)
