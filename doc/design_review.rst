@@ -56,15 +56,16 @@ test that covers it. Benches are named as in signoff/lortherm-pwm.toml and run i
      - One trim step moves D by about 0.05 pp, the whole model row, so a model that repeats
        the search on another bench's offset can lock the next code.
      - misses model_agreement
-     - The model will hold the code that the transistor run locked at each temperature.
-     - not built yet: model bench (signoff/pending); the corners bench prints
-       ``trim_code_<T>c`` for it
+     - The model holds the code that the transistor run locked at each temperature, and its
+       own search is judged in the logic bench.
+     - model bench (prints ``code_transistors_<T>c`` and ``code_model_<T>c``); logic bench
    * - 7
      - The C1 ramp (about 33 mV/us) and the C2 ramp (about 3 mV/us) cross with different
        delays, so one delay cannot model both.
      - misses model_agreement
-     - Two delays, one for each ramp.
-     - noise bench prints ``td1_us`` and ``td2_us``; model bench not built yet
+     - Two delays, one for each ramp, each from a comparator run on a bench ramp with that
+       ramp's slope and starting overdrive.
+     - model bench (``td1_<T>c_ns``, ``td2_<T>c_ns``); tests/test_model.py
    * - 8
      - The systematic residual terms were added in RSS, which hid a linear sum near 1 C.
      - margin on residual_tt

@@ -178,3 +178,19 @@ Fix: none in this revision. The same run completes alone with chgtol = 1e-16, bu
 whole sign-off run with that option the slow runs wrote time stamps that repeat within the
 printed digits, and the duty-cycle extractor rejected them. The row stands in
 signoff/pending with the figures of the other corners.
+
+## Model bench lost its trim step at tt and 125 C
+Cause: the model bench first took the trim step from benches/trim.sp, whose .dc sweep through
+the Schmitt trigger at tt and 125 C failed at its first point, even through the transient
+operating point.
+Fix: the step and the trip at the locked code come from the core's own trim bench
+(benches/core_trim.sp), which takes the trip where AOUT crosses half of VDDA with no Schmitt
+trigger behind it. At the comparator_gain row's bound that point lies within 20 uV of the
+Schmitt's lower threshold, and the model uses it only to split each phase's delay from the
+trip point, so D is not moved by it.
+
+## Model lost its pending edge in Icarus
+Cause: two forks of one automatic task from the same always block shared the task's frame in
+Icarus 13, so the falling and the rising edge of cmp both took the second call's delay and
+level, and PWM stayed high.
+Fix: one fork for each event, which lets cmp fall and then decide in one process.
