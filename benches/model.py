@@ -111,7 +111,10 @@ def simulate(params, folder):
                            capture_output=True, text=True)
     if build.returncode:
         raise frontend.SimulationError(f"iverilog: {build.stderr.strip()[:300]}")
-    done = subprocess.run(["vvp", "-n", str(folder / "model.vvp")], capture_output=True, text=True, timeout=300)
+    try:
+        done = subprocess.run(["vvp", "-n", str(folder / "model.vvp")], capture_output=True, text=True, timeout=300)
+    except subprocess.TimeoutExpired:
+        raise frontend.SimulationError(f"the model ran past 5 minutes in {folder}") from None
     (folder / "model.log").write_text(done.stdout + done.stderr)
     values = {key.lower(): float(number) for key, number in frontend.VALUE.findall(done.stdout)}
     if done.returncode or "d_pct" not in values:

@@ -1,7 +1,7 @@
 """make model: the fitted model at every corner, and the records too long for CI (5 C steps, 300 offset draws)."""
 
 import json
-import math
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -23,7 +23,7 @@ PER_TEMPERATURE = ("K1", "K2", "V1_0", "V2_0", "TD1", "TD2", "STEP", "VOS")
 
 
 def fitted(corner):
-    path = RUNS / corner / "params.json"
+    path = OUT / "fitted" / f"{corner}.json"
     if not path.is_file():
         raise RuntimeError(f"no fitted model at {corner} ({path}): the model bench did not finish there")
     return json.loads(path.read_text())
@@ -95,11 +95,14 @@ def table(corner, data):
 
 
 def main():
+    # each signoff sim empties the bench's run folder, so the fit is kept after each corner
     if "--fitted" not in sys.argv:
+        (OUT / "fitted").mkdir(parents=True, exist_ok=True)
         for corner in CORNERS:
             done = subprocess.run(["signoff", "sim", CONFIG, "model", "--corner", corner])
             if done.returncode:
                 raise RuntimeError(f"signoff sim of the model bench failed at {corner}")
+            shutil.copy(RUNS / corner / "params.json", OUT / "fitted" / f"{corner}.json")
     records = {}
     for corner in CORNERS:
         data = fitted(corner)

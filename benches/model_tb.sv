@@ -56,6 +56,13 @@ module model_tb;
 
   always #500 clk = ~clk;
 
+  // a model whose phases never end must still stop, without a D
+  initial begin
+    #5ms;
+    $display("the model gave no %0d periods within 5 ms", PERIODS);
+    $finish;
+  end
+
   initial begin
     #5100 rst_n = 1'b1;
     released = $realtime;

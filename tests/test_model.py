@@ -82,6 +82,14 @@ def test_model_with_an_unknown_parameter_fails(tmp_path):
         model.simulate(params, tmp_path)
 
 
+def test_model_whose_phase_never_ends_fails(tmp_path):
+    # a delay far below zero leaves cmp falling without a decision, so PWM never toggles
+    _, found = runs()
+    params = dict(model.fit(model.TEMPERATURES, found, C1, M)[20], TD1=-1.0)
+    with pytest.raises(SimulationError):
+        model.simulate(params, tmp_path)
+
+
 def test_parameters_between_fitted_temperatures():
     params = {str(t): {"VG0": 1.17, "K1": 1 + t / 1000, "K2": 1.0, "V1_0": 0.0, "V2_0": 0.0, "TD1": t * 1e-9,
                        "TD2": 2e-6, "STEP": 0.2e-3, "VOS": 0.0, "HOLD_CODE": 30} for t in (0, 20, 100, 125)}
