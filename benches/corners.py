@@ -13,8 +13,9 @@ TEMPERATURES = (0, 20, 100, 125)
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/corners"))
-    # four runs side by side, one ngspice thread each
-    with ThreadPoolExecutor(len(TEMPERATURES)) as pool:
+    # four runs side by side, one ngspice thread each, unless LORTHERM_JOBS asks for fewer
+    jobs = int(os.environ.get("LORTHERM_JOBS", len(TEMPERATURES)))
+    with ThreadPoolExecutor(max(1, min(jobs, len(TEMPERATURES)))) as pool:
         runs = list(pool.map(lambda temp: frontend.whole_front_end(temp, folder / f"t{temp}"), TEMPERATURES))
     duty = {}
     for temp, values in zip(TEMPERATURES, runs):

@@ -17,55 +17,66 @@ C {iopin.sym} -200 320 0 0 {name=p9 lab=PH1B}
 C {iopin.sym} -200 360 0 0 {name=p10 lab=PH2}
 C {iopin.sym} -200 400 0 0 {name=p11 lab=PH2B}
 C {iopin.sym} -200 440 0 0 {name=p12 lab=RST1}
-C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 220 -30 0 0 {name=l_XQ1_C sig_type=std_logic lab=VBE1}
 C {lab_pin.sym} 180 0 0 1 {name=l_XQ1_B sig_type=std_logic lab=VBE1}
 C {lab_pin.sym} 220 30 0 0 {name=l_XQ1_E sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 220 0 0 0 {name=l_XQ1_S sig_type=std_logic lab=VSSA}
 T {Q1, one emitter, IB1 flows in at VBE1} 260 -20 0 0 0.22 0.22 {}
-C {sg13g2_pr/npn13G2.sym} 620 0 0 0 {name=Q2a model=npn13G2 spiceprefix=X Nx=1}
+T {Self-heating is off on Q1 and Q2 (selft=0): at 60 nW Q1 warms by under 1 mK,
+and its thermal node stopped whole-front-end transients at comparator edges} 260 60 0 0 0.18 0.18 {}
+C {sg13g2_pr/npn13G2.sym} 620 0 0 0 {name=Q2a model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 640 -30 0 0 {name=l_XQ2a_C sig_type=std_logic lab=VQ2}
 C {lab_pin.sym} 600 0 0 1 {name=l_XQ2a_B sig_type=std_logic lab=VQ2}
 C {lab_pin.sym} 640 30 0 0 {name=l_XQ2a_E sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 640 0 0 0 {name=l_XQ2a_S sig_type=std_logic lab=VSSA}
 T {Q2 emitter a, eight separate for the 1:8 ratio} 680 -20 0 0 0.22 0.22 {}
-C {sg13g2_pr/npn13G2.sym} 1040 0 0 0 {name=Q2b model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1040 0 0 0 {name=Q2b model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 1060 -30 0 0 {name=l_XQ2b_C sig_type=std_logic lab=VQ2}
 C {lab_pin.sym} 1020 0 0 1 {name=l_XQ2b_B sig_type=std_logic lab=VQ2}
 C {lab_pin.sym} 1060 30 0 0 {name=l_XQ2b_E sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1060 0 0 0 {name=l_XQ2b_S sig_type=std_logic lab=VSSA}
 T {Q2 emitter b, eight separate for the 1:8 ratio} 1100 -20 0 0 0.22 0.22 {}
-C {sg13g2_pr/npn13G2.sym} 1460 0 0 0 {name=Q2c model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1460 0 0 0 {name=Q2c model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 1480 -30 0 0 {name=l_XQ2c_C sig_type=std_logic lab=VQ2}
 C {lab_pin.sym} 1440 0 0 1 {name=l_XQ2c_B sig_type=std_logic lab=VQ2}
 C {lab_pin.sym} 1480 30 0 0 {name=l_XQ2c_E sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1480 0 0 0 {name=l_XQ2c_S sig_type=std_logic lab=VSSA}
 T {Q2 emitter c, eight separate for the 1:8 ratio} 1520 -20 0 0 0.22 0.22 {}
-C {sg13g2_pr/npn13G2.sym} 200 260 0 0 {name=Q2d model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 200 260 0 0 {name=Q2d model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 220 230 0 0 {name=l_XQ2d_C sig_type=std_logic lab=VQ2}
 C {lab_pin.sym} 180 260 0 1 {name=l_XQ2d_B sig_type=std_logic lab=VQ2}
 C {lab_pin.sym} 220 290 0 0 {name=l_XQ2d_E sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 220 260 0 0 {name=l_XQ2d_S sig_type=std_logic lab=VSSA}
 T {Q2 emitter d, eight separate for the 1:8 ratio} 260 240 0 0 0.22 0.22 {}
-C {sg13g2_pr/npn13G2.sym} 620 260 0 0 {name=Q2e model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 620 260 0 0 {name=Q2e model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 640 230 0 0 {name=l_XQ2e_C sig_type=std_logic lab=VQ2}
 C {lab_pin.sym} 600 260 0 1 {name=l_XQ2e_B sig_type=std_logic lab=VQ2}
 C {lab_pin.sym} 640 290 0 0 {name=l_XQ2e_E sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 640 260 0 0 {name=l_XQ2e_S sig_type=std_logic lab=VSSA}
 T {Q2 emitter e, eight separate for the 1:8 ratio} 680 240 0 0 0.22 0.22 {}
-C {sg13g2_pr/npn13G2.sym} 1040 260 0 0 {name=Q2f model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1040 260 0 0 {name=Q2f model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 1060 230 0 0 {name=l_XQ2f_C sig_type=std_logic lab=VQ2}
 C {lab_pin.sym} 1020 260 0 1 {name=l_XQ2f_B sig_type=std_logic lab=VQ2}
 C {lab_pin.sym} 1060 290 0 0 {name=l_XQ2f_E sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1060 260 0 0 {name=l_XQ2f_S sig_type=std_logic lab=VSSA}
 T {Q2 emitter f, eight separate for the 1:8 ratio} 1100 240 0 0 0.22 0.22 {}
-C {sg13g2_pr/npn13G2.sym} 1460 260 0 0 {name=Q2g model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1460 260 0 0 {name=Q2g model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 1480 230 0 0 {name=l_XQ2g_C sig_type=std_logic lab=VQ2}
 C {lab_pin.sym} 1440 260 0 1 {name=l_XQ2g_B sig_type=std_logic lab=VQ2}
 C {lab_pin.sym} 1480 290 0 0 {name=l_XQ2g_E sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1480 260 0 0 {name=l_XQ2g_S sig_type=std_logic lab=VSSA}
 T {Q2 emitter g, eight separate for the 1:8 ratio} 1520 240 0 0 0.22 0.22 {}
-C {sg13g2_pr/npn13G2.sym} 200 520 0 0 {name=Q2h model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 200 520 0 0 {name=Q2h model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 220 490 0 0 {name=l_XQ2h_C sig_type=std_logic lab=VQ2}
 C {lab_pin.sym} 180 520 0 1 {name=l_XQ2h_B sig_type=std_logic lab=VQ2}
 C {lab_pin.sym} 220 550 0 0 {name=l_XQ2h_E sig_type=std_logic lab=VSSA}
