@@ -133,8 +133,9 @@ test that covers it. Benches are named as in signoff/lortherm-pwm.toml and run i
        global rshunt is gone. The fine sweep of the offset bench uses 2 uV steps, so fewer
        points fall in the steepest part of the transfer.
      - trim and offset benches at tt and fast run without the fallback. At slow, where the
-       gain passes 1e6 in places, some sweep points still fall back and signoff notes it,
-       so the item stays open in signoff/pending (dc-fallback)
+       gain passes 1e6 in places, some sweep points still fall back and signoff notes it.
+       One of them lies 40 uV below the trip and sets the slow gain figure, so the items
+       stay open in signoff/pending (dc-fallback, trim-gain-window)
    * - 16
      - The typ bench's 700 us gave exactly 8 periods at ss, 1.14 V and 125 C (41.9 us a
        period).

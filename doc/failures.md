@@ -171,10 +171,34 @@ Fix: 0.15 uA (M6 and M6R 1.5/10 um), which gives two thirds of the peak there. 0
 lost the trip.
 
 ## Whole-front-end run stopped at a comparator edge at slow
-Cause: with the default charge tolerance of 10 fC, the time step at a comparator edge with fF
-nodes was left to chance, and one corners-bench run at slow and 20 C stopped with 'timestep
-too small' at 501 us, naming Q1.
-Fix: none in this revision. The same run completes alone with chgtol = 1e-16, but in a
-whole sign-off run with that option the slow runs wrote time stamps that repeat within the
-printed digits, and the duty-cycle extractor rejected them. The row stands in
-signoff/pending with the figures of the other corners.
+Cause: Q1's thermal node. The kit's npn13G2 carries a self-heating network (about 11 kK/W
+and 0.4 pJ/K, a 5 ns time constant), and at 60 nW Q1 sits 0.75 mK above ambient. That node
+holds far less charge than ngspice's 10 fC charge tolerance, and at a comparator edge the
+time step collapsed to 2.5e-20 s in it: one corners-bench run at slow and 20 C stopped with
+'timestep too small' at 501 us, naming Q1. The trim bench had already switched the same
+network off on its own Q1 for the same reason. The earlier trial with chgtol = 1e-16 got
+past the edge because it forces that node under truncation control, at 27 % more CPU and
+with time stamps that repeat in the written record.
+Fix: self-heating is off (selft=0) on Q1 and the eight Q2 units in the sense block. The
+warming it models is under 1 mK and nearly equal at the four temperatures, so the two-point
+fit takes it out. The same run now completes alone in 181 s, and the corners bench gives
+0.114 C at slow with all four runs complete.
+
+## Trim bench's comparator gain at slow read on an unsettled point
+Cause: at slow the trim bench's gain sweep finds AOUT at 0.6 and 0.3 of VDDA at 3.84 and
+3.88 uV, 40 uV below the trip of code 32 (45 uV), and divides by those 35 nV. A sweep of
+the same code in 0.5 uV steps shows why: the point at +4 uV misses convergence, far from
+the Schmitt's snap, and ngspice's transient fallback leaves AOUT at 0.087 V with CMP high
+there, where the settled AOUT is 1.12 V. The next point is settled again. So the 9.9e6 of
+the slow row is an artefact, and the gain window sat on that one unsettled point. The Schmitt's own thresholds at slow and 0 C are 0.354 V (0.311 of
+VDDA) and 0.683 V, measured on a probe Schmitt whose output is held by a source while a
+loop moves its input until that source carries no current. That traces the whole transfer
+curve, the unstable middle branch included, with no snap, and ran without any fallback.
+A loop from AOUT back to the input, with the target level swept down to the lower
+threshold, gave a settled gain of 3.9e5 across the hysteresis at code 32.
+Fix: none yet. The loop converged at every point once it was in the linear region, but its
+first operating point (code 63 at slow), or the entry into closed loop from an open-loop
+start, still fell back. A Schmitt alone, driven from a source, also falls back at its snap
+or not depending on the step (1 mV or 10 uV) and on options, so the snap is not the only
+point at risk. The trim and offset benches are unchanged and the items stay in
+signoff/pending.
