@@ -105,7 +105,7 @@ tt (1.2 V, 27 C), slow (ss, 1.14 V, 0 C, wcs passives and bipolars), fast (ff, 1
 | residual offset, 30 seeds | at most 0.2 mV | 0.095 mV worst | offset bench, tt |
 | offset before trim, 30 seeds | reported | -4.20 to +3.66 mV (mean plus and minus 3 sigma) | offset bench, tt |
 | two-point residual at typical | at most 1.0 C | 0.124 C | corners bench, tt |
-| two-point residual, every corner | at most 1.5 C | 0.388 C (fast); slow not measured, see below | corners bench |
+| two-point residual, every corner | at most 1.5 C | 0.114 C (slow), 0.123 C (tt), 0.389 C (fast) | corners bench |
 | temperature noise, estimate | at most 0.25 C rms | 0.168 C rms | noise bench, slow at 125 C |
 | temperature noise, stretch | at most 0.15 C rms | 0.168 C rms, missed | noise bench, slow at 125 C |
 | supply current with logic | at most 5 uA | 3.05 uA | supply bench, tt |
@@ -116,12 +116,12 @@ tt (1.2 V, 27 C), slow (ss, 1.14 V, 0 C, wcs passives and bipolars), fast (ff, 1
 | model agreement | at most 0.05 pp | not built yet | |
 | logic bench, reset test, flow | | not built yet | |
 
-At slow, one of the corners bench's four whole-front-end runs (20 C) stopped with 'timestep
-too small' at a comparator edge, and the ripple bench lost a run the same way, so the
-residual row stands in signoff/pending. The same run completes alone with a charge
-tolerance of 1e-16 C in place of ngspice's 10 fC, but in a whole sign-off run with that
-option the slow runs wrote repeated time stamps, which the duty-cycle extractor rejects, so
-the option was not kept.
+At slow, one of the corners bench's four whole-front-end runs (20 C) used to stop with
+'timestep too small' at a comparator edge, in Q1's self-heating node. Self-heating is now
+off on the sense block's bipolars (Q1 warms by under 1 mK at 60 nW), and all four runs
+complete at every corner. The ripple bench had lost a run the same way and has not been
+rerun since. `LORTHERM_JOBS=2 make corners` runs two of the corners bench's four
+simulations at a time on a shared machine.
 
 The supply figure is the whole front end's VDDA current during calibration plus the
 logic's VDDD current, measured with the logic alone on the kit's standard-cell transistor

@@ -29,8 +29,13 @@ the trim bench met both rows at all eight crossings (reach 4.26 to 9.95 mV, gain
 3.8e5) and the slope bench met its row at all eight (0.0006 to 0.057 % of IB3), but those
 figures do not stand for the final circuit.
 
-The runs above came before self-heating was switched off on the sense block's bipolars.
-Of the three benches only slope contains the sense block, and at well under 1 mK of
-warming its figures are not expected to move. The crossings were not rerun in this
-revision, because the trim and offset benches' .dc sweeps are unchanged while the
-dc-fallback item stays open.
+Self-heating was then switched off on the sense block's bipolars. Of the three benches
+only slope contains the sense block, and it was rerun at two crossings on that circuit:
+
+| bench | crossing | figure | limit | result |
+|---|---|---|---|---|
+| slope | ss_hot | leak_diff_pct 0.053 % of IB3 | at most 0.1 | met |
+| slope | ff_cold_low | leak_diff_pct 0.012 % of IB3 | at most 0.1 | met |
+
+The other crossings were not rerun in this revision, because the trim and offset benches'
+.dc sweeps are unchanged while the dc-fallback item stays open.
