@@ -50,6 +50,10 @@ def blocks(temp, folder, transistors):
     # The core's own trim bench takes the trip where AOUT crosses half of VDDA. At the
     # comparator_gain row's bound that lies within 20 uV of the Schmitt's lower threshold.
     trim = block("core_trim", temp, folder / "trim")
+    for phase in (1, 2):
+        if not ramps[f"ramp{phase}_us"] < delays[f"phase{phase}_us"] < 1.1 * transistors[f"t{phase}"] * 1e6:
+            raise ValueError(f"{temp} C: the comparator's edge in t{phase} ({delays[f'phase{phase}_us']:g} us) "
+                             f"is not after the ramp's crossing ({ramps[f'ramp{phase}_us']:g} us) within the phase")
     return {
         "vbe1": ramps["vbe1_v"], "dvbe": ramps["dvbe_v"],
         "slope1": ramps["slope1"], "slope2": ramps["slope2"],

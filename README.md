@@ -151,6 +151,49 @@ of one core in this session's runs on a loaded machine. `bash .ci/run` on a fres
 28 minutes on 8 cores and 181 CPU minutes, faults included; the corners, ripple and noise
 benches run their whole-front-end cases side by side.
 
+## Model
+
+model/lortherm_pwm_model.sv is a real-number model of the front end around the same RTL.
+Its analog part computes each phase from the ramp and comparator equations
+
+    VBE1(T) = VG0 (1 - T/TR) + VBE1_R T/TR - ETA (kT/q) ln(T/TR)
+    dVBE(T) = (kT/q) ln(RATIO)
+    t1 = (VBE1 + VTH(code) - V1_0) / S1 + TD1,    S1 = K1 IB / C1
+    t2 = (dVBE + VTH(code) - V2_0) / S2 + TD2,    S2 = K2 IB / (M C1)
+    VTH(code) = VOS + (code - 31.5) STEP, less STEP/2 while the half-LSB cell is on
+
+and raises CMP when a phase is over. K1 and K2 are each ramp's slope against its ideal
+(current ratios and leakage), M K1/K2 is the effective capacitor ratio, and V1_0 and V2_0 are
+the effective starting points of the ramps, which take in the switch edges. During
+calibration both inputs sit on VBE1, so a trial ends in CMP high exactly when the trip point
+with the half-LSB cell is below zero. The RTL runs the search and the PWM as it does in
+ngspice.
+
+The model bench (benches/model.py, a command bench) fits the model at each corner from
+block runs at 0, 20, 100 and 125 C and compares its D with the whole front end on
+transistors at the same temperatures:
+
+| run | deck | gives |
+|---|---|---|
+| whole front end, calibration and four periods | benches/typ.sp, 500 us | D, t1, t2 and the locked code |
+| sense block with its real load, phases from the bench | benches/model_ramps.sp | VBE1, dVBE, the slopes near each crossing, each ramp's time from its phase edge to VBE1 |
+| comparator on bench ramps of those slopes and starting overdrives, at the locked code | benches/model_delays.sp | each phase from its edge to CMP rising |
+| the core's trim bench | benches/core_trim.sp | the trim step and the trip point at the code |
+
+VBE1(T) is a least-squares fit of three parameters through the four temperatures, RATIO the
+mean of dVBE q/(kT ln) over them, and the others hold at each temperature. The model holds
+the code that the transistors locked, since one trim step moves D by about 0.05 pp, and
+the bench prints the code of the model's own search beside it.
+
+MODEL_RESULTS
+
+`make model` runs the model bench at the three corners and then the records that are too
+long for CI, on the model alone: D and the two-point residual in 5 C steps from 0 to
+125 C with the model's own search at each step (parameters interpolated between the fitted
+temperatures), and calibration over 300 draws of the untrimmed offset at tt and 27 C.
+
+MODEL_RECORDS
+
 ### Logic layout
 
 The flow bench (benches/flow.py, `make flow`) takes lortherm_logic from the RTL through the
@@ -252,7 +295,8 @@ Test: `make test`
 | `make flow` | the logic through the stock ORFS flow on 2 cores, then its violations and derated slack at slow and fast (build/flow/) |
 | `make logic-test` | the stand-in comparator bench on the RTL, then the logic bench and reset test around the model |
 | `make test` | `make logic-test`, pytest, then `signoff run` on every configuration in signoff/ |
-| `make model`, `make datasheet` | not built yet; they stop with an error |
+| `make model` | the model bench at every corner with its table of parameters and errors, then the model's 5 C sweeps and 300 offset draws (build/model/) |
+| `make datasheet` | doc/datasheet.md and its plots from the last sign-off run, the model records and typ runs at tt against VDDA and IREF (needs matplotlib) |
 
 ## Sign-off
 
