@@ -226,3 +226,12 @@ Cause: two forks of one automatic task from the same always block shared the tas
 Icarus 13, so the falling and the rising edge of cmp both took the second call's delay and
 level, and PWM stayed high.
 Fix: one fork for each event, which lets cmp fall and then decide in one process.
+
+## Model bench took the previous phase's edge
+Cause: the comparator run replays the whole front end's phase lengths, and at fast and 0 C
+its t2 edge came 1 ns after the bench's P edge, so the first rising CMP after the next t1
+began was that late edge, and t1 read 1 ns. The model then never ended a phase.
+Fix: edges in the first 0.3 us of a phase are skipped, and the bench stops with an error when
+an edge is not after the ramp's crossing. A run with each bench phase 3 % longer instead
+moved D at slow and 0 C by 0.1 pp, because C1 then charged further past VBE1 than in the
+whole front end, so that was not kept.
