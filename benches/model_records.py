@@ -109,10 +109,12 @@ def main():
         table(corner, data)
         records[corner] = sweep(corner, data["params"])
         print(f"{corner}: two-point residual in 5 C steps, worst {records[corner]['worst_c']:.3f} C (model)")
-    sigma = untrimmed_sigma()
+    given = [word.split("=", 1)[1] for word in sys.argv[1:] if word.startswith("--sigma-mv=")]
+    sigma = float(given[0]) * 1e-3 if given else untrimmed_sigma()
     records["draws"] = draws(fitted("tt")["params"], sigma)
     residual = np.array(records["draws"]["residual_v"])
-    print(f"\ntt, 27 C: {DRAWS} offset draws, sigma {1e3 * sigma:.3f} mV from the last sign-off run's 30 seeds: "
+    origin = "given" if given else "from the last sign-off run's 30 seeds"
+    print(f"\ntt, 27 C: {DRAWS} offset draws, sigma {1e3 * sigma:.3f} mV {origin}: "
           f"residual at most {1e3 * residual.max():.4f} mV, {np.sum(residual > 0.2e-3)} above 0.2 mV (model)")
     OUT.mkdir(parents=True, exist_ok=True)
     (OUT / "records.json").write_text(json.dumps(records, indent=1))
