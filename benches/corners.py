@@ -1,7 +1,6 @@
 """Corners bench: the whole front end at 0, 20, 100 and 125 C, and the two-point residual."""
 
 import os
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from lortherm import fit
@@ -13,10 +12,7 @@ TEMPERATURES = (0, 20, 100, 125)
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/corners"))
-    # four runs side by side, one ngspice thread each, unless LORTHERM_JOBS asks for fewer
-    jobs = int(os.environ.get("LORTHERM_JOBS", len(TEMPERATURES)))
-    with ThreadPoolExecutor(max(1, min(jobs, len(TEMPERATURES)))) as pool:
-        runs = list(pool.map(lambda temp: frontend.whole_front_end(temp, folder / f"t{temp}"), TEMPERATURES))
+    runs = frontend.side_by_side(lambda temp: frontend.whole_front_end(temp, folder / f"t{temp}"), TEMPERATURES)
     duty = {}
     for temp, values in zip(TEMPERATURES, runs):
         duty[temp] = frontend.duty(folder / f"t{temp}")["d_pct"]

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from lortherm import pwm
@@ -76,6 +77,14 @@ def whole_front_end(temp, folder, extra="", replace=None):
         text = text.replace(old, new)
     deck = f"* whole front end at {temp:g} C\n{header()}{text}\n.temp {temp:g}\n{extra}"
     return run(deck, folder, "typ")
+
+
+def side_by_side(work, cases, jobs=None):
+    """work(case) for every case, one ngspice thread each, at most LORTHERM_JOBS (or jobs) at once."""
+    cases = list(cases)
+    jobs = int(os.environ.get("LORTHERM_JOBS", jobs or len(cases)))
+    with ThreadPoolExecutor(max(1, min(jobs, len(cases)))) as pool:
+        return list(pool.map(work, cases))
 
 
 def duty(folder, count=8):

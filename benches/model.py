@@ -4,7 +4,6 @@ import json
 import math
 import os
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -133,10 +132,9 @@ def main():
     m = capacitance(netlist, "sense", "VC2", "VQ2") / c1
 
     # whole front end, then the blocks with its phase lengths and codes
-    with ThreadPoolExecutor(len(TEMPERATURES)) as pool:
-        transistors = dict(zip(TEMPERATURES, pool.map(lambda t: whole(t, folder / f"t{t}"), TEMPERATURES)))
-        found = pool.map(lambda t: blocks(t, folder / f"t{t}", transistors[t]), TEMPERATURES)
-        runs = {t: dict(values, code=transistors[t]["code"]) for t, values in zip(TEMPERATURES, found)}
+    transistors = dict(zip(TEMPERATURES, frontend.side_by_side(lambda t: whole(t, folder / f"t{t}"), TEMPERATURES)))
+    found = frontend.side_by_side(lambda t: blocks(t, folder / f"t{t}", transistors[t]), TEMPERATURES)
+    runs = {t: dict(values, code=transistors[t]["code"]) for t, values in zip(TEMPERATURES, found)}
 
     params = fit(TEMPERATURES, runs, c1, m)
     (folder / "params.json").write_text(json.dumps({"runs": runs, "transistors": transistors,

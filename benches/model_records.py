@@ -4,7 +4,6 @@ import json
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -42,8 +41,7 @@ def at(params, temp):
 
 def sweep(corner, params):
     """D and the locked code in 5 C steps, each with the model's own search."""
-    with ThreadPoolExecutor(4) as pool:
-        runs = list(pool.map(lambda t: model.simulate(at(params, t), OUT / corner / f"sweep_t{t}"), SWEEP))
+    runs = model.frontend.side_by_side(lambda t: model.simulate(at(params, t), OUT / corner / f"sweep_t{t}"), SWEEP, 4)
     duty = [run["d_pct"] for run in runs]
     worst, residuals = two_point.residual(SWEEP, duty)
     return {"temps": SWEEP, "d_pct": duty, "codes": [run["trim_code"] for run in runs],
@@ -60,8 +58,7 @@ def draws(params, sigma, temp=27):
         code = run["trim_code"]
         return code, abs(offsets[index] + (code - 31.5) * base["STEP"])
 
-    with ThreadPoolExecutor(4) as pool:
-        results = list(pool.map(one, range(DRAWS)))
+    results = model.frontend.side_by_side(one, range(DRAWS), 4)
     return {"sigma_v": sigma, "offsets": offsets.tolist(), "codes": [r[0] for r in results],
             "residual_v": [r[1] for r in results], "step_v": base["STEP"]}
 

@@ -6,7 +6,6 @@ phase, and the sampled kT/C terms are added by hand.
 """
 
 import math
-from concurrent.futures import ThreadPoolExecutor
 import os
 import re
 from pathlib import Path
@@ -324,8 +323,7 @@ def main():
     temp = float(os.environ.get("SIGNOFF_TEMP", "125"))
     netlist = os.environ["SIGNOFF_NETLIST"]
 
-    with ThreadPoolExecutor(2) as pool:
-        (hot, hot_values), (cool, _) = pool.map(lambda at: whole_run(at, folder), (temp, temp - 25))
+    (hot, hot_values), (cool, _) = frontend.side_by_side(lambda at: whole_run(at, folder), (temp, temp - 25))
     hot_pwm = pwm.measure(hot["time"], hot["pwm"], hot["vddd"], hot["done"], 8)
     cool_pwm = pwm.measure(cool["time"], cool["pwm"], cool["vddd"], cool["done"], 8)
     d = hot_pwm["d_pct"] / 100

@@ -1,7 +1,6 @@
 """Ripple bench: shift of D under 20 mV peak at 100 kHz on VDDA, in C."""
 
 import os
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import frontend
@@ -14,8 +13,7 @@ def main():
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
     other = temp - 20 if temp > 60 else temp + 20
     cases = (("clean", temp, None), ("ripple", temp, RIPPLE), ("other", other, None))
-    with ThreadPoolExecutor(len(cases)) as pool:
-        list(pool.map(lambda case: frontend.whole_front_end(case[1], folder / case[0], replace=case[2]), cases))
+    frontend.side_by_side(lambda case: frontend.whole_front_end(case[1], folder / case[0], replace=case[2]), cases)
     duty = {name: frontend.duty(folder / name)["d_pct"] for name, _, _ in cases}
     slope = (duty["other"] - duty["clean"]) / (other - temp)
     print(f"d_clean_pct = {duty['clean']:.5f}")

@@ -171,3 +171,10 @@ def test_trim_fixture_takes_a_nodeset():
     mine = noise_bench.trim_fixture({"aout": 0.36, "cmp": 0.02})
     assert ".nodeset v(aout)=0.36 v(cmp)=0.02" in mine
     assert mine.count(".nodeset") == 1
+
+
+def test_side_by_side_keeps_the_order(monkeypatch):
+    monkeypatch.setenv("LORTHERM_JOBS", "1")
+    assert frontend.side_by_side(lambda x: 2 * x, [3, 1, 2]) == [6, 2, 4]
+    monkeypatch.setenv("LORTHERM_JOBS", "8")
+    assert frontend.side_by_side(lambda x: -x, range(5)) == [0, -1, -2, -3, -4]
