@@ -64,7 +64,7 @@ $(LOGIC_GATES_SPICE): $(LOGIC_GATES).json synth/gates_to_spice.py
 	$(LOGIC_PYTHON) synth/gates_to_spice.py --cells $(LOGIC_CELL_SPICE) \
 		--top $(LOGIC_TOP) --name $(LOGIC_TOP)_gates $< -o $@
 
-$(LOGIC_BUILD)/tb_lortherm_logic.vvp: $(LOGIC_RTL) tests/logic/tb_lortherm_logic.sv
+$(LOGIC_BUILD)/tb_lortherm_logic.vvp: $(LOGIC_RTL) benches/logic_stand_in_tb.sv
 	mkdir -p $(LOGIC_BUILD)
 	iverilog -g2012 -Wimplicit -Wportbind -Wselect-range -o $@ $^
 
@@ -76,7 +76,7 @@ $(LOGIC_BUILD)/sg13g2_stdcell_functional.v: $(LOGIC_STDCELL)/verilog/sg13g2_stdc
 	sed -e '/^\s*specify/,/endspecify/d' -e 's/delayed_//g' $< > $@
 
 $(LOGIC_BUILD)/tb_lortherm_logic_gates.vvp: $(LOGIC_GATES).json $(LOGIC_BUILD)/sg13g2_stdcell_functional.v \
-		tests/logic/tb_lortherm_logic.sv
+		benches/logic_stand_in_tb.sv
 	iverilog -g2012 -Wportbind -Wselect-range -o $@ $(LOGIC_GATES).v \
 		$(LOGIC_BUILD)/sg13g2_stdcell_functional.v $(LOGIC_STDCELL)/verilog/sg13g2_udp.v \
-		tests/logic/tb_lortherm_logic.sv
+		benches/logic_stand_in_tb.sv

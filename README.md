@@ -293,7 +293,7 @@ would reset only at the first clock edge.
 
 `python3 -m benches.logic` compiles and runs both benches in build/logic-bench/ (in
 $SIGNOFF_DIR under signoff) and fails when either does not compile, does not finish or
-prints no figure. The stand-in comparator bench tests/logic/tb_lortherm_logic.sv stays as
+prints no figure. The stand-in comparator bench benches/logic_stand_in_tb.sv stays as
 the check that `make logic-test-gates` also runs on the synthesised netlist.
 
 The figures below are from `signoff sim signoff/lortherm-pwm.toml logic --corner tt` on this
