@@ -12,10 +12,11 @@ TEMPERATURES = (0, 20, 100, 125)
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/corners"))
-    runs = frontend.side_by_side(lambda temp: frontend.whole_front_end(temp, folder / f"t{temp}"), TEMPERATURES)
+    runs = frontend.side_by_side(
+        lambda temp: frontend.whole_front_end(temp, folder / f"t{temp}", replace=frontend.SHORT_RUN), TEMPERATURES)
     duty = {}
     for temp, values in zip(TEMPERATURES, runs):
-        duty[temp] = frontend.duty(folder / f"t{temp}")["d_pct"]
+        duty[temp] = frontend.duty(folder / f"t{temp}", frontend.SHORT_PERIODS)["d_pct"]
         print(f"d_{temp}c_pct = {duty[temp]:.5f}")
         print(f"trim_code_{temp}c = {values.get('trim_code', float('nan')):g}")
     worst, residuals = fit.residual(list(duty), list(duty.values()))

@@ -68,6 +68,12 @@ def run(deck, folder, name, minutes=30):
     return values
 
 
+# Calibration ends near 310 us and the longest period is about 42 us, so 500 us holds four
+# periods after done at every corner. D varies by about 0.001 pp from one period to the next.
+SHORT_RUN = {".tran 20n 850u": ".tran 20n 500u", "at=849u": "at=499u", "to=850u": "to=500u"}
+SHORT_PERIODS = 4
+
+
 def whole_front_end(temp, folder, extra="", replace=None):
     """The typ bench at one temperature in its own folder, with lines changed or added."""
     text = body(ROOT / "benches/typ.sp")

@@ -12,16 +12,13 @@ from . import frontend
 from .noise import capacitance
 
 TEMPERATURES = (0, 20, 100, 125)
-PERIODS = 4
 IB = 100e-9
 TR = 300.15
 K_OVER_Q = 8.617333e-5
 MODEL_SOURCES = ("model/lortherm_pwm_model.sv", "rtl/clock_gate.sv", "rtl/sar_cal.sv", "rtl/phase_seq.sv",
                  "rtl/lortherm_logic.sv", "benches/model_tb.sv")
 
-# Calibration ends near 310 us and the longest period is about 42 us, so 500 us holds four
-# periods after done at every corner.
-SHORT_RUN = {".tran 20n 850u": ".tran 20n 500u", "at=849u": "at=499u", "to=850u": "to=500u"}
+LONGER = 0.3e-6
 
 
 def block(name, temp, folder, **params):
@@ -34,8 +31,8 @@ def block(name, temp, folder, **params):
 
 def whole(temp, folder):
     """D, phase lengths and the locked code of the whole front end."""
-    values = frontend.whole_front_end(temp, folder, replace=SHORT_RUN)
-    duty = frontend.duty(folder, PERIODS)
+    values = frontend.whole_front_end(temp, folder, replace=frontend.SHORT_RUN)
+    duty = frontend.duty(folder, frontend.SHORT_PERIODS)
     return {"d_pct": duty["d_pct"], "t1": duty["t1_us"] * 1e-6, "t2": duty["t2_us"] * 1e-6,
             "code": int(round(values["trim_code"]))}
 
@@ -44,13 +41,17 @@ def blocks(temp, folder, transistors):
     """Ramps of the sense block, then the comparator's delays on ramps of those slopes."""
     phases = {"t1w": transistors["t1"], "t2w": transistors["t2"], "code": transistors["code"]}
     ramps = block("model_ramps", temp, folder / "ramps", **phases)
-    delays = block("model_delays", temp, folder / "delays", **phases, ramp1=ramps["ramp1_us"] * 1e-6,
+
+    # The comparator's phases run 0.3 us longer, so that its edge always falls inside them.
+    # The ramps' own run keeps the exact phases: a longer t1 charges C1 past VBE1 and moves D.
+    longer = dict(phases, t1w=phases["t1w"] + LONGER, t2w=phases["t2w"] + LONGER)
+    delays = block("model_delays", temp, folder / "delays", **longer, ramp1=ramps["ramp1_us"] * 1e-6,
                    ramp2=ramps["ramp2_us"] * 1e-6, slope1=ramps["slope1"], slope2=ramps["slope2"])
     # The core's own trim bench takes the trip where AOUT crosses half of VDDA. At the
     # comparator_gain row's bound that lies within 20 uV of the Schmitt's lower threshold.
     trim = block("core_trim", temp, folder / "trim")
     for phase in (1, 2):
-        if not ramps[f"ramp{phase}_us"] < delays[f"phase{phase}_us"] < 1.1 * transistors[f"t{phase}"] * 1e6:
+        if not ramps[f"ramp{phase}_us"] < delays[f"phase{phase}_us"] < (transistors[f"t{phase}"] + LONGER) * 1e6:
             raise ValueError(f"{temp} C: the comparator's edge in t{phase} ({delays[f'phase{phase}_us']:g} us) "
                              f"is not after the ramp's crossing ({ramps[f'ramp{phase}_us']:g} us) within the phase")
     return {

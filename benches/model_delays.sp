@@ -69,8 +69,7 @@ let half = v(done)[length(v(done)) - 1] / 2
 let cmp_half = v(vdda)[0] / 2
 meas tran start1 when v(p)=$&half fall=1
 meas tran start2 when v(p)=$&half rise=2
-* The bench's phases are the whole front end's, so the edge that ends the previous phase
-* can come a few ns after its P edge. Edges in the first 0.3 us of a phase are skipped.
+* edges in the first 0.3 us of a phase belong to the previous one
 let skip1 = start1 + 0.3u
 let skip2 = start2 + 0.3u
 meas tran edge1 when v(cmp)=$&cmp_half rise=1 td=$&skip1

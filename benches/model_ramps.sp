@@ -25,8 +25,7 @@ ccmp cmp 0 10f
 .param tp1={5u + t1w} tp2={5u + t1w + t2w} tp3={5u + 2*t1w + t2w} tp4={5u + 2*t1w + 2*t2w}
 vdone done_src 0 pwl(0 0 5u 0 5.001u {vddd})
 rdone done_src done 2k
-vp p_src 0 pwl(0 0 {tp1} 0 {tp1 + 1n} {vddd} {tp2} {vddd} {tp2 + 1n} 0 {tp3} 0 {tp3 + 1n} {vddd}
-+ {tp4} {vddd} {tp4 + 1n} 0)
+vp p_src 0 pwl(0 0 {tp1} 0 {tp1 + 1n} {vddd} {tp2} {vddd} {tp2 + 1n} 0 {tp3} 0 {tp3 + 1n} {vddd})
 rp p_src p 2k
 vpre pre_src 0 0
 rpre pre_src pre 2k
@@ -47,7 +46,9 @@ rtr5 tr5 trim5 2k
 
 .nodeset v(cmp)=0 v(aout)={vdd}
 .save v(vc1) v(vc2) v(vbe1) v(xsense.vq2) v(p) v(done)
-.tran 10n {tp4 + 1u}
+* The run ends with the second t2. At fast and 0 C the P edge after it once stopped ngspice
+* with 'timestep too small' in Q1, and nothing after that edge is measured.
+.tran 10n {tp4}
 
 .control
 run

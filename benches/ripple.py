@@ -13,8 +13,9 @@ def main():
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
     other = temp - 20 if temp > 60 else temp + 20
     cases = (("clean", temp, None), ("ripple", temp, RIPPLE), ("other", other, None))
-    frontend.side_by_side(lambda case: frontend.whole_front_end(case[1], folder / case[0], replace=case[2]), cases)
-    duty = {name: frontend.duty(folder / name)["d_pct"] for name, _, _ in cases}
+    frontend.side_by_side(lambda case: frontend.whole_front_end(
+        case[1], folder / case[0], replace=frontend.SHORT_RUN | (case[2] or {})), cases)
+    duty = {name: frontend.duty(folder / name, frontend.SHORT_PERIODS)["d_pct"] for name, _, _ in cases}
     slope = (duty["other"] - duty["clean"]) / (other - temp)
     print(f"d_clean_pct = {duty['clean']:.5f}")
     print(f"d_ripple_pct = {duty['ripple']:.5f}")
