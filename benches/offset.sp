@@ -25,6 +25,25 @@ vdiff vc2_off vc2_src dc 0
 rvc2 vc2_off vc2 10k
 rvc1 vc1 0 10k
 
+* Holds for the measuring sweeps, idle at 1e12 ohm. The trip is read where the AOUT hold,
+* set to a Schmitt threshold, carries no current, so the comparator stands exactly as it would
+* free. Through 1 Mohm the hold takes the comparator's gain down to about 1e4, and .dc converges
+* at every point; free, the gain of up to 1e7 at slow sends points to the transient operating
+* point. CMP is held low through 1 kohm, so the Schmitt keeps its state before the edge and
+* has one solution.
+vahold ahold 0 0
+rahold ahold aout 1e12
+vhold hold 0 0
+rhold hold cmp 1e12
+
+* Schmitt probe: a copy of the cell whose output is held by vpcmp, while bpin moves its input
+* until vpcmp carries no current. Sweeping vpcmp traces the whole transfer curve, middle branch
+* included, so both thresholds are read without a snap. Off, bpin parks the input at VDDA.
+xprobe vdda 0 pin pcmp 0 schmitt
+vpcmp pcmp 0 0
+vprobe probe_on 0 0
+bpin pin 0 v = v(probe_on) * ({vdd/2} + {vdd/2} * tanh(2e10 * i(vpcmp) / {vdd})) + (1 - v(probe_on)) * {vdd}
+
 xcomp vdda 0 vc1 vc2 vbe1 sel1b sel2b sel2 selcb half halfb t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b
 + prea iref vbpc vbn vbd aout core
 xschmitt vdda 0 aout cmp prea schmitt
@@ -65,10 +84,18 @@ rot5 ot5 trim5 {rovr}
 
 .nodeset v(cmp)=0 v(aout)={vdd}
 
-.save v(vdda) v(aout) v(cmp) v(vddd) v(done) v(vbe1) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+.save v(vdda) v(aout) v(cmp) v(pin) v(vddd) v(done) v(vbe1) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 .tran 20n 330u
 
 .control
+* Vectors made before the first analysis are seen from every later plot
+let aout_low = 0
+let fine_from = 0
+let fine_to = 0
+let vdd_now = @vsupa[dc]
+let cmp_top = vdd_now - 5m
+let cmp_half = vdd_now / 2
+
 run
 let half = v(vddd)[length(v(vddd)) - 1] / 2
 meas tran tdone when v(done)=$&half rise=1
@@ -82,21 +109,31 @@ meas tran bit5 find v(trim5) at=325u
 let trim_code = (bit0 gt half) + 2 * (bit1 gt half) + 4 * (bit2 gt half) + 8 * (bit3 gt half) + 16 * (bit4 gt half) + 32 * (bit5 gt half)
 print trim_code vbe1_cal
 
-* trip point at the locked code, with the PWM switch states: CMP rising, as at the end of
-* t1 and t2. A coarse sweep over the whole trim reach comes first, so a search that missed by
-* millivolts still prints its residual, then a fine sweep from just below the edge.
+* Trip at the locked code, with the PWM switch states: the input at which AOUT falls through
+* the Schmitt's lower threshold, where CMP rises as t1 and t2 end. The holds and the probe
+* are those of the trim bench.
 alterparam ovr=1
 alterparam code=$&trim_code
 reset
+alter vdiff dc = -20m
+alter vprobe dc = 1
+dc vpcmp 5m $&cmp_top 1m
+meas dc schmitt_low_v min v(pin) from=5m to=$&cmp_half
+let aout_low = schmitt_low_v
+print schmitt_low_v
+alter vprobe dc = 0
+
+* A coarse sweep over the whole trim reach comes first, so a search that missed by
+* millivolts still prints its residual, then a fine sweep around the edge.
+alter rahold = 1meg
+alter rhold = 1k
+alter vahold dc = aout_low
 dc vdiff -20m 20m 20u
-let half = v(vdda)[0] / 2
-meas dc coarse when v(cmp)=$&half rise=1
-let fine_from = coarse - 100u
-let fine_to = coarse + 60u
-reset
-dc vdiff $&fine_from $&fine_to 2u
-let half = v(vdda)[0] / 2
-meas dc trip when v(cmp)=$&half rise=1
+meas dc coarse when v(aout)=$&aout_low fall=1
+let fine_from = coarse - 50u
+let fine_to = coarse + 50u
+dc vdiff $&fine_from $&fine_to 0.1u
+meas dc trip when v(aout)=$&aout_low fall=1
 let offset_mv = 1000 * trip
 let residual_mv = abs(offset_mv)
 print offset_mv residual_mv
@@ -104,10 +141,16 @@ print offset_mv residual_mv
 * untrimmed: mid-scale code, no half cell
 alterparam code=32
 reset
-dc vdiff -20m 20m 5u
-let half = v(vdda)[0] / 2
-meas dc trip32 when v(cmp)=$&half rise=1
-let untrimmed_mv = 1000 * trip32
+alter rahold = 1meg
+alter rhold = 1k
+alter vahold dc = aout_low
+dc vdiff -20m 20m 20u
+meas dc coarse when v(aout)=$&aout_low fall=1
+let fine_from = coarse - 50u
+let fine_to = coarse + 50u
+dc vdiff $&fine_from $&fine_to 0.1u
+meas dc trip when v(aout)=$&aout_low fall=1
+let untrimmed_mv = 1000 * trip
 print untrimmed_mv
 .endc
 .end

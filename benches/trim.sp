@@ -29,6 +29,25 @@ xdrivers vdda 0 p done pre trim0 trim1 trim2 trim3 trim4 trim5 ph1 ph1b ph2 ph2b
 + sel1b sel2b sel2 selcb prea t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b half halfb drivers
 ccmp cmp 0 5f
 
+* Holds for the measuring sweeps, idle at 1e12 ohm. The trip is read where the AOUT hold,
+* set to a Schmitt threshold, carries no current, so the comparator stands exactly as it would
+* free. Through 1 Mohm the hold takes the comparator's gain down to about 1e4, and .dc converges
+* at every point; free, the gain of up to 1e7 at slow sends points to the transient operating
+* point. CMP is held low through 1 kohm, so the Schmitt keeps its state before the edge and
+* has one solution.
+vahold ahold 0 0
+rahold ahold aout 1e12
+vhold hold 0 0
+rhold hold cmp 1e12
+
+* Schmitt probe: a copy of the cell whose output is held by vpcmp, while bpin moves its input
+* until vpcmp carries no current. Sweeping vpcmp traces the whole transfer curve, middle branch
+* included, so both thresholds are read without a snap. Off, bpin parks the input at VDDA.
+xprobe vdda 0 pin pcmp 0 schmitt
+vpcmp pcmp 0 0
+vprobe probe_on 0 0
+bpin pin 0 v = v(probe_on) * ({vdd/2} + {vdd/2} * tanh(2e10 * i(vpcmp) / {vdd})) + (1 - v(probe_on)) * {vdd}
+
 * drivers' inputs: PWM state t2, done, code from the parameter, through 1 kohm
 .param bit0='code - 2*floor(code/2)' bit1='floor(code/2) - 2*floor(code/4)' bit2='floor(code/4) - 2*floor(code/8)'
 .param bit3='floor(code/8) - 2*floor(code/16)' bit4='floor(code/16) - 2*floor(code/32)' bit5='floor(code/32)'
@@ -55,9 +74,38 @@ rtr5 tr5 trim5 1k
 .nodeset v(cmp)=0 v(aout)={vdd}
 
 .control
+* Vectors made before the first analysis are seen from every later plot
 let trips = vector(4)
+let thresholds = vector(2)
 let n = 0
 let vdd_logic = 0
+let aout_low = 0
+let aout_high = 0
+let trip_high = 0
+let fine_from = 0
+let fine_to = 0
+let vdd_now = @vsupa[dc]
+let cmp_top = vdd_now - 5m
+let cmp_half = vdd_now / 2
+
+* Schmitt thresholds: lowest and highest input along the probe's curve, with the comparator
+* far below its trip
+alter vdiff dc = -16m
+alter vprobe dc = 1
+dc vpcmp 5m $&cmp_top 1m
+meas dc probe_low min v(pin) from=5m to=$&cmp_half
+meas dc probe_high max v(pin) from=$&cmp_half to=$&cmp_top
+let aout_low = probe_low
+let aout_high = probe_high
+let thresholds[0] = probe_low
+let thresholds[1] = probe_high
+alter vprobe dc = 0
+
+* Each trip is the input at which AOUT falls through the lower threshold, where CMP rises:
+* a 50 uV sweep over the whole reach finds it, a 0.1 uV sweep reads it
+alter rahold = 1meg
+alter rhold = 1k
+alter vahold dc = aout_low
 * The code is set on the sources, so the netlist is parsed once
 foreach c 0 31 32 63
   let code = $c
@@ -73,31 +121,35 @@ foreach c 0 31 32 63
   alter vtr3 dc = level[3]
   alter vtr4 dc = level[4]
   alter vtr5 dc = level[5]
-  dc vdiff -16m 16m 10u
-  let half = v(vdda)[0] / 2
-  meas dc trip when v(cmp)=half rise=1
-  let trips[n] = trip
   let vdd_logic = v(p_src)[0]
+  dc vdiff -16m 16m 50u
+  meas dc coarse when v(aout)=$&aout_low fall=1
+  let fine_from = coarse - 50u
+  let fine_to = coarse + 50u
+  dc vdiff $&fine_from $&fine_to 0.1u
+  meas dc trip when v(aout)=$&aout_low fall=1
+  let trips[n] = trip
   let n = n + 1
 end
 
-* DC gain across the Schmitt's window, 0.3 to 0.6 of VDDA, at mid-scale
+* Gain across the Schmitt's window at mid-scale: the same search at code 32 with AOUT held
+* at the upper threshold
 alter vtr0 dc = 0
 alter vtr1 dc = 0
 alter vtr2 dc = 0
 alter vtr3 dc = 0
 alter vtr4 dc = 0
 alter vtr5 dc = vdd_logic
-let gain_from = trips[2] - 60u
-let gain_to = trips[2] + 30u
-dc vdiff $&gain_from $&gain_to 0.1u
-let vdd_now = v(vdda)[0]
-let aout_high = 0.6 * vdd_now
-let aout_low = 0.3 * vdd_now
-meas dc vin_high when v(aout)=$&aout_high fall=1
-meas dc vin_low when v(aout)=$&aout_low fall=1
-let gain = (aout_high - aout_low) / (vin_low - vin_high)
+alter vahold dc = aout_high
+dc vdiff -16m 16m 50u
+meas dc coarse when v(aout)=$&aout_high fall=1
+let fine_from = coarse - 50u
+let fine_to = coarse + 50u
+dc vdiff $&fine_from $&fine_to 0.1u
+meas dc trip when v(aout)=$&aout_high fall=1
+let trip_high = trip
 
+let gain = (thresholds[1] - thresholds[0]) / (trips[2] - trip_high)
 let lsb = (trips[3] - trips[0]) / 63
 let centre = (trips[1] + trips[2]) / 2
 let reach_low = centre - trips[0]
@@ -110,6 +162,8 @@ let lsb_mv = 1000 * lsb
 let trip0_mv = 1000 * trips[0]
 let trip63_mv = 1000 * trips[3]
 let centre_mv = 1000 * centre
-print range_mv lsb_mv trip0_mv trip63_mv centre_mv gain
+let schmitt_low_v = thresholds[0]
+let schmitt_high_v = thresholds[1]
+print range_mv lsb_mv trip0_mv trip63_mv centre_mv schmitt_low_v schmitt_high_v gain
 .endc
 .end
