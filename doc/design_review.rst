@@ -93,8 +93,10 @@ test that covers it. Benches are named as in signoff/lortherm-pwm.toml and run i
      - The Schmitt's CMP is pulled low during each pre-set and X2 is pre-set to the second
        stage's balance level, so every trial ends in CMP rising, as t1 and t2 do. A classic
        cascode mirror and a weak second-stage NMOS restore the first stage's gain at fast:
-       the DC gain across the Schmitt's window is 2.4e5 (tt), 3.8e5 (slow) and 5.1e4
-       (fast). The trim, offset and noise benches take the trip where CMP rises.
+       the DC gain across the Schmitt's window is 2.3e5 (tt), 3.8e5 (slow) and 6.2e4
+       (fast). The trim and offset benches take the trip where AOUT falls through the
+       Schmitt's lower threshold, which is where CMP rises, and the noise bench where CMP
+       rises.
      - trim bench, row comparator_gain (every corner); offset bench, rows residual_offset
        and residual_offset_mc
    * - 12
@@ -111,7 +113,7 @@ test that covers it. Benches are named as in signoff/lortherm-pwm.toml and run i
        measurement fails.
      - a fault caught for the wrong reason
      - The offset bench sweeps +/-20 mV, the whole trim reach, in 20 uV steps and then the
-       edge in 2 uV steps, so a search that misses prints its residual in millivolts. The
+       edge in 0.1 uV steps, so a search that misses prints its residual in millivolts. The
        half-MSB DAC fault was caught only at slow, and it patched a schematic that the
        drawn core replaced, so the circuit fault is now the DAC's reference diode drawn
        with 18 fingers for 9. Its patch says that tt and slow catch it and fast does not.
@@ -128,15 +130,16 @@ test that covers it. Benches are named as in signoff/lortherm-pwm.toml and run i
      - The trim and offset benches' .dc operating points converged only through ngspice's
        transient fallback.
      - a figure taken from an undefined state
-     - Two causes were found. The pre-set switch from X2 to AOUT coupled AOUT back into X2
+     - Three causes were found. The pre-set switch from X2 to AOUT coupled AOUT back into X2
        in its off state and stalled Newton near the trip, so the pre-set now goes to a
-       replica level. The bench's ideal 6 pF on VBE1 is the kit's MIM capacitor, and the
-       global rshunt is gone. The fine sweep of the offset bench uses 2 uV steps, so fewer
-       points fall in the steepest part of the transfer.
-     - trim and offset benches at tt and fast run without the fallback. At slow, where the
-       gain passes 1e6 in places, some sweep points still fall back and signoff notes it.
-       One of them lies 40 uV below the trip and sets the slow gain figure, so the items
-       stay open in signoff/pending (dc-fallback, trim-gain-window)
+       replica level. The bench's ideal 6 pF on VBE1 is the kit's MIM capacitor. At slow the
+       gain of up to 1e7 left points near the trip that no continuation reached, even with
+       the Schmitt's output held, so each trip is now read with AOUT held at the Schmitt's
+       threshold by a bench source through 1 Mohm, where that source carries no current. The
+       thresholds come from a probe Schmitt in the same deck, and the gain row divides its
+       hysteresis by the input span between the trips at its two thresholds.
+     - trim and offset benches at tt, slow, fast and at every crossing run without source
+       stepping or the transient operating point (doc/crossings.md)
    * - 16
      - The typ bench's 700 us gave exactly 8 periods at ss, 1.14 V and 125 C (41.9 us a
        period).

@@ -99,8 +99,8 @@ tt (1.2 V, 27 C), slow (ss, 1.14 V, 0 C, wcs passives and bipolars), fast (ff, 1
 | periods after done | at least 8 | 13 (slow) to 16; 15 at tt | typ bench, all corners |
 | mean D | 35 to 75 % | 42.0 % (slow) to 59.9 % (fast) | typ bench |
 | calibration cycles | at most 400 | 305 | typ bench, all corners |
-| trim reach, smaller side | at least 4 mV | 4.30 mV (slow) to 10.0 mV (fast) | trim bench |
-| comparator DC gain across the Schmitt window (project row) | at least 15000 | 5.95e4 (fast) to 9.9e6 (slow) | trim bench |
+| trim reach, smaller side | at least 4 mV | 4.34 mV (slow) to 10.0 mV (fast) | trim bench |
+| comparator DC gain across the Schmitt window (project row) | at least 15000 | 6.19e4 (fast) to 3.76e5 (slow) | trim bench |
 | residual offset | at most 0.2 mV | 0.045 to 0.123 mV (fast worst) | offset bench, all corners |
 | residual offset, 30 seeds | at most 0.2 mV | 0.095 mV worst | offset bench, tt |
 | offset before trim, 30 seeds | reported | -4.20 to +3.66 mV (mean plus and minus 3 sigma) | offset bench, tt |
@@ -118,6 +118,12 @@ tt (1.2 V, 27 C), slow (ss, 1.14 V, 0 C, wcs passives and bipolars), fast (ff, 1
 | logic flow: setup slack, 5 % derate | at least 0 ns | 19.45 ns (slow, the 20 ns bound on a crossing) | flow bench (`signoff sim`, tt) |
 | logic flow: hold slack, 5 % derate | at least 0 ns | 0.099 ns (fast) | flow bench (`signoff sim`, tt) |
 | logic bench, reset test | 0 failures, 0 unknown outputs | 0 and 0 | logic bench (`signoff sim`, tt) |
+
+The trim and offset rows were measured again with `signoff sim` after those benches changed
+to read each trip with AOUT held at the Schmitt's threshold (doc/failures.md). The
+residual offsets did not move (0.045 mV at slow, 0.071 mV at tt, 0.123 mV at fast), and no
+sweep point needs ngspice's transient operating point any longer. The slow gain of 9.9e6
+printed before was an unsettled point.
 
 At slow, one of the corners bench's four whole-front-end runs (20 C) used to stop with
 'timestep too small' at a comparator edge, in Q1's self-heating node. Self-heating is now

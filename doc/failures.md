@@ -98,16 +98,27 @@ operating point, which moved one trip by 25 uV.
 Fix: the pre-set takes X2 to VREF, a diode-connected replica of the second stage (M5R and
 M6R, 0.2 uA). The .dc sweeps at fast and tt now run without the fallback.
 
-## Slow, high-gain .dc sweeps still fall back
+## Slow, high-gain .dc sweeps fell back
 Cause: at slow the comparator's gain is over 3e5 (near 1e7 right at the window), and with the
-Schmitt trigger on AOUT the cascade from the input to CMP is higher still. A few sweep points near the trip miss
-convergence, and ngspice solves them by source stepping or, once or twice a run, by the
-transient operating point. Without the Schmitt the same sweeps converge at every point.
-Tried without success: a finer or coarser step, vntol, abstol, gmin, itl2, KLU, node sets of
+Schmitt trigger on AOUT the cascade from the input to CMP is higher still. A few sweep points near the trip missed
+convergence, and ngspice solved them by source stepping or, once or twice a run, by the
+transient operating point. Tried without success: a finer or coarser step, vntol, abstol, gmin, itl2, KLU, node sets of
 the amplifier's nodes, starting each sweep from the last solution, and, in place of the
 sweeps, slow transient ramps (these stop with 'timestep too small' at the Schmitt's snap).
-Fix: none yet. The trips are still read where CMP rises, and the case stays open in
-signoff/pending.
+Holding the Schmitt's output low, so that the DC problem has one solution, was not enough
+either. With AOUT free, a 0.2 uV sweep at code 0 still sent six points to the transient
+operating point, three of them 30 to 40 uV below the trip, and single operating points
+within 2 uV of the trip needed it in 9 of 12 tries from three starting guesses. The
+transient operating point leaves X2 at 0.09 V and AOUT at its rail, which is no DC state of
+the circuit, and the converged points between them were not monotonic.
+Fix: the trim and offset benches read each trip with AOUT held at the Schmitt's lower
+threshold by a bench source through 1 Mohm, and take the input at which that source carries
+no current. There the comparator stands exactly as it would free, while along the sweep the
+1 Mohm brings the gain down to about 1e4 and every point converges from the last one. CMP
+is held low through 1 kohm, which keeps the Schmitt in its state before the edge. The
+thresholds come from a probe copy of the Schmitt in the same deck. Both benches now run at
+tt, slow, fast and at ss, 1.14 V, 125 C without source stepping or the transient operating
+point; only the first point of a sweep needs gmin stepping.
 
 ## Unequal leakage on the ramps at fast and 125 C
 Cause: VC2 carried S2's PMOS drain junction and two NMOS junctions (S2's NMOS and the mux's
@@ -196,12 +207,9 @@ loop moves its input until that source carries no current. That traces the whole
 curve, the unstable middle branch included, with no snap, and ran without any fallback.
 A loop from AOUT back to the input, with the target level swept down to the lower
 threshold, gave a settled gain of 3.9e5 across the hysteresis at code 32.
-Fix: none yet. The loop converged at every point once it was in the linear region, but its
-first operating point (code 63 at slow), or the entry into closed loop from an open-loop
-start, still fell back. A Schmitt alone, driven from a source, also falls back at its snap
-or not depending on the step (1 mV or 10 uV) and on options, so the snap is not the only
-point at risk. The trim and offset benches are unchanged and the items stay in
-signoff/pending.
+Fix: the gain row is the Schmitt's hysteresis, measured on the probe, over the input span
+between the trips with AOUT held at the upper and at the lower threshold (code 32). It reads
+3.76e5 at slow, in line with the loop's 3.9e5.
 
 Cause: with the default charge tolerance of 10 fC, the time step at a comparator edge with fF
 nodes was left to chance, and one corners-bench run at slow and 20 C stopped with 'timestep
