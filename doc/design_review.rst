@@ -138,8 +138,8 @@ test that covers it. Benches are named as in signoff/lortherm-pwm.toml and run i
        threshold by a bench source through 1 Mohm, where that source carries no current. The
        thresholds come from a probe Schmitt in the same deck, and the gain row divides its
        hysteresis by the input span between the trips at its two thresholds.
-     - trim and offset benches at tt, slow, fast and at every crossing run without source
-       stepping or the transient operating point (doc/crossings.md)
+     - trim and offset benches at tt, slow, fast and at every crossing run without the
+       transient operating point (doc/crossings.md)
    * - 16
      - The typ bench's 700 us gave exactly 8 periods at ss, 1.14 V and 125 C (41.9 us a
        period).

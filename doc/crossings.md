@@ -2,9 +2,10 @@
 
 The short benches were run once outside CI at the crossings of the specification's ranges,
 with `signoff sim benches/crossings.toml BENCH --corner CROSSING` (`make crossings` runs
-them all). The table holds the runs of the final design of this revision (second stage at
-0.15 uA, thin-oxide pre-set, C2 at 8.5 units, core extracted). Runs of earlier revisions of
-the same day are left out, because the comparator changed after them.
+them all). The tables hold the runs of this revision: second stage at 0.15 uA, thin-oxide
+pre-set, C2 at 8.5 units, core extracted, self-heating off in the sense block, and the trim
+and offset benches reading each trip with AOUT held at the Schmitt's threshold. Runs of
+earlier revisions are left out, because the circuit or the benches changed after them.
 
 | crossing | process, VDDA, temperature, passives and bipolars |
 |---|---|
@@ -15,27 +16,67 @@ the same day are left out, because the comparator changed after them.
 | sf_27, sf_125 | sf, 1.2 V, 27 and 125 C, typ |
 | fs_27, fs_125 | fs, 1.2 V, 27 and 125 C, typ |
 
-| bench | crossing | figure | limit | result |
+Every run below printed its figures, and none needed ngspice's transient operating point.
+At sf_27 and fs_27 a few trim-bench points converged through source stepping, which ends on
+the circuit's one DC solution once both holds are in place.
+
+## Trim bench
+
+The limits are a reach of at least 4 mV on the smaller side and a gain of at least 15000.
+The Schmitt's thresholds come from the bench's probe.
+
+| crossing | range_mv | gain | schmitt_low_v, schmitt_high_v | result |
 |---|---|---|---|---|
-| slope | ss_hot | leak_diff_pct 0.053 % of IB3 | at most 0.1 | met |
-| offset | ss_hot | residual_mv 0.111 mV (code 32) | at most 0.2 | met |
-| trim | ss_hot | no figure: a .dc sweep point failed to converge even through the transient operating point | trim reach at least 4 mV, gain at least 15000 | not measured, listed in signoff/pending |
-| trim | ff_cold_low | range_mv 6.38 mV, gain 1.8e5 | 4 mV, 15000 | met |
-| slope | ff_cold_low | leak_diff_pct 0.012 % of IB3 | at most 0.1 | met |
+| ss_hot | 7.75 | 1.10e5 | 0.352, 0.644 | met |
+| ff_cold_low | 6.38 | 1.82e5 | 0.346, 0.655 | met |
+| ff_wcs | 9.95 | 6.21e4 | 0.383, 0.680 | met |
+| ss_bcs | 4.36 | 3.75e5 | 0.354, 0.683 | met |
+| sf_27 | 5.44 | 2.95e5 | 0.389, 0.711 | met |
+| sf_125 | 8.14 | 1.25e5 | 0.389, 0.680 | met |
+| fs_27 | 6.57 | 1.85e5 | 0.348, 0.680 | met |
+| fs_125 | 9.52 | 6.97e4 | 0.347, 0.646 | met |
 
-Not run on this revision: offset at ff_cold_low, and every bench at ff_wcs, ss_bcs, sf_27,
-sf_125, fs_27 and fs_125. On the revision before (second stage at 0.2 uA, schematic core),
-the trim bench met both rows at all eight crossings (reach 4.26 to 9.95 mV, gain 3.6e4 to
-3.8e5) and the slope bench met its row at all eight (0.0006 to 0.057 % of IB3), but those
-figures do not stand for the final circuit.
+## Offset bench
 
-Self-heating was then switched off on the sense block's bipolars. Of the three benches
-only slope contains the sense block, and it was rerun at two crossings on that circuit:
+The limit is a residual of at most 0.2 mV after calibration.
 
-| bench | crossing | figure | limit | result |
+| crossing | residual_mv | trim_code | result |
+|---|---|---|---|
+| ss_hot | 0.111 | 32 | met |
+| ff_cold_low | 0.074 | 32 | met |
+| ff_wcs | 0.121 | 31 | met |
+| ss_bcs | 0.045 | 32 | met |
+| sf_27 | 0.068 | 32 | met |
+| sf_125 | 0.128 | 32 | met |
+| fs_27 | 0.077 | 32 | met |
+| fs_125 | 0.159 | 32 | met |
+
+## Slope bench
+
+The judged figure is leak_diff_pct, at most 0.1 % of IB3. The bench also prints c_ratio,
+which the crossings do not judge (the capacitor_ratio row asks for 7.8 to 8.7 at tt, slow
+and fast).
+
+| crossing | leak_diff_pct | c_ratio | slope_vc2_ratio | result |
 |---|---|---|---|---|
-| slope | ss_hot | leak_diff_pct 0.053 % of IB3 | at most 0.1 | met |
-| slope | ff_cold_low | leak_diff_pct 0.012 % of IB3 | at most 0.1 | met |
+| ss_hot | 0.053 | 8.19 | 0.995 | met |
+| ff_cold_low | 0.012 | 8.16 | 0.980 | met |
+| ff_wcs | 0.058 | 8.13 | 0.998 | met |
+| ss_bcs | 0.0075 | 29.7 | 0.269 | met; c_ratio is a bench artefact, see below |
+| sf_27 | 0.0085 | 8.22 | 0.986 | met |
+| sf_125 | 0.070 | 8.17 | 0.993 | met |
+| fs_27 | 0.0024 | 8.17 | 0.988 | met |
+| fs_125 | 0.030 | 8.09 | 0.995 | met |
 
-The other crossings were not rerun in this revision, because the trim and offset benches'
-.dc sweeps are unchanged while the dc-fallback item stays open.
+At ss_bcs the C2 ramp itself is sound. The bench holds t1 for a fixed 30 us, and at this
+crossing the fast C1 ramp runs VC1 up to 1.07 V, where IB3's source leaves saturation. Its
+recovery when t2 starts kicks Q2's node up by 29 mV, VC2 briefly passes the start of the
+slope window, and the window opens 6 us early. With t1 ending at 19 us, as the comparator
+would end it, the same bench gives slope_vc2_ratio 0.994 and c_ratio 8.04. The bench is not
+changed yet (signoff/pending, crossing-slope; doc/failures.md).
+
+## Run times
+
+Each run is one ngspice process, so CPU time equals wall time within a few seconds. The
+trim bench took 124 to 312 s (563 s at sf_27, on a loaded machine and with its source
+stepping), the offset bench 96 to 141 s and the slope bench 61 to 106 s.

@@ -117,8 +117,10 @@ no current. There the comparator stands exactly as it would free, while along th
 1 Mohm brings the gain down to about 1e4 and every point converges from the last one. CMP
 is held low through 1 kohm, which keeps the Schmitt in its state before the edge. The
 thresholds come from a probe copy of the Schmitt in the same deck. Both benches now run at
-tt, slow, fast and at ss, 1.14 V, 125 C without source stepping or the transient operating
-point; only the first point of a sweep needs gmin stepping.
+tt, slow, fast and at every crossing without the transient operating point. A few points
+(the first of a sweep, and some at fast and at sf) still need gmin or source stepping,
+which is harmless here: with both holds in place the circuit has one DC solution, and
+those methods end on it.
 
 ## Unequal leakage on the ramps at fast and 125 C
 Cause: VC2 carried S2's PMOS drain junction and two NMOS junctions (S2's NMOS and the mux's
@@ -218,6 +220,20 @@ Fix: none in this revision. The same run completes alone with chgtol = 1e-16, bu
 whole sign-off run with that option the slow runs wrote time stamps that repeat within the
 printed digits, and the duty-cycle extractor rejected them. The row stands in
 signoff/pending with the figures of the other corners.
+
+## Slope bench's C2 window opened on a kick at ss and 0 C with bcs passives
+Cause: the slope bench holds t1 for a fixed 30 us. At ss, 1.14 V, 0 C with bcs passives and
+bipolars, C1 is at its smallest (2.70 pF drawn) and the VC1 ramp at its fastest (36.8 mV/us),
+so VC1 runs on to 1.07 V, 70 mV under VDDA, and IB3's PMOS output leaves saturation. When t2
+starts, the source recovers and pushes a surge through C2 into Q2's node, which rises by
+29 mV and lifts VC2 to 12 mV below VBE1 for about 0.1 us. The VC2 slope is timed from the
+first rise through 15 mV below VBE1, so the window opened on that kick (35.1 us) and not on
+the ramp (41 us). The bench printed slope_vc2_ratio 0.27 and c_ratio 29.7, while the ramp
+itself rises at 0.97 of IB3/C2. In the front end t1 ends when the comparator trips with VC1
+near VBE1. A run of the same bench with t1 ending at 19 us (VC1 at 0.72 V) left a 3.4 mV kick
+on Q2's node and gave slope_vc2_ratio 0.994 and c_ratio 8.04.
+Fix: none in this revision. The crossings do not judge capacitor_ratio, and the bench's t1
+should end on the VC1 crossing instead of at a fixed time. The item stands in signoff/pending.
 
 ## Model bench lost its trim step at tt and 125 C
 Cause: the model bench first took the trim step from benches/trim.sp, whose .dc sweep through
