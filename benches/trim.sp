@@ -31,10 +31,10 @@ ccmp cmp 0 5f
 
 * Holds for the measuring sweeps, idle at 1e12 ohm. The trip is read where the AOUT hold,
 * set to a Schmitt threshold, carries no current, so the comparator stands exactly as it would
-* free. Through 1 Mohm the hold takes the comparator's gain down to about 1e4, and .dc converges
-* at every point; free, the gain of up to 1e7 at slow sends points to the transient operating
-* point. CMP is held low through 1 kohm, so the Schmitt keeps its state before the edge and
-* has one solution.
+* free. Through 1 Mohm the hold brings the gain down to 1e3 to 1e4 along the sweep, and .dc
+* converges at every point; free, the gain of up to 1e7 at slow sends points to the transient
+* operating point. CMP is held low through 1 kohm, so the Schmitt keeps its state before the
+* edge and has one solution.
 vahold ahold 0 0
 rahold ahold aout 1e12
 vhold hold 0 0
