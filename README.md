@@ -102,8 +102,8 @@ tt (1.2 V, 27 C), slow (ss, 1.14 V, 0 C, wcs passives and bipolars), fast (ff, 1
 | trim reach, smaller side | at least 4 mV | 4.34 mV (slow) to 10.0 mV (fast) | trim bench |
 | comparator DC gain across the Schmitt window (project row) | at least 15000 | 6.19e4 (fast) to 3.76e5 (slow) | trim bench |
 | residual offset | at most 0.2 mV | 0.045 to 0.123 mV (fast worst) | offset bench, all corners |
-| residual offset, 30 seeds | at most 0.2 mV | 0.095 mV worst | offset bench, tt |
-| offset before trim, 30 seeds | reported | -4.20 to +3.66 mV (mean plus and minus 3 sigma) | offset bench, tt |
+| residual offset, 30 seeds | at most 0.2 mV | 0.094 mV worst | offset bench, tt |
+| offset before trim, 30 seeds | reported | -2.87 to +2.64 mV (mean plus and minus 3 sigma) | offset bench, tt |
 | two-point residual at typical | at most 1.0 C | 0.124 C | corners bench, tt |
 | two-point residual, every corner | at most 1.5 C | 0.114 C (slow), 0.123 C (tt), 0.389 C (fast) | corners bench |
 | temperature noise, estimate | at most 0.25 C rms | 0.168 C rms | noise bench, slow at 125 C |
@@ -121,9 +121,13 @@ tt (1.2 V, 27 C), slow (ss, 1.14 V, 0 C, wcs passives and bipolars), fast (ff, 1
 
 The trim and offset rows were measured again with `signoff sim` after those benches changed
 to read each trip with AOUT held at the Schmitt's threshold (doc/failures.md). The
-residual offsets did not move (0.045 mV at slow, 0.071 mV at tt, 0.123 mV at fast), and no
-sweep point needs ngspice's transient operating point any longer. The slow gain of 9.9e6
-printed before was an unsettled point.
+residual offsets did not move (0.045 mV at slow, 0.071 mV at tt, 0.123 mV at fast, 0.094 mV
+worst of the 30 seeds), and no sweep point needs ngspice's transient operating point any
+longer. The slow gain of 9.9e6 printed before was an unsettled point. The spread of the
+offset before trim shrank from -4.20 to +3.66 mV to -2.87 to +2.64 mV. The new figures agree
+with the codes that calibration locks on the same seeds (22 to 43) within 0.6 LSB. The old
+figures' per-seed values were not kept, so we suspect, but have not shown, that the sweep
+through the live Schmitt widened them.
 
 At slow, one of the corners bench's four whole-front-end runs (20 C) used to stop with
 'timestep too small' at a comparator edge, in Q1's self-heating node. Self-heating is now
