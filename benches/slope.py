@@ -64,9 +64,9 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/slope"))
     netlist = os.environ["SIGNOFF_NETLIST"]
     text = frontend.body(frontend.ROOT / "benches/slope.sp")
-    if text.count(".endc") != 1:
-        raise ValueError("benches/slope.sp must have exactly one .endc")
-    text = text.replace(".endc", "\n".join(capacitance_lines(netlist)) + "\n.endc")
+    if text.count("* capacitances\n") != 1:
+        raise ValueError("benches/slope.sp must have exactly one '* capacitances' line")
+    text = text.replace("* capacitances\n", "\n".join(capacitance_lines(netlist)) + "\n")
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     raw = frontend.run(f"* slope at {corner}\n{frontend.header()}{text}", folder, "slope")
     print(f"ib3_na = {raw['ib3_t1'] * 1e9:.4f}")

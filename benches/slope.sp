@@ -50,7 +50,7 @@ rhold2 hold2 vc2 {rhold2}
 .save v(vc1) v(vc2) v(vbe1) i(vhold1) i(vhold2) @n.xbias.xmc3.nsg13_lv_pmos[ids]
 
 .control
-let held = vector(4)
+let held = vector(5)
 let along1 = vector(8)
 let along2 = vector(4)
 let k1 = 0
@@ -63,6 +63,7 @@ reset
 op
 let held[0] = -i(vhold1)
 let held[1] = @n.xbias.xmc3.nsg13_lv_pmos[ids]
+let held[4] = v(vbe1)
 
 * leakage along the C1 ramp, at the middles of eight equal steps from 0 V to VBE1
 alterparam offset1=0
@@ -95,7 +96,13 @@ foreach share 0.125 0.375 0.625 0.875
   let k2 = k2 + 1
 end
 
-* one t1 and one t2 ramp, each slope taken just below VBE1
+* capacitances
+
+* One t1 and one t2 ramp, each slope taken just below VBE1. t1 ends about where the
+* comparator would end it (C1's ramp to VBE1, its load and the crossing delay), because a
+* longer t1 takes IB3's source out of saturation and its recovery kicks Q2's node.
+let t1_end = 1.05 * c_vc1 * held[4] / held[1] + 2u
+alterparam t1w = $&t1_end
 alterparam frac2=1
 alterparam offset2=5m
 alterparam rhold2=1e15
