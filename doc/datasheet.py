@@ -84,7 +84,7 @@ def typ_sweep(name, values):
                            f"{name}={','.join(values)}"], capture_output=True, text=True)
     found = {}
     for value in values:
-        line = re.search(rf"(?m)^typ tt\S*{name}={re.escape(value)}\b[^:\n]*: (.*)$", done.stdout)
+        line = re.search(rf"(?m)^typ tt {name}={re.escape(value)}: (.*)$", done.stdout)
         duty = line and re.search(r"\bd_pct=([-+0-9.eE]+)", line[1])
         if not duty:
             raise RuntimeError(f"signoff sim typ --at {name}={value} printed no D:\n{done.stdout[-2000:]}")

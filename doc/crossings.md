@@ -62,18 +62,19 @@ and fast).
 | ss_hot | 0.053 | 8.19 | 0.995 | met |
 | ff_cold_low | 0.012 | 8.16 | 0.980 | met |
 | ff_wcs | 0.058 | 8.13 | 0.998 | met |
-| ss_bcs | 0.0075 | 29.7 | 0.269 | met; c_ratio is a bench artefact, see below |
+| ss_bcs | 0.0075 | 8.04 | 0.994 | met (rerun with t1 ending near the crossing, see below) |
 | sf_27 | 0.0085 | 8.22 | 0.986 | met |
 | sf_125 | 0.070 | 8.17 | 0.993 | met |
 | fs_27 | 0.0024 | 8.17 | 0.988 | met |
 | fs_125 | 0.030 | 8.09 | 0.995 | met |
 
-At ss_bcs the C2 ramp itself is sound. The bench holds t1 for a fixed 30 us, and at this
-crossing the fast C1 ramp runs VC1 up to 1.07 V, where IB3's source leaves saturation. Its
-recovery when t2 starts kicks Q2's node up by 29 mV, VC2 briefly passes the start of the
-slope window, and the window opens 6 us early. With t1 ending at 19 us, as the comparator
-would end it, the same bench gives slope_vc2_ratio 0.994 and c_ratio 8.04. The bench is not
-changed yet (signoff/pending, crossing-slope; doc/failures.md).
+At ss_bcs the bench first held t1 for a fixed 30 us, and the fast C1 ramp ran VC1 up to
+1.07 V, where IB3's source leaves saturation. Its recovery when t2 started kicked Q2's node
+up by 29 mV, VC2 briefly passed the start of the slope window, and the bench printed
+c_ratio 29.7 and slope_vc2_ratio 0.27 while the ramp itself was sound. The bench now ends t1
+about where the comparator would (C1's ramp to VBE1 plus 2 us), and its rerun at ss_bcs gave
+the figures in the table. The other seven slope rows were run with the fixed 30 us t1 and
+were not rerun. At tt the change moved c_ratio from 8.24 to 8.20.
 
 ## Run times
 

@@ -232,8 +232,8 @@ the ramp (41 us). The bench printed slope_vc2_ratio 0.27 and c_ratio 29.7, while
 itself rises at 0.97 of IB3/C2. In the front end t1 ends when the comparator trips with VC1
 near VBE1. A run of the same bench with t1 ending at 19 us (VC1 at 0.72 V) left a 3.4 mV kick
 on Q2's node and gave slope_vc2_ratio 0.994 and c_ratio 8.04.
-Fix: none in this revision. The crossings do not judge capacitor_ratio, and the bench's t1
-should end on the VC1 crossing instead of at a fixed time. The item stands in signoff/pending.
+Fix: the bench ends t1 at 1.05 C1 VBE1/IB3 plus 2 us, from its own operating point, which is
+about where the comparator ends it. The rerun at this crossing gave c_ratio 8.04.
 
 ## Model bench lost its trim step at tt and 125 C
 Cause: the model bench first took the trim step from benches/trim.sp, whose .dc sweep through
