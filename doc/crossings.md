@@ -74,7 +74,7 @@ up by 29 mV, VC2 briefly passed the start of the slope window, and the bench pri
 c_ratio 29.7 and slope_vc2_ratio 0.27 while the ramp itself was sound. The bench now ends t1
 about where the comparator would (C1's ramp to VBE1 plus 2 us), and its rerun at ss_bcs gave
 the figures in the table. The other seven slope rows were run with the fixed 30 us t1 and
-were not rerun. At tt the change moved c_ratio from 8.24 to 8.20.
+were not rerun. At tt the bench now gives c_ratio 8.20 (8.24 in the previous clean-clone run).
 
 ## Run times
 
