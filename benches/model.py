@@ -45,8 +45,9 @@ def blocks(temp, folder, transistors):
     # The comparator's phases run 0.3 us longer, so that its edge always falls inside them.
     # The ramps' own run keeps the exact phases: a longer t1 charges C1 past VBE1 and moves D.
     longer = dict(phases, t1w=phases["t1w"] + LONGER, t2w=phases["t2w"] + LONGER)
-    delays = block("model_delays", temp, folder / "delays", **longer, ramp1=ramps["ramp1_us"] * 1e-6,
-                   ramp2=ramps["ramp2_us"] * 1e-6, slope1=ramps["slope1"], slope2=ramps["slope2"])
+    delays = block("model_delays", temp, folder / "delays", **longer, vbe1_start=ramps["vbe1_v"],
+                   ramp1=ramps["ramp1_us"] * 1e-6, ramp2=ramps["ramp2_us"] * 1e-6,
+                   slope1=ramps["slope1"], slope2=ramps["slope2"])
     # The core's own trim bench takes the trip where AOUT crosses half of VDDA. At the
     # comparator_gain row's bound that lies within 20 uV of the Schmitt's lower threshold.
     trim = block("core_trim", temp, folder / "trim")

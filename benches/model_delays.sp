@@ -1,5 +1,5 @@
 * model_delays: crossing delays of the comparator on bench ramps with the real slopes
-.param t1w=20u t2w=20u code=32 ramp1=18u ramp2=15u slope1=33k slope2=3.6k
+.param t1w=20u t2w=20u code=32 ramp1=18u ramp2=15u slope1=33k slope2=3.6k vbe1_start=0.6
 
 * supply through its source resistance
 vsupa vdda_src 0 {vdd}
@@ -22,11 +22,11 @@ rib3 ib3 0 1meg
 .param low1={-slope1*ramp1} low2={-slope2*ramp2}
 vramp1 r1 0 pwl(0 {low1} 5u {low1} {tp1} {low1 + slope1*t1w} {tp1 + 100n} {low1} {tp2} {low1}
 + {tp3} {low1 + slope1*t1w} {tp3 + 100n} {low1})
-evc1 vc1_src 0 vol='v(vbe1) + v(r1)'
+evc1 vc1_src 0 vol='max(v(vbe1) + v(r1), 0)'
 rvc1 vc1_src vc1 10k
 vramp2 r2 0 pwl(0 {low2} {tp1} {low2} {tp2} {low2 + slope2*t2w} {tp2 + 100n} {low2} {tp3} {low2}
 + {tp4} {low2 + slope2*t2w} {tp4 + 100n} {low2})
-evc2 vc2_src 0 vol='v(vbe1) + v(r2)'
+evc2 vc2_src 0 vol='max(v(vbe1) + v(r2), 0)'
 rvc2 vc2_src vc2 10k
 
 xcomp vdda 0 vc1 vc2 vbe1 sel1b sel2b sel2 selcb half halfb t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b
@@ -59,7 +59,10 @@ rtr4 tr4 trim4 2k
 vtr5 tr5 0 {bit5*vddd}
 rtr5 tr5 trim5 2k
 
-.nodeset v(cmp)=0 v(aout)={vdd}
+* The ramps follow VBE1, so the operating point has a second solution with VBE1 and both
+* ramps below ground (found once at tt and 100 C). VBE1 starts at the ramps run's value and
+* neither ramp goes below ground, as C1 and C2 never do.
+.nodeset v(cmp)=0 v(aout)={vdd} v(vbe1)={vbe1_start}
 .save v(cmp) v(p) v(done) v(r1) v(r2) v(vdda)
 .tran 10n {tp4 + 1u}
 
