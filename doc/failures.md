@@ -259,3 +259,11 @@ Fix: edges in the first 0.3 us of a phase are skipped, and the bench stops with 
 an edge is not after the ramp's crossing. A run with each bench phase 3 % longer instead
 moved D at slow and 0 C by 0.1 pp, because C1 then charged further past VBE1 than in the
 whole front end, so that was not kept.
+
+## Model bench's comparator run found VBE1 below ground
+Cause: the bench ramps follow VBE1 through controlled sources, so the operating point had a
+second solution with VBE1 at -0.41 V and both ramps below ground, held by forward-biased
+switch junctions. gmin stepping found it at tt and 100 C in the clean-clone run, CMP stayed
+high all run and no edge was measured.
+Fix: neither bench ramp goes below ground, as C1 and C2 never do, and a node set starts VBE1
+at the value of the ramps run.
