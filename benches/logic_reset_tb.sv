@@ -69,7 +69,7 @@ module logic_reset_tb;
   // nearest code to 31.5 - VOS/STEP, ties to the lower code, clamped to the trim range
   function automatic int rule_code(input real offset);
     real ideal;
-    ideal = 31.5 - offset / dut.analog_part.STEP;
+    ideal = 31.5 - offset / dut.STEP;
     if (ideal <= 0.5) return 0;
     if (ideal >= 63.5) return 63;
     return int'($ceil(ideal - 0.5));
@@ -105,7 +105,7 @@ module logic_reset_tb;
 
     rst_n = 1'b0;
     vos = pick_ns(-5.5, 5.5) * 1e-3;
-    dut.analog_part.vos = vos;
+    dut.vos = vos;
     #1;
     expect_reset("1 ns into reset", 1'b1);
     #(pick_ns(0.0, 3000.0));
@@ -206,7 +206,7 @@ module logic_reset_tb;
     // Power-on: RST_N falls from unknown at 1 ns. A low initial value would make no event,
     // and the flops would then reset only at the first clock edge.
     vos = 1.3e-3;
-    dut.analog_part.vos = vos;
+    dut.vos = vos;
     #1 rst_n = 1'b0;
     #1;
     armed = 1'b1;

@@ -74,7 +74,7 @@ module logic_case #(
 
     name = label;
     rst_n = 1'b0;
-    dut.analog_part.vos = vos;
+    dut.vos = vos;
     #2500;
     check(done === 1'b0 && pwm === 1'b0 && dut.pre === 1'b0 && trim === 6'd0, "outputs in reset");
 
@@ -134,7 +134,7 @@ module logic_case #(
     realtime rise, fall;
     real high, low, measured, expected, kelvin, vth, vbe1, dvbe, t1, t2;
 
-    dut.analog_part.temp_c = temp_c;
+    dut.temp_c = temp_c;
     calibrate(vos, $sformatf("D at %g C (VOS %.2f mV)", temp_c, vos * 1e3));
     check(trim === 6'(rule_code(vos)), $sformatf("code %0d, the rule gives %0d", trim, rule_code(vos)));
 
@@ -156,20 +156,20 @@ module logic_case #(
 
     kelvin = temp_c + 273.15;
     vth = vos + (real'(trim) - 31.5) * STEP;
-    vbe1 = dut.analog_part.VG0 - (dut.analog_part.VG0 - dut.analog_part.VBE1_R) * kelvin / dut.analog_part.TR
-        - dut.analog_part.ETA * K_OVER_Q * kelvin * $ln(kelvin / dut.analog_part.TR);
-    dvbe = K_OVER_Q * kelvin * $ln(dut.analog_part.RATIO);
-    t1 = (vbe1 + vth - dut.analog_part.V1_0) * dut.analog_part.C1 / (dut.analog_part.K1 * dut.analog_part.IB)
-        + dut.analog_part.TD1;
-    t2 = (dvbe + vth - dut.analog_part.V2_0) * dut.analog_part.M * dut.analog_part.C1
-        / (dut.analog_part.K2 * dut.analog_part.IB) + dut.analog_part.TD2;
+    vbe1 = dut.VG0 - (dut.VG0 - dut.VBE1_R) * kelvin / dut.TR
+        - dut.ETA * K_OVER_Q * kelvin * $ln(kelvin / dut.TR);
+    dvbe = K_OVER_Q * kelvin * $ln(dut.RATIO);
+    t1 = (vbe1 + vth - dut.V1_0) * dut.C1 / (dut.K1 * dut.IB)
+        + dut.TD1;
+    t2 = (dvbe + vth - dut.V2_0) * dut.M * dut.C1
+        / (dut.K2 * dut.IB) + dut.TD2;
     expected = t2 / (t1 + t2);
 
     $display("D at %5.1f C: model %.6f, t2/(t1+t2) %.6f (t1 %.3f us, t2 %.3f us)", temp_c, measured, expected,
              t1 * 1e6, t2 * 1e6);
     check(measured - expected < 1e-4 && expected - measured < 1e-4,
           $sformatf("D %.6f, the equation gives %.6f", measured, expected));
-    dut.analog_part.temp_c = dut.analog_part.TEMP_C;
+    dut.temp_c = dut.TEMP_C;
   endtask
 
 endmodule

@@ -6,7 +6,7 @@
 
 `timescale 1ns / 1ps
 
-module lortherm_pwm_analog #(
+module lortherm_pwm_model #(
     parameter real TEMP_C = 27.0,
 
     // VBE1(T) = VG0 - (VG0 - VBE1_R) T/TR - ETA (kT/q) ln(T/TR)
@@ -40,12 +40,29 @@ module lortherm_pwm_analog #(
     // a code from 0 to 63 replaces the logic's trim in PWM mode, as the transistor run locked it
     parameter int HOLD_CODE = -1
 ) (
-    input  logic       p,
-    input  logic       done,
-    input  logic       pre,
-    input  logic [5:0] trim,
-    output logic       cmp
+    input  logic       CLK,
+    input  logic       RST_N,
+    output logic       PWM,
+    output logic       DONE,
+    output logic [5:0] TRIM
 );
+
+  logic p, done, pre, cmp;
+  logic [5:0] trim;
+
+  lortherm_logic logic_part (
+      .clk(CLK),
+      .rst_n(RST_N),
+      .cmp,
+      .p,
+      .done,
+      .pre,
+      .trim
+  );
+
+  assign PWM = p;
+  assign DONE = done;
+  assign TRIM = trim;
 
   localparam real K_OVER_Q = 8.617333e-5;
   localparam real SECOND = 1e9;  // time unit is 1 ns
@@ -107,77 +124,5 @@ module lortherm_pwm_analog #(
     if (!done) launch(generation, 0.0, pre ? 0.0 : TD_DECIDE, vth(int'(trim), 1'b1) < 0.0);
     else launch(generation, TD_FALL, p ? t2() : t1(), 1'b1);
   end
-
-endmodule
-
-module lortherm_pwm_model #(
-    parameter real TEMP_C    = 27.0,
-    parameter real VG0       = 1.17,
-    parameter real VBE1_R    = 0.61,
-    parameter real ETA       = 3.5,
-    parameter real TR        = 300.15,
-    parameter real RATIO     = 8.0,
-    parameter real IB        = 100e-9,
-    parameter real C1        = 3e-12,
-    parameter real M         = 8.5,
-    parameter real K1        = 1.0,
-    parameter real K2        = 1.0,
-    parameter real V1_0      = 0.0,
-    parameter real V2_0      = 0.0,
-    parameter real VOS       = 0.0,
-    parameter real STEP      = 0.2e-3,
-    parameter real TD1       = 0.1e-6,
-    parameter real TD2       = 1.0e-6,
-    parameter real TD_FALL   = 0.1e-6,
-    parameter real TD_DECIDE = 2.0e-6,
-    parameter int  HOLD_CODE = -1
-) (
-    input  logic       CLK,
-    input  logic       RST_N,
-    output logic       PWM,
-    output logic       DONE,
-    output logic [5:0] TRIM
-);
-
-  logic cmp, pre;
-
-  lortherm_logic logic_part (
-      .clk(CLK),
-      .rst_n(RST_N),
-      .cmp,
-      .p(PWM),
-      .done(DONE),
-      .pre,
-      .trim(TRIM)
-  );
-
-  lortherm_pwm_analog #(
-      .TEMP_C(TEMP_C),
-      .VG0(VG0),
-      .VBE1_R(VBE1_R),
-      .ETA(ETA),
-      .TR(TR),
-      .RATIO(RATIO),
-      .IB(IB),
-      .C1(C1),
-      .M(M),
-      .K1(K1),
-      .K2(K2),
-      .V1_0(V1_0),
-      .V2_0(V2_0),
-      .VOS(VOS),
-      .STEP(STEP),
-      .TD1(TD1),
-      .TD2(TD2),
-      .TD_FALL(TD_FALL),
-      .TD_DECIDE(TD_DECIDE),
-      .HOLD_CODE(HOLD_CODE)
-  ) analog_part (
-      .p(PWM),
-      .done(DONE),
-      .pre,
-      .trim(TRIM),
-      .cmp
-  );
 
 endmodule

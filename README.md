@@ -196,22 +196,24 @@ the code that the transistors locked, since one trim step moves D by about 0.05 
 the bench prints the code of the model's own search beside it.
 
 Model bench runs of this revision (`signoff sim signoff/lortherm-pwm.toml model` at each
-corner; extracted core, other blocks schematic against the model fitted to them):
+corner, then `make model`'s table; extracted core, other blocks schematic, against the model
+fitted to them):
 
-| corner | worst error of D | at | locked codes, transistors | codes of the model's own search | effective C2/C1 (20 C) |
+| corner | worst error of D | at | locked codes at 0, 20, 100, 125 C | model's own search | effective C2/C1 |
 |---|---|---|---|---|---|
-| tt | 0.0052 pp | 20 C | 32, 32, 32, 32 | 32, 32, 32, 32 | 8.20 |
-| slow | 0.0082 pp | 0 C | 32, 32, 32, 32 | 32, 32, 32, 32 | 8.17 |
-| fast | 0.0048 pp | 0 C | 32, 32, 31, 31 | 32, 32, 32, 31 | 8.06 |
+| tt | 0.0054 pp | 20 C | 32, 32, 32, 32 | 32, 32, 32, 32 | 8.20 |
+| slow | 0.0079 pp | 0 C | 32, 32, 32, 32 | 32, 32, 32, 32 | 8.17 |
+| fast | 0.0041 pp | 0 C | 32, 32, 31, 31 | 32, 32, 32, 31 | 8.06 |
 
-The limit is 0.05 pp. The crossing delays are large, TD1 1.1 to 1.6 us on the C1 ramp and
-TD2 2.5 to 3.3 us on the C2 ramp, because the amplifier integrates the ramp until the
+The limit is 0.05 pp. The crossing delays are long, TD1 1.1 to 1.6 us on the C1 ramp and
+TD2 2.5 to 3.3 us on the C2 ramp, because the amplifier integrates the ramp until its
 second stage has swung AOUT to the Schmitt's threshold. They differ by about 1.5 us, which
-moves D by about 2 pp against a model with a single delay. At fast and 100 C the model's own
-search locks 32 where the transistors locked 31. Its trip point comes from the core's trim
-bench, which reads AOUT at half of VDDA and takes a straight line through codes 0 and 63,
-so it can differ from the transistors' trip by a fraction of an LSB. This is why the
-comparison holds the transistors' code.
+is about 2 pp of D, so a model with one delay could not meet the row. K1 and K2 come out
+near 1.02 and 1.06 at tt because IB3 is about 107 nA against the 100 nA in the equations.
+At fast and 100 C the model's own search locks 32 where the transistors locked 31. Its trip
+point comes from the core's trim bench, which reads AOUT at half of VDDA and takes a
+straight line through codes 0 and 63, so it can sit a fraction of an LSB away from the
+transistors' trip. This is why the comparison holds the transistors' code.
 
 `make model` runs the model bench at the three corners and then the records that are too
 long for CI, on the model alone: D and the two-point residual in 5 C steps from 0 to
@@ -219,13 +221,12 @@ long for CI, on the model alone: D and the two-point residual in 5 C steps from 
 temperatures), and calibration over 300 draws of the untrimmed offset at tt and 27 C.
 
 `make model` with the fits above (`python3 -m benches.model_records --fitted
---sigma-mv=1.31`, the untrimmed sigma of the previous clean-clone run's 30 seeds, whose
-mean plus and minus 3 sigma were +3.66 and -4.20 mV) gave,
-on the model alone:
+--sigma-mv=0.92`, the untrimmed sigma of the 30 seeds in the offset bench's last run at tt)
+gave, on the model alone:
 
 | record | tt | slow | fast |
 |---|---|---|---|
-| worst two-point residual in 5 C steps, 0 to 125 C | 0.118 C | 0.140 C | 0.503 C |
+| worst two-point residual in 5 C steps, 0 to 125 C | 0.115 C | 0.136 C | 0.502 C |
 | worst residual offset over 300 draws at 27 C | 0.094 mV | | |
 | draws above 0.2 mV | 0 of 300 | | |
 
