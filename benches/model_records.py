@@ -1,6 +1,7 @@
 """make model: the fitted model at every corner, and the records too long for CI (5 C steps, 300 offset draws)."""
 
 import json
+import re
 import shutil
 import subprocess
 import sys
@@ -63,18 +64,18 @@ def draws(params, sigma, temp=27):
             "residual_v": [r[1] for r in results], "step_v": base["STEP"]}
 
 
-def untrimmed_sigma():
+def untrimmed_sigma(build=Path("build")):
     """Sigma of the offset before trim over the mismatch seeds of the last sign-off run."""
-    values = Path("build/signoff/lortherm-pwm/spec/values.csv")
-    if not values.is_file():
-        raise RuntimeError(f"{values} is missing: run 'make test' (or signoff run) first")
+    logs = sorted((build / "signoff/lortherm-pwm/spec/offset").glob("tt_sample_*/run.log"))
     samples = []
-    for line in values.read_text().splitlines()[1:]:
-        row, where, value, *_ = line.split(",")
-        if row == "offset_untrimmed_mc" and "sample" in where:
-            samples.append(float(value) * 1e-3)
-    if len(samples) < 10:
-        raise RuntimeError(f"{values} holds {len(samples)} offset_untrimmed_mc samples, not 30")
+    for log in logs:
+        found = re.search(r"(?m)^untrimmed_mv\s*=\s*([-+0-9.eE]+)", log.read_text())
+        if not found:
+            raise RuntimeError(f"{log} holds no untrimmed_mv")
+        samples.append(float(found[1]) * 1e-3)
+    if len(samples) < 30:
+        raise RuntimeError(f"{len(samples)} mismatch seeds of the offset bench under {build}, not 30: "
+                           "run make test (or signoff run) first, or give --sigma-mv")
     return float(np.std(samples, ddof=1))
 
 
@@ -107,7 +108,8 @@ def main():
         records[corner] = sweep(corner, data["params"])
         print(f"{corner}: two-point residual in 5 C steps, worst {records[corner]['worst_c']:.3f} C (model)")
     given = [word.split("=", 1)[1] for word in sys.argv[1:] if word.startswith("--sigma-mv=")]
-    sigma = float(given[0]) * 1e-3 if given else untrimmed_sigma()
+    builds = [Path(word.split("=", 1)[1]) for word in sys.argv[1:] if word.startswith("--build=")]
+    sigma = float(given[0]) * 1e-3 if given else untrimmed_sigma(*builds)
     records["draws"] = draws(fitted("tt")["params"], sigma)
     residual = np.array(records["draws"]["residual_v"])
     origin = "given" if given else "from the last sign-off run's 30 seeds"

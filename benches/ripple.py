@@ -13,9 +13,10 @@ def main():
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
     other = temp - 20 if temp > 60 else temp + 20
     cases = (("clean", temp, None), ("ripple", temp, RIPPLE), ("other", other, None))
-    frontend.side_by_side(lambda case: frontend.whole_front_end(
-        case[1], folder / case[0], replace=frontend.SHORT_RUN | (case[2] or {})), cases)
-    duty = {name: frontend.duty(folder / name, frontend.SHORT_PERIODS)["d_pct"] for name, _, _ in cases}
+    # Whole-length runs: over four periods the figure went from 0.25-0.53 C to 0.20-0.96 C,
+    # as the 100 kHz ripple beats with the PWM over fewer periods.
+    frontend.side_by_side(lambda case: frontend.whole_front_end(case[1], folder / case[0], replace=case[2]), cases)
+    duty = {name: frontend.duty(folder / name)["d_pct"] for name, _, _ in cases}
     slope = (duty["other"] - duty["clean"]) / (other - temp)
     print(f"d_clean_pct = {duty['clean']:.5f}")
     print(f"d_ripple_pct = {duty['ripple']:.5f}")

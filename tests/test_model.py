@@ -99,3 +99,23 @@ def test_parameters_between_fitted_temperatures():
     assert middle["VG0"] == 1.17
     assert middle["HOLD_CODE"] == -1
     assert middle["TEMP_C"] == 60
+
+
+def test_untrimmed_sigma_from_the_seed_logs(tmp_path):
+    offsets = [1.0 if n % 2 else -1.0 for n in range(30)]
+    for n, value in enumerate(offsets, 1):
+        folder = tmp_path / f"signoff/lortherm-pwm/spec/offset/tt_sample_{n}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"trim_code = 3.2e+01\nuntrimmed_mv = {value:.4e}\n")
+    assert model_records.untrimmed_sigma(tmp_path) == pytest.approx(1e-3 * (30 / 29) ** 0.5)
+
+
+def test_untrimmed_sigma_needs_thirty_seeds(tmp_path):
+    folder = tmp_path / "signoff/lortherm-pwm/spec/offset/tt_sample_1"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("untrimmed_mv = 1.0\n")
+    with pytest.raises(RuntimeError):
+        model_records.untrimmed_sigma(tmp_path)
+    (folder / "run.log").write_text("untrimmed_mv = garbled\n")
+    with pytest.raises(RuntimeError):
+        model_records.untrimmed_sigma(tmp_path)
