@@ -23,9 +23,10 @@ LONGER = 0.3e-6
 
 def block(name, temp, folder, **params):
     """One block deck at one temperature, with its .param values set."""
-    settings = " ".join(f"{key}={value:.9g}" for key, value in params.items())
+    # No .param line without values: ngspice reads an empty one as a broken .func now and then.
+    settings = "".join(f".param {key}={value:.9g}\n" for key, value in params.items())
     deck = (f"* {name} at {temp:g} C\n{frontend.header()}{frontend.body(frontend.ROOT / f'benches/{name}.sp')}\n"
-            f".temp {temp:g}\n.param {settings}\n")
+            f".temp {temp:g}\n{settings}")
     return frontend.run(deck, folder, name)
 
 

@@ -267,3 +267,11 @@ switch junctions. gmin stepping found it at tt and 100 C in the clean-clone run,
 high all run and no edge was measured.
 Fix: neither bench ramp goes below ground, as C1 and C2 never do, and a node set starts VBE1
 at the value of the ramps run.
+
+## Model bench stopped on an empty .param line
+Cause: benches/model.py ended each block deck with a `.param` line, which was empty for the
+core's trim bench. In one work-tree sign-off run ngspice stopped on that deck at tt and
+100 C with "failed to parse .func in: .func", so the model row had no figure; reruns of the
+same deck passed. The empty line is the one thing in that deck that ngspice cannot read as
+written, so it is taken to be the cause; the intermittence itself was not explained.
+Fix: one `.param` line for each value and none when there are no values.
