@@ -88,78 +88,68 @@ deck, LVS, capacitance extraction and a trim-reach row on a core-only bench.
 
 ## Results
 
-The figures below come from one `bash .ci/run` on a fresh clone of this revision (CI's own
-`signoff run`). The core (mux, amp, trimdac) is simulated from its extraction (capacitance
-only); bias, sense, schmitt and drivers are schematics with estimated wire loads. Corners:
-tt (1.2 V, 27 C), slow (ss, 1.14 V, 0 C, wcs passives and bipolars), fast (ff, 1.26 V,
-125 C, bcs).
+The figures below come from `signoff run signoff/lortherm-pwm.toml` on this revision in the
+work tree (build/signoff/lortherm-pwm/), the same command that CI runs, and the core's rows
+from `signoff run signoff/core.toml` in the same tree. The core (mux, amp,
+trimdac) is simulated from its extraction (capacitance only); bias, sense, schmitt and
+drivers are schematics with estimated wire loads. Corners: tt (1.2 V, 27 C), slow (ss,
+1.14 V, 0 C, wcs passives and bipolars), fast (ff, 1.26 V, 125 C, bcs). doc/datasheet.md
+holds the same rows with minimum, typical and maximum, and the plots.
 
-| row | limit | result | run and corner |
-|---|---|---|---|
-| periods after done | at least 8 | 13 (slow) to 16; 15 at tt | typ bench, all corners |
-| mean D | 35 to 75 % | 42.0 % (slow) to 59.9 % (fast) | typ bench |
-| calibration cycles | at most 400 | 305 | typ bench, all corners |
-| trim reach, smaller side | at least 4 mV | 4.34 mV (slow) to 10.0 mV (fast) | trim bench |
-| comparator DC gain across the Schmitt window (project row) | at least 15000 | 6.19e4 (fast) to 3.76e5 (slow) | trim bench |
-| residual offset | at most 0.2 mV | 0.045 to 0.123 mV (fast worst) | offset bench, all corners |
-| residual offset, 30 seeds | at most 0.2 mV | 0.094 mV worst | offset bench, tt |
-| offset before trim, 30 seeds | reported | -2.87 to +2.64 mV (mean plus and minus 3 sigma) | offset bench, tt |
-| two-point residual at typical | at most 1.0 C | 0.124 C | corners bench, tt |
-| two-point residual, every corner | at most 1.5 C | 0.114 C (slow), 0.123 C (tt), 0.389 C (fast) | corners bench |
-| temperature noise, estimate | at most 0.25 C rms | 0.168 C rms | noise bench, slow at 125 C |
-| temperature noise, stretch | at most 0.15 C rms | 0.168 C rms, missed | noise bench, slow at 125 C |
-| supply current with logic | at most 5 uA | 3.05 uA | supply bench, tt |
-| ramp leakage difference (project row) | at most 0.1 % of IB3 | 0.036 % worst (fast) | slope bench |
-| D shift under 20 mV ripple, stretch | at most 0.3 C | not measured: a whole-front-end run stopped (see below) | ripple bench |
-| trim reach on the core alone | at least 4 mV | 4.32 mV (slow) to 9.94 mV (fast) | core_trim bench, signoff/core.toml |
-| core DRC, LVS | zero errors, match | 0 errors, match; 20022 um2, 1338 fF of wiring | signoff/core.toml |
-| model agreement | at most 0.05 pp | not built yet | |
-| logic flow: routing, DRC and antenna violations | 0 | 0 (15 die-level density markers not counted) | flow bench (`signoff sim`, tt) |
-| logic flow: setup slack, 5 % derate | at least 0 ns | 19.45 ns (slow, the 20 ns bound on a crossing) | flow bench (`signoff sim`, tt) |
-| logic flow: hold slack, 5 % derate | at least 0 ns | 0.099 ns (fast) | flow bench (`signoff sim`, tt) |
-| logic bench, reset test | 0 failures, 0 unknown outputs | 0 and 0 | logic bench (`signoff sim`, tt) |
+| row | limit | result | from | run and corner |
+|---|---|---|---|---|
+| periods after done | at least 8 | 15 (tt), 13 (slow), 16 (fast) | extracted core, schematic rest | typ bench, all corners |
+| mean D | 35 to 75 % | 46.1 % (tt), 42.0 % (slow), 59.9 % (fast) | extracted core, schematic rest | typ bench |
+| calibration cycles | at most 400 | 305 at every corner | extracted core, schematic rest | typ bench, all corners |
+| trim reach, smaller side | at least 4 mV | 5.96 (tt), 4.34 (slow), 10.0 mV (fast) | extracted core, schematic rest | trim bench |
+| comparator DC gain across the Schmitt window (project row) | at least 15000 | 2.34e5 (tt), 3.76e5 (slow), 6.19e4 (fast) | extracted core, schematic rest | trim bench |
+| residual offset | at most 0.2 mV | 0.071 (tt), 0.045 (slow), 0.123 mV (fast) | extracted core, schematic rest | offset bench, all corners |
+| residual offset, 30 seeds | at most 0.2 mV | 0.094 mV worst | extracted core, schematic rest | offset bench, tt |
+| offset before trim, 30 seeds | reported | -2.87 to +2.64 mV (mean minus and plus 3 sigma) | extracted core, schematic rest | offset bench, tt |
+| two-point residual at typical | at most 1.0 C | 0.124 C | extracted core, schematic rest | corners bench, tt |
+| two-point residual, every corner | at most 1.5 C | 0.124 (tt), 0.113 (slow), 0.391 C (fast) | extracted core, schematic rest | corners bench |
+| temperature noise, estimate | at most 0.25 C rms | 0.168 C rms | extracted core, schematic rest | noise bench, slow at 125 C |
+| temperature noise, stretch | at most 0.15 C rms | 0.168 C rms, missed | extracted core, schematic rest | noise bench, slow at 125 C |
+| supply current with logic | at most 5 uA | 3.05 uA | extracted core, schematic rest, logic on standard-cell transistors | supply bench, tt |
+| D shift under 20 mV ripple, stretch | at most 0.3 C | 0.300 (tt), 0.528 (slow), 0.254 C (fast); missed at tt and slow | extracted core, schematic rest | ripple bench |
+| ramp leakage difference (project row) | at most 0.1 % of IB3 | 0.0058 (tt), 0.0078 (slow), 0.036 % (fast) | extracted core, schematic rest | slope bench |
+| model agreement | at most 0.05 pp | 0.0054 (tt), 0.0079 (slow), 0.0041 pp (fast) | model against the transistors | model bench |
+| trim reach on the core alone | at least 4 mV | 5.93 (tt), 4.32 (slow), 9.94 mV (fast) | extracted core | core_trim bench, signoff/core.toml |
+| core DRC, LVS | zero errors, match | 0 errors, match; 20022 um2, 1338 fF of wiring | drawn core | signoff/core.toml |
+| logic bench, reset test | 0 failures, 0 unknown outputs | 0 and 0 | RTL in the model | logic bench |
+| logic flow: routing, DRC and antenna violations | 0 | 0 (15 die-level density markers not counted) | routed logic | flow bench |
+| logic flow: setup slack, 5 % derate | at least 0 ns | 19.45 ns (slow, the 20 ns bound on a crossing) | routed logic | flow bench |
+| logic flow: hold slack, 5 % derate | at least 0 ns | 0.099 ns (fast) | routed logic | flow bench |
 
-The trim and offset rows were measured again with `signoff sim` after those benches changed
-to read each trip with AOUT held at the Schmitt's threshold (doc/failures.md). The
-residual offsets did not move (0.045 mV at slow, 0.071 mV at tt, 0.123 mV at fast, 0.094 mV
-worst of the 30 seeds), and no sweep point needs ngspice's transient operating point any
-longer. The slow gain of 9.9e6 printed before was an unsettled point. The spread of the
-offset before trim shrank from -4.20 to +3.66 mV to -2.87 to +2.64 mV. The new figures agree
-with the codes that calibration locks on the same seeds (22 to 43) within 0.6 LSB. The old
-figures' per-seed values were not kept, so we suspect, but have not shown, that the sweep
-through the live Schmitt widened them.
+Two stretch rows are missed, and every sign-off run prints them as missed: the noise
+(0.25 C rms is met, 0.15 C rms is not) and the D shift under supply ripple at tt and slow.
+The ripple bench runs the whole front end for 850 us with and without 20 mV on VDDA. A
+stretch row is printed and gates nothing, so neither is on the pending list.
 
 At slow, one of the corners bench's four whole-front-end runs (20 C) used to stop with
 'timestep too small' at a comparator edge, in Q1's self-heating node. Self-heating is now
-off on the sense block's bipolars (Q1 warms by under 1 mK at 60 nW), and all four runs
-complete at every corner. The ripple bench had lost a run the same way and has not been
-rerun since. `LORTHERM_JOBS=2 make corners` runs two of the corners bench's four
+off on the sense block's bipolars (Q1 warms by under 1 mK at 60 nW), and all runs complete
+at every corner. `LORTHERM_JOBS=2 make corners` runs two of the corners bench's four
 simulations at a time on a shared machine.
 
 The supply figure is the whole front end's VDDA current during calibration plus the
 logic's VDDD current, measured with the logic alone on the kit's standard-cell transistor
 netlists at reltol 1e-5 over 13 clock cycles after reset. In PWM mode only the clock gate
-sees the clock, so calibration bounds the logic's current. A supply-bench run with the
-first comparator gave 2.27 uA of VDDA in calibration, 2.13 uA in PWM mode and 0.66 uA of
-logic; the split was not printed again for this revision.
+sees the clock, so calibration bounds the logic's current.
 
 C2's unit count was chosen with the corners bench at tt. On the schematic core with the
 first comparator, 9, 9.5, 10 and 11 units gave residuals of 0.155, 0.058, 0.243 and
 0.580 C. On the extracted core with the repaired comparator, 8.5, 9 and 9.5 units gave
-0.083, 0.223 and 0.364 C, so C2 has 8.5 units. Worked by hand from this revision's runs
-(D at 27 C interpolated from the corners bench at tt, VBE1 = 0.606 V from the offset bench,
-dVBE = (kT/q) ln 8), the effective m = D/(1-D) VBE1/dVBE is about 9.6. The model will take
-it from a block run.
+0.083, 0.223 and 0.364 C, so C2 has 8.5 units. The model bench finds an effective C2/C1 of
+8.0 to 8.2 (table below), which takes in the comparator's input load on C1.
 
-![D and the two-point residual over temperature](doc/duty_vs_temperature.png)
+![D, two-point residual and the offset codes](doc/datasheet_duty.png)
 
-The plot is written by doc/plots.py (matplotlib) from the corners bench of a sign-off run.
-It was not redrawn for this revision and shows the first comparator.
+The plot is written by doc/datasheet.py from the corners bench of the run above and the
+model's 5 C sweeps.
 
-A whole-front-end run (850 us: reset, calibration and 13 to 16 periods) took 140 to 155 s
-of one core in this session's runs on a loaded machine. `bash .ci/run` on a fresh clone took
-28 minutes on 8 cores and 181 CPU minutes, faults included; the corners, ripple and noise
-benches run their whole-front-end cases side by side.
+A whole-front-end run (850 us: reset, calibration and 13 to 16 periods) takes 140 to 155 s
+of one core. The sign-off run above, started after `make all`, took 27 minutes for its spec rows and 5 minutes for the four faults on 8 cores, with ngspice runs side by side.
 
 ## Model
 
@@ -220,17 +210,18 @@ long for CI, on the model alone: D and the two-point residual in 5 C steps from 
 125 C with the model's own search at each step (parameters interpolated between the fitted
 temperatures), and calibration over 300 draws of the untrimmed offset at tt and 27 C.
 
-`make model` with the fits above (`python3 -m benches.model_records --fitted
---sigma-mv=0.92`, the untrimmed sigma of the 30 seeds in the offset bench's last run at tt)
-gave, on the model alone:
+`make model` reads the untrimmed sigma from the run logs of the offset bench's 30 seeds in
+the last sign-off run (`--build=DIR` for another build folder, `--sigma-mv=S` to give it, and
+`--fitted` to skip the model bench and use the fits already in build/model/fitted/). After
+the sign-off run of the Results section it gave, on the model alone (sigma 0.917 mV):
 
 | record | tt | slow | fast |
 |---|---|---|---|
 | worst two-point residual in 5 C steps, 0 to 125 C | 0.115 C | 0.136 C | 0.502 C |
-| worst residual offset over 300 draws at 27 C | 0.094 mV | | |
+| worst residual offset over 300 draws at 27 C | 0.0945 mV | | |
 | draws above 0.2 mV | 0 of 300 | | |
 
-The 5 C sweep at fast finds a larger residual than the four transistor points (0.389 C),
+The 5 C sweep at fast finds a larger residual than the four transistor points (0.391 C),
 because the trim code changes between them and each step takes its own half-LSB rounding.
 
 ### Logic layout
