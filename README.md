@@ -149,7 +149,10 @@ The plot is written by doc/datasheet.py from the corners bench of the run above 
 model's 5 C sweeps.
 
 A whole-front-end run (850 us: reset, calibration and 13 to 16 periods) takes 140 to 155 s
-of one core. The sign-off run above, started after `make all`, took 27 minutes for its spec rows and 5 minutes for the four faults on 8 cores, with ngspice runs side by side.
+of one core. The sign-off run above, started after `make all`, took 27 minutes for its spec
+rows and 5 minutes for the four faults on 8 cores, with ngspice runs side by side. `bash
+.ci/run` on a fresh clone of commit a76a458 (empty HOME, ../shared beside it) passed in 29
+minutes on 8 cores, with SIGNOFF PASS for both configurations.
 
 ## Model
 
