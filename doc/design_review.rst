@@ -105,7 +105,8 @@ test that covers it. Benches are named as in signoff/lortherm-pwm.toml and run i
        carried. The 0.24 % difference lowers D by about 0.055 pp (0.35 C at 125 C).
      - margin on residual (fast)
      - Junction dummies on VC1 (SD1, SD2) match S2's and the mux's VC2 diffusions. The
-       difference of the leakage averaged along each ramp is 0.039 % of IB3 at fast.
+       difference of the leakage averaged along each ramp is 0.036 % of IB3 at fast (slope
+       bench in the sign-off run of README's Results; extracted core, other blocks schematic).
      - slope bench, row ramp_leakage_match (every corner)
    * - 13
      - With the planted SAR fault every run locks code 0 or 63, the offset bench's
