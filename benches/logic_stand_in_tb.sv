@@ -12,14 +12,21 @@ module tb_lortherm_logic;
 
   logic cmp_pwm = 1'b0;
   int target;
+  int trial_count = 0;
+  logic [10:1] flips = '0;
   int passed = 0;
   int failed = 0;
 
   lortherm_logic dut (.*);
 
   // The stand-in comparator stays high while the trim code is below the target, so the
-  // search must end on target - 1 (or 0 for a target of 0).
-  assign cmp = done ? cmp_pwm : (int'(trim) < target);
+  // search must end on target - 1 (or 0 for a target of 0). A set bit of flips inverts its
+  // answer in that trial (counted from 1 by the pre-set pulses), as noise would.
+  assign cmp = done ? cmp_pwm : ((int'(trim) < target) ^ flips[trial_count]);
+
+  always @(posedge pre or negedge rst_n)
+    if (!rst_n) trial_count <= 0;
+    else trial_count <= trial_count + 1;
 
   always #500 clk = ~clk;
 
@@ -31,7 +38,7 @@ module tb_lortherm_logic;
     end
   endtask
 
-  task automatic calibrate(input int code_target);
+  task automatic calibrate(input int code_target, input int expected = -1);
     int cycles, pre_cycles, pre_pulses;
     bit pre_seen;
 
@@ -59,15 +66,15 @@ module tb_lortherm_logic;
       pre_seen = (pre === 1'b1);
     end
 
-    check(cycles == 305, $sformatf("done at cycle %0d", cycles));
-    check(pre_pulses == 6 && pre_cycles == 24,
+    check(cycles == 365, $sformatf("done at cycle %0d", cycles));
+    check(pre_pulses == 10 && pre_cycles == 40,
           $sformatf("pre %0d pulses, %0d clocks", pre_pulses, pre_cycles));
-    check(int'(trim) == (target > 0 ? target - 1 : 0), $sformatf("code %0d", trim));
+    if (expected < 0) expected = target > 0 ? target - 1 : 0;
+    check(int'(trim) == expected, $sformatf("code %0d, not %0d", trim, expected));
 
     // calibration state holds with the gated clock
     repeat (20) @(posedge clk);
-    check(done === 1'b1 && pre === 1'b0 && int'(trim) == (target > 0 ? target - 1 : 0),
-          "state after done");
+    check(done === 1'b1 && pre === 1'b0 && int'(trim) == expected, "state after done");
   endtask
 
   task automatic run_pwm;
@@ -90,6 +97,22 @@ module tb_lortherm_logic;
       run_pwm();
       cmp_pwm = 1'b0;
     end
+
+    // Trials 5 to 7 decide bit 1 and 8 to 10 bit 0 by majority: one wrong answer in
+    // either is outvoted, two of bit 0's flip it, and a wrong answer in a single trial
+    // (bit 2, trial 4) stands.
+    for (int trial = 5; trial <= 10; trial++) begin
+      flips = '0;
+      flips[trial] = 1'b1;
+      calibrate(46);
+    end
+    flips = 10'b01_1000_0000;
+    calibrate(46, 44);
+    flips = 10'b10_1000_0000;
+    calibrate(45, 45);
+    flips = 10'b00_0000_1000;
+    calibrate(46, 43);
+    flips = '0;
 
     calibrate(23);
     run_pwm();

@@ -98,9 +98,9 @@ module logic_case #(
     end
 
     calibrations++;
-    check(cycles == 305, $sformatf("DONE at clock %0d after release, not 305", cycles));
-    check(pre_pulses == 6 && pre_clocks == 24,
-          $sformatf("pre high in %0d pulses for %0d clocks, not 6 for 24", pre_pulses, pre_clocks));
+    check(cycles == 365, $sformatf("DONE at clock %0d after release, not 365", cycles));
+    check(pre_pulses == 10 && pre_clocks == 40,
+          $sformatf("pre high in %0d pulses for %0d clocks, not 10 for 40", pre_pulses, pre_clocks));
   endtask
 
   // wait for rising CMP edges; the monitors above check PWM at each

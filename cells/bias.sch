@@ -99,26 +99,55 @@ C {lab_pin.sym} 220 1010 0 0 {name=l_XM6_S sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 220 1040 0 0 {name=l_XM6_B sig_type=std_logic lab=VDDA}
 T {100 nA for the trim reference} 260 1020 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 1040 0 0 {name=MC6 w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 1070 0 0 {name=l_XMC6_D sig_type=std_logic lab=ND}
+C {lab_pin.sym} 640 1070 0 0 {name=l_XMC6_D sig_type=std_logic lab=GA}
 C {lab_pin.sym} 600 1040 0 1 {name=l_XMC6_G sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 640 1010 0 0 {name=l_XMC6_S sig_type=std_logic lab=N6}
 C {lab_pin.sym} 640 1040 0 0 {name=l_XMC6_B sig_type=std_logic lab=VDDA}
 T {cascode} 680 1020 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1040 0 0 {name=MND w=3u l=60u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1010 0 0 {name=l_XMND_D sig_type=std_logic lab=ND}
-C {lab_pin.sym} 1020 1040 0 1 {name=l_XMND_G sig_type=std_logic lab=ND}
-C {lab_pin.sym} 1060 1070 0 0 {name=l_XMND_S sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 1060 1040 0 0 {name=l_XMND_B sig_type=std_logic lab=VSSA}
-T {ten units in one, 10 nA each} 1100 1020 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1040 0 0 {name=MSD w=0.3u l=60u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 1010 0 0 {name=l_XMSD_D sig_type=std_logic lab=VBD}
-C {lab_pin.sym} 1440 1040 0 1 {name=l_XMSD_G sig_type=std_logic lab=ND}
-C {lab_pin.sym} 1480 1070 0 0 {name=l_XMSD_S sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 1480 1040 0 0 {name=l_XMSD_B sig_type=std_logic lab=VSSA}
-T {one unit, sinks 10 nA from the trim reference diode} 1520 1020 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1300 0 0 {name=MPD w=2.7u l=80u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1330 0 0 {name=l_XMPD_D sig_type=std_logic lab=VBD}
-C {lab_pin.sym} 180 1300 0 1 {name=l_XMPD_G sig_type=std_logic lab=VBD}
-C {lab_pin.sym} 220 1270 0 0 {name=l_XMPD_S sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 220 1300 0 0 {name=l_XMPD_B sig_type=std_logic lab=VDDA}
-T {nine PMOS trim units in one, each unit then carries 1.1 nA} 260 1280 0 0 0.22 0.22 {}
+C {sg13g2_pr/rppd.sym} 200 1300 0 0 {name=RV w=0.5u l=400u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 1270 0 0 {name=l_XRV_P sig_type=std_logic lab=GA}
+C {lab_pin.sym} 200 1330 0 0 {name=l_XRV_M sig_type=std_logic lab=GB}
+T {sets the trim step: 100 nA across it is the replica pair's input} 260 1280 0 0 0.22 0.22 {}
+C {sg13g2_pr/npn13G2.sym} 620 1300 0 0 {name=QR model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {lab_pin.sym} 640 1270 0 0 {name=l_XQR_C sig_type=std_logic lab=GB}
+C {lab_pin.sym} 600 1300 0 1 {name=l_XQR_B sig_type=std_logic lab=GB}
+C {lab_pin.sym} 640 1330 0 0 {name=l_XQR_E sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 640 1300 0 0 {name=l_XQR_S sig_type=std_logic lab=VSSA}
+T {one emitter at 100 nA: the replica pair sits at the input pair's common mode (VBE1)} 680 1280 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1300 0 0 {name=MRT w=2.75u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1270 0 0 {name=l_XMRT_D sig_type=std_logic lab=TR}
+C {lab_pin.sym} 1020 1300 0 1 {name=l_XMRT_G sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1060 1330 0 0 {name=l_XMRT_S sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1060 1300 0 0 {name=l_XMRT_B sig_type=std_logic lab=VSSA}
+T {replica tail, 0.4 of the amplifier's tail} 1100 1280 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1300 0 0 {name=MRA w=10u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 1270 0 0 {name=l_XMRA_D sig_type=std_logic lab=VBD}
+C {lab_pin.sym} 1440 1300 0 1 {name=l_XMRA_G sig_type=std_logic lab=GA}
+C {lab_pin.sym} 1480 1330 0 0 {name=l_XMRA_S sig_type=std_logic lab=TR}
+C {lab_pin.sym} 1480 1300 0 0 {name=l_XMRA_B sig_type=std_logic lab=VSSA}
+T {replica of the input pair at its current density, so gm tracks it over process and temperature} 1520 1280 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1560 0 0 {name=MRB w=10u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1530 0 0 {name=l_XMRB_D sig_type=std_logic lab=NB}
+C {lab_pin.sym} 180 1560 0 1 {name=l_XMRB_G sig_type=std_logic lab=GB}
+C {lab_pin.sym} 220 1590 0 0 {name=l_XMRB_S sig_type=std_logic lab=TR}
+C {lab_pin.sym} 220 1560 0 0 {name=l_XMRB_B sig_type=std_logic lab=VSSA}
+T {replica, other side} 260 1540 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 1560 0 0 {name=MLB w=2.5u l=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 1590 0 0 {name=l_XMLB_D sig_type=std_logic lab=NB}
+C {lab_pin.sym} 600 1560 0 1 {name=l_XMLB_G sig_type=std_logic lab=NB}
+C {lab_pin.sym} 640 1530 0 0 {name=l_XMLB_S sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 640 1560 0 0 {name=l_XMLB_B sig_type=std_logic lab=VDDA}
+T {mirror diode, near the VSG of XMPD so both sides see the same drain voltage} 680 1540 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1560 0 0 {name=MLA w=2.5u l=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 1590 0 0 {name=l_XMLA_D sig_type=std_logic lab=VBD}
+C {lab_pin.sym} 1020 1560 0 1 {name=l_XMLA_G sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1060 1530 0 0 {name=l_XMLA_S sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1060 1560 0 0 {name=l_XMLA_B sig_type=std_logic lab=VDDA}
+T {returns the side-B current, so XMPD carries the difference, gm times the drop on XRV} 1100 1540 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 1560 0 0 {name=MPD w=40.8u l=80u ng=136 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 1590 0 0 {name=l_XMPD_D sig_type=std_logic lab=VBD}
+C {lab_pin.sym} 1440 1560 0 1 {name=l_XMPD_G sig_type=std_logic lab=VBD}
+C {lab_pin.sym} 1480 1530 0 0 {name=l_XMPD_S sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1480 1560 0 0 {name=l_XMPD_B sig_type=std_logic lab=VDDA}
+T {136 trim units in one at the units' own current density; as many as the DAC holds, so VBD settles with about twice the units' own time constant} 1520 1540 0 0 0.22 0.22 {}

@@ -1,13 +1,16 @@
 // Successive-approximation search for the comparator trim code, run once after reset.
 // After a settling wait every trim bit from the MSB down is set on trial, the amplifier
 // is preset through pre during the first clocks of the trial, and at the end of the trial
-// the bit is kept if cmp is high. done is asserted one clock after the last decision and
-// then stops this block's clock through the gate in the top level.
+// the bit is kept if cmp is high. The last VOTED_BITS bits are tried three times each and
+// kept by majority, so that a part near a rounding boundary does not lock on one noisy
+// trial. done is asserted one clock after the last decision and then stops this block's
+// clock through the gate in the top level.
 
 module sar_cal #(
     parameter int SETTLE_CYCLES = 64,
-    parameter int TRIAL_CYCLES  = 40,
-    parameter int PRE_CYCLES    = 4
+    parameter int TRIAL_CYCLES  = 30,
+    parameter int PRE_CYCLES    = 4,
+    parameter int VOTED_BITS    = 2
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -36,6 +39,12 @@ module sar_cal #(
   state_t state;
   logic [COUNT_BITS-1:0] count;
   logic [2:0] bit_index;
+  logic [1:0] trial;
+  logic [1:0] ones;
+  logic [1:0] ones_now;
+  logic voted;
+  logic last_trial;
+  logic keep;
 
   // reset synchronizer
   always_ff @(posedge clk or negedge rst_n)
@@ -51,12 +60,20 @@ module sar_cal #(
     if (!reset_n) cmp_sync <= '0;
     else cmp_sync <= {cmp_sync[0], cmp};
 
+  // majority of three for the voted bits, the one trial for the others
+  assign voted = bit_index < 3'(VOTED_BITS);
+  assign ones_now = ones + {1'b0, cmp_sync[1]};
+  assign last_trial = !voted || trial == 2'd2;
+  assign keep = voted ? ones_now >= 2'd2 : cmp_sync[1];
+
   // search
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       state <= SETTLE;
       count <= '0;
       bit_index <= '0;
+      trial <= '0;
+      ones <= '0;
       trim <= '0;
       pre <= 1'b0;
       done <= 1'b0;
@@ -78,13 +95,21 @@ module sar_cal #(
           if (count == PRE_LAST) pre <= 1'b0;
           if (count == TRIAL_LAST) begin
             count <= '0;
-            trim[bit_index] <= cmp_sync[1];
-            if (bit_index == 3'd0) begin
-              state <= FINISH;
+            pre <= 1'b1;
+            if (!last_trial) begin
+              trial <= trial + 1'b1;
+              ones <= ones_now;
             end else begin
-              bit_index <= bit_index - 1'b1;
-              trim[bit_index-1'b1] <= 1'b1;
-              pre <= 1'b1;
+              trial <= '0;
+              ones <= '0;
+              trim[bit_index] <= keep;
+              if (bit_index == 3'd0) begin
+                state <= FINISH;
+                pre <= 1'b0;
+              end else begin
+                bit_index <= bit_index - 1'b1;
+                trim[bit_index-1'b1] <= 1'b1;
+              end
             end
           end
         end
