@@ -73,6 +73,18 @@ def capacitance(netlist, cell, plus, minus):
     return total
 
 
+def sar_timing():
+    """Trial length, its decision window and the votes of the last bits, in seconds of the
+    1 MHz bench clock, as rtl/sar_cal.sv sets them. The bit is read two clocks before the
+    trial ends (cmp's synchroniser), and the window starts when the pre-set ends."""
+    text = (frontend.ROOT / "rtl/sar_cal.sv").read_text()
+    found = dict(re.findall(r"parameter int (TRIAL_CYCLES|PRE_CYCLES|VOTED_BITS)\s*=\s*(\d+)", text))
+    if len(found) != 3:
+        raise ValueError("rtl/sar_cal.sv has lost TRIAL_CYCLES, PRE_CYCLES or VOTED_BITS")
+    trial, pre = int(found["TRIAL_CYCLES"]), int(found["PRE_CYCLES"])
+    return trial * 1e-6, (trial - pre - 2) * 1e-6, 3 if int(found["VOTED_BITS"]) > 0 else 1
+
+
 def vddd():
     try:
         return os.environ["SIGNOFF_VDDD"]
@@ -366,6 +378,24 @@ def main():
             print(f"{group}_{name}_uv = {value * 1e6:.3f}")
     print(f"v_total_uv = {result.v_total * 1e6:.3f}")
     print(f"temp_noise_c = {result.temp_noise_c:.5f}")
+
+    # calibration decisions: the noise over a trial's band against the step to the next code
+    trial_s, window_s, votes = sar_timing()
+    common, fresh = noise.trial_noise(f, amplifier, F_LOW, trial_s, window_s, votes)
+    other = code + 1 if code < 63 else code - 1
+    vin, _, cmp, vdda = sweep(other, Path(folder) / "next_code", trip["trip"] - 0.6e-3, trip["trip"] + 0.6e-3, 600)
+    lsb = abs(cmp_trip(vin, cmp, vdda)[0] - trip["trip"])
+    if not 20e-6 < lsb < 0.5e-3:
+        raise ValueError(f"codes {code:g} and {other:g} trip {lsb * 1e6:.4g} uV apart")
+    near = noise.distance_for(0.01, common, fresh, votes)
+    step_c = lsb * noise.sensitivities(d, timing["dvbe"], vbe1)[2] / dd_dt
+    print(f"trial_noise_uv = {math.hypot(common, fresh) * 1e6:.3f}")
+    print(f"trial_common_uv = {common * 1e6:.3f}")
+    print(f"trial_fresh_uv = {fresh * 1e6:.3f}")
+    print(f"lsb_uv = {lsb * 1e6:.3f}")
+    print(f"decision_1pct_uv = {near * 1e6:.3f}")
+    print(f"ambiguous_pct = {200 * near / lsb:.3f}")
+    print(f"code_step_c = {abs(step_c):.4f}")
     return 0
 
 

@@ -107,7 +107,7 @@ T {cascode} 680 1020 0 0 0.22 0.22 {}
 C {sg13g2_pr/rppd.sym} 200 1300 0 0 {name=RV w=0.5u l=400u model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 1270 0 0 {name=l_XRV_P sig_type=std_logic lab=GA}
 C {lab_pin.sym} 200 1330 0 0 {name=l_XRV_M sig_type=std_logic lab=GB}
-T {sets the trim step: 100 nA across it is the replica pair's input} 260 1280 0 0 0.22 0.22 {}
+T {sets the trim step: 100 nA across 400 kohm is the replica pair's 40 mV input} 260 1280 0 0 0.22 0.22 {}
 C {sg13g2_pr/npn13G2.sym} 620 1300 0 0 {name=QR model=npn13G2 spiceprefix=X Nx=1
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 640 1270 0 0 {name=l_XQR_C sig_type=std_logic lab=GB}
@@ -120,13 +120,13 @@ C {lab_pin.sym} 1060 1270 0 0 {name=l_XMRT_D sig_type=std_logic lab=TR}
 C {lab_pin.sym} 1020 1300 0 1 {name=l_XMRT_G sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1060 1330 0 0 {name=l_XMRT_S sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1060 1300 0 0 {name=l_XMRT_B sig_type=std_logic lab=VSSA}
-T {replica tail, 0.4 of the amplifier's tail} 1100 1280 0 0 0.22 0.22 {}
+T {replica tail, half the amplifier's tail} 1100 1280 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1300 0 0 {name=MRA w=10u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 1270 0 0 {name=l_XMRA_D sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 1440 1300 0 1 {name=l_XMRA_G sig_type=std_logic lab=GA}
 C {lab_pin.sym} 1480 1330 0 0 {name=l_XMRA_S sig_type=std_logic lab=TR}
 C {lab_pin.sym} 1480 1300 0 0 {name=l_XMRA_B sig_type=std_logic lab=VSSA}
-T {replica of the input pair at its current density, so gm tracks it over process and temperature} 1520 1280 0 0 0.22 0.22 {}
+T {replica of the input pair at its current density, so its gm tracks the pair's over process and temperature} 1520 1280 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1560 0 0 {name=MRB w=10u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1530 0 0 {name=l_XMRB_D sig_type=std_logic lab=NB}
 C {lab_pin.sym} 180 1560 0 1 {name=l_XMRB_G sig_type=std_logic lab=GB}
@@ -138,7 +138,7 @@ C {lab_pin.sym} 640 1590 0 0 {name=l_XMLB_D sig_type=std_logic lab=NB}
 C {lab_pin.sym} 600 1560 0 1 {name=l_XMLB_G sig_type=std_logic lab=NB}
 C {lab_pin.sym} 640 1530 0 0 {name=l_XMLB_S sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 640 1560 0 0 {name=l_XMLB_B sig_type=std_logic lab=VDDA}
-T {mirror diode, near the VSG of XMPD so both sides see the same drain voltage} 680 1540 0 0 0.22 0.22 {}
+T {mirror diode, long so that the drain voltages of XMLA and XMLB need not match} 680 1540 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1560 0 0 {name=MLA w=2.5u l=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1590 0 0 {name=l_XMLA_D sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 1020 1560 0 1 {name=l_XMLA_G sig_type=std_logic lab=NB}
@@ -150,4 +150,4 @@ C {lab_pin.sym} 1480 1590 0 0 {name=l_XMPD_D sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 1440 1560 0 1 {name=l_XMPD_G sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 1480 1530 0 0 {name=l_XMPD_S sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1480 1560 0 0 {name=l_XMPD_B sig_type=std_logic lab=VDDA}
-T {136 trim units in one at the units' own current density; as many as the DAC holds, so VBD settles with about twice the units' own time constant} 1520 1540 0 0 0.22 0.22 {}
+T {136 trim units in one, twice the DAC's 68, at their own current density: the more of VBD's gate area the diode carries, the faster VBD settles} 1520 1540 0 0 0.22 0.22 {}

@@ -199,3 +199,57 @@ def per_period(terms):
     v_total = math.sqrt(sum(value ** 2 for value in groups.values()))
     sigma_d = d * (1 - d) * v_total / dvbe
     return NoiseResult(referred, groups, v_total, sigma_d, sigma_d / dd_dt)
+
+
+# calibration decisions
+
+def trial_noise(f, psd, f_low, trial_s, window_s, votes):
+    """Input-referred rms of one trial's decision, split into the part common to a bit's
+    votes and the part fresh in each.
+
+    A trial integrates the input for window_s, so its band ends at 1/(2 window_s). Noise
+    slower than the votes of one bit (votes trials of trial_s each) is the same in all of
+    them and is not outvoted.
+    """
+    if not (0 < window_s <= trial_s and votes >= 1):
+        raise ValueError("need 0 < window_s <= trial_s and at least one vote")
+    top = 1 / (2 * window_s)
+    split = 1 / (votes * trial_s)
+    if not f_low < split < top:
+        raise ValueError(f"the band {f_low:g} to {top:g} Hz does not hold the split at {split:g} Hz")
+    return band_rms(f, psd, f_low, split), band_rms(f, psd, split, top)
+
+
+def _normal_cdf(x):
+    return 0.5 * (1 + np.vectorize(math.erf)(np.asarray(x, dtype=float) / math.sqrt(2)))
+
+
+def wrong_decision(distance, common, fresh, votes):
+    """Chance that a bit decided by a majority of votes trials goes the wrong way, for an
+    input distance (V) on the right side of its boundary, with rms noise common to the
+    trials and fresh in each."""
+    if votes < 1 or votes % 2 == 0:
+        raise ValueError("votes must be odd")
+    if not (common >= 0 and fresh > 0):
+        raise ValueError("need common >= 0 and fresh > 0")
+    shifts = np.linspace(-6, 6, 241) * common if common > 0 else np.zeros(1)
+    weights = np.exp(-0.5 * (shifts / common) ** 2) if common > 0 else np.ones(1)
+    weights = weights / weights.sum()
+    single = _normal_cdf(-(distance + shifts) / fresh)
+    majority = sum(math.comb(votes, k) * single ** k * (1 - single) ** (votes - k)
+                   for k in range(votes // 2 + 1, votes + 1))
+    return float(np.sum(weights * majority))
+
+
+def distance_for(chance, common, fresh, votes):
+    """Input distance from a boundary at which a wrong decision has the given chance."""
+    if not 0 < chance < 0.5:
+        raise ValueError("chance must lie between 0 and 0.5")
+    low, high = 0.0, 20 * (common + fresh)
+    for _ in range(80):
+        middle = 0.5 * (low + high)
+        if wrong_decision(middle, common, fresh, votes) > chance:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)

@@ -267,3 +267,51 @@ def test_per_period_key_typo_raises():
     terms["c_2"] = terms.pop("c2")
     with pytest.raises(ValueError, match="keys"):
         noise.per_period(terms)
+
+
+# calibration decisions
+
+def test_trial_noise_splits_a_flat_band():
+    f = np.logspace(1, 7, 121)
+    common, fresh = noise.trial_noise(f, np.full_like(f, 1e-14), 10.0, 24e-6, 20e-6, 3)
+    assert common == pytest.approx(math.sqrt(1e-14 * (1 / 72e-6 - 10)), rel=1e-6)
+    assert fresh == pytest.approx(math.sqrt(1e-14 * (1 / 40e-6 - 1 / 72e-6)), rel=1e-6)
+
+
+@pytest.mark.parametrize("args", [(10.0, 24e-6, 30e-6, 3), (10.0, 24e-6, 20e-6, 0), (1e5, 24e-6, 20e-6, 3)])
+def test_trial_noise_bad_input_raises(args):
+    f = np.logspace(1, 7, 121)
+    with pytest.raises(ValueError):
+        noise.trial_noise(f, np.full_like(f, 1e-14), *args)
+
+
+def test_single_vote_is_a_normal_tail():
+    # one trial, no common part: a wrong decision at one sigma is 15.87 %
+    assert noise.wrong_decision(10e-6, 0.0, 10e-6, 1) == pytest.approx(0.158655, abs=1e-5)
+    assert noise.wrong_decision(0.0, 0.0, 10e-6, 1) == pytest.approx(0.5)
+
+
+def test_majority_of_three_known_answer():
+    p = 0.158655
+    assert noise.wrong_decision(10e-6, 0.0, 10e-6, 3) == pytest.approx(3 * p ** 2 - 2 * p ** 3, abs=1e-5)
+
+
+def test_common_noise_is_not_outvoted():
+    # with the noise all common, three votes decide as one trial of that noise
+    alone = noise.wrong_decision(10e-6, 10e-6, 1e-12, 3)
+    assert alone == pytest.approx(0.158655, abs=2e-3)
+    assert noise.wrong_decision(10e-6, 0.0, 10e-6, 3) < alone
+
+
+@pytest.mark.parametrize("common, fresh", [(0.0, 10e-6), (5e-6, 10e-6), (10e-6, 5e-6)])
+def test_distance_for_inverts_wrong_decision(common, fresh):
+    distance = noise.distance_for(0.01, common, fresh, 3)
+    assert noise.wrong_decision(distance, common, fresh, 3) == pytest.approx(0.01, rel=1e-3)
+
+
+@pytest.mark.parametrize("call", [lambda: noise.wrong_decision(0.0, 0.0, 1e-6, 2),
+                                  lambda: noise.wrong_decision(0.0, 0.0, 0.0, 3),
+                                  lambda: noise.distance_for(0.6, 0.0, 1e-6, 3)])
+def test_decision_bad_input_raises(call):
+    with pytest.raises(ValueError):
+        call()
