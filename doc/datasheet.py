@@ -29,6 +29,8 @@ SOURCE = {
     "flow_hold_slack": "routed logic",
 }
 TRANSISTORS = "extracted core, other blocks schematic"
+# the decision window of a calibration trial: 24 clocks less the pre-set and the synchroniser
+TRIAL_WINDOW_US = 18
 
 
 def figures(log):
@@ -209,7 +211,10 @@ def main(build):
         draws=len(records["draws"]["codes"]), sigma=1e3 * records["draws"]["sigma_v"],
         draw_worst=1e3 * max(records["draws"]["residual_v"]),
         seeds=len(seed_codes),
-        noise=noise.get("temp_noise_c", float("nan")), transistors=TRANSISTORS)
+        noise=noise.get("temp_noise_c", float("nan")), transistors=TRANSISTORS,
+        trial_noise=noise.get("trial_noise_uv", float("nan")), trial_common=noise.get("trial_common_uv", float("nan")),
+        window=TRIAL_WINDOW_US, lsb=noise.get("lsb_uv", float("nan")), step_c=noise.get("code_step_c", float("nan")),
+        near=noise.get("decision_1pct_uv", float("nan")), ambiguous=noise.get("ambiguous_pct", float("nan")))
     (DOC / "datasheet.md").write_text(text)
     print(f"wrote {DOC / 'datasheet.md'} and its plots from {spec} and build/model/records.json")
     return 0
@@ -258,9 +263,13 @@ successive-approximation search at every power-up.
 ## Calibration timing
 
 After RST_N rises the logic waits 64 clocks for the bias and the decoupling, then tries each
-trim bit from the MSB down for 40 clocks, with PRE asserted for the first 4. DONE rises 305
-clocks after the release (the limit is 400), and PWM starts with t1. A half-LSB cell is on
-during the search, so the code rounds to the nearest step.
+trim bit from the MSB down in trials of 24 clocks, with PRE asserted for the first 4. Bits 5
+to 2 take one trial each. Bits 1 and 0 take three trials each and keep the majority, so
+that a part whose offset sits near a rounding boundary does not lock on one noisy trial.
+DONE rises 305 clocks after the release (the limit is 400), and PWM starts with t1. A
+half-LSB cell is on during the search, so the code rounds to the nearest step. The DAC's
+reference current follows the input pair's transconductance, so one step stays near
+0.15 mV at every corner.
 
 ## Electrical characteristics
 
@@ -287,6 +296,15 @@ residual is {sweep_tt:.3f} C at tt, {sweep_slow:.3f} C at slow and {sweep_fast:.
 
 The per-period temperature noise at slow and 125 C is {noise:.3f} C rms, an estimate from
 .noise plus sampled kT/C (noise bench, {transistors}).
+
+Power-up repeatability, an estimate from the same bench: one calibration trial sees
+{trial_noise:.1f} uV rms of the comparator's input noise over its band (10 Hz to the end of
+its {window:.0f} us window), of which {trial_common:.1f} uV is slower than a bit's three votes
+and is common to them. One trim step is {lsb:.0f} uV there, worth {step_c:.2f} C. A part whose
+offset sits exactly on a rounding boundary locks either neighbouring code with a chance of
+one half at every power-up, so its reads differ by {step_c:.2f} C from one power-up to the
+next. The chance of the other code falls to 1 % at {near:.1f} uV from the boundary, so about
+{ambiguous:.0f} % of parts (offsets spread evenly over a step) can lock either of two codes.
 
 ![locked trim codes](datasheet_codes.png)
 
