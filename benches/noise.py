@@ -389,6 +389,7 @@ def main():
         raise ValueError(f"codes {code:g} and {other:g} trip {lsb * 1e6:.4g} uV apart")
     near = noise.distance_for(0.01, common, fresh, votes)
     step_c = lsb * noise.sensitivities(d, timing["dvbe"], vbe1)[2] / dd_dt
+    print(f"trial_window_us = {window_s * 1e6:.1f}")
     print(f"trial_noise_uv = {math.hypot(common, fresh) * 1e6:.3f}")
     print(f"trial_common_uv = {common * 1e6:.3f}")
     print(f"trial_fresh_uv = {fresh * 1e6:.3f}")

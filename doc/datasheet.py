@@ -29,8 +29,6 @@ SOURCE = {
     "flow_hold_slack": "routed logic",
 }
 TRANSISTORS = "extracted core, other blocks schematic"
-# the decision window of a calibration trial: 24 clocks less the pre-set and the synchroniser
-TRIAL_WINDOW_US = 18
 
 
 def figures(log):
@@ -213,7 +211,7 @@ def main(build):
         seeds=len(seed_codes),
         noise=noise.get("temp_noise_c", float("nan")), transistors=TRANSISTORS,
         trial_noise=noise.get("trial_noise_uv", float("nan")), trial_common=noise.get("trial_common_uv", float("nan")),
-        window=TRIAL_WINDOW_US, lsb=noise.get("lsb_uv", float("nan")), step_c=noise.get("code_step_c", float("nan")),
+        window=noise.get("trial_window_us", float("nan")), lsb=noise.get("lsb_uv", float("nan")), step_c=noise.get("code_step_c", float("nan")),
         near=noise.get("decision_1pct_uv", float("nan")), ambiguous=noise.get("ambiguous_pct", float("nan")))
     (DOC / "datasheet.md").write_text(text)
     print(f"wrote {DOC / 'datasheet.md'} and its plots from {spec} and build/model/records.json")
