@@ -122,3 +122,45 @@ C {lab_pin.sym} 180 1300 0 1 {name=l_XMPD_G sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 220 1270 0 0 {name=l_XMPD_S sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 220 1300 0 0 {name=l_XMPD_B sig_type=std_logic lab=VDDA}
 T {nine PMOS trim units in one, each unit then carries 1.1 nA} 260 1280 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1560 0 0 {name=MS1 w=0.15u l=60u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1590 0 0 {name=l_XMS1_D sig_type=std_logic lab=SX}
+C {lab_pin.sym} 180 1560 0 1 {name=l_XMS1_G sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 220 1530 0 0 {name=l_XMS1_S sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 220 1560 0 0 {name=l_XMS1_B sig_type=std_logic lab=VDDA}
+T {start-up sense, about a fortieth of a mirror unit (3 nA once up, the start-up's only current); fully on while IREF sits low with the cascodes off} 260 1540 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 1560 0 0 {name=MS2 w=0.5u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 1530 0 0 {name=l_XMS2_D sig_type=std_logic lab=SX}
+C {lab_pin.sym} 600 1560 0 1 {name=l_XMS2_G sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 640 1590 0 0 {name=l_XMS2_S sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 640 1560 0 0 {name=l_XMS2_B sig_type=std_logic lab=VSSA}
+T {copy of MNB, sinks up to 50 nA once VBN is up, over ten times what MS1 gives, so SX sits near ground} 680 1540 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1560 0 0 {name=MS3 w=0.5u l=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1530 0 0 {name=l_XMS3_D sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 1020 1560 0 1 {name=l_XMS3_G sig_type=std_logic lab=SX}
+C {lab_pin.sym} 1060 1590 0 0 {name=l_XMS3_S sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1060 1560 0 0 {name=l_XMS3_B sig_type=std_logic lab=VSSA}
+T {start-up pull-down of VBPC while VBN is low; thick oxide, since a thin 0.5/10 um one leaked 5 nA out of VBPC at fast and 125 C with SX near ground} 1100 1540 0 0 0.22 0.22 {}
+C {capa.sym} 200 1820 0 0 {name=CW1 m=1 value=30f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 200 1790 0 0 {name=l_CW1_p sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 200 1850 0 0 {name=l_CW1_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, bias to core and the IREF pin} 260 1800 0 0 0.22 0.22 {}
+C {capa.sym} 620 1820 0 0 {name=CW2 m=1 value=30f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 620 1790 0 0 {name=l_CW2_p sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 620 1850 0 0 {name=l_CW2_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, bias to core} 680 1800 0 0 0.22 0.22 {}
+C {capa.sym} 1040 1820 0 0 {name=CW3 m=1 value=30f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1040 1790 0 0 {name=l_CW3_p sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1040 1850 0 0 {name=l_CW3_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, bias to core} 1100 1800 0 0 0.22 0.22 {}
+C {capa.sym} 1460 1820 0 0 {name=CW4 m=1 value=30f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1460 1790 0 0 {name=l_CW4_p sig_type=std_logic lab=VBD}
+C {lab_pin.sym} 1460 1850 0 0 {name=l_CW4_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, bias to core} 1520 1800 0 0 0.22 0.22 {}
+C {capa.sym} 200 2080 0 0 {name=CW5 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 200 2050 0 0 {name=l_CW5_p sig_type=std_logic lab=IB2}
+C {lab_pin.sym} 200 2110 0 0 {name=l_CW5_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, bias to sense, which abuts it} 260 2060 0 0 0.22 0.22 {}
+C {capa.sym} 620 2080 0 0 {name=CW6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 620 2050 0 0 {name=l_CW6_p sig_type=std_logic lab=IB3}
+C {lab_pin.sym} 620 2110 0 0 {name=l_CW6_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, bias to sense; it rides on the ramp in t1 and adds to C1} 680 2060 0 0 0.22 0.22 {}

@@ -436,3 +436,135 @@ C {lab_pin.sym} 600 4160 0 1 {name=l_XT5BP_G sig_type=std_logic lab=T5B}
 C {lab_pin.sym} 640 4130 0 0 {name=l_XT5BP_S sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 640 4160 0 0 {name=l_XT5BP_B sig_type=std_logic lab=VDDA}
 T {trim bit 5, PMOS twice as wide} 680 4140 0 0 0.22 0.22 {}
+C {capa.sym} 200 4420 0 0 {name=CW1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 200 4390 0 0 {name=l_CW1_p sig_type=std_logic lab=P}
+C {lab_pin.sym} 200 4450 0 0 {name=l_CW1_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, logic to drivers} 260 4400 0 0 0.22 0.22 {}
+C {capa.sym} 620 4420 0 0 {name=CW2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 620 4390 0 0 {name=l_CW2_p sig_type=std_logic lab=DONE}
+C {lab_pin.sym} 620 4450 0 0 {name=l_CW2_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, logic to drivers} 680 4400 0 0 0.22 0.22 {}
+C {capa.sym} 1040 4420 0 0 {name=CW3 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1040 4390 0 0 {name=l_CW3_p sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 1040 4450 0 0 {name=l_CW3_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, logic to drivers} 1100 4400 0 0 0.22 0.22 {}
+C {capa.sym} 1460 4420 0 0 {name=CW4 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1460 4390 0 0 {name=l_CW4_p sig_type=std_logic lab=TRIM0}
+C {lab_pin.sym} 1460 4450 0 0 {name=l_CW4_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, logic to drivers} 1520 4400 0 0 0.22 0.22 {}
+C {capa.sym} 200 4680 0 0 {name=CW5 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 200 4650 0 0 {name=l_CW5_p sig_type=std_logic lab=TRIM1}
+C {lab_pin.sym} 200 4710 0 0 {name=l_CW5_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, logic to drivers} 260 4660 0 0 0.22 0.22 {}
+C {capa.sym} 620 4680 0 0 {name=CW6 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 620 4650 0 0 {name=l_CW6_p sig_type=std_logic lab=TRIM2}
+C {lab_pin.sym} 620 4710 0 0 {name=l_CW6_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, logic to drivers} 680 4660 0 0 0.22 0.22 {}
+C {capa.sym} 1040 4680 0 0 {name=CW7 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1040 4650 0 0 {name=l_CW7_p sig_type=std_logic lab=TRIM3}
+C {lab_pin.sym} 1040 4710 0 0 {name=l_CW7_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, logic to drivers} 1100 4660 0 0 0.22 0.22 {}
+C {capa.sym} 1460 4680 0 0 {name=CW8 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1460 4650 0 0 {name=l_CW8_p sig_type=std_logic lab=TRIM4}
+C {lab_pin.sym} 1460 4710 0 0 {name=l_CW8_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, logic to drivers} 1520 4660 0 0 0.22 0.22 {}
+C {capa.sym} 200 4940 0 0 {name=CW9 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 200 4910 0 0 {name=l_CW9_p sig_type=std_logic lab=TRIM5}
+C {lab_pin.sym} 200 4970 0 0 {name=l_CW9_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, logic to drivers} 260 4920 0 0 0.22 0.22 {}
+C {capa.sym} 620 4940 0 0 {name=CW10 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 620 4910 0 0 {name=l_CW10_p sig_type=std_logic lab=PH1}
+C {lab_pin.sym} 620 4970 0 0 {name=l_CW10_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, drivers to sense} 680 4920 0 0 0.22 0.22 {}
+C {capa.sym} 1040 4940 0 0 {name=CW11 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1040 4910 0 0 {name=l_CW11_p sig_type=std_logic lab=PH1B}
+C {lab_pin.sym} 1040 4970 0 0 {name=l_CW11_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, drivers to sense} 1100 4920 0 0 0.22 0.22 {}
+C {capa.sym} 1460 4940 0 0 {name=CW12 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1460 4910 0 0 {name=l_CW12_p sig_type=std_logic lab=PH2}
+C {lab_pin.sym} 1460 4970 0 0 {name=l_CW12_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, drivers to sense} 1520 4920 0 0 0.22 0.22 {}
+C {capa.sym} 200 5200 0 0 {name=CW13 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 200 5170 0 0 {name=l_CW13_p sig_type=std_logic lab=PH2B}
+C {lab_pin.sym} 200 5230 0 0 {name=l_CW13_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, drivers to sense} 260 5180 0 0 0.22 0.22 {}
+C {capa.sym} 620 5200 0 0 {name=CW14 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 620 5170 0 0 {name=l_CW14_p sig_type=std_logic lab=RST1}
+C {lab_pin.sym} 620 5230 0 0 {name=l_CW14_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, drivers to sense} 680 5180 0 0 0.22 0.22 {}
+C {capa.sym} 1040 5200 0 0 {name=CW15 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1040 5170 0 0 {name=l_CW15_p sig_type=std_logic lab=SEL1B}
+C {lab_pin.sym} 1040 5230 0 0 {name=l_CW15_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, drivers to core} 1100 5180 0 0 0.22 0.22 {}
+C {capa.sym} 1460 5200 0 0 {name=CW16 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1460 5170 0 0 {name=l_CW16_p sig_type=std_logic lab=SEL2B}
+C {lab_pin.sym} 1460 5230 0 0 {name=l_CW16_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, drivers to core} 1520 5180 0 0 0.22 0.22 {}
+C {capa.sym} 200 5460 0 0 {name=CW17 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 200 5430 0 0 {name=l_CW17_p sig_type=std_logic lab=SEL2}
+C {lab_pin.sym} 200 5490 0 0 {name=l_CW17_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, drivers to core} 260 5440 0 0 0.22 0.22 {}
+C {capa.sym} 620 5460 0 0 {name=CW18 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 620 5430 0 0 {name=l_CW18_p sig_type=std_logic lab=SELCB}
+C {lab_pin.sym} 620 5490 0 0 {name=l_CW18_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, drivers to core} 680 5440 0 0 0.22 0.22 {}
+C {capa.sym} 1040 5460 0 0 {name=CW19 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1040 5430 0 0 {name=l_CW19_p sig_type=std_logic lab=HALF}
+C {lab_pin.sym} 1040 5490 0 0 {name=l_CW19_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, drivers to core} 1100 5440 0 0 0.22 0.22 {}
+C {capa.sym} 1460 5460 0 0 {name=CW20 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1460 5430 0 0 {name=l_CW20_p sig_type=std_logic lab=HALFB}
+C {lab_pin.sym} 1460 5490 0 0 {name=l_CW20_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, drivers to core} 1520 5440 0 0 0.22 0.22 {}
+C {capa.sym} 200 5720 0 0 {name=CW21 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 200 5690 0 0 {name=l_CW21_p sig_type=std_logic lab=T0}
+C {lab_pin.sym} 200 5750 0 0 {name=l_CW21_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, drivers to core} 260 5700 0 0 0.22 0.22 {}
+C {capa.sym} 620 5720 0 0 {name=CW22 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 620 5690 0 0 {name=l_CW22_p sig_type=std_logic lab=T1}
+C {lab_pin.sym} 620 5750 0 0 {name=l_CW22_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, drivers to core} 680 5700 0 0 0.22 0.22 {}
+C {capa.sym} 1040 5720 0 0 {name=CW23 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1040 5690 0 0 {name=l_CW23_p sig_type=std_logic lab=T2}
+C {lab_pin.sym} 1040 5750 0 0 {name=l_CW23_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, drivers to core} 1100 5700 0 0 0.22 0.22 {}
+C {capa.sym} 1460 5720 0 0 {name=CW24 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1460 5690 0 0 {name=l_CW24_p sig_type=std_logic lab=T3}
+C {lab_pin.sym} 1460 5750 0 0 {name=l_CW24_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, drivers to core} 1520 5700 0 0 0.22 0.22 {}
+C {capa.sym} 200 5980 0 0 {name=CW25 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 200 5950 0 0 {name=l_CW25_p sig_type=std_logic lab=T4}
+C {lab_pin.sym} 200 6010 0 0 {name=l_CW25_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, drivers to core} 260 5960 0 0 0.22 0.22 {}
+C {capa.sym} 620 5980 0 0 {name=CW26 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 620 5950 0 0 {name=l_CW26_p sig_type=std_logic lab=T5}
+C {lab_pin.sym} 620 6010 0 0 {name=l_CW26_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, drivers to core} 680 5960 0 0 0.22 0.22 {}
+C {capa.sym} 1040 5980 0 0 {name=CW27 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1040 5950 0 0 {name=l_CW27_p sig_type=std_logic lab=T0B}
+C {lab_pin.sym} 1040 6010 0 0 {name=l_CW27_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, drivers to core} 1100 5960 0 0 0.22 0.22 {}
+C {capa.sym} 1460 5980 0 0 {name=CW28 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1460 5950 0 0 {name=l_CW28_p sig_type=std_logic lab=T1B}
+C {lab_pin.sym} 1460 6010 0 0 {name=l_CW28_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, drivers to core} 1520 5960 0 0 0.22 0.22 {}
+C {capa.sym} 200 6240 0 0 {name=CW29 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 200 6210 0 0 {name=l_CW29_p sig_type=std_logic lab=T2B}
+C {lab_pin.sym} 200 6270 0 0 {name=l_CW29_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, drivers to core} 260 6220 0 0 0.22 0.22 {}
+C {capa.sym} 620 6240 0 0 {name=CW30 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 620 6210 0 0 {name=l_CW30_p sig_type=std_logic lab=T3B}
+C {lab_pin.sym} 620 6270 0 0 {name=l_CW30_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, drivers to core} 680 6220 0 0 0.22 0.22 {}
+C {capa.sym} 1040 6240 0 0 {name=CW31 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1040 6210 0 0 {name=l_CW31_p sig_type=std_logic lab=T4B}
+C {lab_pin.sym} 1040 6270 0 0 {name=l_CW31_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, drivers to core} 1100 6220 0 0 0.22 0.22 {}
+C {capa.sym} 1460 6240 0 0 {name=CW32 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1460 6210 0 0 {name=l_CW32_p sig_type=std_logic lab=T5B}
+C {lab_pin.sym} 1460 6270 0 0 {name=l_CW32_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, drivers to core} 1520 6220 0 0 0.22 0.22 {}
+C {capa.sym} 200 6500 0 0 {name=CW33 m=1 value=30f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 200 6470 0 0 {name=l_CW33_p sig_type=std_logic lab=PREA}
+C {lab_pin.sym} 200 6530 0 0 {name=l_CW33_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, drivers to core and Schmitt} 260 6480 0 0 0.22 0.22 {}
