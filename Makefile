@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/lortherm-pwm.toml
 PYTHON ?= python3
 
-.PHONY: all cells logic typ corners mc noise crossings test pytest signoff pex model datasheet clean
+.PHONY: all cells logic typ corners mc noise crossings powerup test pytest signoff pex model datasheet clean
 
 all: cells logic layout
 
@@ -57,6 +57,12 @@ crossings: all
 		for bench in trim offset slope; do \
 			signoff sim benches/crossings.toml $$bench --corner $$corner || exit 1; \
 		done; \
+	done
+
+# once per design change, outside CI: power-up from 0 V to done against a settled start
+powerup: all
+	@for corner in tt slow fast; do \
+		signoff sim benches/powerup.toml powerup --corner $$corner || exit 1; \
 	done
 
 pytest:
