@@ -275,3 +275,17 @@ core's trim bench. In one work-tree sign-off run ngspice stopped on that deck at
 same deck passed. The empty line is the one thing in that deck that ngspice cannot read as
 written, so it is taken to be the cause; the intermittence itself was not explained.
 Fix: one `.param` line for each value and none when there are no values.
+
+## Bias stayed off after a power-up from 0 V
+Cause: the cascode bias is self-biased. VBPC is pulled down only by MNS, whose gate is VBN,
+and VBN is fed only through MC4, whose gate is VBPC, so the loop has a state with no current
+in it. Every bench started from an operating point, which always finds the live state. With
+VDDA ramped from 0 in 10 us and every node at 0 V (startup bench), VBPC followed VDDA, IREF
+was pulled to ground by the reference sink, and at slow no bias line or VBE1 had moved towards
+its value by 90 us. The whole front end then searched with the bias still off.
+Fix: a start-up path in cells/bias.sch. MS1, a weak copy of the mirror on IREF, pulls node SX
+up while IREF sits low. MS3, a thick-oxide NMOS on SX, then pulls VBPC down until VBN rises
+and MS2, a copy of MNB, pulls SX back to ground. Once up, MS1 carries 2.4 to 3.6 nA and the
+bias lines and IB1 to IB3 move by less than 30 uV and 0.01 %. A thin-oxide MS3 was tried
+first and leaked 4.9 nA out of VBPC at fast and 125 C with SX near ground, which moved VBPC
+by 15 mV, so it is thick oxide.
