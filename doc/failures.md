@@ -280,9 +280,9 @@ Fix: one `.param` line for each value and none when there are no values.
 Cause: the cascode bias is self-biased. VBPC is pulled down only by MNS, whose gate is VBN,
 and VBN is fed only through MC4, whose gate is VBPC, so the loop has a state with no current
 in it. Every bench started from an operating point, which always finds the live state. With
-VDDA ramped from 0 in 10 us and every node at 0 V (startup bench), VBPC followed VDDA, IREF
-was pulled to ground by the reference sink, and at slow no bias line or VBE1 had moved towards
-its value by 90 us. The whole front end then searched with the bias still off.
+VDDA ramped from 0 in 10 us and every node at 0 V (startup bench at slow), VBPC followed
+VDDA, the bench's reference sink pulled IREF 0.9 V below ground, and VBE1 was still 0.65 V
+short of its value at 90 us, past the first trial's pre-set at 73.5 us.
 Fix: a start-up path in cells/bias.sch. MS1, a weak copy of the mirror on IREF, pulls node SX
 up while IREF sits low. MS3, a thick-oxide NMOS on SX, then pulls VBPC down until VBN rises
 and MS2, a copy of MNB, pulls SX back to ground. Once up, MS1 carries 2.4 to 3.6 nA and the
