@@ -296,10 +296,13 @@ transistors. The right one holds {draws} draws of the untrimmed offset in the mo
 
 ## Stability and start-up
 
-The design has no feedback amplifier, because the comparator runs open loop, and no
-self-biased block, because the bias comes from the reference current on IREF. No stability
-or start-up figure applies. The relaxation loop starts from reset, and the function rows
-count its periods after DONE.
+The design has no feedback amplifier, because the comparator runs open loop, so no
+stability figure applies. The bias cell's cascode bias is self-biased (VBPC and VBN hold each
+other up), and that loop could rest at zero current after a power-up. A start-up path in the
+bias cell pulls VBPC down while VBN is low and turns itself off once VBN is up, after which it
+draws about 3 nA. The startup row powers the whole front end up from 0 V at every corner and
+takes the time from the last bias line or VBE1 settling to the first trim trial. The
+relaxation loop starts from reset, and the function rows count its periods after DONE.
 """
 
 if __name__ == "__main__":

@@ -56,6 +56,13 @@ same edge that ends t1 and t2 in PWM mode. A half-LSB cell is on during the sear
 it rounds instead of truncating. DONE rises at cycle 305, the code is held, and phase_seq
 then toggles P on every rising comparator edge.
 
+The cascode bias in the bias cell is self-biased: VBPC is pulled down by an NMOS on VBN, and
+VBN is fed through a cascode on VBPC, so the loop could rest with no current in it after a
+power-up. A small start-up path (MS1 to MS3) pulls VBPC down while VBN is still low and turns
+itself off once VBN is up. After that it draws about 3 nA and moves the bias lines by less
+than 30 uV (schematic, tt, slow and fast). The startup bench powers the whole front end up
+from 0 V and checks that VBE1 and the bias gate lines have settled before the first trial.
+
 ## Blocks
 
 | cell | what it holds |
@@ -324,6 +331,7 @@ Test: `make test`
 | `make noise` | per-period temperature noise at the slow corner and 125 C, printed as an estimate from .noise plus sampled kT/C, with its terms |
 | `make pex` | draws the core, runs `signoff run signoff/core.toml` (DRC, LVS, extraction, the core's trim row), then reruns calibration (offset bench) and noise on the extraction |
 | `make crossings` | the trim, offset and slope benches at the crossings of the ranges (benches/crossings.toml), once per design change and outside CI |
+| `make powerup` | the typ bench powered up from 0 V (50 us ramps, reset released at 5 us) beside the same bench from its operating point, at tt, slow and fast (benches/powerup.toml), once per design change and outside CI; the results are in doc/crossings.md |
 | `make layout`, `make layout-png` | the core's layout from layout/core.tcl, and its picture in doc/ |
 | `make flow` | the logic through the stock ORFS flow on 2 cores, then its violations and derated slack at slow and fast (build/flow/) |
 | `make logic-test` | the stand-in comparator bench on the RTL, then the logic bench and reset test around the model |
