@@ -180,3 +180,20 @@ test that covers it. Benches are named as in signoff/lortherm-pwm.toml and run i
        transistor netlists at reltol 1e-5 for 13 whole clock cycles, its counter checked
        against the RTL at every cycle.
      - supply bench, row supply; tests/test_supply.py
+   * - 21
+     - ss, 1.14 V, 0 C, VDDA ramped from 0 in 10 us and every node at 0 V: VBE1 stayed near
+       8 mV until 166 us, and the whole front end locked code 15 instead of 32 (D 41.20 %
+       against 42.01 %, about 6 C low) with DONE raised as usual. At tt with 50 us ramps it
+       locked 48. The cascode bias is self-biased (VBPC is pulled down only by MNS on VBN, and
+       VBN is fed only through MC4 on VBPC), so it can rest at zero current, and every bench
+       had started from an operating point.
+     - blocks the function
+     - A start-up path in the bias cell: MS1 (a weak mirror copy on IREF) lifts SX while IREF
+       is low, MS3 (thick oxide) on SX pulls VBPC down, and MS2 (a copy of MNB) returns SX to
+       ground once VBN is up. Once up it draws 2.4 to 3.6 nA and moves the bias lines by less
+       than 30 uV. After a power-up from 0 V, VBE1, VBP, VBPC and VBN settle within 0.5 mV by
+       52 us at every corner, 22 us or more before the first pre-set. VBD, the trim DAC's gate
+       line, is coupled up to VDDA by the ramp and takes about 410 us at slow to come back
+       on its 10 nA, so the startup row stays on the pending list.
+     - startup bench, row startup (every corner); ``make powerup`` (records in
+       doc/crossings.md); tests/test_startup.py
