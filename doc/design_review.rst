@@ -192,8 +192,8 @@ test that covers it. Benches are named as in signoff/lortherm-pwm.toml and run i
        is low, MS3 (thick oxide) on SX pulls VBPC down, and MS2 (a copy of MNB) returns SX to
        ground once VBN is up. Once up it draws 2.4 to 3.6 nA and moves the bias lines by less
        than 30 uV. After a power-up from 0 V, VBE1, VBP, VBPC and VBN settle within 0.5 mV by
-       52 us at every corner, 22 us or more before the first pre-set. VBD, the trim DAC's gate
-       line, is coupled up to VDDA by the ramp and takes about 410 us at slow to come back
+       52 us at every corner, 21.7 us or more before the first pre-set. VBD, the trim DAC's gate
+       line, rises with VDDA during the ramp and takes about 410 us at slow to come back
        on its 10 nA, so the startup row stays on the pending list.
      - startup bench, row startup (every corner); ``make powerup`` (records in
        doc/crossings.md); tests/test_startup.py
