@@ -60,10 +60,11 @@ crossings: all
 	done
 
 # once per design change, outside CI: power-up from 0 V to done against a settled start
+# Every corner runs even after a missed one, and the target fails at the end.
 powerup: all
-	@for corner in tt slow fast; do \
-		signoff sim benches/powerup.toml powerup --corner $$corner || exit 1; \
-	done
+	@status=0; for corner in tt slow fast; do \
+		signoff sim benches/powerup.toml powerup --corner $$corner --out build/signoff/powerup-$$corner || status=1; \
+	done; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
