@@ -76,6 +76,38 @@ about where the comparator would (C1's ramp to VBE1 plus 2 us), and its rerun at
 the figures in the table. The other seven slope rows were run with the fixed 30 us t1 and
 were not rerun. At tt the bench now gives c_ratio 8.20 (8.24 in the previous clean-clone run).
 
+## Power-up
+
+`make powerup` (benches/powerup.toml) runs the typ bench with VDDA, VDDD and the bench's
+reference sink ramped from 0 V in 50 us, every node at 0 V (`uic`) and RST_N released at
+5 us, beside the unchanged typ bench, which starts from its operating point. The circuit is
+the bias cell with its start-up path (MS1 to MS3) and estimated wire loads on bias and
+drivers, the core extracted and the other blocks schematic. tt and slow come from the first
+`make powerup`, which stopped after the missed slow row. fast was then run on its own with
+`signoff sim benches/powerup.toml powerup --corner fast`, and the target now runs every
+corner before it fails.
+
+| corner | code after power-up | D after power-up | code, settled start | D, settled start | result |
+|---|---|---|---|---|---|
+| tt | 32 | 46.147 % | 32 | 46.147 % | same code |
+| slow | 48 | 42.807 % | 32 | 42.013 % | missed, 16 codes and 0.79 pp (about 5 C) high |
+| fast | 31 | 59.929 % | 31 | 59.928 % | same code |
+
+DONE rose after 305 cycles in all six runs. At slow the search starts before the front end
+has settled. The bias lines follow VDDA and settle only after the ramp ends, and the first
+pre-set comes 64 clocks after the reset release, at 68.5 us. The startup deck run by hand
+with the same ramps and reset (schematic bias, slow) has VBP, VBPC and VBN within 0.5 mV of
+their settled values at 57 to 60 us, VBE1 at 72.5 us (still 6.3 mV short at the pre-set) and
+VBD 339 mV high at the pre-set. Two more slow power-ups, run by hand from the same deck, lock
+32 with RST_N released at 20 us (first pre-set at 83.5 us, VBE1 settled, VBD still over
+200 mV high) and at 500 us (everything settled). So the code at slow is lost to the early
+release and the VBE1 settling, and the VBD offset alone did not move it there. With a
+reset released before the supply is up, the first trial must come at least 10 us after VBE1
+settles, about 83 us at slow, which is 79 clocks after a release at 5 us.
+
+The typ bench's runs take about 190 s of one core each (850 us), so `make powerup` needs
+about 19 minutes of CPU.
+
 ## Run times
 
 Each run is one ngspice process, so CPU time equals wall time within a few seconds. The
