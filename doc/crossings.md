@@ -99,8 +99,8 @@ pre-set comes 64 clocks after the reset release, at 68.5 us. The startup deck ru
 with the same ramps and reset (schematic bias, slow) has VBP, VBPC and VBN within 0.5 mV of
 their settled values at 57 to 60 us, VBE1 at 72.5 us (still 6.3 mV short at the pre-set) and
 VBD 339 mV high at the pre-set. Two more slow power-ups, run by hand from the same deck, lock
-32 with RST_N released at 20 us (first pre-set at 83.5 us, VBE1 settled, VBD still over
-200 mV high) and at 500 us (everything settled). So the code at slow is lost to the early
+32 with RST_N released at 20 us (first pre-set at 83.5 us, VBE1 settled, VBD still about
+300 mV high) and at 500 us (everything settled). So the code at slow is lost to the early
 release and the VBE1 settling, and the VBD offset alone did not move it there. With a
 reset released before the supply is up, the first trial must come at least 10 us after VBE1
 settles, about 83 us at slow, which is 79 clocks after a release at 5 us.
