@@ -289,3 +289,14 @@ and MS2, a copy of MNB, pulls SX back to ground. Once up, MS1 carries 2.4 to 3.6
 bias lines and IB1 to IB3 move by less than 30 uV and 0.01 %. A thin-oxide MS3 was tried
 first and leaked 4.9 nA out of VBPC at fast and 125 C with SX near ground, which moved VBPC
 by 15 mV, so it is thick oxide.
+
+## Search started before VBE1 settled after a slow ramp
+Cause: with VDDA and VDDD ramped from 0 V in 50 us and RST_N released at 5 us (`make
+powerup`), the bias lines can only settle once VDDA stops rising, and at slow VBE1 was still
+6.3 mV short when the first trial's pre-set came, 64 clocks after the release at 68.5 us.
+The search locked 48 where a settled start locks 32, and D came out 0.79 pp high. Released at
+20 us, the same power-up locks 32.
+Fix: not made in this branch. The first trial must come about 83 us or later at slow
+(VBE1 settles at 72.5 us), so either the settle count grows to at least 79 clocks or reset
+is released only once the supply is up. VBD, the trim DAC's gate line, needs about 400 us
+after a power-up at every corner and is being redesigned separately.
