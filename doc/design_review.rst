@@ -194,6 +194,9 @@ test that covers it. Benches are named as in signoff/lortherm-pwm.toml and run i
        than 30 uV. After a power-up from 0 V, VBE1, VBP, VBPC and VBN settle within 0.5 mV by
        52 us at every corner, 21.7 us or more before the first pre-set. VBD, the trim DAC's gate
        line, rises with VDDA during the ramp and takes about 410 us at slow to come back
-       on its 10 nA, so the startup row stays on the pending list.
+       on its 10 nA, so the startup row stays on the pending list. ``make powerup`` (50 us
+       ramps, reset released at 5 us) locks the settled code at tt and fast. At slow the
+       search starts before VBE1 settles and locks 48, so that case needs a later first
+       trial (doc/crossings.md).
      - startup bench, row startup (every corner); ``make powerup`` (records in
        doc/crossings.md); tests/test_startup.py
