@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/lortherm-pwm.toml
 PYTHON ?= python3
 
-.PHONY: all cells logic typ corners mc noise crossings test pytest signoff pex model datasheet clean
+.PHONY: all cells logic typ corners mc noise crossings powerup test pytest signoff pex model datasheet clean
 
 all: cells logic layout
 
@@ -58,6 +58,13 @@ crossings: all
 			signoff sim benches/crossings.toml $$bench --corner $$corner || exit 1; \
 		done; \
 	done
+
+# once per design change, outside CI: power-up from 0 V to done against a settled start
+# Every corner runs even after a missed one, and the target fails at the end.
+powerup: all
+	@status=0; for corner in tt slow fast; do \
+		signoff sim benches/powerup.toml powerup --corner $$corner --out build/signoff/powerup-$$corner || status=1; \
+	done; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -104,50 +104,92 @@ C {lab_pin.sym} 600 1040 0 1 {name=l_XMC6_G sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 640 1010 0 0 {name=l_XMC6_S sig_type=std_logic lab=N6}
 C {lab_pin.sym} 640 1040 0 0 {name=l_XMC6_B sig_type=std_logic lab=VDDA}
 T {cascode} 680 1020 0 0 0.22 0.22 {}
-C {sg13g2_pr/rppd.sym} 200 1300 0 0 {name=RV w=0.5u l=400u model=rppd body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 1270 0 0 {name=l_XRV_P sig_type=std_logic lab=GA}
-C {lab_pin.sym} 200 1330 0 0 {name=l_XRV_M sig_type=std_logic lab=GB}
-T {sets the trim step: 100 nA across 400 kohm is the replica pair's 40 mV input} 260 1280 0 0 0.22 0.22 {}
-C {sg13g2_pr/npn13G2.sym} 620 1300 0 0 {name=QR model=npn13G2 spiceprefix=X Nx=1
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1560 0 0 {name=MS1 w=0.15u l=60u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1590 0 0 {name=l_XMS1_D sig_type=std_logic lab=SX}
+C {lab_pin.sym} 180 1560 0 1 {name=l_XMS1_G sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 220 1530 0 0 {name=l_XMS1_S sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 220 1560 0 0 {name=l_XMS1_B sig_type=std_logic lab=VDDA}
+T {start-up sense, about a fortieth of a mirror unit (3 nA once up, the start-up's only current); fully on while IREF sits low with the cascodes off} 260 1540 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 1560 0 0 {name=MS2 w=0.5u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 1530 0 0 {name=l_XMS2_D sig_type=std_logic lab=SX}
+C {lab_pin.sym} 600 1560 0 1 {name=l_XMS2_G sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 640 1590 0 0 {name=l_XMS2_S sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 640 1560 0 0 {name=l_XMS2_B sig_type=std_logic lab=VSSA}
+T {copy of MNB, sinks up to 50 nA once VBN is up, over ten times what MS1 gives, so SX sits near ground} 680 1540 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1560 0 0 {name=MS3 w=0.5u l=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1530 0 0 {name=l_XMS3_D sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 1020 1560 0 1 {name=l_XMS3_G sig_type=std_logic lab=SX}
+C {lab_pin.sym} 1060 1590 0 0 {name=l_XMS3_S sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1060 1560 0 0 {name=l_XMS3_B sig_type=std_logic lab=VSSA}
+T {start-up pull-down of VBPC while VBN is low; thick oxide, since a thin 0.5/10 um one leaked 5 nA out of VBPC at fast and 125 C with SX near ground} 1100 1540 0 0 0.22 0.22 {}
+C {capa.sym} 200 1820 0 0 {name=CW1 m=1 value=30f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 200 1790 0 0 {name=l_CW1_p sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 200 1850 0 0 {name=l_CW1_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, bias to core and the IREF pin} 260 1800 0 0 0.22 0.22 {}
+C {capa.sym} 620 1820 0 0 {name=CW2 m=1 value=30f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 620 1790 0 0 {name=l_CW2_p sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 620 1850 0 0 {name=l_CW2_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, bias to core} 680 1800 0 0 0.22 0.22 {}
+C {capa.sym} 1040 1820 0 0 {name=CW3 m=1 value=30f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1040 1790 0 0 {name=l_CW3_p sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1040 1850 0 0 {name=l_CW3_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, bias to core} 1100 1800 0 0 0.22 0.22 {}
+C {capa.sym} 1460 1820 0 0 {name=CW4 m=1 value=30f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1460 1790 0 0 {name=l_CW4_p sig_type=std_logic lab=VBD}
+C {lab_pin.sym} 1460 1850 0 0 {name=l_CW4_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, bias to core} 1520 1800 0 0 0.22 0.22 {}
+C {capa.sym} 200 2080 0 0 {name=CW5 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 200 2050 0 0 {name=l_CW5_p sig_type=std_logic lab=IB2}
+C {lab_pin.sym} 200 2110 0 0 {name=l_CW5_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, bias to sense, which abuts it} 260 2060 0 0 0.22 0.22 {}
+C {capa.sym} 620 2080 0 0 {name=CW6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 620 2050 0 0 {name=l_CW6_p sig_type=std_logic lab=IB3}
+C {lab_pin.sym} 620 2110 0 0 {name=l_CW6_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, bias to sense; it rides on the ramp in t1 and adds to C1} 680 2060 0 0 0.22 0.22 {}
+C {sg13g2_pr/rppd.sym} 200 2340 0 0 {name=RV w=0.5u l=400u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 2310 0 0 {name=l_XRV_P sig_type=std_logic lab=GA}
+C {lab_pin.sym} 200 2370 0 0 {name=l_XRV_M sig_type=std_logic lab=GB}
+T {sets the trim step: 100 nA across 400 kohm is the replica pair's 40 mV input} 260 2320 0 0 0.22 0.22 {}
+C {sg13g2_pr/npn13G2.sym} 620 2340 0 0 {name=QR model=npn13G2 spiceprefix=X Nx=1
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {lab_pin.sym} 640 1270 0 0 {name=l_XQR_C sig_type=std_logic lab=GB}
-C {lab_pin.sym} 600 1300 0 1 {name=l_XQR_B sig_type=std_logic lab=GB}
-C {lab_pin.sym} 640 1330 0 0 {name=l_XQR_E sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 640 1300 0 0 {name=l_XQR_S sig_type=std_logic lab=VSSA}
-T {one emitter at 100 nA: the replica pair sits at the input pair's common mode (VBE1)} 680 1280 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1300 0 0 {name=MRT w=2.75u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1270 0 0 {name=l_XMRT_D sig_type=std_logic lab=TR}
-C {lab_pin.sym} 1020 1300 0 1 {name=l_XMRT_G sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1060 1330 0 0 {name=l_XMRT_S sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 1060 1300 0 0 {name=l_XMRT_B sig_type=std_logic lab=VSSA}
-T {replica tail, half the amplifier's tail} 1100 1280 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1300 0 0 {name=MRA w=10u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 1270 0 0 {name=l_XMRA_D sig_type=std_logic lab=VBD}
-C {lab_pin.sym} 1440 1300 0 1 {name=l_XMRA_G sig_type=std_logic lab=GA}
-C {lab_pin.sym} 1480 1330 0 0 {name=l_XMRA_S sig_type=std_logic lab=TR}
-C {lab_pin.sym} 1480 1300 0 0 {name=l_XMRA_B sig_type=std_logic lab=VSSA}
-T {replica of the input pair at its current density, so its gm tracks the pair's over process and temperature} 1520 1280 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1560 0 0 {name=MRB w=10u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 1530 0 0 {name=l_XMRB_D sig_type=std_logic lab=NB}
-C {lab_pin.sym} 180 1560 0 1 {name=l_XMRB_G sig_type=std_logic lab=GB}
-C {lab_pin.sym} 220 1590 0 0 {name=l_XMRB_S sig_type=std_logic lab=TR}
-C {lab_pin.sym} 220 1560 0 0 {name=l_XMRB_B sig_type=std_logic lab=VSSA}
-T {replica, other side} 260 1540 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 1560 0 0 {name=MLB w=2.5u l=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 1590 0 0 {name=l_XMLB_D sig_type=std_logic lab=NB}
-C {lab_pin.sym} 600 1560 0 1 {name=l_XMLB_G sig_type=std_logic lab=NB}
-C {lab_pin.sym} 640 1530 0 0 {name=l_XMLB_S sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 640 1560 0 0 {name=l_XMLB_B sig_type=std_logic lab=VDDA}
-T {mirror diode, long so that the drain voltages of XMLA and XMLB need not match} 680 1540 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1560 0 0 {name=MLA w=2.5u l=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 1590 0 0 {name=l_XMLA_D sig_type=std_logic lab=VBD}
-C {lab_pin.sym} 1020 1560 0 1 {name=l_XMLA_G sig_type=std_logic lab=NB}
-C {lab_pin.sym} 1060 1530 0 0 {name=l_XMLA_S sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 1060 1560 0 0 {name=l_XMLA_B sig_type=std_logic lab=VDDA}
-T {returns the side-B current, so XMPD carries the difference, gm times the drop on XRV} 1100 1540 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 1560 0 0 {name=MPD w=40.8u l=80u ng=136 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 1590 0 0 {name=l_XMPD_D sig_type=std_logic lab=VBD}
-C {lab_pin.sym} 1440 1560 0 1 {name=l_XMPD_G sig_type=std_logic lab=VBD}
-C {lab_pin.sym} 1480 1530 0 0 {name=l_XMPD_S sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 1480 1560 0 0 {name=l_XMPD_B sig_type=std_logic lab=VDDA}
-T {136 trim units in one, twice the DAC's 68, at their own current density: the more of VBD's gate area the diode carries, the faster VBD settles} 1520 1540 0 0 0.22 0.22 {}
+C {lab_pin.sym} 640 2310 0 0 {name=l_XQR_C sig_type=std_logic lab=GB}
+C {lab_pin.sym} 600 2340 0 1 {name=l_XQR_B sig_type=std_logic lab=GB}
+C {lab_pin.sym} 640 2370 0 0 {name=l_XQR_E sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 640 2340 0 0 {name=l_XQR_S sig_type=std_logic lab=VSSA}
+T {one emitter at 100 nA: the replica pair sits at the input pair's common mode (VBE1)} 680 2320 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2340 0 0 {name=MRT w=2.75u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 2310 0 0 {name=l_XMRT_D sig_type=std_logic lab=TR}
+C {lab_pin.sym} 1020 2340 0 1 {name=l_XMRT_G sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1060 2370 0 0 {name=l_XMRT_S sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1060 2340 0 0 {name=l_XMRT_B sig_type=std_logic lab=VSSA}
+T {replica tail, half the amplifier's tail} 1100 2320 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 2340 0 0 {name=MRA w=10u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 2310 0 0 {name=l_XMRA_D sig_type=std_logic lab=VBD}
+C {lab_pin.sym} 1440 2340 0 1 {name=l_XMRA_G sig_type=std_logic lab=GA}
+C {lab_pin.sym} 1480 2370 0 0 {name=l_XMRA_S sig_type=std_logic lab=TR}
+C {lab_pin.sym} 1480 2340 0 0 {name=l_XMRA_B sig_type=std_logic lab=VSSA}
+T {replica of the input pair at its current density, so its gm tracks the pair's over process and temperature} 1520 2320 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2600 0 0 {name=MRB w=10u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2570 0 0 {name=l_XMRB_D sig_type=std_logic lab=NB}
+C {lab_pin.sym} 180 2600 0 1 {name=l_XMRB_G sig_type=std_logic lab=GB}
+C {lab_pin.sym} 220 2630 0 0 {name=l_XMRB_S sig_type=std_logic lab=TR}
+C {lab_pin.sym} 220 2600 0 0 {name=l_XMRB_B sig_type=std_logic lab=VSSA}
+T {replica, other side} 260 2580 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 2600 0 0 {name=MLB w=2.5u l=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 2630 0 0 {name=l_XMLB_D sig_type=std_logic lab=NB}
+C {lab_pin.sym} 600 2600 0 1 {name=l_XMLB_G sig_type=std_logic lab=NB}
+C {lab_pin.sym} 640 2570 0 0 {name=l_XMLB_S sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 640 2600 0 0 {name=l_XMLB_B sig_type=std_logic lab=VDDA}
+T {mirror diode, long so that the drain voltages of XMLA and XMLB need not match} 680 2580 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 2600 0 0 {name=MLA w=2.5u l=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 2630 0 0 {name=l_XMLA_D sig_type=std_logic lab=VBD}
+C {lab_pin.sym} 1020 2600 0 1 {name=l_XMLA_G sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1060 2570 0 0 {name=l_XMLA_S sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1060 2600 0 0 {name=l_XMLA_B sig_type=std_logic lab=VDDA}
+T {returns the side-B current, so XMPD carries the difference, gm times the drop on XRV} 1100 2580 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 2600 0 0 {name=MPD w=40.8u l=80u ng=136 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 2630 0 0 {name=l_XMPD_D sig_type=std_logic lab=VBD}
+C {lab_pin.sym} 1440 2600 0 1 {name=l_XMPD_G sig_type=std_logic lab=VBD}
+C {lab_pin.sym} 1480 2570 0 0 {name=l_XMPD_S sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1480 2600 0 0 {name=l_XMPD_B sig_type=std_logic lab=VDDA}
+T {136 trim units in one, twice the DAC's 68, at their own current density: the more of VBD's gate area the diode carries, the faster VBD settles} 1520 2580 0 0 0.22 0.22 {}

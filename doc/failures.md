@@ -275,3 +275,28 @@ core's trim bench. In one work-tree sign-off run ngspice stopped on that deck at
 same deck passed. The empty line is the one thing in that deck that ngspice cannot read as
 written, so it is taken to be the cause; the intermittence itself was not explained.
 Fix: one `.param` line for each value and none when there are no values.
+
+## Bias stayed off after a power-up from 0 V
+Cause: the cascode bias is self-biased. VBPC is pulled down only by MNS, whose gate is VBN,
+and VBN is fed only through MC4, whose gate is VBPC, so the loop has a state with no current
+in it. Every bench started from an operating point, which always finds the live state. With
+VDDA ramped from 0 in 10 us and every node at 0 V (startup bench at slow), VBPC followed
+VDDA, the bench's reference sink pulled IREF 0.9 V below ground, and VBE1 was still 0.65 V
+short of its value at 90 us, past the first trial's pre-set at 73.5 us.
+Fix: a start-up path in cells/bias.sch. MS1, a weak copy of the mirror on IREF, pulls node SX
+up while IREF sits low. MS3, a thick-oxide NMOS on SX, then pulls VBPC down until VBN rises
+and MS2, a copy of MNB, pulls SX back to ground. Once up, MS1 carries 2.4 to 3.6 nA and the
+bias lines and IB1 to IB3 move by less than 30 uV and 0.01 %. A thin-oxide MS3 was tried
+first and leaked 4.9 nA out of VBPC at fast and 125 C with SX near ground, which moved VBPC
+by 15 mV, so it is thick oxide.
+
+## Search started before VBE1 settled after a slow ramp
+Cause: with VDDA and VDDD ramped from 0 V in 50 us and RST_N released at 5 us (`make
+powerup`), the bias lines can only settle once VDDA stops rising, and at slow VBE1 was still
+6.3 mV short when the first trial's pre-set came, 64 clocks after the release at 68.5 us.
+The search locked 48 where a settled start locks 32, and D came out 0.79 pp high. Released at
+20 us, the same power-up locks 32.
+Fix: not made in this branch. The first trial must come about 83 us or later at slow
+(VBE1 settles at 72.5 us), so either the settle count grows to at least 79 clocks or reset
+is released only once the supply is up. VBD, the trim DAC's gate line, needs about 400 us
+after a power-up at every corner and is being redesigned separately.
