@@ -146,10 +146,10 @@ C {capa.sym} 620 2080 0 0 {name=CW6 m=1 value=10f footprint=1206 device="ceramic
 C {lab_pin.sym} 620 2050 0 0 {name=l_CW6_p sig_type=std_logic lab=IB3}
 C {lab_pin.sym} 620 2110 0 0 {name=l_CW6_m sig_type=std_logic lab=VSSA}
 T {estimated wire load, bias to sense; it rides on the ramp in t1 and adds to C1} 680 2060 0 0 0.22 0.22 {}
-C {sg13g2_pr/rppd.sym} 200 2340 0 0 {name=RV w=0.5u l=400u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 2340 0 0 {name=RV w=0.5u l=396u model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 2310 0 0 {name=l_XRV_P sig_type=std_logic lab=GA}
 C {lab_pin.sym} 200 2370 0 0 {name=l_XRV_M sig_type=std_logic lab=GB}
-T {sets the trim step: 100 nA across 400 kohm is the replica pair's 40 mV input} 260 2320 0 0 0.22 0.22 {}
+T {sets the trim step: 100 nA across its 206 kohm is the replica pair's 21 mV input} 260 2320 0 0 0.22 0.22 {}
 C {sg13g2_pr/npn13G2.sym} 620 2340 0 0 {name=QR model=npn13G2 spiceprefix=X Nx=1
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 640 2310 0 0 {name=l_XQR_C sig_type=std_logic lab=GB}
