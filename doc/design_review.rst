@@ -200,3 +200,23 @@ test that covers it. Benches are named as in signoff/lortherm-pwm.toml and run i
        trial (doc/crossings.md).
      - startup bench, row startup (every corner); ``make powerup`` (records in
        doc/crossings.md); tests/test_startup.py
+   * - 22
+     - The trim step was 0.14 mV at slow and 0.32 mV at fast, because every DAC unit
+       carried a fixed current while the pair's gm falls with temperature. Half a step was
+       0.159 mV of the 0.2 mV residual at fast, and one code 0.45 to 0.68 C.
+     - misses residual_offset at fast with mismatch
+     - The DAC reference follows the pair's gm: a replica of the input pair at its current
+       density, 21 mV across an rppd between its inputs, its difference current into a
+       136-unit diode. Step 0.144 (tt), 0.146 (slow), 0.155 mV (fast), reach 4.52 mV or
+       more. Over the crossings it runs from 0.127 (ss_bcs) to 0.180 mV (ff_wcs).
+     - trim bench, rows trim_lsb and trim_range; the crossings record (doc/crossings.md)
+   * - 23
+     - A trial integrates about 20 uV rms of the amplifier's noise, so a part within a few
+       tens of uV of a rounding boundary locks either code at random at each power-up.
+       No row saw it, because transients are noiseless.
+     - reads jump by one code
+     - Trials of 24 clocks, with bits 1 and 0 each decided by the majority of three trials.
+       DONE stays within the 400-cycle limit at 337. The noise bench prints a trial's noise,
+       the part of it common to a bit's votes, the distance from a boundary at which the
+       other code falls to 1 %, and one code in C. The datasheet gives the estimate.
+     - logic bench (the stand-in comparator flips single trials), reset test, noise bench

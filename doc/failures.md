@@ -300,3 +300,28 @@ Fix: not made in this branch. The first trial must come about 83 us or later at 
 (VBE1 settles at 72.5 us), so either the settle count grows to at least 79 clocks or reset
 is released only once the supply is up. VBD, the trim DAC's gate line, needs about 400 us
 after a power-up at every corner and is being redesigned separately.
+
+## Trim step grew with temperature and process
+Cause: every DAC unit carried a fixed 1.1 nA from the reference, while the input pair's gm
+in weak inversion falls as n kT/q rises, so the input-referred step was 0.14 mV at slow and
+0.32 mV at fast, and one code 0.45 to 0.68 C of temperature.
+Fix: the DAC's reference diode takes the difference current of a replica of the input pair
+(same current density, half the tail) whose inputs sit 21 mV apart across a 206 kohm rppd
+carrying 100 nA. That current is the replica's gm times 21 mV, so the step follows the
+pair's gm. With a fixed resistor the step still rises by about a fifth from 0 to 125 C at one
+process and resistor corner, for reasons not found, and the resistor's own spread (10 %)
+comes on top; the slow and fast corners pair cold with high and hot with low resistance, so
+there the two cancel.
+
+## VBD took 400 us to settle after a power-up
+Cause: the DAC's gate line carries about 10 pF of unit gates and was fed by a 9-unit diode on
+10 nA (time constant about 50 us). During a power-up it rises with VDDA and then comes down
+on that current alone.
+Fix: a 136-unit diode on about 120 nA (time constant 8 to 12 us) and a settling wait of 96
+clocks. A diode made of unit devices cannot settle faster than the units' own gate
+capacitance over their gm, about 7 us here, whatever its size, so the wait had to grow too.
+
+## ngspice stopped with a bus error in the middle of a run
+Cause: the d_cosim library under build/logic was rebuilt (make logic) while a transient that
+had loaded it was running.
+Fix: rebuild the logic only when no simulation of that tree is running.
