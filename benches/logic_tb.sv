@@ -158,11 +158,11 @@ module logic_case #(
     vth = vos + (real'(trim) - 31.5) * STEP;
     vbe1 = dut.VG0 - (dut.VG0 - dut.VBE1_R) * kelvin / dut.TR
         - dut.ETA * K_OVER_Q * kelvin * $ln(kelvin / dut.TR);
-    dvbe = K_OVER_Q * kelvin * $ln(dut.RATIO);
-    t1 = (vbe1 + vth - dut.V1_0) * dut.C1 / (dut.K1 * dut.IB)
+    dvbe = K_OVER_Q * kelvin * ($ln(dut.RATIO) + dut.RATIO_TC * (kelvin - dut.TR));
+    t1 = (vbe1 + dut.DV1 + vth - dut.V1_0) * (dut.C1 + dut.CL1) / dut.IC1
         + dut.TD1;
-    t2 = (dvbe + vth - dut.V2_0) * dut.M * dut.C1
-        / (dut.K2 * dut.IB) + dut.TD2;
+    t2 = (dvbe + K_OVER_Q * kelvin * $ln(1.0 + dut.CL2 / (dut.M * dut.C1)) + dut.DV2 + vth - dut.V2_0)
+        * (dut.M * dut.C1 + dut.CL2) / dut.IC2 + dut.TD2;
     expected = t2 / (t1 + t2);
 
     $display("D at %5.1f C: model %.6f, t2/(t1+t2) %.6f (t1 %.3f us, t2 %.3f us)", temp_c, measured, expected,

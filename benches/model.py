@@ -1,68 +1,128 @@
-"""Model bench: block runs at four temperatures, the real-number model fitted to them, and its D against the whole front end."""
+"""Model bench: the real-number model fitted from block runs, against the whole front end."""
 
 import json
 import math
 import os
+import re
 import subprocess
 from pathlib import Path
 
 import numpy as np
 
 from . import frontend
-from .noise import capacitance
+from .slope import units
 
 TEMPERATURES = (0, 20, 100, 125)
-IB = 100e-9
+UNFITTED = 60
 TR = 300.15
 K_OVER_Q = 8.617333e-5
-MODEL_SOURCES = ("model/lortherm_pwm_model.sv", "rtl/clock_gate.sv", "rtl/sar_cal.sv", "rtl/phase_seq.sv",
+MODEL = "model/lortherm_pwm_model.sv"
+MODEL_SOURCES = (MODEL, "rtl/clock_gate.sv", "rtl/sar_cal.sv", "rtl/phase_seq.sv",
                  "rtl/lortherm_logic.sv", "benches/model_tb.sv")
+PER_TEMPERATURE = ("C1", "CL1", "CL2", "IC1", "IC2", "V1_0", "V2_0", "DV1", "DV2", "TD1", "TD2", "STEP", "VOS")
 
-LONGER = 0.3e-6
+# first estimate of the phases from the DC figures: typical load share and crossing delay
+T1_ALLOWANCE = 1.065
+T2_ALLOWANCE = 1.01
+T1_AFTER = 1.3e-6
+T2_AFTER = 2.8e-6
+DELAY_ROOM = (4e-6, 6e-6)
+BENCH_CODE = 32
+FIGURES = {
+    "model_sense": ("vbe1_v", "dvbe_v", "ic1", "ic2", "c1_kit", "c2_kit"),
+    "model_ramps": ("slope1", "slope2", "start1_v", "start2_v", "rise1", "rise2", "ramp1_us", "ramp2_us"),
+    "model_delays": ("phase1_us", "phase2_us"),
+    "core_trim": ("trip0_mv", "trip63_mv"),
+}
 
 
-def block(name, temp, folder, **params):
-    """One block deck at one temperature, with its .param values set."""
-    # No .param line without values: ngspice reads an empty one as a broken .func now and then.
+def design_ratio(path=frontend.ROOT / MODEL):
+    """C2 in units of C1, as the model declares it from the design."""
+    found = re.search(r"parameter\s+real\s+M\s*=\s*([0-9.]+)", Path(path).read_text())
+    if not found:
+        raise ValueError(f"{path} declares no parameter M")
+    return float(found[1])
+
+
+def capacitance_lines(netlist):
+    """Control lines that set C1 and C2 as the kit's model gives them at this corner."""
+    lines = []
+    for name, (plus, minus) in (("c1_kit", ("VC1", "VSSA")), ("c2_kit", ("VC2", "VQ2"))):
+        terms = " + ".join(f"@c.xsense.{unit}.c1[capacitance]" for unit in units(netlist, "sense", plus, minus))
+        lines.append(f"let {name} = {terms}")
+    return "\n".join(lines) + "\n"
+
+
+def block(name, temp, folder, text=None, **params):
+    """One block deck at one temperature with its .param values; its figures, every one checked."""
+    text = text or frontend.body(frontend.ROOT / f"benches/{name}.sp")
     settings = "".join(f".param {key}={value:.9g}\n" for key, value in params.items())
-    deck = (f"* {name} at {temp:g} C\n{frontend.header()}{frontend.body(frontend.ROOT / f'benches/{name}.sp')}\n"
-            f".temp {temp:g}\n{settings}")
-    return frontend.run(deck, folder, name)
+    deck = f"* {name} at {temp:g} C\n{frontend.header()}{text}\n.temp {temp:g}\n{settings}"
+    values = frontend.run(deck, folder, name)
+    missing = [key for key in FIGURES[name] if key not in values]
+    if missing:
+        raise ValueError(f"{name} at {temp:g} C printed no {', '.join(missing)}")
+    return values
 
 
-def whole(temp, folder):
-    """D, phase lengths and the locked code of the whole front end."""
-    values = frontend.whole_front_end(temp, folder, replace=frontend.SHORT_RUN)
-    duty = frontend.duty(folder, frontend.SHORT_PERIODS)
-    return {"d_pct": duty["d_pct"], "t1": duty["t1_us"] * 1e-6, "t2": duty["t2_us"] * 1e-6,
-            "code": int(round(values["trim_code"]))}
+def blocks(temp, folder, netlist):
+    """Sense block at DC, the ramps with the bench's phases, the comparator on bench ramps, the trim."""
+    folder = Path(folder)
+    text = frontend.body(frontend.ROOT / "benches/model_sense.sp")
+    if text.count("* capacitances\n") != 1:
+        raise ValueError("benches/model_sense.sp must have exactly one '* capacitances' line")
+    sense = block("model_sense", temp, folder / "sense", text.replace("* capacitances\n", capacitance_lines(netlist)))
 
+    # Each ramp's start depends on how far the ramp before it ran past VBE1, so the ramps run
+    # twice: first with phases estimated from the DC figures, then with the phases that the
+    # comparator's edges on bench ramps like them give.
+    t1w = T1_ALLOWANCE * sense["c1_kit"] * sense["vbe1_v"] / sense["ic1"] + T1_AFTER
+    t2w = T2_ALLOWANCE * sense["c2_kit"] * sense["dvbe_v"] / sense["ic2"] + T2_AFTER
+    first = block("model_ramps", temp, folder / "ramps_estimated", t1w=t1w, t2w=t2w)
+    check_crossings(temp, first, t1w, t2w)
+    low1, low2 = overdrives(temp, sense, first)
+    cross1, cross2 = -low1 / first["slope1"], -low2 / first["slope2"]
+    delays = block("model_delays", temp, folder / "delays", t1w=cross1 + DELAY_ROOM[0], t2w=cross2 + DELAY_ROOM[1],
+                   code=BENCH_CODE, slope1=first["slope1"], slope2=first["slope2"], low1=low1, low2=low2,
+                   vbe1_start=sense["vbe1_v"])
+    t1w, t2w = delays["phase1_us"] * 1e-6, delays["phase2_us"] * 1e-6
+    ramps = block("model_ramps", temp, folder / "ramps", t1w=t1w, t2w=t2w)
+    check_crossings(temp, ramps, t1w, t2w)
 
-def blocks(temp, folder, transistors):
-    """Ramps of the sense block, then the comparator's delays on ramps of those slopes."""
-    phases = {"t1w": transistors["t1"], "t2w": transistors["t2"], "code": transistors["code"]}
-    ramps = block("model_ramps", temp, folder / "ramps", **phases)
-
-    # The comparator's phases run 0.3 us longer, so that its edge always falls inside them.
-    # The ramps' own run keeps the exact phases: a longer t1 charges C1 past VBE1 and moves D.
-    longer = dict(phases, t1w=phases["t1w"] + LONGER, t2w=phases["t2w"] + LONGER)
-    delays = block("model_delays", temp, folder / "delays", **longer, vbe1_start=ramps["vbe1_v"],
-                   ramp1=ramps["ramp1_us"] * 1e-6, ramp2=ramps["ramp2_us"] * 1e-6,
-                   slope1=ramps["slope1"], slope2=ramps["slope2"])
     # The core's own trim bench takes the trip where AOUT crosses half of VDDA. At the
     # comparator_gain row's bound that lies within 20 uV of the Schmitt's lower threshold.
     trim = block("core_trim", temp, folder / "trim")
-    for phase in (1, 2):
-        if not ramps[f"ramp{phase}_us"] < delays[f"phase{phase}_us"] < (transistors[f"t{phase}"] + LONGER) * 1e6:
-            raise ValueError(f"{temp} C: the comparator's edge in t{phase} ({delays[f'phase{phase}_us']:g} us) "
-                             f"is not after the ramp's crossing ({ramps[f'ramp{phase}_us']:g} us) within the phase")
     return {
-        "vbe1": ramps["vbe1_v"], "dvbe": ramps["dvbe_v"],
-        "slope1": ramps["slope1"], "slope2": ramps["slope2"],
-        "ramp1": ramps["ramp1_us"] * 1e-6, "ramp2": ramps["ramp2_us"] * 1e-6,
+        "vbe1": sense["vbe1_v"], "dvbe": sense["dvbe_v"], "ic1": sense["ic1"], "ic2": sense["ic2"],
+        "c1": sense["c1_kit"], "c2": sense["c2_kit"],
+        "slope1": ramps["slope1"], "slope2": ramps["slope2"], "bench_slope1": first["slope1"],
+        "bench_slope2": first["slope2"], "start1": ramps["start1_v"], "start2": ramps["start2_v"],
+        "rise1": ramps["rise1"], "rise2": ramps["rise2"], "ramp1": ramps["ramp1_us"] * 1e-6,
+        "ramp2": ramps["ramp2_us"] * 1e-6,
+        "cross1": cross1, "cross2": cross2,
         "phase1": delays["phase1_us"] * 1e-6, "phase2": delays["phase2_us"] * 1e-6,
         "trip0": trim["trip0_mv"] * 1e-3, "trip63": trim["trip63_mv"] * 1e-3,
     }
+
+
+def check_crossings(temp, ramps, t1w, t2w):
+    for phase, width in ((1, t1w), (2, t2w)):
+        if not 0 < ramps[f"ramp{phase}_us"] < width * 1e6:
+            raise ValueError(f"{temp} C: the C{phase} ramp crosses VBE1 at {ramps[f'ramp{phase}_us']:g} us, "
+                             f"outside its {width * 1e6:.2f} us phase")
+
+
+def overdrives(temp, sense, ramps):
+    """Each ramp's start below the VBE1 that it meets, at its phase edge."""
+    load2 = sense["ic2"] / ramps["slope2"] - sense["c2_kit"]
+    low1 = ramps["start1_v"] - sense["vbe1_v"] - ramps["rise1"]
+    low2 = ramps["start2_v"] - sense["dvbe_v"] - ramps["rise2"] - q2_share(temp, sense["c2_kit"], load2)
+    return low1, low2
+
+
+def q2_share(temp, c2, load):
+    """VBE2's drop in t2, when the load beside C2 takes its share of IC2 past Q2."""
+    return K_OVER_Q * (temp + 273.15) * math.log(1 + load / c2)
 
 
 def fit_vbe1(temps, vbe1):
@@ -74,34 +134,57 @@ def fit_vbe1(temps, vbe1):
     return dict(zip(("VG0", "VBE1_R", "ETA"), solution))
 
 
+def fit_ratio(temps, dvbe):
+    """RATIO and RATIO_TC of dVBE(T) = (kT/q) (ln RATIO + RATIO_TC (T - TR))."""
+    kelvin = np.asarray(temps, float) + 273.15
+    columns = np.column_stack([np.ones_like(kelvin), kelvin - TR])
+    (ln_ratio, drift), *_ = np.linalg.lstsq(columns, np.asarray(dvbe, float) / (K_OVER_Q * kelvin), rcond=None)
+    return {"RATIO": math.exp(ln_ratio), "RATIO_TC": float(drift)}
+
+
+def dvbe_of(params, temp):
+    kelvin = temp + 273.15
+    return K_OVER_Q * kelvin * (math.log(params["RATIO"]) + params.get("RATIO_TC", 0.0) * (kelvin - params.get("TR", TR)))
+
+
 def vbe1_of(params, temp):
     kelvin = temp + 273.15
-    x = kelvin / TR
+    x = kelvin / params.get("TR", TR)
     return params["VG0"] * (1 - x) + params["VBE1_R"] * x - params["ETA"] * K_OVER_Q * kelvin * math.log(x)
 
 
-def fit(temps, runs, c1, m):
-    """Model parameters at each temperature, from the block runs and the locked codes."""
+def local(run):
+    """Parameters that each block run gives at its own temperature.
+
+    C2 in the model is the design's M units of C1, so CL2 is what the ramp carries beside
+    the C2 that is drawn: its load, from the current into it and its slope.
+    """
+    step = (run["trip63"] - run["trip0"]) / 63
+    vos = run["trip0"] + 31.5 * step
+    vth = vos + (BENCH_CODE - 31.5) * step
+    return dict(
+        C1=run["c1"], CL1=run["ic1"] / run["slope1"] - run["c1"], CL2=run["ic2"] / run["slope2"] - run["c2"],
+        IC1=run["ic1"], IC2=run["ic2"], V1_0=run["start1"], V2_0=run["start2"], DV1=run["rise1"], DV2=run["rise2"],
+        STEP=step, VOS=vos,
+        TD1=run["phase1"] - run["cross1"] - vth / run["bench_slope1"],
+        TD2=run["phase2"] - run["cross2"] - vth / run["bench_slope2"])
+
+
+def fit(temps, runs):
+    """Model parameters at each fitted temperature: VBE1(T) and RATIO shared, the rest local."""
     shared = fit_vbe1(temps, [runs[t]["vbe1"] for t in temps])
-    ln_ratio = [runs[t]["dvbe"] / (K_OVER_Q * (t + 273.15)) for t in temps]
-    shared["RATIO"] = math.exp(float(np.mean(ln_ratio)))
-    shared["C1"] = c1
-    shared["M"] = m
-    params = {}
-    for temp in temps:
-        run = runs[temp]
-        step = (run["trip63"] - run["trip0"]) / 63
-        vos = run["trip0"] + 31.5 * step
-        vth = vos + (run["code"] - 31.5) * step
-        dvbe = K_OVER_Q * (temp + 273.15) * math.log(shared["RATIO"])
-        params[temp] = dict(
-            shared, TEMP_C=temp, STEP=step, VOS=vos, HOLD_CODE=run["code"],
-            K1=run["slope1"] * c1 / IB, K2=run["slope2"] * m * c1 / IB,
-            V1_0=vbe1_of(shared, temp) - run["slope1"] * run["ramp1"],
-            V2_0=dvbe - run["slope2"] * run["ramp2"],
-            TD1=run["phase1"] - run["ramp1"] - vth / run["slope1"],
-            TD2=run["phase2"] - run["ramp2"] - vth / run["slope2"])
-    return params
+    shared.update(fit_ratio(temps, [runs[t]["dvbe"] for t in temps]))
+    return {temp: dict(shared, TEMP_C=temp, **local(runs[temp])) for temp in temps}
+
+
+def at(params, temp):
+    """Parameters at any temperature: shared ones as fitted, the rest interpolated."""
+    temps = sorted(params)
+    result = {key: value for key, value in params[temps[0]].items() if key not in PER_TEMPERATURE}
+    for key in PER_TEMPERATURE:
+        result[key] = float(np.interp(temp, temps, [params[t][key] for t in temps]))
+    result["TEMP_C"] = temp
+    return result
 
 
 def simulate(params, folder):
@@ -128,36 +211,61 @@ def simulate(params, folder):
     return values
 
 
+def whole(temp, folder):
+    """D and the locked code of the whole front end."""
+    values = frontend.whole_front_end(temp, folder, replace=frontend.SHORT_RUN)
+    duty = frontend.duty(folder, frontend.SHORT_PERIODS)
+    return {"d_pct": duty["d_pct"], "code": int(round(values["trim_code"]))}
+
+
+def compare(params, transistors, folder, name):
+    """The model at the transistors' locked code and with its own search; printed lines."""
+    held = simulate(dict(params, HOLD_CODE=transistors["code"]), folder / "model")
+    searched = simulate(dict(params, HOLD_CODE=-1), folder / "model_search")
+    error = held["d_pct"] - transistors["d_pct"]
+    print(f"d_model_{name}_pct = {held['d_pct']:.5f}")
+    print(f"d_transistors_{name}_pct = {transistors['d_pct']:.5f}")
+    print(f"d_error_{name}_pp = {error:.5f}")
+    print(f"code_transistors_{name} = {transistors['code']}")
+    print(f"code_model_{name} = {searched['trim_code']:g}")
+    return error
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/model"))
     netlist = os.environ.get("SIGNOFF_NETLIST", "")
-    c1 = capacitance(netlist, "sense", "VC1", "VSSA")
-    m = capacitance(netlist, "sense", "VC2", "VQ2") / c1
 
-    # whole front end, then the blocks with its phase lengths and codes
-    transistors = dict(zip(TEMPERATURES, frontend.side_by_side(lambda t: whole(t, folder / f"t{t}"), TEMPERATURES)))
-    found = frontend.side_by_side(lambda t: blocks(t, folder / f"t{t}", transistors[t]), TEMPERATURES)
-    runs = {t: dict(values, code=transistors[t]["code"]) for t, values in zip(TEMPERATURES, found)}
+    # whole front end and the block runs side by side; nothing passes from one to the other
+    # but the locked code that the model holds
+    cases = [("whole", t) for t in (*TEMPERATURES, UNFITTED)] + [("blocks", t) for t in TEMPERATURES]
 
-    params = fit(TEMPERATURES, runs, c1, m)
-    (folder / "params.json").write_text(json.dumps({"runs": runs, "transistors": transistors,
-                                                    "params": params}, indent=1, default=float))
+    def work(case):
+        kind, temp = case
+        if kind == "whole":
+            return whole(temp, folder / f"t{temp}")
+        return blocks(temp, folder / f"t{temp}", netlist)
+
+    found = dict(zip(cases, frontend.side_by_side(work, cases, jobs=4)))
+    transistors = {t: found[("whole", t)] for t in (*TEMPERATURES, UNFITTED)}
+    runs = {t: found[("blocks", t)] for t in TEMPERATURES}
+
+    params = fit(TEMPERATURES, runs)
+    unfitted = at(params, UNFITTED)
+    (folder / "params.json").write_text(json.dumps({"runs": runs, "transistors": transistors, "params": params,
+                                                    "unfitted": unfitted}, indent=1, default=float))
 
     worst = 0.0
     for temp in TEMPERATURES:
-        held = simulate(params[temp], folder / f"t{temp}" / "model")
-        searched = simulate(dict(params[temp], HOLD_CODE=-1), folder / f"t{temp}" / "model_search")
-        error = held["d_pct"] - transistors[temp]["d_pct"]
-        worst = max(worst, abs(error))
-        print(f"d_model_{temp}c_pct = {held['d_pct']:.5f}")
-        print(f"d_transistors_{temp}c_pct = {transistors[temp]['d_pct']:.5f}")
-        print(f"d_error_{temp}c_pp = {error:.5f}")
-        print(f"code_transistors_{temp}c = {transistors[temp]['code']}")
-        print(f"code_model_{temp}c = {searched['trim_code']:g}")
+        worst = max(worst, abs(compare(params[temp], transistors[temp], folder / f"t{temp}", f"{temp}c")))
         print(f"td1_{temp}c_ns = {params[temp]['TD1'] * 1e9:.2f}")
         print(f"td2_{temp}c_ns = {params[temp]['TD2'] * 1e9:.2f}")
-    print(f"m_eff = {m * params[20]['K1'] / params[20]['K2']:.4f}")
+    error = compare(unfitted, transistors[UNFITTED], folder / f"t{UNFITTED}", f"{UNFITTED}c")
+    ratio = design_ratio()
+    at20 = params[20]
+    print(f"m_design = {ratio:g}")
+    print(f"m_eff = {(ratio * at20['C1'] + at20['CL2']) / (at20['C1'] + at20['CL1']):.4f}")
     print(f"d_error_pp = {worst:.5f}")
+    print(f"d_unfitted_pp = {abs(error):.5f}")
     return 0
 
 

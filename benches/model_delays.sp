@@ -1,5 +1,5 @@
-* model_delays: crossing delays of the comparator on bench ramps with the real slopes
-.param t1w=20u t2w=20u code=32 ramp1=18u ramp2=15u slope1=33k slope2=3.6k vbe1_start=0.6
+* model_delays: the comparator's edge on bench ramps of given slope and starting overdrive
+.param t1w=20u t2w=20u code=32 slope1=33k slope2=3.6k low1=-0.6 low2=-0.05 vbe1_start=0.6
 
 * supply through its source resistance
 vsupa vdda_src 0 {vdd}
@@ -16,16 +16,13 @@ xcvbe1 vbe1 0 cap_cmim w=63.2u l=63.2u
 rib2 ib2 0 1meg
 rib3 ib3 0 1meg
 
-* Ramps on VBE1 through 10 kohm, each crossing VBE1 its ramp time after its phase starts
-* and reset while the other phase runs, as C1 and C2 are
-.param tp1={5u + t1w} tp2={5u + t1w + t2w} tp3={5u + 2*t1w + t2w} tp4={5u + 2*t1w + 2*t2w}
-.param low1={-slope1*ramp1} low2={-slope2*ramp2}
-vramp1 r1 0 pwl(0 {low1} 5u {low1} {tp1} {low1 + slope1*t1w} {tp1 + 100n} {low1} {tp2} {low1}
-+ {tp3} {low1 + slope1*t1w} {tp3 + 100n} {low1})
+* Each ramp starts its overdrive below VBE1 at its phase edge, rises at its slope until the
+* phase ends and is reset while the other phase runs, as C1 and C2 are. 10 kohm feeds each.
+.param tp1={5u + t1w} tp2={5u + t1w + t2w}
+vramp1 r1 0 pwl(0 {low1} 5u {low1} {tp1} {low1 + slope1*t1w} {tp1 + 100n} {low1})
 evc1 vc1_src 0 vol='max(v(vbe1) + v(r1), 0)'
 rvc1 vc1_src vc1 10k
-vramp2 r2 0 pwl(0 {low2} {tp1} {low2} {tp2} {low2 + slope2*t2w} {tp2 + 100n} {low2} {tp3} {low2}
-+ {tp4} {low2 + slope2*t2w} {tp4 + 100n} {low2})
+vramp2 r2 0 pwl(0 {low2} {tp1} {low2} {tp2} {low2 + slope2*t2w})
 evc2 vc2_src 0 vol='max(v(vbe1) + v(r2), 0)'
 rvc2 vc2_src vc2 10k
 
@@ -36,11 +33,10 @@ xdrivers vdda 0 p done pre trim0 trim1 trim2 trim3 trim4 trim5 ph1 ph1b ph2 ph2b
 + sel1b sel2b sel2 selcb prea t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b half halfb drivers
 ccmp cmp 0 10f
 
-* logic outputs through 2 kohm, the trim at the locked code
+* logic outputs through 2 kohm, the trim at the bench's code
 vdone done_src 0 pwl(0 0 5u 0 5.001u {vddd})
 rdone done_src done 2k
-vp p_src 0 pwl(0 0 {tp1} 0 {tp1 + 1n} {vddd} {tp2} {vddd} {tp2 + 1n} 0 {tp3} 0 {tp3 + 1n} {vddd}
-+ {tp4} {vddd} {tp4 + 1n} 0)
+vp p_src 0 pwl(0 0 {tp1} 0 {tp1 + 1n} {vddd})
 rp p_src p 2k
 vpre pre_src 0 0
 rpre pre_src pre 2k
@@ -60,18 +56,17 @@ vtr5 tr5 0 {bit5*vddd}
 rtr5 tr5 trim5 2k
 
 * The ramps follow VBE1, so the operating point has a second solution with VBE1 and both
-* ramps below ground (found once at tt and 100 C). VBE1 starts at the ramps run's value and
-* neither ramp goes below ground, as C1 and C2 never do.
+* ramps below ground (found once at tt and 100 C). VBE1 starts at the sense run's value.
 .nodeset v(cmp)=0 v(aout)={vdd} v(vbe1)={vbe1_start}
-.save v(cmp) v(p) v(done) v(r1) v(r2) v(vdda)
-.tran 10n {tp4 + 1u}
+.save v(cmp) v(p) v(done) v(vdda)
+.tran 20n {tp2} 0 20n
 
 .control
 run
 let half = v(done)[length(v(done)) - 1] / 2
 let cmp_half = v(vdda)[0] / 2
-meas tran start1 when v(p)=$&half fall=1
-meas tran start2 when v(p)=$&half rise=2
+meas tran start1 when v(done)=$&half rise=1
+meas tran start2 when v(p)=$&half rise=1
 * edges in the first 0.3 us of a phase belong to the previous one
 let skip1 = start1 + 0.3u
 let skip2 = start2 + 0.3u

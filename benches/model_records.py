@@ -19,7 +19,6 @@ RUNS = Path("build/signoff/lortherm-pwm.sim.model/spec/model")
 OUT = Path("build/model")
 SWEEP = list(range(0, 130, 5))
 DRAWS = 300
-PER_TEMPERATURE = ("K1", "K2", "V1_0", "V2_0", "TD1", "TD2", "STEP", "VOS")
 
 
 def fitted(corner):
@@ -30,14 +29,8 @@ def fitted(corner):
 
 
 def at(params, temp):
-    """Parameters at any temperature: shared ones as fitted, the rest interpolated, the code searched."""
-    temps = sorted(int(key) for key in params)
-    first = params[str(temps[0])]
-    result = {key: value for key, value in first.items() if key not in PER_TEMPERATURE}
-    for key in PER_TEMPERATURE:
-        result[key] = float(np.interp(temp, temps, [params[str(t)][key] for t in temps]))
-    result.update(TEMP_C=temp, HOLD_CODE=-1)
-    return result
+    """Parameters at any temperature from the fitted ones, with the model's own search."""
+    return dict(model.at({int(key): value for key, value in params.items()}, temp), HOLD_CODE=-1)
 
 
 def sweep(corner, params):
@@ -81,15 +74,19 @@ def untrimmed_sigma(build=Path("build")):
 
 def table(corner, data):
     print(f"\n{corner}: model against the whole front end, parameters from block runs")
-    print(f"{'T (C)':>6} {'VBE1 (V)':>9} {'dVBE (mV)':>9} {'K1':>7} {'K2':>7} {'TD1 (ns)':>9} {'TD2 (ns)':>9} "
-          f"{'LSB (uV)':>9} {'code':>5} {'D model':>9} {'D trans.':>9} {'error pp':>9}")
-    for temp in model.TEMPERATURES:
-        params, run, transistors = data["params"][str(temp)], data["runs"][str(temp)], data["transistors"][str(temp)]
-        held = model.simulate(params, OUT / corner / f"held_t{temp}")
-        print(f"{temp:6d} {run['vbe1']:9.4f} {1e3 * run['dvbe']:9.3f} {params['K1']:7.4f} {params['K2']:7.4f} "
-              f"{1e9 * params['TD1']:9.1f} {1e9 * params['TD2']:9.1f} {1e6 * params['STEP']:9.1f} "
-              f"{transistors['code']:5d} {held['d_pct']:9.4f} {transistors['d_pct']:9.4f} "
-              f"{held['d_pct'] - transistors['d_pct']:9.4f}")
+    print(f"{'T (C)':>6} {'VBE1 (V)':>9} {'dVBE (mV)':>9} {'IC1 (nA)':>8} {'CL1 (fF)':>8} {'CL2 (fF)':>8} "
+          f"{'TD1 (ns)':>9} {'TD2 (ns)':>9} {'LSB (uV)':>9} {'code':>5} {'D model':>9} {'D trans.':>9} {'error pp':>9}")
+    rows = [(str(t), data["params"][str(t)]) for t in model.TEMPERATURES] + [(str(model.UNFITTED), data["unfitted"])]
+    for temp, params in rows:
+        transistors = data["transistors"][temp]
+        held = model.simulate(dict(params, HOLD_CODE=transistors["code"]), OUT / corner / f"held_t{temp}")
+        run = data["runs"].get(temp)
+        vbe1 = f"{run['vbe1']:9.4f}" if run else f"{'-':>9}"
+        dvbe = f"{1e3 * run['dvbe']:9.3f}" if run else f"{'-':>9}"
+        print(f"{temp:>6} {vbe1} {dvbe} {1e9 * params['IC1']:8.3f} {1e15 * params['CL1']:8.1f} "
+              f"{1e15 * params['CL2']:8.1f} {1e9 * params['TD1']:9.1f} {1e9 * params['TD2']:9.1f} "
+              f"{1e6 * params['STEP']:9.1f} {transistors['code']:5d} {held['d_pct']:9.4f} "
+              f"{transistors['d_pct']:9.4f} {held['d_pct'] - transistors['d_pct']:9.4f}")
 
 
 def main():

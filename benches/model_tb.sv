@@ -8,12 +8,17 @@ module model_tb;
   parameter real VBE1_R = 0.61;
   parameter real ETA = 3.5;
   parameter real RATIO = 8.0;
+  parameter real RATIO_TC = 0.0;
   parameter real C1 = 3e-12;
-  parameter real M = 8.5;
-  parameter real K1 = 1.0;
-  parameter real K2 = 1.0;
+  parameter real TR = 300.15;
+  parameter real CL1 = 0.14e-12;
+  parameter real CL2 = 0.2e-12;
+  parameter real IC1 = 100e-9;
+  parameter real IC2 = 100e-9;
   parameter real V1_0 = 0.0;
   parameter real V2_0 = 0.0;
+  parameter real DV1 = 0.0;
+  parameter real DV2 = 0.0;
   parameter real VOS = 0.0;
   parameter real STEP = 0.2e-3;
   parameter real TD1 = 0.1e-6;
@@ -34,13 +39,18 @@ module model_tb;
       .VG0(VG0),
       .VBE1_R(VBE1_R),
       .ETA(ETA),
+      .TR(TR),
       .RATIO(RATIO),
+      .RATIO_TC(RATIO_TC),
       .C1(C1),
-      .M(M),
-      .K1(K1),
-      .K2(K2),
+      .CL1(CL1),
+      .CL2(CL2),
+      .IC1(IC1),
+      .IC2(IC2),
       .V1_0(V1_0),
       .V2_0(V2_0),
+      .DV1(DV1),
+      .DV2(DV2),
       .VOS(VOS),
       .STEP(STEP),
       .TD1(TD1),

@@ -15,17 +15,25 @@ module lortherm_pwm_model #(
     parameter real ETA    = 3.5,
     parameter real TR     = 300.15,
 
-    // dVBE(T) = (kT/q) ln(RATIO), 8 for Q2's eight emitters at equal currents
-    parameter real RATIO = 8.0,
+    // dVBE(T) = (kT/q) (ln(RATIO) + RATIO_TC (T - TR)), RATIO near 8 for Q2's eight emitters.
+    // The ratio of the current densities drifts, since Q1 runs on IB1 and Q2 on IB3 in t2.
+    parameter real RATIO    = 8.0,
+    parameter real RATIO_TC = 0.0,
 
-    // ramps: S1 = K1 IB/C1 from V1_0 towards VBE1, S2 = K2 IB/(M C1) from VBE2 + V2_0
-    parameter real IB   = 100e-9,
+    // ramps: S1 = IC1/(C1 + CL1) from V1_0 towards VBE1, S2 = IC2/(M C1 + CL2) from VBE2 + V2_0.
+    // M is the design's count of C1 units in C2; CL1 and CL2 are the loads beside the drawn capacitors.
     parameter real C1   = 3e-12,
     parameter real M    = 8.5,
-    parameter real K1   = 1.0,
-    parameter real K2   = 1.0,
+    parameter real CL1  = 0.14e-12,
+    parameter real CL2  = 0.2e-12,
+    parameter real IC1  = 100e-9,
+    parameter real IC2  = 100e-9,
     parameter real V1_0 = 0.0,
     parameter real V2_0 = 0.0,
+
+    // VBE1's rise as the C1 and C2 ramps near it
+    parameter real DV1 = 0.0,
+    parameter real DV2 = 0.0,
 
     // trip point VTH(code) = VOS + (code - 31.5) STEP, and the crossing delays
     parameter real VOS  = 0.0,
@@ -84,7 +92,15 @@ module lortherm_pwm_model #(
   endfunction
 
   function automatic real dvbe();
-    dvbe = K_OVER_Q * (temp_c + 273.15) * $ln(RATIO);
+    real kelvin;
+    kelvin = temp_c + 273.15;
+    dvbe = K_OVER_Q * kelvin * ($ln(RATIO) + RATIO_TC * (kelvin - TR));
+  endfunction
+
+  // In t2 the load beside C2 takes its share of IC2 to ground, so Q2 carries less and
+  // VBE2 sits lower than with all of IC2.
+  function automatic real q2_share();
+    q2_share = K_OVER_Q * (temp_c + 273.15) * $ln(1.0 + CL2 / (M * C1));
   endfunction
 
   function automatic int pwm_code();
@@ -93,11 +109,11 @@ module lortherm_pwm_model #(
 
   // phase lengths from the P edge to the rising cmp
   function automatic real t1();
-    t1 = (vbe1() + vth(pwm_code(), 1'b0) - V1_0) / (K1 * IB / C1) + TD1;
+    t1 = (vbe1() + DV1 + vth(pwm_code(), 1'b0) - V1_0) * (C1 + CL1) / IC1 + TD1;
   endfunction
 
   function automatic real t2();
-    t2 = (dvbe() + vth(pwm_code(), 1'b0) - V2_0) / (K2 * IB / (M * C1)) + TD2;
+    t2 = (dvbe() + q2_share() + DV2 + vth(pwm_code(), 1'b0) - V2_0) * (M * C1 + CL2) / IC2 + TD2;
   endfunction
 
   // cmp falls, then takes its decision; an event that comes first cancels both.
