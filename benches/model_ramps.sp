@@ -39,7 +39,9 @@ rtrim4 trim4 0 2k
 
 .nodeset v(cmp)=0 v(aout)={vdd}
 .save v(vc1) v(vc2) v(vbe1) v(xsense.vq2) v(p) v(done)
-.tran 20n {tp3} 0 20n
+* The step is held to 10 ns: with 20 ns or with ngspice's own choice the run stopped once
+* with 'timestep too small' in Q1 early in t2 (tt, 125 C).
+.tran 10n {tp3} 0 10n
 
 .control
 run

@@ -22,6 +22,8 @@ DOC = Path("doc")
 CORNERS = ("tt", "slow", "fast")
 SOURCE = {
     "model_agreement": "model and transistors",
+    "model_unfitted": "model and transistors",
+    "model_corner": "model and transistors",
     "logic_bench": "RTL in the model",
     "logic_reset": "RTL in the model",
     "flow_violations": "routed logic",

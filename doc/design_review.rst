@@ -180,3 +180,17 @@ test that covers it. Benches are named as in signoff/lortherm-pwm.toml and run i
        transistor netlists at reltol 1e-5 for 13 whole clock cycles, its counter checked
        against the RTL at every cycle.
      - supply bench, row supply; tests/test_supply.py
+   * - 21
+     - The model took V1_0, V2_0, TD1 and TD2 from the comparator run's edges, which replayed
+       the whole run's phase lengths, so its t1 and t2 equalled the transistors' at every
+       fitted temperature. A refit with VBE1 30 mV high, dVBE 20 % high and C1 doubled left D
+       unchanged, the C2 fault never moved the model, and the 5 C sweeps ran on interpolated
+       parameters that no transistor run checked.
+     - model_agreement tested nothing
+     - Each parameter comes from a block run that measures it: the sense block at DC, the
+       ramps with the bench's own phases, the comparator on bench ramps, the core's trim
+       bench. C2 in the model is the design's 8.5 units of C1. The model is also compared
+       at 60 C, where no block ran, and at the corner's temperature from one temperature's
+       block runs, which the C2 fault fails.
+     - model bench, rows model_agreement and model_unfitted; model_corner bench, row
+       model_corner and the fault c2_unit_missing_model; tests/test_model.py

@@ -26,7 +26,7 @@ def equations(params, temp, code):
     """t1 and t2 of the model's equations, written out here on their own."""
     kelvin = temp + 273.15
     vth = params["VOS"] + (code - 31.5) * params["STEP"]
-    dvbe = model.K_OVER_Q * kelvin * math.log(params["RATIO"])
+    dvbe = model.K_OVER_Q * kelvin * (math.log(params["RATIO"]) + params["RATIO_TC"] * (kelvin - model.TR))
     c2 = model.design_ratio() * params["C1"]
     share = model.K_OVER_Q * kelvin * math.log(1 + params["CL2"] / c2)
     t1 = (model.vbe1_of(params, temp) + params["DV1"] + vth - params["V1_0"]) * (params["C1"] + params["CL1"]) \

@@ -275,3 +275,35 @@ core's trim bench. In one work-tree sign-off run ngspice stopped on that deck at
 same deck passed. The empty line is the one thing in that deck that ngspice cannot read as
 written, so it is taken to be the cause; the intermittence itself was not explained.
 Fix: one `.param` line for each value and none when there are no values.
+
+## Model fitted to the whole run's own edges
+Cause: the model bench set the ramps' starting points and the delays from the comparator
+run's edges, and that run replayed the whole front end's phase lengths. Any error in VBE1,
+dVBE or C1 went into V1_0, V2_0, TD1 or TD2, and the model gave back the whole run's t1 and
+t2 whatever its inputs were.
+Fix: each parameter comes from a block run that measures it (README, Model), with the
+bench's own phase lengths, and tests/test_model.py checks that a wrong C1, dVBE or VBE1
+moves D by more than 0.05 pp.
+
+## dVBE is not proportional to T
+Cause: dVBE at DC, with IB1 through Q1 and IB3 through Q2, gives ln(RATIO) from 2.119 at 0 C
+to 2.166 at 125 C (tt). One mean RATIO put dVBE 0.53 mV high at 0 C and 0.84 mV low at 125 C,
+0.28 pp of D at 125 C.
+Fix: ln(RATIO) drifts linearly with T (RATIO_TC), fitted through the four temperatures. Its
+largest error is about 40 uV.
+
+## VBE1 and VBE2 move while the ramps run
+Cause: VBE1 is 0.8 mV above its DC value when the C1 ramp meets it at tt and 20 C, and under
+0.1 mV above it on the slower C2 ramp. In t2 the load beside C2 (about 0.19 pF) takes 0.75 %
+of IC2 to ground, so Q2 carries less and VBE2 sits 0.19 mV low. The DC figures alone put t1
+24 ns short and t2 56 ns short.
+Fix: the ramps run measures VBE1's rise at each crossing against VBE1 before the first phase
+(DV1, DV2), and the model adds Q2's drop from the loads it already holds.
+
+## Ramps run's first phases were not those of PWM mode
+Cause: a t1 that starts on the done edge runs its ramp 40 ns longer than one that starts on
+a P edge after a t2 (tt, 20 C). Starting the run in a t2 instead held C2 charged to VDDA at
+DC, and shorting it kicked VC1 by 85 mV. A bench t1 0.7 us longer than the comparator's
+moved the next C2 ramp's start by 0.13 mV, 31 ns of t2.
+Fix: the ramps run has t1, t2 and t1 from the calibration state, and runs twice, the second
+time with the phase lengths that the comparator gives on bench ramps.
