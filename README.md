@@ -113,7 +113,9 @@ holds the same rows with minimum, typical and maximum, and the plots.
 | supply current with logic | at most 5 uA | 3.05 uA | extracted core, schematic rest, logic on standard-cell transistors | supply bench, tt |
 | D shift under 20 mV ripple, stretch | at most 0.3 C | 0.300 (tt), 0.528 (slow), 0.254 C (fast); missed at tt and slow | extracted core, schematic rest | ripple bench |
 | ramp leakage difference (project row) | at most 0.1 % of IB3 | 0.0058 (tt), 0.0078 (slow), 0.036 % (fast) | extracted core, schematic rest | slope bench |
-| model agreement | at most 0.05 pp | 0.0054 (tt), 0.0079 (slow), 0.0041 pp (fast) | model against the transistors | model bench |
+| model agreement | at most 0.05 pp | 0.0168 (tt), 0.0234 (slow), 0.0180 pp (fast) | model from block runs against the transistors | model bench, signoff sim on this revision |
+| model at 60 C, interpolated (project row) | at most 0.05 pp | 0.0068 (tt), 0.0128 (slow), 0.0147 pp (fast) | model from block runs against the transistors | model bench, signoff sim on this revision |
+| model at the corner's temperature (project row) | at most 0.05 pp | MC_TT (tt), MC_SLOW (slow), MC_FAST pp (fast) | model from block runs against the transistors | model_corner bench, signoff sim on this revision |
 | trim reach on the core alone | at least 4 mV | 5.93 (tt), 4.32 (slow), 9.94 mV (fast) | extracted core | core_trim bench, signoff/core.toml |
 | core DRC, LVS | zero errors, match | 0 errors, match; 20022 um2, 1338 fF of wiring | drawn core | signoff/core.toml |
 | logic bench, reset test | 0 failures, 0 unknown outputs | 0 and 0 | RTL in the model | logic bench |
@@ -160,49 +162,74 @@ model/lortherm_pwm_model.sv is a real-number model of the front end around the s
 Its analog part computes each phase from the ramp and comparator equations
 
     VBE1(T) = VG0 (1 - T/TR) + VBE1_R T/TR - ETA (kT/q) ln(T/TR)
-    dVBE(T) = (kT/q) ln(RATIO)
-    t1 = (VBE1 + VTH(code) - V1_0) / S1 + TD1,    S1 = K1 IB / C1
-    t2 = (dVBE + VTH(code) - V2_0) / S2 + TD2,    S2 = K2 IB / (M C1)
+    dVBE(T) = (kT/q) (ln(RATIO) + RATIO_TC (T - TR))
+    t1 = (VBE1 + DV1 + VTH(code) - V1_0) (C1 + CL1) / IC1 + TD1
+    t2 = (dVBE + (kT/q) ln(1 + CL2/(M C1)) + DV2 + VTH(code) - V2_0) (M C1 + CL2) / IC2 + TD2
     VTH(code) = VOS + (code - 31.5) STEP, less STEP/2 while the half-LSB cell is on
 
-and raises CMP when a phase is over. K1 and K2 are each ramp's slope against its ideal
-(current ratios and leakage), M K1/K2 is the effective capacitor ratio, and V1_0 and V2_0 are
-the effective starting points of the ramps, which take in the switch edges. During
+and raises CMP when a phase is over. IC1 and IC2 are the currents into each ramp, C1 is the
+kit's capacitance of one unit at the corner, and CL1 and CL2 are the loads beside the drawn
+capacitors (the comparator's input, switch junctions and wiring). M is the design's count of
+C1 units in C2, 8.5, and no bench sets it. V1_0 and V2_0 are each ramp's starting point, the
+straight line through its slope near VBE1 taken back to the P edge. DV1 and DV2 are how far
+VBE1 has risen when each ramp meets it (0.8 mV on the fast C1 ramp at tt, under 0.1 mV on
+C2), and the log term is Q2's drop in t2, when CL2 takes its share of IC2 past Q2. During
 calibration both inputs sit on VBE1, so a trial ends in CMP high exactly when the trip point
 with the half-LSB cell is below zero. The RTL runs the search and the PWM as it does in
 ngspice.
 
-The model bench (benches/model.py, a command bench) fits the model at each corner from
-block runs at 0, 20, 100 and 125 C and compares its D with the whole front end on
-transistors at the same temperatures:
+The model bench (benches/model.py, a command bench) takes each parameter from a block run
+that measures it, at 0, 20, 100 and 125 C:
 
 | run | deck | gives |
 |---|---|---|
-| whole front end, calibration and four periods | benches/typ.sp, 500 us | D, t1, t2 and the locked code |
-| sense block with its real load, phases from the bench | benches/model_ramps.sp | VBE1, dVBE, the slopes near each crossing, each ramp's time from its phase edge to VBE1 |
-| comparator on bench ramps of those slopes and starting overdrives, at the locked code | benches/model_delays.sp | each phase from its edge to CMP rising |
-| the core's trim bench | benches/core_trim.sp | the trim step and the trip point at the code |
+| bias, sense and the comparator as a load at DC, each ramp held 5 mV below VBE1 by a probe | benches/model_sense.sp | VBE1 in t1, dVBE in t2 with IB3 through Q2, IC1, IC2, the kit's C1 and C2 |
+| the front end less its logic, no comparator deciding: t1, t2 and t1 again with the bench's own phase lengths | benches/model_ramps.sp | each ramp's slope and starting point, DV1, DV2 |
+| the comparator on bench ramps of those slopes and starting overdrives, at code 32 | benches/model_delays.sp | TD1 and TD2, each from the bench ramp's crossing to CMP rising |
+| the core's trim bench | benches/core_trim.sp | STEP and VOS |
 
-VBE1(T) is a least-squares fit of three parameters through the four temperatures, RATIO the
-mean of dVBE q/(kT ln) over them, and the others hold at each temperature. The model holds
-the code that the transistors locked, since one trim step moves D by about 0.05 pp, and
-the bench prints the code of the model's own search beside it.
+A ramp's start depends on how far the phase before it ran past VBE1, so the ramps run twice.
+The first run takes its phase lengths from the DC figures, with a typical load and delay.
+The second takes them from the comparator's edges on the bench ramps of the first. No
+figure comes from the whole front end except the code it locked, which the model holds,
+since one trim step moves D by about 0.05 pp. CL1 is the ramp's current over its slope less
+the drawn C1, and CL2 likewise less the drawn C2. VBE1(T) is a least-squares fit of three
+parameters through the four temperatures and RATIO and RATIO_TC one of two, and the other
+parameters hold at each temperature and are interpolated between them.
 
-Model bench runs of this revision (`signoff sim signoff/lortherm-pwm.toml model` at each
-corner, then `make model`'s table; extracted core, other blocks schematic, against the model
-fitted to them):
+The whole front end then runs at the four temperatures and at 60 C, where no block ran, and
+the model is compared with it at the locked code:
 
-| corner | worst error of D | at | locked codes at 0, 20, 100, 125 C | model's own search | effective C2/C1 |
-|---|---|---|---|---|---|
-| tt | 0.0054 pp | 20 C | 32, 32, 32, 32 | 32, 32, 32, 32 | 8.20 |
-| slow | 0.0079 pp | 0 C | 32, 32, 32, 32 | 32, 32, 32, 32 | 8.17 |
-| fast | 0.0041 pp | 0 C | 32, 32, 31, 31 | 32, 32, 32, 31 | 8.06 |
+| row | figure | limit |
+|---|---|---|
+| model_agreement | largest \|D(model) - D(transistors)\| at 0, 20, 100 and 125 C | 0.05 pp |
+| model_unfitted | \|D(model) - D(transistors)\| at 60 C, parameters interpolated | 0.05 pp |
+| model_corner | \|D(model) - D(transistors)\| at the corner's own temperature, from block runs at that temperature alone (benches/model_corner.py) | 0.05 pp |
 
-The limit is 0.05 pp. The crossing delays are long, TD1 1.1 to 1.6 us on the C1 ramp and
-TD2 2.5 to 3.3 us on the C2 ramp, because the amplifier integrates the ramp until its
-second stage has swung AOUT to the Schmitt's threshold. They differ by about 1.5 us, which
-is about 2 pp of D, so a model with one delay could not meet the row. K1 and K2 come out
-near 1.02 and 1.06 at tt because IB3 is about 107 nA against the 100 nA in the equations.
+Model bench runs of this revision (`signoff sim signoff/lortherm-pwm.toml model` and
+`model_corner` at each corner; the transistor figures are the extracted core with the other
+blocks schematic, the model's come from block runs on the same netlists):
+
+| corner | model_agreement, worst | at | model_unfitted (60 C) | model_corner | locked codes at 0, 20, 100, 125, 60 C | model's own search | effective C2/C1 at 20 C |
+|---|---|---|---|---|---|---|---|
+| tt | 0.0168 pp | 125 C | 0.0068 pp | MC_TT | 32 at each | 32 at each | 8.05 |
+| slow | 0.0234 pp | 125 C | 0.0128 pp | MC_SLOW | 32 at each | 32 at each | 8.11 |
+| fast | 0.0180 pp | 100 C | 0.0147 pp | MC_FAST | 32, 32, 31, 31, 32 | 32, 32, 32, 31, 32 | 8.05 |
+
+The crossing delays are long, TD1 1.1 to 1.6 us on the C1 ramp and TD2 2.5 to 3.3 us on the
+C2 ramp, because the amplifier integrates the ramp until its second stage
+has swung AOUT to the Schmitt's threshold. They differ by about 1.5 us, which is about 2 pp
+of D, so a model with one delay could not meet the row. IC1 and IC2 come out near 107 nA at
+tt against the 100 nA of IREF. Note that only the ramp's slope enters t1 and t2: IC and CL
+split it into a current and a capacitance, so that C2 can be the design's count.
+
+The model's M is the design's, so the model_corner row also checks that C2 is drawn as
+designed. With C2 one unit short (tests/faults/c2_unit_missing.patch) every block run and
+the whole front end follow the patched circuit, but the model still holds 8.5 units of C1
+beside the load that the ramps run finds, so its t2 is about 13 % longer than the
+transistors'. The fault c2_unit_missing_model reruns the model_corner bench, which needs one
+temperature's block runs and one whole run, so it costs far less than the model bench.
+
 At fast and 100 C the model's own search locks 32 where the transistors locked 31. Its trip
 point comes from the core's trim bench, which reads AOUT at half of VDDA and takes a
 straight line through codes 0 and 63, so it can sit a fraction of an LSB away from the
@@ -211,17 +238,19 @@ transistors' trip. This is why the comparison holds the transistors' code.
 `make model` runs the model bench at the three corners and then the records that are too
 long for CI, on the model alone: D and the two-point residual in 5 C steps from 0 to
 125 C with the model's own search at each step (parameters interpolated between the fitted
-temperatures), and calibration over 300 draws of the untrimmed offset at tt and 27 C.
+temperatures, as model_unfitted checks at 60 C), and calibration over 300 draws of the
+untrimmed offset at tt and 27 C.
 
 `make model` reads the untrimmed sigma from the run logs of the offset bench's 30 seeds in
 the last sign-off run (`--build=DIR` for another build folder, `--sigma-mv=S` to give it, and
-`--fitted` to skip the model bench and use the fits already in build/model/fitted/). After
-the sign-off run of the Results section it gave, on the model alone (sigma 0.917 mV):
+`--fitted` to skip the model bench and use the fits already in build/model/fitted/). With
+the fits of the model bench runs above (`--fitted --sigma-mv=0.917`, the sigma of the
+sign-off run of the Results section) it gave, on the model alone:
 
 | record | tt | slow | fast |
 |---|---|---|---|
-| worst two-point residual in 5 C steps, 0 to 125 C | 0.115 C | 0.136 C | 0.502 C |
-| worst residual offset over 300 draws at 27 C | 0.0945 mV | | |
+| worst two-point residual in 5 C steps, 0 to 125 C | 0.104 C | 0.128 C | 0.594 C |
+| worst residual offset over 300 draws at 27 C | 0.0947 mV | | |
 | draws above 0.2 mV | 0 of 300 | | |
 
 The 5 C sweep at fast finds a larger residual than the four transistor points (0.391 C),
