@@ -41,3 +41,11 @@ applied (tests/faults/sar_keep_sense.patch): 82 FAIL lines and `failures = 82`.
 `reset_points = 65` and `unknown_outputs = 0`. Absolute paths in the `$finish` lines were cut to
 the project's own. The missing, repeated and garbled outputs are derived from these two
 inside tests/test_logic_bench.py.
+
+## Model block figures
+
+`model_blocks_tt.json` holds the block figures of one model bench run at tt (0, 20, 100 and
+125 C), copied from its params.json, with the codes that the whole front end locked and the
+model's D that the bench printed. Its `source` field names the run. tests/test_model.py fits
+the model from it and checks that a doubled C1, a dVBE 10 % high or a VBE1 5 % high moves D
+at 20 C by more than 0.05 pp.
