@@ -115,7 +115,7 @@ holds the same rows with minimum, typical and maximum, and the plots.
 | ramp leakage difference (project row) | at most 0.1 % of IB3 | 0.0058 (tt), 0.0078 (slow), 0.036 % (fast) | extracted core, schematic rest | slope bench |
 | model agreement | at most 0.05 pp | 0.0168 (tt), 0.0234 (slow), 0.0180 pp (fast) | model from block runs against the transistors | model bench, signoff sim on this revision |
 | model at 60 C, interpolated (project row) | at most 0.05 pp | 0.0068 (tt), 0.0128 (slow), 0.0147 pp (fast) | model from block runs against the transistors | model bench, signoff sim on this revision |
-| model at the corner's temperature (project row) | at most 0.05 pp | MC_TT (tt), MC_SLOW (slow), MC_FAST pp (fast) | model from block runs against the transistors | model_corner bench, signoff sim on this revision |
+| model at the corner's temperature (project row) | at most 0.05 pp | 0.0012 (tt), 0.0051 (slow), 0.0101 pp (fast) | model from block runs against the transistors | model_corner bench, signoff sim on this revision |
 | trim reach on the core alone | at least 4 mV | 5.93 (tt), 4.32 (slow), 9.94 mV (fast) | extracted core | core_trim bench, signoff/core.toml |
 | core DRC, LVS | zero errors, match | 0 errors, match; 20022 um2, 1338 fF of wiring | drawn core | signoff/core.toml |
 | logic bench, reset test | 0 failures, 0 unknown outputs | 0 and 0 | RTL in the model | logic bench |
@@ -212,9 +212,9 @@ blocks schematic, the model's come from block runs on the same netlists):
 
 | corner | model_agreement, worst | at | model_unfitted (60 C) | model_corner | locked codes at 0, 20, 100, 125, 60 C | model's own search | effective C2/C1 at 20 C |
 |---|---|---|---|---|---|---|---|
-| tt | 0.0168 pp | 125 C | 0.0068 pp | MC_TT | 32 at each | 32 at each | 8.05 |
-| slow | 0.0234 pp | 125 C | 0.0128 pp | MC_SLOW | 32 at each | 32 at each | 8.11 |
-| fast | 0.0180 pp | 100 C | 0.0147 pp | MC_FAST | 32, 32, 31, 31, 32 | 32, 32, 32, 31, 32 | 8.05 |
+| tt | 0.0168 pp | 125 C | 0.0068 pp | 0.0012 pp | 32 at each | 32 at each | 8.05 |
+| slow | 0.0234 pp | 125 C | 0.0128 pp | 0.0051 pp | 32 at each | 32 at each | 8.11 |
+| fast | 0.0180 pp | 100 C | 0.0147 pp | 0.0101 pp | 32, 32, 31, 31, 32 | 32, 32, 32, 31, 32 | 8.05 |
 
 The crossing delays are long, TD1 1.1 to 1.6 us on the C1 ramp and TD2 2.5 to 3.3 us on the
 C2 ramp, because the amplifier integrates the ramp until its second stage
@@ -227,8 +227,16 @@ The model's M is the design's, so the model_corner row also checks that C2 is dr
 designed. With C2 one unit short (tests/faults/c2_unit_missing.patch) every block run and
 the whole front end follow the patched circuit, but the model still holds 8.5 units of C1
 beside the load that the ramps run finds, so its t2 is about 13 % longer than the
-transistors'. The fault c2_unit_missing_model reruns the model_corner bench, which needs one
-temperature's block runs and one whole run, so it costs far less than the model bench.
+transistors'. On a patched copy the model_corner row read 2.53 pp at tt, 2.48 pp at slow
+and 2.51 pp at fast. The fault c2_unit_missing_model reruns the model_corner bench, which
+needs one temperature's block runs and one whole run, so it costs far less than the model
+bench.
+
+Measured with /usr/bin/time around `signoff sim` while other work loaded the machine, the
+model bench took 707 (tt), 735 (slow) and 724 (fast) CPU seconds, and the model_corner bench
+166, 161 and 181 CPU seconds (159, 174 and 190 on the patched copy). A whole-front-end run
+of 500 us is about 96 s of that and one temperature's block runs about 79 s (the core's
+trim bench 25 s, each ramps run 18 to 20 s, the comparator run 10 s, the DC run 6 s).
 
 At fast and 100 C the model's own search locks 32 where the transistors locked 31. Its trip
 point comes from the core's trim bench, which reads AOUT at half of VDDA and takes a
