@@ -142,11 +142,6 @@ def fit_ratio(temps, dvbe):
     return {"RATIO": math.exp(ln_ratio), "RATIO_TC": float(drift)}
 
 
-def dvbe_of(params, temp):
-    kelvin = temp + 273.15
-    return K_OVER_Q * kelvin * (math.log(params["RATIO"]) + params.get("RATIO_TC", 0.0) * (kelvin - params.get("TR", TR)))
-
-
 def vbe1_of(params, temp):
     kelvin = temp + 273.15
     x = kelvin / params.get("TR", TR)

@@ -16,7 +16,7 @@ module lortherm_pwm_model #(
     parameter real TR     = 300.15,
 
     // dVBE(T) = (kT/q) (ln(RATIO) + RATIO_TC (T - TR)), RATIO near 8 for Q2's eight emitters.
-    // The ratio of the current densities drifts, since Q1 runs on IB1 and Q2 on IB3 in t2.
+    // On transistors ln(RATIO) grows with T by about 4e-4 per K, hence RATIO_TC.
     parameter real RATIO    = 8.0,
     parameter real RATIO_TC = 0.0,
 
