@@ -184,7 +184,7 @@ that measures it, at 0, 20, 100 and 125 C:
 | run | deck | gives |
 |---|---|---|
 | bias, sense and the comparator as a load at DC, each ramp held 5 mV below VBE1 by a probe | benches/model_sense.sp | VBE1 in t1, dVBE in t2 with IB3 through Q2, IC1, IC2, the kit's C1 and C2 |
-| the front end less its logic, no comparator deciding: t1, t2 and t1 again with the bench's own phase lengths | benches/model_ramps.sp | each ramp's slope and starting point, DV1, DV2 |
+| the front end less its logic, the comparator a load whose output nothing uses: t1, t2 and t1 again with the bench's own phase lengths | benches/model_ramps.sp | each ramp's slope and starting point, DV1, DV2 |
 | the comparator on bench ramps of those slopes and starting overdrives, at code 32 | benches/model_delays.sp | TD1 and TD2, each from the bench ramp's crossing to CMP rising |
 | the core's trim bench | benches/core_trim.sp | STEP and VOS |
 
