@@ -307,3 +307,9 @@ DC, and shorting it kicked VC1 by 85 mV. A bench t1 0.7 us longer than the compa
 moved the next C2 ramp's start by 0.13 mV, 31 ns of t2.
 Fix: the ramps run has t1, t2 and t1 from the calibration state, and runs twice, the second
 time with the phase lengths that the comparator gives on bench ramps.
+
+## Ramps run stopped in Q1 early in t2
+Cause: at tt and 125 C the model bench's second ramps run stopped with 'timestep too small'
+in Q1, 0.9 us into t2, with a 20 ns step limit and with ngspice's own step alike.
+Fix: the ramps run holds its step to 10 ns, as the slope bench does; it then completed at
+every temperature of the three corners.
