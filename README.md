@@ -343,7 +343,7 @@ revision, which takes about a second.
 
 | figure | limit | result |
 |---|---|---|
-| logic.failures | 0 | 0, with 26712 checks passed in 82 calibrations and 645 PWM edges |
+| logic.failures | 0 | 0, with 26695 checks passed in 82 calibrations and 636 PWM edges |
 | logic.unknown_outputs | 0 | 0 at 65 reset points |
 | either, with tests/faults/sar_keep_sense.patch applied | above 0 | 82 failures, 65 unknown outputs |
 
