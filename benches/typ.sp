@@ -35,11 +35,22 @@ ctrim5 trim5 0 5f
 
 .save v(rst_n) v(vddd) v(pwm) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) i(vsupa) v(xdut.xcore.vbe1)
 * 850 us leaves ten periods of 41.9 us after done at 310 us, at slow and 125 C, with
-* room for a period 15 % longer
-.tran 20n 850u
+* room for a period 15 % longer. With steps of at most 100 ns and the clock stopped after
+* done, D moves by at most 0.0011 pp against 20 ns with the clock running, at half the CPU time.
+.tran 20n 850u 0 100n
 
 .control
+* The bench clock stops once done is up. The logic gates its own clock from then on, and the
+* source's edges would force time points to the end of the run. The pulse under way keeps
+* its falling edge.
+let done_half = @vsupd[dc] / 2
+stop when v(done) > $&done_half
 run
+let clk_pulses = floor((time[length(time) - 1] - 0.5u) / 1u) + 1
+let clk_high = @vsupd[dc]
+alter @vclk[pulse] = [ 0 $&clk_high 0.5u 5n 5n 495n 1u $&clk_pulses ]
+delete all
+resume
 let half = v(vddd)[length(v(vddd)) - 1] / 2
 meas tran trel when v(rst_n)=$&half rise=1
 meas tran tdone when v(done)=$&half rise=1
