@@ -26,11 +26,12 @@ NODES = {"vc1": "xdut.xcore.vc1", "vc2": "xdut.xcore.vc2", "vbe1": "xdut.xcore.v
          "vdda": "vdda", "vddd": "vddd"}
 
 
-def whole_run(temp, folder):
+def whole_run(temp, folder, replace=None):
     """A whole-front-end run with the ramps saved; returns the waveforms and the printed values."""
     vectors = " ".join(f"v({NODES[name]})" for name in PROBES)
     where = Path(folder) / f"t{temp:g}"
-    values = frontend.whole_front_end(temp, where, f".save {vectors}\n.control\nwrdata ramps.dat {vectors}\n.endc\n")
+    values = frontend.whole_front_end(temp, where, f".save {vectors}\n.control\nwrdata ramps.dat {vectors}\n.endc\n",
+                                      replace)
     return pwm.read_wrdata(where / "ramps.dat", PROBES), values
 
 
@@ -323,9 +324,11 @@ def main():
     temp = float(os.environ.get("SIGNOFF_TEMP", "125"))
     netlist = os.environ["SIGNOFF_NETLIST"]
 
-    (hot, hot_values), (cool, _) = frontend.side_by_side(lambda at: whole_run(at, folder), (temp, temp - 25))
+    # the cooler run only sets dD/dT, so it is a short one
+    runs = ((temp, None), (temp - 25, frontend.SHORT_RUN))
+    (hot, hot_values), (cool, _) = frontend.side_by_side(lambda run: whole_run(run[0], folder, run[1]), runs)
     hot_pwm = pwm.measure(hot["time"], hot["pwm"], hot["vddd"], hot["done"], 8)
-    cool_pwm = pwm.measure(cool["time"], cool["pwm"], cool["vddd"], cool["done"], 8)
+    cool_pwm = pwm.measure(cool["time"], cool["pwm"], cool["vddd"], cool["done"], frontend.SHORT_PERIODS)
     d = hot_pwm["d_pct"] / 100
     dd_dt = (hot_pwm["d_pct"] - cool_pwm["d_pct"]) / 100 / 25
     end = hot["time"] > hot["time"][-1] - 20e-6

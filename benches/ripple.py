@@ -12,11 +12,13 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/ripple"))
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
     other = temp - 20 if temp > 60 else temp + 20
-    cases = (("clean", temp, None), ("ripple", temp, RIPPLE), ("other", other, None))
-    # Whole-length runs: over four periods the figure went from 0.25-0.53 C to 0.20-0.96 C,
-    # as the 100 kHz ripple beats with the PWM over fewer periods.
+    # The clean and ripple runs are whole-length: over four periods the figure went from
+    # 0.25-0.53 C to 0.20-0.96 C, as the 100 kHz ripple beats with the PWM over fewer periods.
+    # The other temperature only sets dD/dT, and four clean periods agree to 0.001 pp.
+    cases = (("clean", temp, None, 8), ("ripple", temp, RIPPLE, 8),
+             ("other", other, frontend.SHORT_RUN, frontend.SHORT_PERIODS))
     frontend.side_by_side(lambda case: frontend.whole_front_end(case[1], folder / case[0], replace=case[2]), cases)
-    duty = {name: frontend.duty(folder / name)["d_pct"] for name, _, _ in cases}
+    duty = {name: frontend.duty(folder / name, periods)["d_pct"] for name, _, _, periods in cases}
     slope = (duty["other"] - duty["clean"]) / (other - temp)
     print(f"d_clean_pct = {duty['clean']:.5f}")
     print(f"d_ripple_pct = {duty['ripple']:.5f}")

@@ -134,9 +134,10 @@ def main():
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
     vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
 
-    # the analog figures go out first, so a logic run that fails still leaves them in the log
+    # The analog figures go out first, so a logic run that fails still leaves them in the log.
+    # Calibration is over by 310 us, so the short run serves, and idda_pwm covers 400 to 500 us.
     start = cpu_seconds()
-    analog = frontend.whole_front_end(temp, folder / "front_end")
+    analog = frontend.whole_front_end(temp, folder / "front_end", replace=frontend.SHORT_RUN)
     print(f"front_end_cpu_s = {cpu_seconds() - start:.1f}")
     for name in ("idda_cal_ua", "idda_pwm_ua"):
         print(f"{name} = {analog[name]:.4f}")
