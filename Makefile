@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/lortherm-pwm.toml
 PYTHON ?= python3
 
-.PHONY: all cells logic typ corners mc noise crossings test pytest signoff pex model datasheet clean
+.PHONY: all cells logic typ corners mc noise crossings test test-time pytest signoff pex model datasheet clean
 
 all: cells logic layout
 
@@ -51,7 +51,7 @@ noise: all
 	$(PYTHON) -m benches.report --noise $(CONFIG)
 
 # once per design change, outside CI: the short benches at the crossings of the ranges
-CROSSINGS := ss_hot ff_cold_low ff_wcs ss_bcs sf_27 sf_125 fs_27 fs_125
+CROSSINGS := ss_hot ff_cold_low ff_hot_low ff_wcs ss_bcs sf_27 sf_125 fs_27 fs_125
 crossings: all
 	@for corner in $(CROSSINGS); do \
 		for bench in trim offset slope; do \
@@ -69,6 +69,15 @@ signoff: all
 	done
 
 test: logic-test pytest signoff
+
+# CPU time of make test, user plus system of every process it waited for. Run it in a fresh
+# clone with ../shared beside it, as CI runs; the report goes to build/test-time.txt.
+test-time:
+	@mkdir -p build
+	-/usr/bin/time -v -o build/test-time.txt $(MAKE) test
+	@grep -E 'Exit status|Elapsed' build/test-time.txt
+	@awk -F': ' '/User time|System time/ {cpu += $$2} END {printf "CPU time, user plus system: %.1f min\n", cpu / 60}' \
+		build/test-time.txt
 
 # the core's DRC, LVS, extraction and trim row, then calibration and noise on its extraction
 pex: all

@@ -85,13 +85,18 @@ rot5 ot5 trim5 {rovr}
 .nodeset v(cmp)=0 v(aout)={vdd}
 
 .save v(vdda) v(aout) v(cmp) v(pin) v(vddd) v(done) v(vbe1) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-.tran 20n 330u
+* Steps of at most 100 ns save a third of the CPU time of 20 ns, with the same locked code.
+.tran 20n 330u 0 100n
 
 .control
 * Vectors made before the first analysis are seen from every later plot
 let aout_low = 0
 let fine_from = 0
 let fine_to = 0
+let coarse_from = 0
+let coarse_to = 0
+let trip31 = 0
+let trip32 = 0
 let vdd_now = @vsupa[dc]
 let cmp_top = vdd_now - 5m
 let cmp_half = vdd_now / 2
@@ -138,7 +143,9 @@ let offset_mv = 1000 * trip
 let residual_mv = abs(offset_mv)
 print offset_mv residual_mv
 
-* untrimmed: mid-scale code, no half cell
+* Untrimmed: mid-scale, halfway between the trips at codes 31 and 32, where the offset-binary
+* DAC adds nothing. The half-LSB cell would put one code there, but it is on only while done
+* is low, and then the mux holds both inputs on VBE1.
 alterparam code=32
 reset
 alter rahold = 1meg
@@ -150,7 +157,27 @@ let fine_from = coarse - 50u
 let fine_to = coarse + 50u
 dc vdiff $&fine_from $&fine_to 0.1u
 meas dc trip when v(aout)=$&aout_low fall=1
-let untrimmed_mv = 1000 * trip
-print untrimmed_mv
+let trip32 = trip
+
+* code 31 lies one step below, so its coarse sweep spans 3 mV either side of code 32's trip
+let coarse_from = trip32 - 3m
+let coarse_to = trip32 + 3m
+alterparam code=31
+reset
+alter rahold = 1meg
+alter rhold = 1k
+alter vahold dc = aout_low
+dc vdiff $&coarse_from $&coarse_to 20u
+meas dc coarse when v(aout)=$&aout_low fall=1
+let fine_from = coarse - 50u
+let fine_to = coarse + 50u
+dc vdiff $&fine_from $&fine_to 0.1u
+meas dc trip when v(aout)=$&aout_low fall=1
+let trip31 = trip
+
+let untrimmed_mv = 500 * (trip31 + trip32)
+let trip31_mv = 1000 * trip31
+let trip32_mv = 1000 * trip32
+print untrimmed_mv trip31_mv trip32_mv
 .endc
 .end

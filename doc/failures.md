@@ -275,3 +275,27 @@ core's trim bench. In one work-tree sign-off run ngspice stopped on that deck at
 same deck passed. The empty line is the one thing in that deck that ngspice cannot read as
 written, so it is taken to be the cause; the intermittence itself was not explained.
 Fix: one `.param` line for each value and none when there are no values.
+
+## Ramp leakage differed at fast and low supply
+Cause: the slope bench at ff, 125 C and bcs gave a leakage difference of 0.142 % of IB3 at
+1.14 V (0.687 % into VC1, 0.544 % into VC2), against 0.036 % at 1.26 V. An operating-point
+copy of the slope bench with a 0 V source on every terminal of the devices on VC1, VC2, INP
+and IB3 (extracted core, other blocks schematic, not kept in the project) found the
+junctions matched: each ramp carries 3.0 um of PMOS and 2.0 um of NMOS junction width.
+What moves with VDDA is in the mux. In t2 the NMOS half of VC2's transmission gate is on, and
+its gate current flows into VC2, 78 pA at 1.14 V and 163 pA at 1.26 V. In t1 the VC1 switch
+is a PMOS alone, so at the foot of the C1 ramp it is off and INP floats near 0.16 V, fed by
+the off NMOS switches from VBE1 and VC2, which pass 127 pA into VC1 at 1.14 V and 98 pA at
+1.26 V (means along the ramp). A copy of the VC2 NMOS on VC1 with the same bias (0.5/0.5 um,
+gate on VDDA) added 283 pA at 1.14 V, because C1's ramp sits lower and the gate sees more
+voltage, and the difference rose to 0.41 %.
+Fix: none in the sense block. The row ramp_leakage_match_low_supply (fast, 1.14 V) now judges
+it and stands in signoff/pending. The mend belongs in the mux, where VC1's and VC2's switches
+differ.
+
+## Untrimmed offset read half an LSB off mid-scale
+Cause: the offset bench read the untrimmed offset at code 32. The offset-binary DAC's
+middle lies between codes 31 and 32, so the figure carried half a trim step (about 0.1 mV).
+Fix: the bench reads the trips at codes 31 and 32 and reports their mean. The half-LSB cell
+would put one code at mid-scale, but it is on only while done is low, when the mux holds
+both inputs on VBE1, so the bench cannot sweep the input with it on.
