@@ -95,10 +95,11 @@ let fine_from = 0
 let fine_to = 0
 let coarse_from = 0
 let coarse_to = 0
+let locked_code = 0
+let trip_locked = 0
 let trip31 = 0
 let trip32 = 0
 let vdd_now = @vsupa[dc]
-let cmp_top = vdd_now - 5m
 let cmp_half = vdd_now / 2
 
 run
@@ -112,6 +113,7 @@ meas tran bit3 find v(trim3) at=325u
 meas tran bit4 find v(trim4) at=325u
 meas tran bit5 find v(trim5) at=325u
 let trim_code = (bit0 gt half) + 2 * (bit1 gt half) + 4 * (bit2 gt half) + 8 * (bit3 gt half) + 16 * (bit4 gt half) + 32 * (bit5 gt half)
+let locked_code = trim_code
 print trim_code vbe1_cal
 
 * Trip at the locked code, with the PWM switch states: the input at which AOUT falls through
@@ -122,7 +124,7 @@ alterparam code=$&trim_code
 reset
 alter vdiff dc = -20m
 alter vprobe dc = 1
-dc vpcmp 5m $&cmp_top 1m
+dc vpcmp 5m $&cmp_half 1m
 meas dc schmitt_low_v min v(pin) from=5m to=$&cmp_half
 let aout_low = schmitt_low_v
 print schmitt_low_v
@@ -133,47 +135,55 @@ alter vprobe dc = 0
 alter rahold = 1meg
 alter rhold = 1k
 alter vahold dc = aout_low
-dc vdiff -20m 20m 20u
+dc vdiff -20m 20m 50u
 meas dc coarse when v(aout)=$&aout_low fall=1
 let fine_from = coarse - 50u
 let fine_to = coarse + 50u
 dc vdiff $&fine_from $&fine_to 0.1u
 meas dc trip when v(aout)=$&aout_low fall=1
+let trip_locked = trip
 let offset_mv = 1000 * trip
 let residual_mv = abs(offset_mv)
 print offset_mv residual_mv
 
 * Untrimmed: mid-scale, halfway between the trips at codes 31 and 32, where the offset-binary
 * DAC adds nothing. The half-LSB cell would put one code there, but it is on only while done
-* is low, and then the mux holds both inputs on VBE1.
-alterparam code=32
-reset
-alter rahold = 1meg
-alter rhold = 1k
-alter vahold dc = aout_low
-dc vdiff -20m 20m 20u
-meas dc coarse when v(aout)=$&aout_low fall=1
-let fine_from = coarse - 50u
-let fine_to = coarse + 50u
-dc vdiff $&fine_from $&fine_to 0.1u
-meas dc trip when v(aout)=$&aout_low fall=1
-let trip32 = trip
+* is low, and then the mux holds both inputs on VBE1. A code that the search locked is not
+* swept again.
+let trip32 = trip_locked
+if locked_code ne 32
+  alterparam code=32
+  reset
+  alter rahold = 1meg
+  alter rhold = 1k
+  alter vahold dc = aout_low
+  dc vdiff -20m 20m 50u
+  meas dc coarse when v(aout)=$&aout_low fall=1
+  let fine_from = coarse - 50u
+  let fine_to = coarse + 50u
+  dc vdiff $&fine_from $&fine_to 0.1u
+  meas dc trip when v(aout)=$&aout_low fall=1
+  let trip32 = trip
+end
 
 * code 31 lies one step below, so its coarse sweep spans 3 mV either side of code 32's trip
-let coarse_from = trip32 - 3m
-let coarse_to = trip32 + 3m
-alterparam code=31
-reset
-alter rahold = 1meg
-alter rhold = 1k
-alter vahold dc = aout_low
-dc vdiff $&coarse_from $&coarse_to 20u
-meas dc coarse when v(aout)=$&aout_low fall=1
-let fine_from = coarse - 50u
-let fine_to = coarse + 50u
-dc vdiff $&fine_from $&fine_to 0.1u
-meas dc trip when v(aout)=$&aout_low fall=1
-let trip31 = trip
+let trip31 = trip_locked
+if locked_code ne 31
+  let coarse_from = trip32 - 3m
+  let coarse_to = trip32 + 3m
+  alterparam code=31
+  reset
+  alter rahold = 1meg
+  alter rhold = 1k
+  alter vahold dc = aout_low
+  dc vdiff $&coarse_from $&coarse_to 50u
+  meas dc coarse when v(aout)=$&aout_low fall=1
+  let fine_from = coarse - 50u
+  let fine_to = coarse + 50u
+  dc vdiff $&fine_from $&fine_to 0.1u
+  meas dc trip when v(aout)=$&aout_low fall=1
+  let trip31 = trip
+end
 
 let untrimmed_mv = 500 * (trip31 + trip32)
 let trip31_mv = 1000 * trip31
