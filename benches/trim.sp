@@ -84,6 +84,7 @@ let aout_high = 0
 let trip_high = 0
 let fine_from = 0
 let fine_to = 0
+let fine_step = 0
 let vdd_now = @vsupa[dc]
 let cmp_top = vdd_now - 5m
 let cmp_half = vdd_now / 2
@@ -102,7 +103,9 @@ let thresholds[1] = probe_high
 alter vprobe dc = 0
 
 * Each trip is the input at which AOUT falls through the lower threshold, where CMP rises:
-* a 50 uV sweep over the whole reach finds it, a 0.1 uV sweep reads it
+* a 50 uV sweep over the whole reach finds it, a 0.1 uV sweep reads it. The end codes only
+* set the reach, so they are read in 0.5 uV steps. Their fine sweeps took five to twelve times
+* as long a point as those of the middle codes.
 alter rahold = 1meg
 alter rhold = 1k
 alter vahold dc = aout_low
@@ -126,7 +129,14 @@ foreach c 0 31 32 63
   meas dc coarse when v(aout)=$&aout_low fall=1
   let fine_from = coarse - 50u
   let fine_to = coarse + 50u
-  dc vdiff $&fine_from $&fine_to 0.1u
+  let fine_step = 0.1u
+  if $c eq 0
+    let fine_step = 0.5u
+  end
+  if $c eq 63
+    let fine_step = 0.5u
+  end
+  dc vdiff $&fine_from $&fine_to $&fine_step
   meas dc trip when v(aout)=$&aout_low fall=1
   let trips[n] = trip
   let n = n + 1

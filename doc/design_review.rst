@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed once before design work, a second list of cases came later, and a
-review of the first whole circuit over its corners added rows 11 to 20. Each
+review of the first whole circuit over its corners added rows 11 to 20. Rows 21 to 24 came
+from the CPU time of the sign-off and the crossing fast and hot at low supply. Each
 row gives the failing case, its severity, the fix or the reason for none, and the bench or
 test that covers it. Benches are named as in signoff/lortherm-pwm.toml and run in CI.
 
@@ -180,3 +181,34 @@ test that covers it. Benches are named as in signoff/lortherm-pwm.toml and run i
        transistor netlists at reltol 1e-5 for 13 whole clock cycles, its counter checked
        against the RTL at every cycle.
      - supply bench, row supply; tests/test_supply.py
+   * - 21
+     - One sign-off run of both configurations must stay under 100 CPU minutes, so that CI
+       fits its 120 minutes on 2 cores. Whole-front-end runs stepped at most 20 ns (179 to
+       187 s each), the bench clock forced time points to the end of the run after done,
+       and the offset bench, run 36 times, calibrated in 20 ns steps (95 s each).
+     - CI over its time limit
+     - Steps of at most 100 ns, and the bench clock stops once done is up (85 to 96 s a
+       run, D within 0.0011 pp). Runs that only set dD/dT or the calibration current are
+       500 us long. The offset bench steps at most 100 ns, sweeps coarsely in 50 uV steps
+       and does not sweep a locked code twice (48 s). The budget is in README.md.
+     - `make test-time`; typ, corners and ripple benches at every corner
+   * - 22
+     - The crossing fast and hot at low supply (ff, 1.14 V, 125 C, bcs) was not run.
+     - crossing not covered
+     - Added as ff_hot_low to benches/crossings.toml and `make crossings`.
+     - trim, offset and slope benches at ff_hot_low (doc/crossings.md)
+   * - 23
+     - At ff, 125 C and 1.14 V the leakage into VC1 exceeds that into VC2 by 0.142 % of IB3
+       (0.036 % at 1.26 V). The gate current of the mux's VC2 NMOS rises with VDDA, and
+       with VC1 low INP floats and takes off-switch leakage that falls with VDDA. The
+       junctions on the two ramps match.
+     - margin on residual (fast, low supply)
+     - None in the sense block: a copy of the VC2 NMOS on VC1 gave 0.41 %. The mend belongs
+       in the mux. The row stands in signoff/pending (doc/failures.md).
+     - slope bench, row ramp_leakage_match_low_supply (fast, 1.14 V)
+   * - 24
+     - The offset bench read the untrimmed offset at code 32, half a trim step above
+       mid-scale.
+     - reported figure off by 0.1 mV
+     - The mean of the trips at codes 31 and 32.
+     - offset bench, rows offset_untrimmed and offset_untrimmed_mc

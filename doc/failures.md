@@ -281,7 +281,8 @@ Cause: the slope bench at ff, 125 C and bcs gave a leakage difference of 0.142 %
 1.14 V (0.687 % into VC1, 0.544 % into VC2), against 0.036 % at 1.26 V. An operating-point
 copy of the slope bench with a 0 V source on every terminal of the devices on VC1, VC2, INP
 and IB3 (extracted core, other blocks schematic, not kept in the project) found the
-junctions matched: each ramp carries 3.0 um of PMOS and 2.0 um of NMOS junction width.
+junctions matched: each ramp, with INP, carries 3.5 um of PMOS and 2.5 um of thin-oxide
+NMOS junction width and one thick-oxide NMOS drain.
 What moves with VDDA is in the mux. In t2 the NMOS half of VC2's transmission gate is on, and
 its gate current flows into VC2, 78 pA at 1.14 V and 163 pA at 1.26 V. In t1 the VC1 switch
 is a PMOS alone, so at the foot of the C1 ramp it is off and INP floats near 0.16 V, fed by
