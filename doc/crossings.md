@@ -6,11 +6,15 @@ them all). The tables hold the runs of this revision: second stage at 0.15 uA, t
 pre-set, C2 at 8.5 units, core extracted, self-heating off in the sense block, and the trim
 and offset benches reading each trip with AOUT held at the Schmitt's threshold. Runs of
 earlier revisions are left out, because the circuit or the benches changed after them.
+The crossing ff_hot_low was added later and run once with the benches of that time (the
+offset bench reading the untrimmed offset at mid-scale, the trim bench reading its end codes
+in 0.5 uV steps, both with unchanged limits and meaning). The other crossings were not rerun.
 
 | crossing | process, VDDA, temperature, passives and bipolars |
 |---|---|
 | ss_hot | ss, 1.14 V, 125 C, wcs |
 | ff_cold_low | ff, 1.14 V, 0 C, bcs |
+| ff_hot_low | ff, 1.14 V, 125 C, bcs |
 | ff_wcs | ff, 1.26 V, 125 C, wcs |
 | ss_bcs | ss, 1.14 V, 0 C, bcs |
 | sf_27, sf_125 | sf, 1.2 V, 27 and 125 C, typ |
@@ -29,6 +33,7 @@ The Schmitt's thresholds come from the bench's probe.
 |---|---|---|---|---|
 | ss_hot | 7.75 | 1.10e5 | 0.352, 0.644 | met |
 | ff_cold_low | 6.38 | 1.82e5 | 0.346, 0.655 | met |
+| ff_hot_low | 9.96 | 5.01e4 | 0.346, 0.613 | met |
 | ff_wcs | 9.95 | 6.21e4 | 0.383, 0.680 | met |
 | ss_bcs | 4.36 | 3.75e5 | 0.354, 0.683 | met |
 | sf_27 | 5.44 | 2.95e5 | 0.389, 0.711 | met |
@@ -44,6 +49,7 @@ The limit is a residual of at most 0.2 mV after calibration.
 |---|---|---|---|
 | ss_hot | 0.111 | 32 | met |
 | ff_cold_low | 0.074 | 32 | met |
+| ff_hot_low | 0.111 | 31 | met |
 | ff_wcs | 0.121 | 31 | met |
 | ss_bcs | 0.045 | 32 | met |
 | sf_27 | 0.068 | 32 | met |
@@ -61,6 +67,7 @@ and fast).
 |---|---|---|---|---|
 | ss_hot | 0.053 | 8.19 | 0.995 | met |
 | ff_cold_low | 0.012 | 8.16 | 0.980 | met |
+| ff_hot_low | 0.142 | 8.04 | 0.996 | missed, see below |
 | ff_wcs | 0.058 | 8.13 | 0.998 | met |
 | ss_bcs | 0.0075 | 8.04 | 0.994 | met (rerun with t1 ending near the crossing, see below) |
 | sf_27 | 0.0085 | 8.22 | 0.986 | met |
@@ -76,8 +83,15 @@ about where the comparator would (C1's ramp to VBE1 plus 2 us), and its rerun at
 the figures in the table. The other seven slope rows were run with the fixed 30 us t1 and
 were not rerun. At tt the bench now gives c_ratio 8.20 (8.24 in the previous clean-clone run).
 
+At ff_hot_low the slope bench misses the row: 0.687 % of IB3 leaks into VC1 and 0.544 % into
+VC2. At ff and 125 C the difference grows as VDDA falls (0.036 % at 1.26 V), through the
+mux's switches and not through junctions that only one ramp carries (doc/failures.md). The
+sign-off now holds this case as the row ramp_leakage_match_low_supply, at the fast corner
+with VDDA at 1.14 V, where it gives the same 0.142 %, and the row stands in signoff/pending.
+
 ## Run times
 
 Each run is one ngspice process, so CPU time equals wall time within a few seconds. The
 trim bench took 124 to 312 s (563 s at sf_27, on a loaded machine and with its source
-stepping), the offset bench 96 to 141 s and the slope bench 61 to 106 s.
+stepping), the offset bench 96 to 141 s and the slope bench 61 to 106 s. At ff_hot_low the
+trim bench took 69 s, the offset bench 54 s and the slope bench 50 s of CPU time.
