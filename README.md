@@ -113,6 +113,7 @@ holds the same rows with minimum, typical and maximum, and the plots.
 | supply current with logic | at most 5 uA | 3.05 uA | extracted core, schematic rest, logic on standard-cell transistors | supply bench, tt |
 | D shift under 20 mV ripple, stretch | at most 0.3 C | 0.300 (tt), 0.528 (slow), 0.254 C (fast); missed at tt and slow | extracted core, schematic rest | ripple bench |
 | ramp leakage difference (project row) | at most 0.1 % of IB3 | 0.0058 (tt), 0.0078 (slow), 0.036 % (fast) | extracted core, schematic rest | slope bench |
+| ramp leakage difference at 1.14 V (project row) | at most 0.1 % of IB3 | 0.142 % (fast), missed, pending | extracted core, schematic rest | slope bench, `signoff sim` at fast with VDDA at 1.14 V |
 | model agreement | at most 0.05 pp | 0.0054 (tt), 0.0079 (slow), 0.0041 pp (fast) | model against the transistors | model bench |
 | trim reach on the core alone | at least 4 mV | 5.93 (tt), 4.32 (slow), 9.94 mV (fast) | extracted core | core_trim bench, signoff/core.toml |
 | core DRC, LVS | zero errors, match | 0 errors, match; 20022 um2, 1338 fF of wiring | drawn core | signoff/core.toml |
@@ -120,6 +121,10 @@ holds the same rows with minimum, typical and maximum, and the plots.
 | logic flow: routing, DRC and antenna violations | 0 | 0 (15 die-level density markers not counted) | routed logic | flow bench |
 | logic flow: setup slack, 5 % derate | at least 0 ns | 19.45 ns (slow, the 20 ns bound on a crossing) | routed logic | flow bench |
 | logic flow: hold slack, 5 % derate | at least 0 ns | 0.099 ns (fast) | routed logic | flow bench |
+
+The untrimmed offsets in the table were read at code 32. The offset bench now reads them at
+mid-scale, between codes 31 and 32, which is half a trim step lower (0.10 mV at tt), and the
+ramp leakage row at 1.14 V was added after that run.
 
 Two stretch rows are missed, and every sign-off run prints them as missed: the noise
 (0.25 C rms is met, 0.15 C rms is not) and the D shift under supply ripple at tt and slow.
@@ -148,11 +153,62 @@ first comparator, 9, 9.5, 10 and 11 units gave residuals of 0.155, 0.058, 0.243 
 The plot is written by doc/datasheet.py from the corners bench of the run above and the
 model's 5 C sweeps.
 
-A whole-front-end run (850 us: reset, calibration and 13 to 16 periods) takes 140 to 155 s
-of one core. The sign-off run above, started after `make all`, took 27 minutes for its spec
-rows and 5 minutes for the four faults on 8 cores, with ngspice runs side by side. `bash
-.ci/run` on a fresh clone of commit a76a458 (empty HOME, ../shared beside it) passed in 29
-minutes on 8 cores, with SIGNOFF PASS for both configurations.
+The sign-off run above, started after `make all`, took 27 minutes for its spec rows and 5
+minutes for the four faults on 8 cores, with ngspice runs side by side. `bash .ci/run` on a
+fresh clone of commit a76a458 (empty HOME, ../shared beside it) passed in 29 minutes on 8
+cores, with SIGNOFF PASS for both configurations.
+
+### CPU time
+
+One sign-off run of both configurations must stay under 100 CPU minutes (user plus system),
+so that CI fits its 120 minutes on a machine with 2 cores. Whole-front-end runs used to step
+at most 20 ns, and the bench clock forced time points at every edge to the end of the run,
+although the logic gates its own clock once done is up. Now they step at most 100 ns and the
+bench clock stops after the pulse during which done rises, so an 850 us run takes 100 to
+105 s of one core where it took 180 to 188 s. Against the old runs D moves by at most
+0.0014 pp without ripple (typ bench 0.0011 pp, corners bench 0.0014 pp, the residual by at
+most 0.002 C) and 0.0017 pp with it. The ripple figure moves by at most 0.006 C (0.300 to
+0.306 C at tt) and the noise estimate by 0.0003 C. Runs that only set dD/dT (the
+ripple and noise benches) or the calibration current (supply bench) are 500 us long. The
+offset bench calibrates with steps of at most 100 ns, finds each trip in 50 uV steps and does
+not sweep a locked code a second time. The trim bench reads its end codes in 0.5 uV steps.
+
+The table estimates one sign-off run from single runs. Each bench was run once a corner with
+`signoff sim signoff/lortherm-pwm.toml BENCH --corner C -j 1` and LORTHERM_JOBS=1, on this
+revision and on c741e84 before these changes, on an 8-core machine shared with other jobs,
+and the figure is the CPU time of the whole command (schematic, core extracted). Shared
+machines move such figures by up to 10 %.
+
+| bench | runs in one sign-off | CPU s a run, c741e84 | CPU s a run, now | CPU min, now |
+|---|---|---|---|---|
+| typ | 3 corners | 187, 188, 180 | 100, 105, 102 | 5.1 |
+| trim | 3 corners, 3 for dac_reference_double | 92 (tt), 223 (fast) | 53, 51, 80 | 6.1 |
+| offset | 3 corners, 30 seeds at tt, 3 for sar_keep_sense_offset | 95, 80, 84 | 48, 47, 50 | 28.8 |
+| slope | 3 corners and fast at 1.14 V, 3 for c2_unit_missing | 56, 65, 42 (52 at 1.14 V) | unchanged | 6.3 |
+| supply | tt | 408 | 316 (logic alone 247) | 5.3 |
+| corners | 3 corners, four runs each | 383, 383, 376 | 208, 206, 237 | 10.9 |
+| noise | slow at 125 C | 357 | 176 | 2.9 |
+| ripple | 3 corners, three runs each | 576, 522, 553 | 234, 258, 223 | 11.9 |
+| model | 3 corners | not run | 443 (tt) | 22.2 |
+| flow | 1 | 132 | 132 | 2.2 |
+| logic | its rows, sar_keep_sense_logic | about 1 | about 1 | 0 |
+| core_trim (signoff/core.toml) | 3 corners | 24 (tt) | 24 | 1.2 |
+| not run: extraction, DRC and LVS of the core, core_dac_drain_open, the faults' copies and builds, `make all`, logic-test, pytest | | | | about 3 |
+| total, an estimate | | | | 106 |
+
+The estimate is over the 100 minutes. The 30 offset seeds and the model bench make up half
+of it.
+
+Corners given as three figures are tt, slow and fast. The model bench counts its tt figure at
+every corner. Its four whole-front-end runs are those of the corners bench, and the typ
+bench's run is the ripple bench's clean run, but benches share no results, so each makes
+its own.
+
+`make test-time` runs `make test` under `/usr/bin/time -v` and prints the CPU time of every
+process that it waited for, user plus system. For CI's figure it runs in a fresh clone with
+../shared beside it, as CI does:
+
+    git clone PROJECT lortherm-pwm && cd lortherm-pwm && make test-time
 
 ## Model
 
@@ -328,6 +384,7 @@ Test: `make test`
 | `make flow` | the logic through the stock ORFS flow on 2 cores, then its violations and derated slack at slow and fast (build/flow/) |
 | `make logic-test` | the stand-in comparator bench on the RTL, then the logic bench and reset test around the model |
 | `make test` | `make logic-test`, pytest, then `signoff run` on every configuration in signoff/ |
+| `make test-time` | `make test` under `/usr/bin/time -v`, then its CPU time in minutes, user plus system (build/test-time.txt) |
 | `make model` | the model bench at every corner with its table of parameters and errors, then the model's 5 C sweeps and 300 offset draws (build/model/) |
 | `make datasheet` | doc/datasheet.md and its plots from the last sign-off run, the model records and typ runs at tt against VDDA and IREF (needs matplotlib) |
 
