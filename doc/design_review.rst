@@ -187,10 +187,12 @@ test that covers it. Benches are named as in signoff/lortherm-pwm.toml and run i
        187 s each), the bench clock forced time points to the end of the run after done,
        and the offset bench, run 36 times, calibrated in 20 ns steps (95 s each).
      - CI over its time limit
-     - Steps of at most 100 ns, and the bench clock stops once done is up (85 to 96 s a
-       run, D within 0.0011 pp). Runs that only set dD/dT or the calibration current are
+     - Steps of at most 100 ns, and the bench clock stops once done is up (100 to 105 s a
+       run, D within 0.0014 pp). Runs that only set dD/dT or the calibration current are
        500 us long. The offset bench steps at most 100 ns, sweeps coarsely in 50 uV steps
-       and does not sweep a locked code twice (48 s). The budget is in README.md.
+       and does not sweep a locked code twice (48 s), and the trim bench reads its end codes
+       in 0.5 uV steps (53 s for 92 s at tt). The estimate in README.md is 106 CPU minutes,
+       still over the limit.
      - `make test-time`; typ, corners and ripple benches at every corner
    * - 22
      - The crossing fast and hot at low supply (ff, 1.14 V, 125 C, bcs) was not run.
