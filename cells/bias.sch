@@ -146,10 +146,6 @@ C {capa.sym} 620 2080 0 0 {name=CW6 m=1 value=10f footprint=1206 device="ceramic
 C {lab_pin.sym} 620 2050 0 0 {name=l_CW6_p sig_type=std_logic lab=IB3}
 C {lab_pin.sym} 620 2110 0 0 {name=l_CW6_m sig_type=std_logic lab=VSSA}
 T {estimated wire load, bias to sense; it rides on the ramp in t1 and adds to C1} 680 2060 0 0 0.22 0.22 {}
-C {sg13g2_pr/rppd.sym} 200 2340 0 0 {name=RV w=0.5u l=396u model=rppd body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 2310 0 0 {name=l_XRV_P sig_type=std_logic lab=GA}
-C {lab_pin.sym} 200 2370 0 0 {name=l_XRV_M sig_type=std_logic lab=GB}
-T {sets the trim step: 100 nA across its 206 kohm is the replica pair's 21 mV input} 260 2320 0 0 0.22 0.22 {}
 C {sg13g2_pr/npn13G2.sym} 620 2340 0 0 {name=QR model=npn13G2 spiceprefix=X Nx=1
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 640 2310 0 0 {name=l_XQR_C sig_type=std_logic lab=GB}
@@ -193,3 +189,19 @@ C {lab_pin.sym} 1440 2600 0 1 {name=l_XMPD_G sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 1480 2570 0 0 {name=l_XMPD_S sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1480 2600 0 0 {name=l_XMPD_B sig_type=std_logic lab=VDDA}
 T {136 trim units in one, twice the DAC's 68, at their own current density: the more of VBD's gate area the diode carries, the faster VBD settles} 1520 2580 0 0 0.22 0.22 {}
+C {sg13g2_pr/rppd.sym} 200 2860 0 0 {name=RV1 w=0.5u l=99u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 2830 0 0 {name=l_XRV1_P sig_type=std_logic lab=GA}
+C {lab_pin.sym} 200 2890 0 0 {name=l_XRV1_M sig_type=std_logic lab=GR1}
+T {sets the trim step: 100 nA across the four pieces (206 kohm) is the replica pair's 21 mV input} 260 2840 0 0 0.22 0.22 {}
+C {sg13g2_pr/rppd.sym} 620 2860 0 0 {name=RV2 w=0.5u l=99u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 620 2830 0 0 {name=l_XRV2_P sig_type=std_logic lab=GR1}
+C {lab_pin.sym} 620 2890 0 0 {name=l_XRV2_M sig_type=std_logic lab=GR2}
+T {second piece. One 396 um piece stalled .dc operating points at slow with mismatch} 680 2840 0 0 0.22 0.22 {}
+C {sg13g2_pr/rppd.sym} 1040 2860 0 0 {name=RV3 w=0.5u l=99u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 2830 0 0 {name=l_XRV3_P sig_type=std_logic lab=GR2}
+C {lab_pin.sym} 1040 2890 0 0 {name=l_XRV3_M sig_type=std_logic lab=GR3}
+T {third piece} 1100 2840 0 0 0.22 0.22 {}
+C {sg13g2_pr/rppd.sym} 1460 2860 0 0 {name=RV4 w=0.5u l=99u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1460 2830 0 0 {name=l_XRV4_P sig_type=std_logic lab=GR3}
+C {lab_pin.sym} 1460 2890 0 0 {name=l_XRV4_M sig_type=std_logic lab=GB}
+T {fourth piece} 1520 2840 0 0 0.22 0.22 {}
