@@ -205,3 +205,7 @@ C {sg13g2_pr/rppd.sym} 1460 2860 0 0 {name=RV4 w=0.5u l=99u model=rppd body=VSSA
 C {lab_pin.sym} 1460 2830 0 0 {name=l_XRV4_P sig_type=std_logic lab=GR3}
 C {lab_pin.sym} 1460 2890 0 0 {name=l_XRV4_M sig_type=std_logic lab=GB}
 T {fourth piece} 1520 2840 0 0 0.22 0.22 {}
+C {sg13g2_pr/cap_cmim.sym} 1880 2860 0 0 {name=CQ model=cap_cmim spiceprefix=X w=18u l=18u m=1}
+C {lab_pin.sym} 1880 2830 0 0 {name=l_XCQ_c0 sig_type=std_logic lab=GB}
+C {lab_pin.sym} 1880 2890 0 0 {name=l_XCQ_c1 sig_type=std_logic lab=VSSA}
+T {0.5 pF on the replica's input: without it a time step stalled in QR once on an edge coupled through the pair} 1940 2840 0 0 0.22 0.22 {}

@@ -42,6 +42,7 @@ module sar_cal #(
   logic [1:0] trial;
   logic [1:0] ones;
   logic [1:0] ones_now;
+  logic vote;
   logic voted;
   logic last_trial;
   logic keep;
@@ -60,11 +61,12 @@ module sar_cal #(
     if (!reset_n) cmp_sync <= '0;
     else cmp_sync <= {cmp_sync[0], cmp};
 
-  // majority of three for the voted bits, the one trial for the others
+  // a trial votes to keep its bit when cmp is high; the voted bits keep the majority of three
+  assign vote = cmp_sync[1];
   assign voted = bit_index < 3'(VOTED_BITS);
-  assign ones_now = ones + {1'b0, cmp_sync[1]};
+  assign ones_now = ones + {1'b0, vote};
   assign last_trial = !voted || trial == 2'd2;
-  assign keep = voted ? ones_now >= 2'd2 : cmp_sync[1];
+  assign keep = voted ? ones_now >= 2'd2 : vote;
 
   // search
   always_ff @(posedge clk or negedge reset_n) begin
