@@ -53,7 +53,7 @@ xdrivers vdda 0 p done pre trim0 trim1 trim2 trim3 trim4 trim5 ph1 ph1b ph2 ph2b
 xlogic vddd 0 clk rst_n cmp p_logic done pre trim0 trim1 trim2 trim3 trim4 trim5 lortherm_logic_cosim
 
 * clock and reset
-vclk clk_src 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u)
+vclk clk_src 0 pulse(0 {vddd} 0.5u 20n 20n 480n 1u)
 rclk clk_src clk 1k
 vrst rst_src 0 pwl(0 0 {trst} 0 {trst+5n} {vddd})
 rrst rst_src rst_n 1k
@@ -89,6 +89,9 @@ rot5 ot5 trim5 {rovr}
 .tran 20n 350u 0 100n
 
 .control
+* With the logic's d_cosim instance ngspice lowers trtol to 1 for the whole circuit. The
+* default of 7 keeps D within 0.0015 pp and saves a fifth of the CPU time.
+set xtrtol=7
 * Vectors made before the first analysis are seen from every later plot
 let aout_low = 0
 let fine_from = 0
@@ -131,15 +134,21 @@ print schmitt_low_v
 alter vprobe dc = 0
 
 * A coarse sweep over the whole trim reach comes first, so a search that missed by
-* millivolts still prints its residual, then a fine sweep around the edge.
+* millivolts still prints its residual, then two finer sweeps around the edge.
 alter rahold = 1meg
 alter rhold = 1k
 alter vahold dc = aout_low
-dc vdiff -20m 20m 50u
+let coarse_from = -20m
+let coarse_to = 20m
+dc vdiff $&coarse_from $&coarse_to 200u
 meas dc coarse when v(aout)=$&aout_low fall=1
-let fine_from = coarse - 50u
-let fine_to = coarse + 50u
-dc vdiff $&fine_from $&fine_to 0.1u
+let fine_from = coarse - 200u
+let fine_to = coarse + 200u
+dc vdiff $&fine_from $&fine_to 10u
+meas dc middle when v(aout)=$&aout_low fall=1
+let fine_from = middle - 10u
+let fine_to = middle + 10u
+dc vdiff $&fine_from $&fine_to 0.2u
 meas dc trip when v(aout)=$&aout_low fall=1
 let trip_locked = trip
 let offset_mv = 1000 * trip
@@ -157,30 +166,35 @@ if locked_code ne 32
   alter rahold = 1meg
   alter rhold = 1k
   alter vahold dc = aout_low
-  dc vdiff -20m 20m 50u
+  dc vdiff $&coarse_from $&coarse_to 200u
   meas dc coarse when v(aout)=$&aout_low fall=1
-  let fine_from = coarse - 50u
-  let fine_to = coarse + 50u
-  dc vdiff $&fine_from $&fine_to 0.1u
+  let fine_from = coarse - 200u
+  let fine_to = coarse + 200u
+  dc vdiff $&fine_from $&fine_to 10u
+  meas dc middle when v(aout)=$&aout_low fall=1
+  let fine_from = middle - 10u
+  let fine_to = middle + 10u
+  dc vdiff $&fine_from $&fine_to 0.2u
   meas dc trip when v(aout)=$&aout_low fall=1
   let trip32 = trip
 end
 
-* code 31 lies one step below, so its coarse sweep spans 3 mV either side of code 32's trip
+* code 31 lies one step (about 0.15 mV) below, so its sweep spans 1 mV either side of
+* code 32's trip
 let trip31 = trip_locked
 if locked_code ne 31
-  let coarse_from = trip32 - 3m
-  let coarse_to = trip32 + 3m
+  let fine_from = trip32 - 1m
+  let fine_to = trip32 + 1m
   alterparam code=31
   reset
   alter rahold = 1meg
   alter rhold = 1k
   alter vahold dc = aout_low
-  dc vdiff $&coarse_from $&coarse_to 50u
-  meas dc coarse when v(aout)=$&aout_low fall=1
-  let fine_from = coarse - 50u
-  let fine_to = coarse + 50u
-  dc vdiff $&fine_from $&fine_to 0.1u
+  dc vdiff $&fine_from $&fine_to 10u
+  meas dc middle when v(aout)=$&aout_low fall=1
+  let fine_from = middle - 10u
+  let fine_to = middle + 10u
+  dc vdiff $&fine_from $&fine_to 0.2u
   meas dc trip when v(aout)=$&aout_low fall=1
   let trip31 = trip
 end

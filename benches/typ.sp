@@ -15,8 +15,8 @@ iref iref 0 {iref}
 rref iref 0 100meg
 cref iref 0 1p
 
-* 1 MHz clock and reset, 5 ns edges through 1 kohm
-vclk clk_src 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u)
+* 1 MHz clock with 20 ns edges and reset with 5 ns edges, both through 1 kohm
+vclk clk_src 0 pulse(0 {vddd} 0.5u 20n 20n 480n 1u)
 rclk clk_src clk 1k
 vrst rst_src 0 pwl(0 0 {trst} 0 {trst+5n} {vddd})
 rrst rst_src rst_n 1k
@@ -40,6 +40,9 @@ ctrim5 trim5 0 5f
 .tran 20n 850u 0 100n
 
 .control
+* With the logic's d_cosim instance ngspice lowers trtol to 1 for the whole circuit. The
+* default of 7 keeps D within 0.0015 pp and saves a fifth of the CPU time.
+set xtrtol=7
 * The bench clock stops once done is up. The logic gates its own clock from then on, and the
 * source's edges would force time points to the end of the run. The pulse under way keeps
 * its falling edge.
@@ -48,7 +51,7 @@ stop when v(done) > $&done_half
 run
 let clk_pulses = floor((time[length(time) - 1] - 0.5u) / 1u) + 1
 let clk_high = @vsupd[dc]
-alter @vclk[pulse] = [ 0 $&clk_high 0.5u 5n 5n 495n 1u $&clk_pulses ]
+alter @vclk[pulse] = [ 0 $&clk_high 0.5u 20n 20n 480n 1u $&clk_pulses ]
 delete all
 resume
 let half = v(vddd)[length(v(vddd)) - 1] / 2
