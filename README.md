@@ -47,14 +47,32 @@ input on C1 (about 3.5 % of it at tt) both move the best ratio.
 ```
 
 At reset the logic holds DONE low: S1 and S2 are closed and both comparator inputs sit on
-VBE1. sar_cal waits 64 clocks of the 1 MHz bench clock, then tries each trim bit from the
-MSB down for 40 clocks, with PRE asserted for the first 4. PRE holds X2, the second
+VBE1. sar_cal waits 96 clocks of the 1 MHz bench clock, then tries each trim bit from the
+MSB down in trials of 24 clocks, with PRE asserted for the first 4. Bits 5 to 2 take one
+trial each, and bits 1 and 0 take three each and keep the majority. PRE holds X2, the second
 stage's input, at VREF, the level where a replica of the second stage balances, and pulls
 the Schmitt trigger's output low. AOUT then starts inside the hysteresis band with CMP low,
 and the trial ends in CMP rising exactly when AOUT falls through the lower threshold, the
 same edge that ends t1 and t2 in PWM mode. A half-LSB cell is on during the search, so that
-it rounds instead of truncating. DONE rises at cycle 305, the code is held, and phase_seq
+it rounds instead of truncating. DONE rises at cycle 337, the code is held, and phase_seq
 then toggles P on every rising comparator edge.
+
+The trim step must stay near 0.15 mV at every corner, because the front end calibrates at
+every power-up and one step is about a third of a degree. The pair's gm falls as n kT/q
+rises, so a DAC unit of fixed current would give a step twice as large hot and fast as cold
+and slow. The DAC's reference diode therefore carries the difference current of a replica
+of the input pair (same current density, half the tail) whose inputs sit 21 mV apart, the
+drop of 100 nA across 206 kohm of rppd. That current is the replica's gm times 21 mV, so the
+step is 21 mV times the replica's share of the tail over the 136 units of the diode. QR, one
+npn13G2 emitter at 100 nA, puts the replica at the input pair's common mode. The diode holds
+twice the DAC's 68 units, so VBD settles within 0.5 mV about 60 to 80 us after a power-up,
+and the 96-clock wait leaves 28 us or more before the first trial.
+
+The noise of one trial decides a bit when a part's offset sits near a rounding boundary, so
+such a part can lock either of two codes at each power-up. The majority of three trials on
+the last two bits takes out the trial noise faster than the votes (about 12 uV rms), but not
+the amplifier's flicker noise below them (about 18 uV rms at slow and 125 C), which is common
+to the three. The noise bench prints both parts and the datasheet gives the estimate.
 
 The cascode bias in the bias cell is self-biased: VBPC is pulled down by an NMOS on VBN, and
 VBN is fed through a cascode on VBPC, so the loop could rest with no current in it after a
@@ -67,12 +85,12 @@ from 0 V and checks that VBE1 and the bias gate lines have settled before the fi
 
 | cell | what it holds |
 |---|---|
-| bias | PMOS cascode mirror from IREF (IREF is the mirror gate line VBP), IB1 to IB3, VBPC, VBN and the trim DAC's PMOS gate VBD |
+| bias | PMOS cascode mirror from IREF (IREF is the mirror gate line VBP), IB1 to IB3, VBPC and VBN with their start-up path, and the trim DAC's reference: a replica of the input pair, its 21 mV across rppd and the 136-unit diode on VBD |
 | sense | Q1, Q2, C1, C2 (8.5 units), equal 6 pF decoupling on VBE1 and Q2's node, S1 (thick oxide) and its always-off copy on VC2, S2, steering of IB2 and IB3, junction dummies of S2 and the mux's VC2 NMOS on VC1 |
 | core | the drawn cell (layout/core.tcl): mux, amp and trimdac below |
 | mux | PMOS switches from VC1, VC2 or VBE1 to INP, and an always-on copy from VBE1 to INN |
 | amp | NMOS-input folded cascode with a classic cascode NMOS mirror, common-source second stage, pre-set of X2 to a replica level |
-| trimdac | 6-bit offset-binary PMOS current DAC (1.1 nA units, 24 um2 each) into FA and FB, and the half-LSB cell |
+| trimdac | 6-bit offset-binary PMOS current DAC (units of about 0.9 nA at tt, 24 um2 each) into FA and FB, and the half-LSB cell |
 | schmitt | CMOS Schmitt trigger, AOUT to CMP, with CMP cleared during each pre-set |
 | drivers | break-before-make phases PH1 and PH2, S1 control, one-hot mux selects, trim bits and complements, HALF, PRE |
 | logic | rtl/: sar_cal, phase_seq and the clock gate, run in ngspice through d_cosim with Verilator |
