@@ -65,7 +65,7 @@ of the input pair (same current density, half the tail) whose inputs sit 21 mV a
 drop of 100 nA across 206 kohm of rppd. That current is the replica's gm times 21 mV, so the
 step is 21 mV times the replica's share of the tail over the 136 units of the diode. QR, one
 npn13G2 emitter at 100 nA, puts the replica at the input pair's common mode. The diode holds
-twice the DAC's 68 units, so VBD settles within 0.5 mV about 60 to 80 us after a power-up,
+twice the DAC's 68 units, so VBD settles within 0.5 mV 56 to 77 us after the start of a 10 us supply ramp,
 and the 96-clock wait leaves 28 us or more before the first trial.
 
 The noise of one trial decides a bit when a part's offset sits near a rounding boundary, so
@@ -90,7 +90,7 @@ from 0 V and checks that VBE1 and the bias gate lines have settled before the fi
 | core | the drawn cell (layout/core.tcl): mux, amp and trimdac below |
 | mux | PMOS switches from VC1, VC2 or VBE1 to INP, and an always-on copy from VBE1 to INN |
 | amp | NMOS-input folded cascode with a classic cascode NMOS mirror, common-source second stage, pre-set of X2 to a replica level |
-| trimdac | 6-bit offset-binary PMOS current DAC (units of about 0.9 nA at tt, 24 um2 each) into FA and FB, and the half-LSB cell |
+| trimdac | 6-bit offset-binary PMOS current DAC (units of about 0.85 nA at tt, 24 um2 each) into FA and FB, and the half-LSB cell |
 | schmitt | CMOS Schmitt trigger, AOUT to CMP, with CMP cleared during each pre-set |
 | drivers | break-before-make phases PH1 and PH2, S1 control, one-hot mux selects, trim bits and complements, HALF, PRE |
 | logic | rtl/: sar_cal, phase_seq and the clock gate, run in ngspice through d_cosim with Verilator |
