@@ -192,13 +192,11 @@ test that covers it. Benches are named as in signoff/lortherm-pwm.toml and run i
      - A start-up path in the bias cell: MS1 (a weak mirror copy on IREF) lifts SX while IREF
        is low, MS3 (thick oxide) on SX pulls VBPC down, and MS2 (a copy of MNB) returns SX to
        ground once VBN is up. Once up it draws 2.4 to 3.6 nA and moves the bias lines by less
-       than 30 uV. After a power-up from 0 V, VBE1, VBP, VBPC and VBN settle within 0.5 mV by
-       52 us at every corner, 21.7 us or more before the first pre-set. VBD, the trim DAC's gate
-       line, rises with VDDA during the ramp and takes about 410 us at slow to come back
-       on its 10 nA, so the startup row stays on the pending list. ``make powerup`` (50 us
-       ramps, reset released at 5 us) locks the settled code at tt and fast. At slow the
-       search starts before VBE1 settles and locks 48, so that case needs a later first
-       trial (doc/crossings.md).
+       than 30 uV. VBD, the trim DAC's gate line, took about 400 us on its 10 nA. With
+       the new trim reference (row 22) it settles in 56 to 77 us. The settling wait is 96
+       clocks, so the first pre-set comes 28 us or more after the last line settles, and
+       ``make powerup`` (50 us ramps, reset released at 5 us) must lock the settled code at
+       every corner (doc/crossings.md).
      - startup bench, row startup (every corner); ``make powerup`` (records in
        doc/crossings.md); tests/test_startup.py
    * - 22
