@@ -27,7 +27,7 @@ xrv1 ga gr1 0 rppd w=0.5u l=99u m=1 b=0
 xrv2 gr1 gr2 0 rppd w=0.5u l=99u m=1 b=0
 xrv3 gr2 gr3 0 rppd w=0.5u l=99u m=1 b=0
 xrv4 gr3 gb 0 rppd w=0.5u l=99u m=1 b=0
-xqr gb gb 0 0 npn13G2 Nx=1 selft=0
+xmgb gb gb 0 0 sg13_lv_nmos w=0.5u l=80u ng=1 m=1
 xcq gb 0 cap_cmim w=18u l=18u m=1
 xmrt tr vbn 0 0 sg13_lv_nmos w=2.75u l=10u ng=1 m=1
 xmra vbd ga tr 0 sg13_lv_nmos w=10u l=2u ng=1 m=1

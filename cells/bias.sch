@@ -146,13 +146,6 @@ C {capa.sym} 620 2080 0 0 {name=CW6 m=1 value=10f footprint=1206 device="ceramic
 C {lab_pin.sym} 620 2050 0 0 {name=l_CW6_p sig_type=std_logic lab=IB3}
 C {lab_pin.sym} 620 2110 0 0 {name=l_CW6_m sig_type=std_logic lab=VSSA}
 T {estimated wire load, bias to sense; it rides on the ramp in t1 and adds to C1} 680 2060 0 0 0.22 0.22 {}
-C {sg13g2_pr/npn13G2.sym} 620 2340 0 0 {name=QR model=npn13G2 spiceprefix=X Nx=1
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {lab_pin.sym} 640 2310 0 0 {name=l_XQR_C sig_type=std_logic lab=GB}
-C {lab_pin.sym} 600 2340 0 1 {name=l_XQR_B sig_type=std_logic lab=GB}
-C {lab_pin.sym} 640 2370 0 0 {name=l_XQR_E sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 640 2340 0 0 {name=l_XQR_S sig_type=std_logic lab=VSSA}
-T {one emitter at 100 nA: the replica pair sits at the input pair's common mode (VBE1)} 680 2320 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2340 0 0 {name=MRT w=2.75u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 2310 0 0 {name=l_XMRT_D sig_type=std_logic lab=TR}
 C {lab_pin.sym} 1020 2340 0 1 {name=l_XMRT_G sig_type=std_logic lab=VBN}
@@ -208,4 +201,10 @@ T {fourth piece} 1520 2840 0 0 0.22 0.22 {}
 C {sg13g2_pr/cap_cmim.sym} 1880 2860 0 0 {name=CQ model=cap_cmim spiceprefix=X w=18u l=18u m=1}
 C {lab_pin.sym} 1880 2830 0 0 {name=l_XCQ_c0 sig_type=std_logic lab=GB}
 C {lab_pin.sym} 1880 2890 0 0 {name=l_XCQ_c1 sig_type=std_logic lab=VSSA}
-T {0.5 pF on the replica's input: without it a time step stalled in QR once on an edge coupled through the pair} 1940 2840 0 0 0.22 0.22 {}
+T {0.5 pF on the replica's input, against edges coupled through the pair} 1940 2840 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 2340 0 0 {name=MGB w=0.5u l=80u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 2310 0 0 {name=l_XMGB_D sig_type=std_logic lab=GB}
+C {lab_pin.sym} 600 2340 0 1 {name=l_XMGB_G sig_type=std_logic lab=GB}
+C {lab_pin.sym} 640 2370 0 0 {name=l_XMGB_S sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 640 2340 0 0 {name=l_XMGB_B sig_type=std_logic lab=VSSA}
+T {diode at 100 nA, long so that GB sits at 0.44 to 0.55 V, near the input pair's common mode. An npn13G2 diode here followed VBE1 more closely, but stopped transients with 'timestep too small' at slow} 680 2320 0 0 0.22 0.22 {}

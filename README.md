@@ -63,8 +63,8 @@ rises, so a DAC unit of fixed current would give a step twice as large hot and f
 and slow. The DAC's reference diode therefore carries the difference current of a replica
 of the input pair (same current density, half the tail) whose inputs sit 21 mV apart, the
 drop of 100 nA across 206 kohm of rppd. That current is the replica's gm times 21 mV, so the
-step is 21 mV times the replica's share of the tail over the 136 units of the diode. QR, one
-npn13G2 emitter at 100 nA, puts the replica at the input pair's common mode. The diode holds
+step is 21 mV times the replica's share of the tail over the 136 units of the diode. A long
+NMOS diode (MGB) at 100 nA puts the replica near the input pair's common mode. The diode holds
 twice the DAC's 68 units, so VBD settles within 0.5 mV 56 to 77 us after the start of a 10 us supply ramp,
 and the 96-clock wait leaves 28 us or more before the first trial.
 
