@@ -388,3 +388,16 @@ middle lies between codes 31 and 32, so the figure carried half a trim step (abo
 Fix: the bench reads the trips at codes 31 and 32 and reports their mean. The half-LSB cell
 would put one code at mid-scale, but it is on only while done is low, when the mux holds
 both inputs on VBE1, so the bench cannot sweep the input with it on.
+
+## The trim reference's bipolar stopped transients
+Cause: the first trim reference set the replica pair's common mode with an npn13G2 diode at
+100 nA (QR). With ngspice's time-step control at trtol 7 it stopped a whole-front-end run at
+slow with "timestep too small" in QR, and at trtol 1 it did so once in the model's ramps run.
+Fix: a long NMOS diode (0.5/80 um) in its place. It follows VBE1 less closely, so the trim
+step spreads a little more over the crossings (0.118 to 0.185 mV against 0.127 to 0.180 mV).
+
+## One long rppd stalled .dc operating points
+Cause: the trim reference's 206 kohm was one rppd 396 um long. At slow with mismatch seed 2
+the offset bench's .dc sweeps found no operating point (gmin and source stepping failed), and
+an ideal resistor of the same value converged.
+Fix: four rppd pieces of 99 um in series.
