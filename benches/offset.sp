@@ -89,9 +89,6 @@ rot5 ot5 trim5 {rovr}
 .tran 20n 350u 0 100n
 
 .control
-* With the logic's d_cosim instance ngspice lowers trtol to 1 for the whole circuit. The
-* default of 7 keeps D within 0.0015 pp and saves a fifth of the CPU time.
-set xtrtol=7
 * Vectors made before the first analysis are seen from every later plot
 let aout_low = 0
 let fine_from = 0

@@ -40,9 +40,6 @@ ctrim5 trim5 0 5f
 .tran 20n {tstop} uic
 
 .control
-* With the logic's d_cosim instance ngspice lowers trtol to 1 for the whole circuit. The
-* default of 7 keeps D within 0.0015 pp and saves a fifth of the CPU time.
-set xtrtol=7
 run
 let vddd_end = v(vddd)[length(v(vddd)) - 1]
 let half = vddd_end / 2

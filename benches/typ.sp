@@ -40,9 +40,6 @@ ctrim5 trim5 0 5f
 .tran 20n 850u 0 100n
 
 .control
-* With the logic's d_cosim instance ngspice lowers trtol to 1 for the whole circuit. The
-* default of 7 keeps D within 0.0015 pp and saves a fifth of the CPU time.
-set xtrtol=7
 * The bench clock stops once done is up. The logic gates its own clock from then on, and the
 * source's edges would force time points to the end of the run. The pulse under way keeps
 * its falling edge.

@@ -401,3 +401,10 @@ Cause: the trim reference's 206 kohm was one rppd 396 um long. At slow with mism
 the offset bench's .dc sweeps found no operating point (gmin and source stepping failed), and
 an ideal resistor of the same value converged.
 Fix: four rppd pieces of 99 um in series.
+
+## A looser time step stopped the bipolars
+Cause: ngspice lowers trtol from 7 to 1 for the whole circuit when it holds an XSPICE device
+such as the logic's d_cosim instance. Set back to 7 (`set xtrtol=7`), a whole-front-end run
+took a fifth less CPU time with D within 0.0015 pp at tt, but at slow the typ bench stopped
+with "timestep too small" in Q1 of the sense block.
+Fix: trtol stays at ngspice's 1.
