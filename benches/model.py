@@ -65,6 +65,18 @@ def block(name, temp, folder, text=None, **params):
     return values
 
 
+def end_codes(path=frontend.ROOT / "benches/core_trim.sp"):
+    """The core's trim bench at codes 0 and 63 alone, which set the step and the offset."""
+    text = frontend.body(path)
+    loop = "foreach c 0 31 32 63\n"
+    tail = re.search(r"(?ms)^let lsb = .*?(?=^\.endc)", text)
+    if text.count(loop) != 1 or not tail:
+        raise ValueError(f"{path} no longer sweeps codes 0, 31, 32 and 63 in one loop")
+    text = text.replace(loop, "foreach c 0 63\n")
+    return text.replace(tail[0], "let trip0_mv = 1000 * trips[0]\nlet trip63_mv = 1000 * trips[1]\n"
+                                 "print trip0_mv trip63_mv\n")
+
+
 def blocks(temp, folder, netlist):
     """Sense block at DC, the ramps with the bench's phases, the comparator on bench ramps, the trim."""
     folder = Path(folder)
@@ -91,7 +103,7 @@ def blocks(temp, folder, netlist):
 
     # The core's own trim bench takes the trip where AOUT crosses half of VDDA. At the
     # comparator_gain row's bound that lies within 20 uV of the Schmitt's lower threshold.
-    trim = block("core_trim", temp, folder / "trim")
+    trim = block("core_trim", temp, folder / "trim", end_codes())
     return {
         "vbe1": sense["vbe1_v"], "dvbe": sense["dvbe_v"], "ic1": sense["ic1"], "ic2": sense["ic2"],
         "c1": sense["c1_kit"], "c2": sense["c2_kit"],

@@ -15,8 +15,11 @@ iref iref 0 {iref}
 rref iref 0 100meg
 cref iref 0 1p
 
-* 1 MHz clock with 20 ns edges and reset with 5 ns edges, both through 1 kohm
-vclk clk_src 0 pulse(0 {vddd} 0.5u 20n 20n 480n 1u)
+* 1 MHz clock and reset, through 1 kohm
+* The bench clock is a smooth square wave (edges of about 9 ns) rather than a pulse source,
+* whose four breakpoints a cycle each restart the time step: a whole run takes a fifth less
+* CPU time. The clock stops low once done is up, since the logic gates its own from then on.
+bclk clk_src 0 v = {vddd} * 0.5 * (1 + tanh(40 * sin(6.283185307e6 * (time - 0.5u)))) * (v(done) < {vddd / 2} ? 1 : 0)
 rclk clk_src clk 1k
 vrst rst_src 0 pwl(0 0 {trst} 0 {trst+5n} {vddd})
 rrst rst_src rst_n 1k
@@ -35,22 +38,12 @@ ctrim5 trim5 0 5f
 
 .save v(rst_n) v(vddd) v(pwm) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) i(vsupa) v(xdut.xcore.vbe1)
 * 850 us leaves eleven periods of 41.9 us after done at 342 us, at slow and 125 C, with
-* room for a period 15 % longer. With steps of at most 100 ns and the clock stopped after
-* done, D moves by at most 0.0011 pp against 20 ns with the clock running, at half the CPU time.
+* room for a period 15 % longer. Steps of at most 100 ns move D by at most 0.0011 pp
+* against 20 ns, at half the CPU time.
 .tran 20n 850u 0 100n
 
 .control
-* The bench clock stops once done is up. The logic gates its own clock from then on, and the
-* source's edges would force time points to the end of the run. The pulse under way keeps
-* its falling edge.
-let done_half = @vsupd[dc] / 2
-stop when v(done) > $&done_half
 run
-let clk_pulses = floor((time[length(time) - 1] - 0.5u) / 1u) + 1
-let clk_high = @vsupd[dc]
-alter @vclk[pulse] = [ 0 $&clk_high 0.5u 20n 20n 480n 1u $&clk_pulses ]
-delete all
-resume
 let half = v(vddd)[length(v(vddd)) - 1] / 2
 meas tran trel when v(rst_n)=$&half rise=1
 meas tran tdone when v(done)=$&half rise=1
