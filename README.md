@@ -6,23 +6,6 @@ over 0 to 125 C and turns temperature into a PWM whose duty cycle D = t2/(t1+t2)
 about 0.15 percentage point per C. A delayed-phase generator makes the two phases, and a
 comparator trims its own offset with a successive-approximation search at every power-up.
 
-## How it works
-
-Three equal currents IB1, IB2 and IB3 (100 nA) come from a low-voltage PMOS cascode mirror.
-IB1 biases Q1 (one npn13G2 emitter) at VBE1, and IB2 biases Q2 (eight emitters) at VBE2.
-IB3 charges C1 (3 pF) from ground up to VBE1 in t1, then C2 (25.5 pF) in t2. The bottom plate
-of C2 sits on Q2's node, so C2 ramps from VBE2 to VBE1, and Q2 carries IB2 in t1 and IB3
-through C2 in t2, exactly one IB in both phases. C2 resets by shorting its plates. So t1
-follows VBE1 and t2 follows delta-VBE, and with m = C2/C1 = 8.5
-
-    D = m dVBE / (VBE1 + m dVBE)
-
-which is close to proportional to absolute temperature. IB3 drops out of D, since it
-charges both capacitors. m sets how much the curvature of VBE1 bends D. It was chosen by
-sweeping C2's unit count with the whole front end at tt (see Results). It comes out below
-the first estimate of 11 because the two crossing delays and the load of the comparator's
-input on C1 (about 3.5 % of it at tt) both move the best ratio.
-
 ```
             IREF
              |
@@ -45,71 +28,6 @@ input on C1 (about 3.5 % of it at tt) both move the best ratio.
  | logic (VDDD): sar_cal on CLK, phase_seq  |<-----------------------------------------+
  +-----------------------------------------+
 ```
-
-At reset the logic holds DONE low: S1 and S2 are closed and both comparator inputs sit on
-VBE1. sar_cal waits 96 clocks of the 1 MHz bench clock, then tries each trim bit from the
-MSB down in trials of 24 clocks, with PRE asserted for the first 4. Bits 5 to 2 take one
-trial each, and bits 1 and 0 take three each and keep the majority. PRE holds X2, the second
-stage's input, at VREF, the level where a replica of the second stage balances, and pulls
-the Schmitt trigger's output low. AOUT then starts inside the hysteresis band with CMP low,
-and the trial ends in CMP rising exactly when AOUT falls through the lower threshold, the
-same edge that ends t1 and t2 in PWM mode. A half-LSB cell is on during the search, so that
-it rounds instead of truncating. DONE rises at cycle 337, the code is held, and phase_seq
-then toggles P on every rising comparator edge.
-
-The trim step must stay near 0.15 mV at every corner, because the front end calibrates at
-every power-up and one step is about a third of a degree. The pair's gm falls as n kT/q
-rises, so a DAC unit of fixed current would give a step twice as large hot and fast as cold
-and slow. The DAC's reference diode therefore carries the difference current of a replica
-of the input pair (same current density, half the tail) whose inputs sit 21 mV apart, the
-drop of 100 nA across 206 kohm of rppd. That current is the replica's gm times 21 mV, so the
-step is 21 mV times the replica's share of the tail over the 136 units of the diode. A long
-NMOS diode (MGB) at 100 nA puts the replica near the input pair's common mode. The diode holds
-twice the DAC's 68 units, so VBD settles within 0.5 mV 56 to 77 us after the start of a 10 us supply ramp,
-and the 96-clock wait leaves 28 us or more before the first trial.
-
-The noise of one trial decides a bit when a part's offset sits near a rounding boundary, so
-such a part can lock either of two codes at each power-up. The majority of three trials on
-the last two bits takes out the trial noise faster than the votes (about 12 uV rms), but not
-the amplifier's flicker noise below them (about 18 uV rms at slow and 125 C), which is common
-to the three. The noise bench prints both parts and the datasheet gives the estimate.
-
-The cascode bias in the bias cell is self-biased: VBPC is pulled down by an NMOS on VBN, and
-VBN is fed through a cascode on VBPC, so the loop could rest with no current in it after a
-power-up. A small start-up path (MS1 to MS3) pulls VBPC down while VBN is still low and turns
-itself off once VBN is up. After that it draws about 3 nA and moves the bias lines by less
-than 30 uV (schematic, tt, slow and fast). The startup bench powers the whole front end up
-from 0 V and checks that VBE1 and the bias gate lines have settled before the first trial.
-
-## Blocks
-
-| cell | what it holds |
-|---|---|
-| bias | PMOS cascode mirror from IREF (IREF is the mirror gate line VBP), IB1 to IB3, VBPC and VBN with their start-up path, and the trim DAC's reference: a replica of the input pair, its 21 mV across rppd and the 136-unit diode on VBD |
-| sense | Q1, Q2, C1, C2 (8.5 units), equal 6 pF decoupling on VBE1 and Q2's node, S1 (thick oxide) and its always-off copy on VC2, S2, steering of IB2 and IB3, junction dummies of S2 and the mux's VC2 NMOS on VC1 |
-| core | the drawn cell (layout/core.tcl): mux, amp and trimdac below |
-| mux | PMOS switches from VC1, VC2 or VBE1 to INP, and an always-on copy from VBE1 to INN |
-| amp | NMOS-input folded cascode with a classic cascode NMOS mirror, common-source second stage, pre-set of X2 to a replica level |
-| trimdac | 6-bit offset-binary PMOS current DAC (units of about 0.85 nA at tt, 24 um2 each) into FA and FB, and the half-LSB cell |
-| schmitt | CMOS Schmitt trigger, AOUT to CMP, with CMP cleared during each pre-set |
-| drivers | break-before-make phases PH1 and PH2, S1 control, one-hot mux selects, trim bits and complements, HALF, PRE |
-| logic | rtl/: sar_cal, phase_seq and the clock gate, run in ngspice through d_cosim with Verilator |
-
-Leaf cells are xschem schematics in cells/ with the reason for each size beside the
-device, and cells/core.sch holds the three drawn ones. The top level is hand-written SPICE
-in top/. `make` netlists the cells into build/cells/, draws the core with Magic into
-build/layout/, builds the Verilator library and synthesises the logic to sg13g2 standard
-cells for the supply bench.
-
-The core is one Magic Tcl script on the kit's device generators. The input pair is split
-into four fingers a side in two rows, ABBA over BAAB, with dummies at the row ends. The 64
-DAC units stand in one row with two dummies at each end, the binary groups interleaved
-about the centre so that a linear gradient cancels. FA and FB, and INP and INN, run on
-lanes and spines of equal length with a bias line between them, and the NMOS and PMOS sit
-in their own guard rings. signoff/core.toml judges the cell alone: DRC in the kit's KLayout
-deck, LVS, capacitance extraction and a trim-reach row on a core-only bench.
-
-![the drawn core](doc/core_layout.png)
 
 ## Results
 
@@ -185,7 +103,89 @@ minutes for the four faults on 8 cores, with ngspice runs side by side. `bash .c
 fresh clone of commit a76a458 (empty HOME, ../shared beside it) passed in 29 minutes on 8
 cores, with SIGNOFF PASS for both configurations.
 
-### CPU time
+## How it works
+
+Three equal currents IB1, IB2 and IB3 (100 nA) come from a low-voltage PMOS cascode mirror.
+IB1 biases Q1 (one npn13G2 emitter) at VBE1, and IB2 biases Q2 (eight emitters) at VBE2.
+IB3 charges C1 (3 pF) from ground up to VBE1 in t1, then C2 (25.5 pF) in t2. The bottom plate
+of C2 sits on Q2's node, so C2 ramps from VBE2 to VBE1, and Q2 carries IB2 in t1 and IB3
+through C2 in t2, exactly one IB in both phases. C2 resets by shorting its plates. So t1
+follows VBE1 and t2 follows delta-VBE, and with m = C2/C1 = 8.5
+
+    D = m dVBE / (VBE1 + m dVBE)
+
+which is close to proportional to absolute temperature. IB3 drops out of D, since it
+charges both capacitors. m sets how much the curvature of VBE1 bends D. It was chosen by
+sweeping C2's unit count with the whole front end at tt (see Results). It comes out below
+the first estimate of 11 because the two crossing delays and the load of the comparator's
+input on C1 (about 3.5 % of it at tt) both move the best ratio.
+
+At reset the logic holds DONE low: S1 and S2 are closed and both comparator inputs sit on
+VBE1. sar_cal waits 96 clocks of the 1 MHz bench clock, then tries each trim bit from the
+MSB down in trials of 24 clocks, with PRE asserted for the first 4. Bits 5 to 2 take one
+trial each, and bits 1 and 0 take three each and keep the majority. PRE holds X2, the second
+stage's input, at VREF, the level where a replica of the second stage balances, and pulls
+the Schmitt trigger's output low. AOUT then starts inside the hysteresis band with CMP low,
+and the trial ends in CMP rising exactly when AOUT falls through the lower threshold, the
+same edge that ends t1 and t2 in PWM mode. A half-LSB cell is on during the search, so that
+it rounds instead of truncating. DONE rises at cycle 337, the code is held, and phase_seq
+then toggles P on every rising comparator edge.
+
+The trim step must stay near 0.15 mV at every corner, because the front end calibrates at
+every power-up and one step is about a third of a degree. The pair's gm falls as n kT/q
+rises, so a DAC unit of fixed current would give a step twice as large hot and fast as cold
+and slow. The DAC's reference diode therefore carries the difference current of a replica
+of the input pair (same current density, half the tail) whose inputs sit 21 mV apart, the
+drop of 100 nA across 206 kohm of rppd. That current is the replica's gm times 21 mV, so the
+step is 21 mV times the replica's share of the tail over the 136 units of the diode. A long
+NMOS diode (MGB) at 100 nA puts the replica near the input pair's common mode. The diode holds
+twice the DAC's 68 units, so VBD settles within 0.5 mV 56 to 77 us after the start of a 10 us supply ramp,
+and the 96-clock wait leaves 28 us or more before the first trial.
+
+The noise of one trial decides a bit when a part's offset sits near a rounding boundary, so
+such a part can lock either of two codes at each power-up. The majority of three trials on
+the last two bits takes out the trial noise faster than the votes (about 12 uV rms), but not
+the amplifier's flicker noise below them (about 18 uV rms at slow and 125 C), which is common
+to the three. The noise bench prints both parts and the datasheet gives the estimate.
+
+The cascode bias in the bias cell is self-biased: VBPC is pulled down by an NMOS on VBN, and
+VBN is fed through a cascode on VBPC, so the loop could rest with no current in it after a
+power-up. A small start-up path (MS1 to MS3) pulls VBPC down while VBN is still low and turns
+itself off once VBN is up. After that it draws about 3 nA and moves the bias lines by less
+than 30 uV (schematic, tt, slow and fast). The startup bench powers the whole front end up
+from 0 V and checks that VBE1 and the bias gate lines have settled before the first trial.
+
+## Blocks
+
+| cell | what it holds |
+|---|---|
+| bias | PMOS cascode mirror from IREF (IREF is the mirror gate line VBP), IB1 to IB3, VBPC and VBN with their start-up path, and the trim DAC's reference: a replica of the input pair, its 21 mV across rppd and the 136-unit diode on VBD |
+| sense | Q1, Q2, C1, C2 (8.5 units), equal 6 pF decoupling on VBE1 and Q2's node, S1 (thick oxide) and its always-off copy on VC2, S2, steering of IB2 and IB3, junction dummies of S2 and the mux's VC2 NMOS on VC1 |
+| core | the drawn cell (layout/core.tcl): mux, amp and trimdac below |
+| mux | PMOS switches from VC1, VC2 or VBE1 to INP, and an always-on copy from VBE1 to INN |
+| amp | NMOS-input folded cascode with a classic cascode NMOS mirror, common-source second stage, pre-set of X2 to a replica level |
+| trimdac | 6-bit offset-binary PMOS current DAC (units of about 0.85 nA at tt, 24 um2 each) into FA and FB, and the half-LSB cell |
+| schmitt | CMOS Schmitt trigger, AOUT to CMP, with CMP cleared during each pre-set |
+| drivers | break-before-make phases PH1 and PH2, S1 control, one-hot mux selects, trim bits and complements, HALF, PRE |
+| logic | rtl/: sar_cal, phase_seq and the clock gate, run in ngspice through d_cosim with Verilator |
+
+Leaf cells are xschem schematics in cells/ with the reason for each size beside the
+device, and cells/core.sch holds the three drawn ones. The top level is hand-written SPICE
+in top/. `make` netlists the cells into build/cells/, draws the core with Magic into
+build/layout/, builds the Verilator library and synthesises the logic to sg13g2 standard
+cells for the supply bench.
+
+The core is one Magic Tcl script on the kit's device generators. The input pair is split
+into four fingers a side in two rows, ABBA over BAAB, with dummies at the row ends. The 64
+DAC units stand in one row with two dummies at each end, the binary groups interleaved
+about the centre so that a linear gradient cancels. FA and FB, and INP and INN, run on
+lanes and spines of equal length with a bias line between them, and the NMOS and PMOS sit
+in their own guard rings. signoff/core.toml judges the cell alone: DRC in the kit's KLayout
+deck, LVS, capacitance extraction and a trim-reach row on a core-only bench.
+
+![the drawn core](doc/core_layout.png)
+
+## CPU time
 
 One sign-off run of both configurations must stay under 100 CPU minutes (user plus system),
 so that CI fits its 120 minutes on a machine with 2 cores. Whole-front-end runs used to step
