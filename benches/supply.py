@@ -135,7 +135,7 @@ def main():
     vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
 
     # The analog figures go out first, so a logic run that fails still leaves them in the log.
-    # Calibration is over by 294 us, so the short run serves, and idda_pwm covers 400 to 500 us.
+    # Calibration is over by 334 us, so the short run serves, and idda_pwm covers 400 to 530 us.
     start = cpu_seconds()
     analog = frontend.whole_front_end(temp, folder / "front_end", replace=frontend.SHORT_RUN)
     print(f"front_end_cpu_s = {cpu_seconds() - start:.1f}")

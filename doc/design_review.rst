@@ -214,8 +214,8 @@ test that covers it. Benches are named as in signoff/lortherm-pwm.toml and run i
        tens of uV of a rounding boundary locks either code at random at each power-up.
        No row saw it, because transients are noiseless.
      - reads jump by one code
-     - Trials of 20 clocks, with bits 1 and 0 each decided by the majority of three trials.
-       DONE stays within the 400-cycle limit at 289. The noise bench prints a trial's noise,
+     - Trials of 24 clocks, with bits 1 and 0 each decided by the majority of three trials.
+       DONE stays within the 400-cycle limit at 329. The noise bench prints a trial's noise,
        the part of it common to a bit's votes, the distance from a boundary at which the
        other code falls to 1 %, and one code in C. The datasheet gives the estimate.
      - logic bench (the stand-in comparator flips single trials), reset test, noise bench

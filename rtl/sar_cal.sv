@@ -8,7 +8,7 @@
 
 module sar_cal #(
     parameter int SETTLE_CYCLES = 88,
-    parameter int TRIAL_CYCLES  = 20,
+    parameter int TRIAL_CYCLES  = 24,
     parameter int PRE_CYCLES    = 4,
     parameter int VOTED_BITS    = 2
 ) (

@@ -122,13 +122,13 @@ input on C1 (about 3.5 % of it at tt) both move the best ratio.
 
 At reset the logic holds DONE low: S1 and S2 are closed and both comparator inputs sit on
 VBE1. sar_cal waits 88 clocks of the 1 MHz bench clock, then tries each trim bit from the
-MSB down in trials of 20 clocks, with PRE asserted for the first 4. Bits 5 to 2 take one
+MSB down in trials of 24 clocks, with PRE asserted for the first 4. Bits 5 to 2 take one
 trial each, and bits 1 and 0 take three each and keep the majority. PRE holds X2, the second
 stage's input, at VREF, the level where a replica of the second stage balances, and pulls
 the Schmitt trigger's output low. AOUT then starts inside the hysteresis band with CMP low,
 and the trial ends in CMP rising exactly when AOUT falls through the lower threshold, the
 same edge that ends t1 and t2 in PWM mode. A half-LSB cell is on during the search, so that
-it rounds instead of truncating. DONE rises at cycle 289, the code is held, and phase_seq
+it rounds instead of truncating. DONE rises at cycle 329, the code is held, and phase_seq
 then toggles P on every rising comparator edge.
 
 The trim step must stay near 0.15 mV at every corner, because the front end calibrates at

@@ -408,3 +408,10 @@ such as the logic's d_cosim instance. Set back to 7 (`set xtrtol=7`), a whole-fr
 took a fifth less CPU time with D within 0.0015 pp at tt, but at slow the typ bench stopped
 with "timestep too small" in Q1 of the sense block.
 Fix: trtol stays at ngspice's 1.
+
+## Trials of 20 clocks rounded the wrong way at fast
+Cause: with 20-clock trials (a 14 us decision window) the search at fast locked code 32, and
+the residual offset was 0.129 mV where trials of 24 clocks lock 31 and leave 0.035 mV. At
+fast, where the comparator's gain is lowest, half a step of overdrive does not carry the
+output through the Schmitt's threshold in 14 us.
+Fix: trials stay at 24 clocks. The settling wait went from 96 to 88 clocks instead.
