@@ -68,9 +68,9 @@ def run(deck, folder, name, minutes=30):
     return values
 
 
-# Calibration ends at 334 us and the longest period is about 42 us, so 530 us holds four
+# Calibration ends at 326 us and the longest period is about 42 us, so 525 us holds four
 # periods after done at every corner. D varies by about 0.001 pp from one period to the next.
-SHORT_RUN = {".tran 20n 850u 0 100n": ".tran 20n 530u 0 100n", "at=849u": "at=529u", "to=850u": "to=530u"}
+SHORT_RUN = {".tran 20n 850u 0 100n": ".tran 20n 525u 0 100n", "at=849u": "at=524u", "to=850u": "to=525u"}
 SHORT_PERIODS = 4
 
 

@@ -137,7 +137,7 @@ module logic_reset_tb;
       pre_before = dut.pre;
     end
 
-    if (cycles != 329) flag(DONE_OUT, $sformatf("high at clock %0d after release, not 329", cycles));
+    if (cycles != 321) flag(DONE_OUT, $sformatf("high at clock %0d after release, not 321", cycles));
     if (trim !== 6'(rule_code(vos)))
       flag(TRIM_OUT, $sformatf("code %0d after calibration, the rule gives %0d", trim, rule_code(vos)));
     if (pre_pulses != 10 || pre_clocks != 40)
@@ -167,10 +167,10 @@ module logic_reset_tb;
     if (state <= FIRST_PHASE) pulse_reset();
 
     case (state)
-      SETTLE: repeat (pick(1, 87)) @(posedge clk);
-      PRE_HIGH: repeat (88 + 24 * pick(0, 9) + pick(0, 3)) @(posedge clk);
-      PRE_LOW: repeat (88 + 24 * pick(0, 9) + pick(4, 23)) @(posedge clk);
-      FINISH: repeat (328) @(posedge clk);
+      SETTLE: repeat (pick(1, 79)) @(posedge clk);
+      PRE_HIGH: repeat (80 + 24 * pick(0, 9) + pick(0, 3)) @(posedge clk);
+      PRE_LOW: repeat (80 + 24 * pick(0, 9) + pick(4, 23)) @(posedge clk);
+      FINISH: repeat (320) @(posedge clk);
       FIRST_PHASE: @(posedge done);
       P_LOW: @(negedge pwm);
       P_HIGH: @(posedge pwm);

@@ -66,7 +66,7 @@ module tb_lortherm_logic;
       pre_seen = (pre === 1'b1);
     end
 
-    check(cycles == 329, $sformatf("done at cycle %0d", cycles));
+    check(cycles == 321, $sformatf("done at cycle %0d", cycles));
     check(pre_pulses == 10 && pre_cycles == 40,
           $sformatf("pre %0d pulses, %0d clocks", pre_pulses, pre_cycles));
     if (expected < 0) expected = target > 0 ? target - 1 : 0;

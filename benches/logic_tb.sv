@@ -98,7 +98,7 @@ module logic_case #(
     end
 
     calibrations++;
-    check(cycles == 329, $sformatf("DONE at clock %0d after release, not 329", cycles));
+    check(cycles == 321, $sformatf("DONE at clock %0d after release, not 321", cycles));
     check(pre_pulses == 10 && pre_clocks == 40,
           $sformatf("pre high in %0d pulses for %0d clocks, not 10 for 40", pre_pulses, pre_clocks));
   endtask

@@ -218,10 +218,16 @@ def simulate(params, folder):
     return values
 
 
+# Two periods after done serve here: D moves by about 0.001 pp from one period to the next,
+# against the rows' 0.05 pp.
+WHOLE_RUN = {".tran 20n 850u 0 100n": ".tran 20n 450u 0 100n", "at=849u": "at=449u", "to=850u": "to=450u"}
+WHOLE_PERIODS = 2
+
+
 def whole(temp, folder):
     """D and the locked code of the whole front end."""
-    values = frontend.whole_front_end(temp, folder, replace=frontend.SHORT_RUN)
-    duty = frontend.duty(folder, frontend.SHORT_PERIODS)
+    values = frontend.whole_front_end(temp, folder, replace=WHOLE_RUN)
+    duty = frontend.duty(folder, WHOLE_PERIODS)
     return {"d_pct": duty["d_pct"], "code": int(round(values["trim_code"]))}
 
 

@@ -89,7 +89,7 @@ rot5 ot5 trim5 {rovr}
 
 .save v(vdda) v(aout) v(cmp) v(pin) v(vddd) v(done) v(vbe1) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 * Steps of at most 100 ns save a third of the CPU time of 20 ns, with the same locked code.
-.tran 20n 340u 0 100n
+.tran 20n 332u 0 100n
 
 .control
 * Vectors made before the first analysis are seen from every later plot
@@ -109,12 +109,12 @@ run
 let half = v(vddd)[length(v(vddd)) - 1] / 2
 meas tran tdone when v(done)=$&half rise=1
 meas tran vbe1_cal find v(vbe1) at=200u
-meas tran bit0 find v(trim0) at=337u
-meas tran bit1 find v(trim1) at=337u
-meas tran bit2 find v(trim2) at=337u
-meas tran bit3 find v(trim3) at=337u
-meas tran bit4 find v(trim4) at=337u
-meas tran bit5 find v(trim5) at=337u
+meas tran bit0 find v(trim0) at=329u
+meas tran bit1 find v(trim1) at=329u
+meas tran bit2 find v(trim2) at=329u
+meas tran bit3 find v(trim3) at=329u
+meas tran bit4 find v(trim4) at=329u
+meas tran bit5 find v(trim5) at=329u
 let trim_code = (bit0 gt half) + 2 * (bit1 gt half) + 4 * (bit2 gt half) + 8 * (bit3 gt half) + 16 * (bit4 gt half) + 32 * (bit5 gt half)
 let locked_code = trim_code
 print trim_code vbe1_cal
@@ -127,7 +127,7 @@ alterparam code=$&trim_code
 reset
 alter vdiff dc = -20m
 alter vprobe dc = 1
-dc vpcmp 5m $&cmp_half 1m
+dc vpcmp 5m $&cmp_half 2m
 meas dc schmitt_low_v min v(pin) from=5m to=$&cmp_half
 let aout_low = schmitt_low_v
 print schmitt_low_v

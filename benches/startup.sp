@@ -2,7 +2,7 @@
 .include ../top/lortherm_pwm.spice
 
 * vddd comes with the corner, like vdd
-.param tramp=10u iref=100n tstop=114u
+.param tramp=10u iref=100n tstop=106u
 
 * supplies ramped from 0 V through their source resistance
 vsupa vdda_src 0 pwl(0 0 {tramp} {vdd})
@@ -39,7 +39,7 @@ ctrim5 trim5 0 5f
 
 .save v(vdda) v(vddd) v(rst_n) v(xdut.pre) v(iref) v(xdut.xcore.vbpc) v(xdut.xcore.vbn)
 + v(xdut.xcore.vbd) v(xdut.xcore.vbe1) i(vsupa)
-* 114 us runs about 16 us past the first pre-set at 98 us
+* 106 us runs about 16 us past the first pre-set at 90 us
 .tran 20n {tstop} uic
 
 .control

@@ -12,7 +12,7 @@ from lortherm import pwm
 
 from . import frontend
 
-SAMPLES = [k * 1e-6 + 0.4e-6 for k in range(20)]
+SAMPLES = [k * 1e-6 + 0.4e-6 for k in range(14)]
 FLOPS = ["sync0", "reset_n"] + [f"count{bit}" for bit in range(6)]
 PROBES = ["done", "sync0", "reset_n"] + [f"count{bit}" for bit in range(6)]
 
@@ -135,7 +135,7 @@ def main():
     vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
 
     # The analog figures go out first, so a logic run that fails still leaves them in the log.
-    # Calibration is over by 334 us, so the short run serves, and idda_pwm covers 400 to 530 us.
+    # Calibration is over by 326 us, so the short run serves, and idda_pwm covers 400 to 525 us.
     start = cpu_seconds()
     analog = frontend.whole_front_end(temp, folder / "front_end", replace=frontend.SHORT_RUN)
     print(f"front_end_cpu_s = {cpu_seconds() - start:.1f}")

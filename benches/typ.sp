@@ -37,7 +37,7 @@ ctrim4 trim4 0 5f
 ctrim5 trim5 0 5f
 
 .save v(rst_n) v(vddd) v(pwm) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) i(vsupa) v(xdut.xcore.vbe1)
-* 850 us leaves eleven periods of 41.9 us after done at 334 us, at slow and 125 C, with
+* 850 us leaves eleven periods of 41.9 us after done at 326 us, at slow and 125 C, with
 * room for a period 15 % longer. Steps of at most 100 ns move D by at most 0.0011 pp
 * against 20 ns, at half the CPU time.
 .tran 20n 850u 0 100n

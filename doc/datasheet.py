@@ -262,11 +262,11 @@ successive-approximation search at every power-up.
 
 ## Calibration timing
 
-After RST_N rises the logic waits 88 clocks for the bias, the DAC reference and the decoupling, then tries each
+After RST_N rises the logic waits 80 clocks for the bias, the DAC reference and the decoupling, then tries each
 trim bit from the MSB down in trials of 24 clocks, with PRE asserted for the first 4. Bits 5
 to 2 take one trial each. Bits 1 and 0 take three trials each and keep the majority, so
 that a part whose offset sits near a rounding boundary does not lock on one noisy trial.
-DONE rises 329 clocks after the release (the limit is 400), and PWM starts with t1. A
+DONE rises 321 clocks after the release (the limit is 400), and PWM starts with t1. A
 half-LSB cell is on during the search, so the code rounds to the nearest step. The DAC's
 reference current follows the input pair's transconductance, so one step stays near
 0.15 mV at every corner.

@@ -193,8 +193,8 @@ test that covers it. Benches are named as in signoff/lortherm-pwm.toml and run i
        is low, MS3 (thick oxide) on SX pulls VBPC down, and MS2 (a copy of MNB) returns SX to
        ground once VBN is up. Once up it draws 2.4 to 3.6 nA and moves the bias lines by less
        than 30 uV. VBD, the trim DAC's gate line, took about 400 us on its 10 nA. With
-       the new trim reference (row 22) it settles in 56 to 77 us. The settling wait is 96
-       clocks, so the first pre-set comes 28 us or more after the last line settles, and
+       the new trim reference (row 22) it settles in 58 to 76 us. The settling wait is 80
+       clocks, so the first pre-set comes 13.5 us or more after the last line settles, and
        ``make powerup`` (50 us ramps, reset released at 5 us) must lock the settled code at
        every corner (doc/crossings.md).
      - startup bench, row startup (every corner); ``make powerup`` (records in
@@ -215,7 +215,7 @@ test that covers it. Benches are named as in signoff/lortherm-pwm.toml and run i
        No row saw it, because transients are noiseless.
      - reads jump by one code
      - Trials of 24 clocks, with bits 1 and 0 each decided by the majority of three trials.
-       DONE stays within the 400-cycle limit at 329. The noise bench prints a trial's noise,
+       DONE stays within the 400-cycle limit at 321. The noise bench prints a trial's noise,
        the part of it common to a bit's votes, the distance from a boundary at which the
        other code falls to 1 %, and one code in C. The datasheet gives the estimate.
      - logic bench (the stand-in comparator flips single trials), reset test, noise bench

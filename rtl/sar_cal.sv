@@ -7,7 +7,7 @@
 // clock through the gate in the top level.
 
 module sar_cal #(
-    parameter int SETTLE_CYCLES = 88,
+    parameter int SETTLE_CYCLES = 80,
     parameter int TRIAL_CYCLES  = 24,
     parameter int PRE_CYCLES    = 4,
     parameter int VOTED_BITS    = 2

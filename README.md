@@ -84,7 +84,7 @@ simulations at a time on a shared machine.
 
 The supply figure is the whole front end's VDDA current during calibration plus the
 logic's VDDD current, measured with the logic alone on the kit's standard-cell transistor
-netlists at reltol 1e-5 over 13 clock cycles after reset. In PWM mode only the clock gate
+netlists at reltol 1e-5 over 7 clock cycles after reset. In PWM mode only the clock gate
 sees the clock, so calibration bounds the logic's current.
 
 C2's unit count was chosen with the corners bench at tt. On the schematic core with the
@@ -121,14 +121,14 @@ the first estimate of 11 because the two crossing delays and the load of the com
 input on C1 (about 3.5 % of it at tt) both move the best ratio.
 
 At reset the logic holds DONE low: S1 and S2 are closed and both comparator inputs sit on
-VBE1. sar_cal waits 88 clocks of the 1 MHz bench clock, then tries each trim bit from the
+VBE1. sar_cal waits 80 clocks of the 1 MHz bench clock, then tries each trim bit from the
 MSB down in trials of 24 clocks, with PRE asserted for the first 4. Bits 5 to 2 take one
 trial each, and bits 1 and 0 take three each and keep the majority. PRE holds X2, the second
 stage's input, at VREF, the level where a replica of the second stage balances, and pulls
 the Schmitt trigger's output low. AOUT then starts inside the hysteresis band with CMP low,
 and the trial ends in CMP rising exactly when AOUT falls through the lower threshold, the
 same edge that ends t1 and t2 in PWM mode. A half-LSB cell is on during the search, so that
-it rounds instead of truncating. DONE rises at cycle 329, the code is held, and phase_seq
+it rounds instead of truncating. DONE rises at cycle 321, the code is held, and phase_seq
 then toggles P on every rising comparator edge.
 
 The trim step must stay near 0.15 mV at every corner, because the front end calibrates at
@@ -139,8 +139,8 @@ of the input pair (same current density, half the tail) whose inputs sit 21 mV a
 drop of 100 nA across 206 kohm of rppd. That current is the replica's gm times 21 mV, so the
 step is 21 mV times the replica's share of the tail over the 136 units of the diode. A long
 NMOS diode (MGB) at 100 nA puts the replica near the input pair's common mode. The diode holds
-twice the DAC's 68 units, so VBD settles within 0.5 mV 56 to 77 us after the start of a 10 us supply ramp,
-and the 96-clock wait leaves 28 us or more before the first trial.
+twice the DAC's 68 units, so VBD settles within 0.5 mV 58 to 76 us after the start of a 10 us supply
+ramp, and the 80-clock wait leaves 13.5 us or more before the first trial (startup bench, fast).
 
 The noise of one trial decides a bit when a part's offset sits near a rounding boundary, so
 such a part can lock either of two codes at each power-up. The majority of three trials on

@@ -414,4 +414,5 @@ Cause: with 20-clock trials (a 14 us decision window) the search at fast locked 
 the residual offset was 0.129 mV where trials of 24 clocks lock 31 and leave 0.035 mV. At
 fast, where the comparator's gain is lowest, half a step of overdrive does not carry the
 output through the Schmitt's threshold in 14 us.
-Fix: trials stay at 24 clocks. The settling wait went from 96 to 88 clocks instead.
+Fix: trials stay at 24 clocks. The settling wait went from 96 to 80 clocks instead, which the
+startup bench allows (13.5 us of margin at fast against the 10 us row).
