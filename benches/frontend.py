@@ -68,10 +68,11 @@ def run(deck, folder, name, minutes=30):
     return values
 
 
-# Calibration ends at 326 us and the longest period is about 42 us, so 525 us holds four
-# periods after done at every corner. D varies by about 0.001 pp from one period to the next.
-SHORT_RUN = {".tran 20n 850u 0 100n": ".tran 20n 525u 0 100n", "at=849u": "at=524u", "to=850u": "to=525u"}
-SHORT_PERIODS = 4
+# Calibration ends at 326 us and the longest period is about 42 us, so 450 us holds two
+# periods after done at every corner. D varies by about 0.001 pp from one period to the next,
+# so two serve a run that only gives D.
+SHORT_RUN = {".tran 20n 720u 0 200n": ".tran 20n 450u 0 200n", "at=719u": "at=449u", "to=720u": "to=450u"}
+SHORT_PERIODS = 2
 
 
 def whole_front_end(temp, folder, extra="", replace=None):

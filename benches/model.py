@@ -219,8 +219,13 @@ def simulate(params, folder):
 
 
 # Two periods after done serve here: D moves by about 0.001 pp from one period to the next,
-# against the rows' 0.05 pp.
-WHOLE_RUN = {".tran 20n 850u 0 100n": ".tran 20n 450u 0 100n", "at=849u": "at=449u", "to=850u": "to=450u"}
+# against the rows' 0.05 pp. The bench clock runs at 2 MHz, so calibration ends by 171 us and
+# 300 us hold two periods of up to 60 us. The PWM runs on CMP alone, so the clock sets only
+# how long the search takes and, at the margin, which code it locks, and the model is held at
+# whatever code the transistors locked.
+WHOLE_RUN = {".tran 20n 720u 0 200n": ".tran 20n 300u 0 200n", "at=719u": "at=299u",
+             "from=400u to=720u": "from=200u to=300u",
+             "sin(6.283185307e6 * (time - 0.5u))": "sin(1.2566370614e7 * (time - 0.25u))"}
 WHOLE_PERIODS = 2
 
 

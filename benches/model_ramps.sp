@@ -39,9 +39,10 @@ rtrim4 trim4 0 2k
 
 .nodeset v(cmp)=0 v(aout)={vdd}
 .save v(vc1) v(vc2) v(vbe1) v(xsense.vq2) v(p) v(done)
-* The step is held to 10 ns: with 20 ns or with ngspice's own choice the run stopped once
-* with 'timestep too small' in Q1 early in t2 (tt, 125 C).
-.tran 10n {tp3} 0 10n
+* The step is held to 50 ns. An earlier revision stopped once with 'timestep too small' in Q1
+* early in t2 (tt, 125 C) at 20 ns and ran at 10 ns; this one ran at 50 ns at every
+* temperature of the three corners.
+.tran 10n {tp3} 0 50n
 
 .control
 run

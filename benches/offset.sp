@@ -88,8 +88,9 @@ rot5 ot5 trim5 {rovr}
 .nodeset v(cmp)=0 v(aout)={vdd}
 
 .save v(vdda) v(aout) v(cmp) v(pin) v(vddd) v(done) v(vbe1) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-* Steps of at most 100 ns save a third of the CPU time of 20 ns, with the same locked code.
-.tran 20n 332u 0 100n
+* Steps of at most 200 ns lock the same code as 100 ns at tt, slow and fast, for a tenth less
+* CPU time (100 ns had saved a third against 20 ns).
+.tran 20n 332u 0 200n
 
 .control
 * Vectors made before the first analysis are seen from every later plot
@@ -134,21 +135,23 @@ print schmitt_low_v
 alter vprobe dc = 0
 
 * A coarse sweep over the whole trim reach comes first, so a search that missed by
-* millivolts still prints its residual, then two finer sweeps around the edge.
+* millivolts still prints its residual, then two finer sweeps around the edge. The coarse
+* sweep's 1 mV steps place the edge well inside the 1 mV either side of the next one, since
+* the hold leaves a gain of 1e3 or more.
 alter rahold = 1meg
 alter rhold = 1k
 alter vahold dc = aout_low
 let coarse_from = -20m
 let coarse_to = 20m
-dc vdiff $&coarse_from $&coarse_to 200u
+dc vdiff $&coarse_from $&coarse_to 1m
 meas dc coarse when v(aout)=$&aout_low fall=1
-let fine_from = coarse - 200u
-let fine_to = coarse + 200u
-dc vdiff $&fine_from $&fine_to 10u
+let fine_from = coarse - 1m
+let fine_to = coarse + 1m
+dc vdiff $&fine_from $&fine_to 20u
 meas dc middle when v(aout)=$&aout_low fall=1
-let fine_from = middle - 10u
-let fine_to = middle + 10u
-dc vdiff $&fine_from $&fine_to 0.2u
+let fine_from = middle - 20u
+let fine_to = middle + 20u
+dc vdiff $&fine_from $&fine_to 0.4u
 meas dc trip when v(aout)=$&aout_low fall=1
 let trip_locked = trip
 let offset_mv = 1000 * trip
@@ -166,15 +169,15 @@ if locked_code ne 32
   alter rahold = 1meg
   alter rhold = 1k
   alter vahold dc = aout_low
-  dc vdiff $&coarse_from $&coarse_to 200u
+  dc vdiff $&coarse_from $&coarse_to 1m
   meas dc coarse when v(aout)=$&aout_low fall=1
-  let fine_from = coarse - 200u
-  let fine_to = coarse + 200u
-  dc vdiff $&fine_from $&fine_to 10u
+  let fine_from = coarse - 1m
+  let fine_to = coarse + 1m
+  dc vdiff $&fine_from $&fine_to 20u
   meas dc middle when v(aout)=$&aout_low fall=1
-  let fine_from = middle - 10u
-  let fine_to = middle + 10u
-  dc vdiff $&fine_from $&fine_to 0.2u
+  let fine_from = middle - 20u
+  let fine_to = middle + 20u
+  dc vdiff $&fine_from $&fine_to 0.4u
   meas dc trip when v(aout)=$&aout_low fall=1
   let trip32 = trip
 end
@@ -190,11 +193,11 @@ if locked_code ne 31
   alter rahold = 1meg
   alter rhold = 1k
   alter vahold dc = aout_low
-  dc vdiff $&fine_from $&fine_to 10u
+  dc vdiff $&fine_from $&fine_to 20u
   meas dc middle when v(aout)=$&aout_low fall=1
-  let fine_from = middle - 10u
-  let fine_to = middle + 10u
-  dc vdiff $&fine_from $&fine_to 0.2u
+  let fine_from = middle - 20u
+  let fine_to = middle + 20u
+  dc vdiff $&fine_from $&fine_to 0.4u
   meas dc trip when v(aout)=$&aout_low fall=1
   let trip31 = trip
 end

@@ -5,18 +5,23 @@ from pathlib import Path
 
 from . import frontend
 
-RIPPLE = {"vsupa vdda_src 0 {vdd}": "vsupa vdda_src 0 dc {vdd} sin({vdd} 20m 100k)"}
+# The ripple runs keep steps of at most 100 ns: at 200 ns the figure moved by 0.02 C at slow,
+# where 100 ns had moved it by at most 0.006 C against 20 ns.
+STEP = {".tran 20n 720u 0 200n": ".tran 20n 720u 0 100n"}
+RIPPLE = {**STEP, "vsupa vdda_src 0 {vdd}": "vsupa vdda_src 0 dc {vdd} sin({vdd} 20m 100k)"}
+SHORT = {**frontend.SHORT_RUN, ".tran 20n 720u 0 200n": ".tran 20n 450u 0 100n"}
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/ripple"))
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
     other = temp - 20 if temp > 60 else temp + 20
-    # The clean and ripple runs are whole-length: over four periods the figure went from
-    # 0.25-0.53 C to 0.20-0.96 C, as the 100 kHz ripple beats with the PWM over fewer periods.
-    # The other temperature only sets dD/dT, and four clean periods agree to 0.001 pp.
-    cases = (("clean", temp, None, 8), ("ripple", temp, RIPPLE, 8),
-             ("other", other, frontend.SHORT_RUN, frontend.SHORT_PERIODS))
+    # The ripple run is whole-length: over four periods the figure went from 0.25-0.53 C to
+    # 0.20-0.96 C, as the 100 kHz ripple beats with the PWM over fewer periods. Without ripple
+    # D moves by about 0.001 pp from one period to the next, so the clean run and the other
+    # temperature, which only sets dD/dT, are short.
+    cases = (("clean", temp, SHORT, frontend.SHORT_PERIODS), ("ripple", temp, RIPPLE, 8),
+             ("other", other, SHORT, frontend.SHORT_PERIODS))
     frontend.side_by_side(lambda case: frontend.whole_front_end(case[1], folder / case[0], replace=case[2]), cases)
     duty = {name: frontend.duty(folder / name, periods)["d_pct"] for name, _, _, periods in cases}
     slope = (duty["other"] - duty["clean"]) / (other - temp)

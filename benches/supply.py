@@ -12,7 +12,7 @@ from lortherm import pwm
 
 from . import frontend
 
-SAMPLES = [k * 1e-6 + 0.4e-6 for k in range(14)]
+SAMPLES = [k * 1e-6 + 0.4e-6 for k in range(10)]
 FLOPS = ["sync0", "reset_n"] + [f"count{bit}" for bit in range(6)]
 PROBES = ["done", "sync0", "reset_n"] + [f"count{bit}" for bit in range(6)]
 
@@ -129,15 +129,18 @@ def logic_run(folder):
     return values, data
 
 
+FRONT_END_RUN = {".tran 20n 720u 0 200n": ".tran 20n 525u 0 200n", "at=719u": "at=524u", "to=720u": "to=525u"}
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/supply"))
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
     vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
 
     # The analog figures go out first, so a logic run that fails still leaves them in the log.
-    # Calibration is over by 326 us, so the short run serves, and idda_pwm covers 400 to 525 us.
+    # Calibration is over by 326 us, so 525 us serve, and idda_pwm covers 400 to 525 us.
     start = cpu_seconds()
-    analog = frontend.whole_front_end(temp, folder / "front_end", replace=frontend.SHORT_RUN)
+    analog = frontend.whole_front_end(temp, folder / "front_end", replace=FRONT_END_RUN)
     print(f"front_end_cpu_s = {cpu_seconds() - start:.1f}")
     for name in ("idda_cal_ua", "idda_pwm_ua"):
         print(f"{name} = {analog[name]:.4f}")

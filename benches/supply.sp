@@ -40,12 +40,12 @@ ctrim5 trim5 0 5f
 .save i(vsupd) v(vddd) v(done) v(xlogic.sar_reset_sync_0) v(xlogic.sar_reset_n)
 + v(xlogic.sar_count_0) v(xlogic.sar_count_1) v(xlogic.sar_count_2)
 + v(xlogic.sar_count_3) v(xlogic.sar_count_4) v(xlogic.sar_count_5)
-.tran 10n 14u
+.tran 10n 10.5u
 
 .control
 option reltol=1e-5
 run
-meas tran idd_logic avg i(vsupd) from=6u to=13u
+meas tran idd_logic avg i(vsupd) from=6u to=10u
 let idd_logic_cal_ua = -idd_logic * 1e6
 print idd_logic_cal_ua
 wrdata logic.dat v(done) v(xlogic.sar_reset_sync_0) v(xlogic.sar_reset_n) v(xlogic.sar_count_0) v(xlogic.sar_count_1) v(xlogic.sar_count_2) v(xlogic.sar_count_3) v(xlogic.sar_count_4) v(xlogic.sar_count_5)

@@ -103,9 +103,10 @@ let thresholds[1] = probe_high
 alter vprobe dc = 0
 
 * Each trip is the input at which AOUT falls through the lower threshold, where CMP rises:
-* a 50 uV sweep over the whole reach finds it, a 0.1 uV sweep reads it. The end codes only
-* set the reach, so they are read in 0.5 uV steps. Their fine sweeps took five to twelve times
-* as long a point as those of the middle codes.
+* a 250 uV sweep over the whole reach finds it, a 5 uV sweep 250 uV either side narrows it,
+* and a 0.1 uV sweep 5 uV either side reads it. The end codes only set the reach, so they are
+* read in 0.5 uV steps. Their fine sweeps took five to twelve times as long a point as those
+* of the middle codes.
 alter rahold = 1meg
 alter rhold = 1k
 alter vahold dc = aout_low
@@ -125,10 +126,14 @@ foreach c 0 31 32 63
   alter vtr4 dc = level[4]
   alter vtr5 dc = level[5]
   let vdd_logic = v(p_src)[0]
-  dc vdiff -16m 16m 50u
+  dc vdiff -16m 16m 250u
   meas dc coarse when v(aout)=$&aout_low fall=1
-  let fine_from = coarse - 50u
-  let fine_to = coarse + 50u
+  let fine_from = coarse - 250u
+  let fine_to = coarse + 250u
+  dc vdiff $&fine_from $&fine_to 5u
+  meas dc middle when v(aout)=$&aout_low fall=1
+  let fine_from = middle - 5u
+  let fine_to = middle + 5u
   let fine_step = 0.1u
   if $c eq 0
     let fine_step = 0.5u
@@ -151,10 +156,14 @@ alter vtr3 dc = 0
 alter vtr4 dc = 0
 alter vtr5 dc = vdd_logic
 alter vahold dc = aout_high
-dc vdiff -16m 16m 50u
+dc vdiff -16m 16m 250u
 meas dc coarse when v(aout)=$&aout_high fall=1
-let fine_from = coarse - 50u
-let fine_to = coarse + 50u
+let fine_from = coarse - 250u
+let fine_to = coarse + 250u
+dc vdiff $&fine_from $&fine_to 5u
+meas dc middle when v(aout)=$&aout_high fall=1
+let fine_from = middle - 5u
+let fine_to = middle + 5u
 dc vdiff $&fine_from $&fine_to 0.1u
 meas dc trip when v(aout)=$&aout_high fall=1
 let trip_high = trip

@@ -37,25 +37,26 @@ ctrim4 trim4 0 5f
 ctrim5 trim5 0 5f
 
 .save v(rst_n) v(vddd) v(pwm) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) i(vsupa) v(xdut.xcore.vbe1)
-* 850 us leaves eleven periods of 41.9 us after done at 326 us, at slow and 125 C, with
-* room for a period 15 % longer. Steps of at most 100 ns move D by at most 0.0011 pp
-* against 20 ns, at half the CPU time.
-.tran 20n 850u 0 100n
+* 720 us holds the eight periods that the function rows ask for after done at 326 us, with
+* room for a period 15 % longer than the longest (41.9 us, slow and 125 C). Steps of at most
+* 200 ns moved D by at most 0.002 pp against 100 ns at tt, slow and fast, for a sixth less
+* CPU time; 100 ns had moved it by at most 0.0011 pp against 20 ns.
+.tran 20n 720u 0 200n
 
 .control
 run
 let half = v(vddd)[length(v(vddd)) - 1] / 2
 meas tran trel when v(rst_n)=$&half rise=1
 meas tran tdone when v(done)=$&half rise=1
-meas tran bit0 find v(trim0) at=849u
-meas tran bit1 find v(trim1) at=849u
-meas tran bit2 find v(trim2) at=849u
-meas tran bit3 find v(trim3) at=849u
-meas tran bit4 find v(trim4) at=849u
-meas tran bit5 find v(trim5) at=849u
+meas tran bit0 find v(trim0) at=719u
+meas tran bit1 find v(trim1) at=719u
+meas tran bit2 find v(trim2) at=719u
+meas tran bit3 find v(trim3) at=719u
+meas tran bit4 find v(trim4) at=719u
+meas tran bit5 find v(trim5) at=719u
 meas tran idda_cal avg i(vsupa) from=15u to=300u
-meas tran idda_pwm avg i(vsupa) from=400u to=850u
-meas tran vbe1_v find v(xdut.xcore.vbe1) at=849u
+meas tran idda_pwm avg i(vsupa) from=400u to=720u
+meas tran vbe1_v find v(xdut.xcore.vbe1) at=719u
 
 * clock edges fall 0.5 us after each whole microsecond, so this rounds to the edge count
 let cal_cycles = floor((tdone - trel) / 1u + 0.5)

@@ -257,8 +257,10 @@ test that covers it. Benches are named as in signoff/lortherm-pwm.toml and run i
        with VC1 low INP floats and takes off-switch leakage that falls with VDDA. The
        junctions on the two ramps match.
      - margin on residual (fast, low supply)
-     - None in the sense block: a copy of the VC2 NMOS on VC1 gave 0.41 %. The mend belongs
-       in the mux. The row stands in signoff/pending (doc/failures.md).
+     - None yet, after three recorded attempts (doc/failures.md): a copy of the VC2 NMOS on
+       VC1 gave 0.41 %, a transmission gate on VC1 lost 14 % of IB3 from VC2 through its off
+       NMOS, and a wider NMOS junction dummy on VC1 moved the figure by 0.002 %. The row
+       stands in signoff/pending at 0.142 %.
      - slope bench, row ramp_leakage_match_low_supply (fast, 1.14 V)
    * - 28
      - The offset bench read the untrimmed offset at code 32, half a trim step above

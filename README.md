@@ -84,7 +84,7 @@ simulations at a time on a shared machine.
 
 The supply figure is the whole front end's VDDA current during calibration plus the
 logic's VDDD current, measured with the logic alone on the kit's standard-cell transistor
-netlists at reltol 1e-5 over 7 clock cycles after reset. In PWM mode only the clock gate
+netlists at reltol 1e-5 over 4 clock cycles after reset. In PWM mode only the clock gate
 sees the clock, so calibration bounds the logic's current.
 
 C2's unit count was chosen with the corners bench at tt. On the schematic core with the

@@ -382,6 +382,25 @@ Fix: none in the sense block. The row ramp_leakage_match_low_supply (fast, 1.14 
 it and stands in signoff/pending. The mend belongs in the mux, where VC1's and VC2's switches
 differ.
 
+## Three attempts on the low-supply leakage row
+Each was run with the slope bench at the fast corner, at 1.26 V and at 1.14 V, on a scratch
+copy of the built netlists (not kept in the project).
+1. A copy of the mux's VC2 NMOS on VC1 (the note above): 0.41 % at 1.14 V.
+2. VC1's switch made a transmission gate like VC2's, its NMOS (0.5/0.5 um) driven from an
+   inverter on SEL1B inside the mux, schematic core: in t2 that NMOS is off with VC1 reset
+   to ground, and at ff and 125 C its subthreshold current took 14 % of IB3 out of VC2
+   (difference 16.8 % at both supplies). This is why VC1's switch is a PMOS alone.
+3. A wider NMOS junction dummy on VC1 in the sense block (SD2 from 0.75 um to 2.25 and
+   4.5 um), extracted core: the difference moved from 0.1424 to 0.1416 and 0.1404 % at
+   1.14 V. NMOS junctions leak far too little at this corner to balance the ramps.
+A thick-oxide VC2 NMOS in the mux (schematic core, a probe and not an attempt at the row)
+removes its gate current: the difference then hardly moves with the supply (0.152 % at
+1.26 V, 0.170 % at 1.14 V) and matches at the crossing (under 0.001 %), but VC1's ramp
+still takes about 0.16 % of IB3 more along its lower part. So the row needs a leak on VC1
+that falls as VC1 rises, or VC1's switch drawn so that INP does not float at the foot of
+the ramp without a leaking NMOS; neither is built. The row stays in signoff/pending at its
+best figure, 0.142 % (fast, 1.14 V, extracted core).
+
 ## Untrimmed offset read half an LSB off mid-scale
 Cause: the offset bench read the untrimmed offset at code 32. The offset-binary DAC's
 middle lies between codes 31 and 32, so the figure carried half a trim step (about 0.1 mV).
@@ -407,7 +426,10 @@ Cause: ngspice lowers trtol from 7 to 1 for the whole circuit when it holds an X
 such as the logic's d_cosim instance. Set back to 7 (`set xtrtol=7`), a whole-front-end run
 took a fifth less CPU time with D within 0.0015 pp at tt, but at slow the typ bench stopped
 with "timestep too small" in Q1 of the sense block.
-Fix: trtol stays at ngspice's 1.
+Fix: trtol stays at ngspice's 1. Later, xtrtol=7 in the offset bench alone (its Q1 has no
+sense block around it) gave the same codes and residuals at tt, slow and fast for a quarter
+less CPU time, but mismatch seed 19 at tt stopped with "timestep too small" in Q1 at 188 us,
+so it was not kept there either.
 
 ## Trials of 20 clocks rounded the wrong way at fast
 Cause: with 20-clock trials (a 14 us decision window) the search at fast locked code 32, and
