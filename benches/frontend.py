@@ -71,7 +71,7 @@ def run(deck, folder, name, minutes=30):
 # Calibration ends at 326 us and the longest period is about 42 us, so 450 us holds two
 # periods after done at every corner. D varies by about 0.001 pp from one period to the next,
 # so two serve a run that only gives D.
-SHORT_RUN = {".tran 20n 720u 0 200n": ".tran 20n 450u 0 200n", "at=719u": "at=449u", "to=720u": "to=450u"}
+SHORT_RUN = {".tran 20n 800u 0 200n": ".tran 20n 450u 0 200n", "at=799u": "at=449u", "to=800u": "to=450u"}
 SHORT_PERIODS = 2
 
 

@@ -223,9 +223,9 @@ def simulate(params, folder):
 # 300 us hold two periods of up to 60 us. The PWM runs on CMP alone, so the clock sets only
 # how long the search takes and, at the margin, which code it locks, and the model is held at
 # whatever code the transistors locked.
-WHOLE_RUN = {".tran 20n 720u 0 200n": ".tran 20n 300u 0 200n", "at=719u": "at=299u",
-             "from=400u to=720u": "from=200u to=300u",
-             "sin(6.283185307e6 * (time - 0.5u))": "sin(1.2566370614e7 * (time - 0.25u))"}
+WHOLE_RUN = {".tran 20n 800u 0 200n": ".tran 20n 300u 0 200n", "at=799u": "at=299u",
+             "from=400u to=800u": "from=200u to=300u",
+             "bench_clock freq=1e6": "bench_clock freq=2e6"}
 WHOLE_PERIODS = 2
 
 

@@ -50,14 +50,14 @@ xschmitt vdda 0 aout cmp prea schmitt
 xdrivers vdda 0 p done pre trim0 trim1 trim2 trim3 trim4 trim5 ph1 ph1b ph2 ph2b rst1
 + sel1b sel2b sel2 selcb prea t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b half halfb drivers
 .include ../top/logic_cosim.spice
-xlogic vddd 0 clk rst_n cmp p_logic done pre trim0 trim1 trim2 trim3 trim4 trim5 lortherm_logic_cosim
+xlogic vddd 0 clk_d rst_n cmp p_logic done pre trim0 trim1 trim2 trim3 trim4 trim5 lortherm_logic_dclk
 
 * clock and reset
-* The bench clock is a smooth square wave (edges of about 9 ns) rather than a pulse source,
-* whose four breakpoints a cycle each restart the time step: a whole run takes a fifth less
-* CPU time. The clock stops low once done is up, since the logic gates its own from then on.
-bclk clk_src 0 v = {vddd} * 0.5 * (1 + tanh(40 * sin(6.283185307e6 * (time - 0.5u)))) * (v(done) < {vddd / 2} ? 1 : 0)
-rclk clk_src clk 1k
+* The clock is a digital source into the logic's digital clock pin, which saves the transient
+* the time points at each analog clock edge (a quarter of the CPU time), and stops low once
+* done is up.
+.include ../top/bench_clock.spice
+xclk done 0 clk_d bench_clock freq=1e6
 vrst rst_src 0 pwl(0 0 {trst} 0 {trst+5n} {vddd})
 rrst rst_src rst_n 1k
 
@@ -88,9 +88,9 @@ rot5 ot5 trim5 {rovr}
 .nodeset v(cmp)=0 v(aout)={vdd}
 
 .save v(vdda) v(aout) v(cmp) v(pin) v(vddd) v(done) v(vbe1) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-* Steps of at most 200 ns lock the same code as 100 ns at tt, slow and fast, for a tenth less
-* CPU time (100 ns had saved a third against 20 ns).
-.tran 20n 332u 0 200n
+* Steps of at most 400 ns lock the same codes and give the same trips as 200 ns at tt, slow
+* and fast and over the 30 seeds, and 200 ns the same as 100 ns, each for less CPU time.
+.tran 20n 332u 0 400n
 
 .control
 * Vectors made before the first analysis are seen from every later plot

@@ -17,15 +17,14 @@ rref iref 0 100meg
 cref iref 0 1p
 
 * 1 MHz clock, and reset released as the ramps end
-* The bench clock is a smooth square wave (edges of about 9 ns) rather than a pulse source,
-* whose four breakpoints a cycle each restart the time step: a whole run takes a fifth less
-* CPU time. The clock stops low once done is up, since the logic gates its own from then on.
-bclk clk_src 0 v = {vddd} * 0.5 * (1 + tanh(40 * sin(6.283185307e6 * (time - 0.5u)))) * (v(done) < {vddd / 2} ? 1 : 0)
-rclk clk_src clk 1k
+* The bench clock is a digital source into the front end's digital clock pin, which saves the
+* transient the time points at each analog clock edge, and stops low once done is up.
+.include ../top/bench_clock.spice
+xclk done 0 clk_d bench_clock freq=1e6
 vrst rst_src 0 pwl(0 0 {tramp} 0 {tramp+5n} {vddd})
 rrst rst_src rst_n 1k
 
-xdut vdda 0 vddd 0 iref clk rst_n pwm done trim0 trim1 trim2 trim3 trim4 trim5 lortherm_pwm
+xdut vdda 0 vddd 0 iref clk_d rst_n pwm done trim0 trim1 trim2 trim3 trim4 trim5 lortherm_pwm_dclk
 
 * next-stage loads
 cpwm pwm 0 20f

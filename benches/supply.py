@@ -12,7 +12,7 @@ from lortherm import pwm
 
 from . import frontend
 
-SAMPLES = [k * 1e-6 + 0.4e-6 for k in range(10)]
+SAMPLES = [k * 1e-6 + 0.4e-6 for k in range(6)]
 FLOPS = ["sync0", "reset_n"] + [f"count{bit}" for bit in range(6)]
 PROBES = ["done", "sync0", "reset_n"] + [f"count{bit}" for bit in range(6)]
 
@@ -35,7 +35,7 @@ module tb_supply_count;
   // a falling edge at 1 ns resets the flops, as the operating point does on transistors
   initial begin
     #1 rst_n = 1'b0;
-    #4999 rst_n = 1'b1;
+    #999 rst_n = 1'b1;
   end
 
   initial begin
@@ -129,7 +129,7 @@ def logic_run(folder):
     return values, data
 
 
-FRONT_END_RUN = {".tran 20n 720u 0 200n": ".tran 20n 525u 0 200n", "at=719u": "at=524u", "to=720u": "to=525u"}
+FRONT_END_RUN = {".tran 20n 800u 0 200n": ".tran 20n 525u 0 200n", "at=799u": "at=524u", "to=800u": "to=525u"}
 
 
 def main():

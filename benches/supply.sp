@@ -2,7 +2,7 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../build/logic/lortherm_logic_gates.spice
 
-.param trst=5u
+.param trst=1u
 
 * supplies through their source resistance; VDDA feeds only the drivers that load the logic
 vsupd vddd_src 0 {vddd}
@@ -40,12 +40,12 @@ ctrim5 trim5 0 5f
 .save i(vsupd) v(vddd) v(done) v(xlogic.sar_reset_sync_0) v(xlogic.sar_reset_n)
 + v(xlogic.sar_count_0) v(xlogic.sar_count_1) v(xlogic.sar_count_2)
 + v(xlogic.sar_count_3) v(xlogic.sar_count_4) v(xlogic.sar_count_5)
-.tran 10n 10.5u
+.tran 10n 6.5u
 
 .control
 option reltol=1e-5
 run
-meas tran idd_logic avg i(vsupd) from=6u to=10u
+meas tran idd_logic avg i(vsupd) from=2u to=6u
 let idd_logic_cal_ua = -idd_logic * 1e6
 print idd_logic_cal_ua
 wrdata logic.dat v(done) v(xlogic.sar_reset_sync_0) v(xlogic.sar_reset_n) v(xlogic.sar_count_0) v(xlogic.sar_count_1) v(xlogic.sar_count_2) v(xlogic.sar_count_3) v(xlogic.sar_count_4) v(xlogic.sar_count_5)

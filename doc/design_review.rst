@@ -146,7 +146,8 @@ test that covers it. Benches are named as in signoff/lortherm-pwm.toml and run i
      - The typ bench's 700 us gave exactly 8 periods at ss, 1.14 V and 125 C (41.9 us a
        period).
      - margin on function
-     - 850 us, which leaves ten periods at the slowest crossing.
+     - 850 us, which leaves ten periods at the slowest crossing; later 800 us (row 25),
+       which leaves nine or more.
      - typ bench, rows function and function_tt
    * - 17
      - The duty-cycle extractor took its threshold midway between the record's extremes
@@ -239,12 +240,14 @@ test that covers it. Benches are named as in signoff/lortherm-pwm.toml and run i
        187 s each), the bench clock forced time points to the end of the run after done,
        and the offset bench, run 36 times, calibrated in 20 ns steps (95 s each).
      - CI over its time limit
-     - Steps of at most 100 ns, and the bench clock stops once done is up (100 to 105 s a
-       run, D within 0.0014 pp). Runs that only set dD/dT or the calibration current are
-       500 us long. The offset bench steps at most 100 ns, sweeps coarsely in 50 uV steps
-       and does not sweep a locked code twice (48 s), and the trim bench reads its end codes
-       in 0.5 uV steps (53 s for 92 s at tt). The estimate in README.md is 106 CPU minutes,
-       still over the limit.
+     - Steps of at most 100 ns, and the bench clock stops once done is up, took a clean-clone
+       CI run of 15e6ab1 to 129.7 CPU minutes (the model bench and its block runs had come in since).
+       Then: the typ bench at 200 ns and 800 us, runs that only give D at 450 us (two
+       periods), the model's whole runs on a 2 MHz clock to 300 us, 50 ns steps in the slope
+       bench and the ramps runs, three-step DC searches in the trim and offset benches, a
+       4-cycle logic window in the supply bench, and a settling wait of 80 clocks. D moved
+       by at most 0.002 pp and the residual by at most 0.002 C. The clean-clone CI run
+       (README, CPU time) took CI_CPU CPU minutes.
      - `make test-time`; typ, corners and ripple benches at every corner
    * - 26
      - The crossing fast and hot at low supply (ff, 1.14 V, 125 C, bcs) was not run.

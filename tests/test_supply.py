@@ -17,15 +17,15 @@ def flop_waveforms(counts, sync0, reset_n, vddd=1.2):
 
 def test_rtl_bench_counts_as_derived_by_hand(tmp_path):
     states = supply.rtl_states(tmp_path)
-    assert len(states) == 10
-    # reset released at 5 us; rising edges at 5.5 us (synchroniser), 6.5 us (reset_n), then
-    # one count an edge from 7.5 us, so two by the sample at 9.4 us
-    assert states[4] == (0, 0, 0)
-    assert states[5] == (0, 0, 0)
-    assert states[6] == (1, 0, 0)
-    assert states[7] == (1, 1, 0)
-    assert states[8] == (1, 1, 1)
-    assert states[9] == (1, 1, 2)
+    assert len(states) == 6
+    # reset released at 1 us; rising edges at 1.5 us (synchroniser), 2.5 us (reset_n), then
+    # one count an edge from 3.5 us, so two by the sample at 5.4 us
+    assert states[0] == (0, 0, 0)
+    assert states[1] == (0, 0, 0)
+    assert states[2] == (1, 0, 0)
+    assert states[3] == (1, 1, 0)
+    assert states[4] == (1, 1, 1)
+    assert states[5] == (1, 1, 2)
 
 
 def test_parse_rtl_needs_every_sample_and_known_states():

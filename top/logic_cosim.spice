@@ -1,20 +1,24 @@
 * lortherm_logic in d_cosim (Verilator library built by make -f mk/logic.mk cosim)
 
-.subckt lortherm_logic_cosim VDDD VSSD CLK RST_N CMP P DONE PRE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
-* VDDD draws no current here. The outputs swing from VSSD to VSSD + {vddd}.
-
-* inputs
-* Between in_low and in_high the bridge reports an unknown level, which the two-state
-* Verilator model ignores. The 0.5 to 0.7 V band therefore works as 0.2 V of hysteresis
-* around half of VDDD, so ringing of less than that on a slow CMP edge cannot clock p
-* twice. The fixed values stay inside the swing at every VDDD corner (1.14 to 1.26 V).
-ain [%vd(CMP VSSD) %vd(RST_N VSSD) %vd(CLK VSSD)] [cmp_d rst_n_d clk_d] logic_in
+* Input bridges. Between in_low and in_high the bridge reports an unknown level, which the
+* two-state Verilator model ignores. The 0.5 to 0.7 V band therefore works as 0.2 V of
+* hysteresis around half of VDDD, so ringing of less than that on a slow CMP edge cannot
+* clock p twice. The fixed values stay inside the swing at every VDDD corner (1.14 to 1.26 V).
 .model logic_in adc_bridge in_low=0.5 in_high=0.7 rise_delay=100p fall_delay=100p
+
+* The logic with its clock as a digital node: lortherm_pwm bridges its analog CLK pin to it,
+* and the benches clock it from a digital source (top/bench_clock.spice). On an analog clock
+* the transient takes time points at each edge to find where the bridge's thresholds are
+* crossed: the offset bench took a quarter less CPU time on the digital clock, with the same
+* codes and trips.
+.subckt lortherm_logic_dclk VDDD VSSD CLK_D RST_N CMP P DONE PRE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
+* VDDD draws no current here. The outputs swing from VSSD to VSSD + {vddd}.
+ain [%vd(CMP VSSD) %vd(RST_N VSSD)] [cmp_d rst_n_d] logic_in
 
 * logic
 * vlnggen orders the vectors as Verilator declares the ports (inputs clk rst_n cmp,
 * outputs done p pre trim[5:0] from bit 5 down). mk/logic.mk stops if that order changes.
-alogic [clk_d rst_n_d cmp_d] [done_d p_d pre_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] logic_sim
+alogic [CLK_D rst_n_d cmp_d] [done_d p_d pre_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] logic_sim
 .model logic_sim d_cosim simulation="$ROOT/build/logic/lortherm_logic.so" delay=500p
 
 * outputs
@@ -39,4 +43,4 @@ rtrim5 trim5_drive TRIM5 2k
 * input pins of the logic and their wire
 ccmp CMP VSSD 10f
 
-.ends lortherm_logic_cosim
+.ends lortherm_logic_dclk

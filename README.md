@@ -73,8 +73,8 @@ ramp leakage row at 1.14 V was added after that run.
 
 Two stretch rows are missed, and every sign-off run prints them as missed: the noise
 (0.25 C rms is met, 0.15 C rms is not) and the D shift under supply ripple at tt and slow.
-The ripple bench runs the whole front end for 850 us with and without 20 mV on VDDA. A
-stretch row is printed and gates nothing, so neither is on the pending list.
+The ripple bench runs the whole front end for 800 us with 20 mV on VDDA and for 450 us
+without. A stretch row is printed and gates nothing, so neither is on the pending list.
 
 At slow, one of the corners bench's four whole-front-end runs (20 C) used to stop with
 'timestep too small' at a comparator edge, in Q1's self-heating node. Self-heating is now
@@ -188,48 +188,59 @@ deck, LVS, capacitance extraction and a trim-reach row on a core-only bench.
 ## CPU time
 
 One sign-off run of both configurations must stay under 100 CPU minutes (user plus system),
-so that CI fits its 120 minutes on a machine with 2 cores. Whole-front-end runs used to step
-at most 20 ns, and the bench clock forced time points at every edge to the end of the run,
-although the logic gates its own clock once done is up. Now they step at most 100 ns and the
-bench clock stops after the pulse during which done rises, so an 850 us run takes 100 to
-105 s of one core where it took 180 to 188 s. Against the old runs D moves by at most
-0.0014 pp without ripple (typ bench 0.0011 pp, corners bench 0.0014 pp, the residual by at
-most 0.002 C) and 0.0017 pp with it. The ripple figure moves by at most 0.006 C (0.300 to
-0.306 C at tt) and the noise estimate by 0.0003 C. Runs that only set dD/dT (the
-ripple and noise benches) or the calibration current (supply bench) are 500 us long. The
-offset bench calibrates with steps of at most 100 ns, finds each trip in 50 uV steps and does
-not sweep a locked code a second time. The trim bench reads its end codes in 0.5 uV steps.
+so that CI fits its 120 minutes on a machine with 2 cores. `bash .ci/run` on a fresh clone of
+CI_COMMIT (../shared beside it, empty HOME, CI=true), run under `/usr/bin/time -v` on an
+8-core machine with nothing else running, took CI_CPU CPU minutes and CI_WALL of wall time,
+`make all` and the package checks included. Its last lines were SIGNOFF PASS for the core
+and SIGNOFF OPEN for the front end, with the one open row on signoff/pending.
 
-The table estimates one sign-off run from single runs. Each bench was run once a corner with
-`signoff sim signoff/lortherm-pwm.toml BENCH --corner C -j 1` and LORTHERM_JOBS=1, on this
-revision and on c741e84 before these changes, on an 8-core machine shared with other jobs,
-and the figure is the CPU time of the whole command (schematic, core extracted). Shared
-machines move such figures by up to 10 %.
+Whole-front-end runs cost about 0.11 s of one core for each microsecond simulated, in
+calibration as in PWM, so the cuts shorten what is simulated:
 
-| bench | runs in one sign-off | CPU s a run, c741e84 | CPU s a run, now | CPU min, now |
-|---|---|---|---|---|
-| typ | 3 corners | 187, 188, 180 | 100, 105, 102 | 5.1 |
-| trim | 3 corners, 3 for dac_reference_double | 92 (tt), 223 (fast) | 53, 51, 80 | 6.1 |
-| offset | 3 corners, 30 seeds at tt, 3 for sar_keep_sense_offset | 95, 80, 84 | 48, 47, 50 | 28.8 |
-| slope | 3 corners and fast at 1.14 V, 3 for c2_unit_missing | 56, 65, 42 (52 at 1.14 V) | unchanged | 6.3 |
-| supply | tt | 408 | 316 (logic alone 247) | 5.3 |
-| corners | 3 corners, four runs each | 383, 383, 376 | 208, 206, 237 | 10.9 |
-| noise | slow at 125 C | 357 | 176 | 2.9 |
-| ripple | 3 corners, three runs each | 576, 522, 553 | 234, 258, 223 | 11.9 |
-| model | 3 corners | not run | 443 (tt) | 22.2 |
-| flow | 1 | 132 | 132 | 2.2 |
-| logic | its rows, sar_keep_sense_logic | about 1 | about 1 | 0 |
-| core_trim (signoff/core.toml) | 3 corners | 24 (tt) | 24 | 1.2 |
-| not run: extraction, DRC and LVS of the core, core_dac_drain_open, the faults' copies and builds, `make all`, logic-test, pytest | | | | about 3 |
-| total, an estimate | | | | 106 |
+- The typ bench steps at most 200 ns (D within 0.002 pp of 100 ns at tt, slow and fast) and
+  runs 800 us, nine or more periods after done at the slowest crossing. Runs that only give
+  D (the corners bench, the ripple bench's clean run and other temperature, the noise
+  bench's cooler run) are 450 us with two periods; D moves by about 0.001 pp from one period
+  to the next. The ripple bench keeps steps of 100 ns, since at 200 ns its figure moved by
+  0.02 C at slow.
+- The model bench's whole runs use a 2 MHz bench clock and stop at 300 us. PWM runs on CMP
+  alone, so the clock only sets how long the search takes and, at the margin, which code it
+  locks, and the model is held at the code that the transistors locked.
+- The slope bench and the model's ramps runs step at most 50 ns instead of 10 ns (slope
+  figures within 0.001 % of IB3 and 0.001 in the ratio). The trim bench finds each trip in
+  three sweeps (250 uV, 5 uV and 0.1 uV steps) instead of two, and the offset bench in 1 mV,
+  20 uV and 0.4 uV steps, with the same figures to 0.0001 mV. The supply bench averages the
+  logic's current over 4 clock cycles instead of 7.
+- The bench clock is a smooth square wave without breakpoints that stops once done is up.
+  Softer edges (tanh of 10 or 4 times the sine in place of 40) saved nothing, and xtrtol=7
+  stopped a mismatch seed of the offset bench with 'timestep too small' in Q1
+  (doc/failures.md).
 
-The estimate is over the 100 minutes. The 30 offset seeds and the model bench make up half
-of it.
+Single benches, each run with `signoff sim signoff/lortherm-pwm.toml BENCH` at the corners
+named, on ba9f948 (typ at 720 us) while other benches loaded the machine, so each figure may
+read up to a tenth high. Schematic with the core extracted.
 
-Corners given as three figures are tt, slow and fast. The model bench counts its tt figure at
-every corner. Its four whole-front-end runs are those of the corners bench, and the typ
-bench's run is the ripple bench's clean run, but benches share no results, so each makes
-its own.
+| bench | runs in one sign-off | CPU s measured | CPU min in one sign-off |
+|---|---|---|---|
+| typ | 3 corners | 241 for the three at 720 us | 4.5 at 800 us |
+| trim | 3 corners, 3 for dac_reference_double | 123 for the three | 4.1 |
+| offset | 3 corners, 30 seeds at tt, 3 for sar_keep_sense_offset | 122 for the three corners, 218 for tt and 5 seeds | 22.2 |
+| slope | 3 corners, fast at 1.14 V, 3 for c2_unit_missing_ratio | 307 for six runs | 6.0 |
+| supply | tt | 217 | 3.6 |
+| corners | 3 corners, four runs each | 502 for the three | 8.4 |
+| noise | slow at 125 C | 143 | 2.4 |
+| ripple | 3 corners, three runs each | 555 for the three at 720 us | 9.7 at 800 us |
+| startup | 3 corners | 43 at tt | 2.2 |
+| model | 3 corners | 1127 for the three | 18.8 |
+| model_corner | tt, 1 for c2_unit_missing_model | 96 | 3.2 |
+| flow | 1 | 132 | 2.2 |
+| not measured alone: signoff/core.toml, the faults' copies and builds, `make all`, logic-test, pytest | | | about 5 |
+| total, an estimate | | | 92 |
+
+Against c741e84, whose runs stepped at most 20 ns with the bench clock running to the end,
+a whole-front-end run of 850 us took 180 to 188 s; a run of 720 us now takes about 80 s.
+The model bench makes its own whole runs at 0, 20, 100 and 125 C although the corners bench
+runs the front end at the same temperatures, because benches share no results.
 
 `make test-time` runs `make test` under `/usr/bin/time -v` and prints the CPU time of every
 process that it waited for, user plus system. For CI's figure it runs in a fresh clone with
@@ -313,11 +324,12 @@ and 2.51 pp at fast. The fault c2_unit_missing_model reruns the model_corner ben
 needs one temperature's block runs and one whole run, so it costs far less than the model
 bench.
 
-Measured with /usr/bin/time around `signoff sim` while other work loaded the machine, the
-model bench took 707 (tt), 735 (slow) and 724 (fast) CPU seconds, and the model_corner bench
-166, 161 and 181 CPU seconds (159, 174 and 190 on the patched copy). A whole-front-end run
-of 500 us is about 96 s of that and one temperature's block runs about 79 s (the core's
-trim bench 25 s, each ramps run 18 to 20 s, the comparator run 10 s, the DC run 6 s).
+The whole runs of both benches use a 2 MHz bench clock and stop at 300 us, after two periods
+(CPU time section). Measured with /usr/bin/time around `signoff sim` on ba9f948 while other
+work loaded the machine, the model bench took 1127 CPU seconds for its three corners and the
+model_corner bench 96 at tt. Rerun by hand at tt and 20 C from that run's decks, one whole
+run took 31 s and one temperature's block runs 42 s (the core's trim bench 10 s, the ramps
+runs 10 and 9 s, the comparator run 9 s, the DC run 5 s).
 
 At fast and 100 C the model's own search locks 32 where the transistors locked 31. Its trip
 point comes from the core's trim bench, which reads AOUT at half of VDDA and takes a
