@@ -242,12 +242,13 @@ test that covers it. Benches are named as in signoff/lortherm-pwm.toml and run i
      - CI over its time limit
      - Steps of at most 100 ns, and the bench clock stops once done is up, took a clean-clone
        CI run of 15e6ab1 to 129.7 CPU minutes (the model bench and its block runs had come in since).
-       Then: the typ bench at 200 ns and 800 us, runs that only give D at 450 us (two
-       periods), the model's whole runs on a 2 MHz clock to 300 us, 50 ns steps in the slope
-       bench and the ramps runs, three-step DC searches in the trim and offset benches, a
-       4-cycle logic window in the supply bench, and a settling wait of 80 clocks. D moved
-       by at most 0.002 pp and the residual by at most 0.002 C. The clean-clone CI run
-       (README, CPU time) took CI_CPU CPU minutes.
+       Then: a digital bench clock into a digital clock pin of the front end, the typ bench
+       at 200 ns and 800 us, runs that only give D at 450 us (two periods), the model's
+       whole runs on a 2 MHz clock to 300 us, 400 ns steps in the offset bench, 50 ns in the
+       slope bench and the ramps runs, three-step DC searches in the trim and offset
+       benches, a shorter logic window in the supply bench, and a settling wait of 80
+       clocks. D moved by at most 0.002 pp and the residual by at most 0.002 C. The
+       clean-clone CI run (README, CPU time) took CI_CPU CPU minutes.
      - `make test-time`; typ, corners and ripple benches at every corner
    * - 26
      - The crossing fast and hot at low supply (ff, 1.14 V, 125 C, bcs) was not run.

@@ -191,12 +191,19 @@ One sign-off run of both configurations must stay under 100 CPU minutes (user pl
 so that CI fits its 120 minutes on a machine with 2 cores. `bash .ci/run` on a fresh clone of
 CI_COMMIT (../shared beside it, empty HOME, CI=true), run under `/usr/bin/time -v` on an
 8-core machine with nothing else running, took CI_CPU CPU minutes and CI_WALL of wall time,
-`make all` and the package checks included. Its last lines were SIGNOFF PASS for the core
-and SIGNOFF OPEN for the front end, with the one open row on signoff/pending.
+`make all` and the package checks included, so `make test` alone took less. Its last lines
+were SIGNOFF PASS for the core and SIGNOFF OPEN for the front end, with the one open row on
+signoff/pending.
 
-Whole-front-end runs cost about 0.11 s of one core for each microsecond simulated, in
-calibration as in PWM, so the cuts shorten what is simulated:
+Whole-front-end runs cost about 0.1 s of one core for each microsecond simulated, so the cuts
+shorten what is simulated and the time points that each microsecond needs:
 
+- The bench clock is a digital source (top/bench_clock.spice) into a digital clock pin of the
+  front end (lortherm_pwm_dclk) and of the logic (lortherm_logic_dclk); lortherm_pwm bridges
+  its analog CLK pin to the same. On the analog clock the transient took time points at each
+  edge to find where the bridge's thresholds were crossed: the offset bench took a quarter
+  less CPU time on the digital clock, the corners bench an eighth less, with the same codes
+  and trips and D within 0.001 pp. The clock stops once done is up, as before.
 - The typ bench steps at most 200 ns (D within 0.002 pp of 100 ns at tt, slow and fast) and
   runs 800 us, nine or more periods after done at the slowest crossing. Runs that only give
   D (the corners bench, the ripple bench's clean run and other temperature, the noise
@@ -206,39 +213,37 @@ calibration as in PWM, so the cuts shorten what is simulated:
 - The model bench's whole runs use a 2 MHz bench clock and stop at 300 us. PWM runs on CMP
   alone, so the clock only sets how long the search takes and, at the margin, which code it
   locks, and the model is held at the code that the transistors locked.
-- The slope bench and the model's ramps runs step at most 50 ns instead of 10 ns (slope
-  figures within 0.001 % of IB3 and 0.001 in the ratio). The trim bench finds each trip in
-  three sweeps (250 uV, 5 uV and 0.1 uV steps) instead of two, and the offset bench in 1 mV,
-  20 uV and 0.4 uV steps, with the same figures to 0.0001 mV. The supply bench averages the
-  logic's current over 4 clock cycles instead of 7.
-- The bench clock is a smooth square wave without breakpoints that stops once done is up.
-  Softer edges (tanh of 10 or 4 times the sine in place of 40) saved nothing, and xtrtol=7
-  stopped a mismatch seed of the offset bench with 'timestep too small' in Q1
-  (doc/failures.md).
+- The offset bench steps at most 400 ns and finds each trip in 1 mV, 20 uV and 0.4 uV steps,
+  with the same codes and trips over its corners and 30 seeds. The slope bench and the
+  model's ramps runs step at most 50 ns instead of 10 ns (slope figures within 0.001 % of
+  IB3 and 0.001 in the ratio). The trim bench finds each trip in 250 uV, 5 uV and 0.1 uV
+  steps (figures within 0.02 %). The supply bench releases the logic's reset at 1 us and
+  averages its current over 4 clock cycles instead of 7.
+- Tried and not kept: softer analog clock edges (nothing saved), and xtrtol=7 in the offset
+  bench, which stopped a mismatch seed with 'timestep too small' in Q1 (doc/failures.md).
 
-Single benches, each run with `signoff sim signoff/lortherm-pwm.toml BENCH` at the corners
-named, on ba9f948 (typ at 720 us) while other benches loaded the machine, so each figure may
-read up to a tenth high. Schematic with the core extracted.
+Where the time goes: a `make test` run on a clone of ba9f948, before the digital clock, the
+400 ns offset steps and the shorter supply window, with each ngspice run timed by a wrapper
+on the PATH (not kept in the project). That run took 98.7 CPU minutes, 96.0 of them in
+ngspice, on 8 cores loaded throughout.
 
-| bench | runs in one sign-off | CPU s measured | CPU min in one sign-off |
-|---|---|---|---|
-| typ | 3 corners | 241 for the three at 720 us | 4.5 at 800 us |
-| trim | 3 corners, 3 for dac_reference_double | 123 for the three | 4.1 |
-| offset | 3 corners, 30 seeds at tt, 3 for sar_keep_sense_offset | 122 for the three corners, 218 for tt and 5 seeds | 22.2 |
-| slope | 3 corners, fast at 1.14 V, 3 for c2_unit_missing_ratio | 307 for six runs | 6.0 |
-| supply | tt | 217 | 3.6 |
-| corners | 3 corners, four runs each | 502 for the three | 8.4 |
-| noise | slow at 125 C | 143 | 2.4 |
-| ripple | 3 corners, three runs each | 555 for the three at 720 us | 9.7 at 800 us |
-| startup | 3 corners | 43 at tt | 2.2 |
-| model | 3 corners | 1127 for the three | 18.8 |
-| model_corner | tt, 1 for c2_unit_missing_model | 96 | 3.2 |
-| flow | 1 | 132 | 2.2 |
-| not measured alone: signoff/core.toml, the faults' copies and builds, `make all`, logic-test, pytest | | | about 5 |
-| total, an estimate | | | 92 |
+| bench | ngspice runs | CPU min |
+|---|---|---|
+| offset: 3 corners and 30 seeds at tt | 33 | 27.9 |
+| model: block runs at four temperatures and five whole runs, 3 corners | 75 | 20.2 |
+| ripple | 9 | 9.8 |
+| corners | 12 | 9.2 |
+| typ | 3 | 4.5 |
+| supply | 2 | 3.8 |
+| slope | 4 | 3.1 |
+| trim | 3 | 2.7 |
+| noise | 8 | 2.6 |
+| startup | 6 | 2.2 |
+| model_corner | 6 | 1.3 |
+| faults: c2_unit_missing_ratio, sar_keep_sense_offset, dac_reference_double, c2_unit_missing_model | 15 | 7.2 |
+| signoff/core.toml: core_trim | 3 | 1.5 |
+| not ngspice: builds, logic benches, DRC, LVS, extraction, flow, pytest | | 2.7 |
 
-Against c741e84, whose runs stepped at most 20 ns with the bench clock running to the end,
-a whole-front-end run of 850 us took 180 to 188 s; a run of 720 us now takes about 80 s.
 The model bench makes its own whole runs at 0, 20, 100 and 125 C although the corners bench
 runs the front end at the same temperatures, because benches share no results.
 

@@ -438,3 +438,13 @@ fast, where the comparator's gain is lowest, half a step of overdrive does not c
 output through the Schmitt's threshold in 14 us.
 Fix: trials stay at 24 clocks. The settling wait went from 96 to 80 clocks instead, which the
 startup bench allows (13.5 us of margin at fast against the 10 us row).
+
+## The analog bench clock cost time points at every edge
+Cause: the logic's clock came through an adc_bridge from an analog source, and the transient
+took time points at every edge to find where the bridge's thresholds were crossed, whatever
+the edge's shape (tanh edges 4 and 10 times slower saved nothing). In the offset bench, 332
+us of calibration took 3913 accepted and 573 rejected time points with steps of at most
+200 ns, about 85 ns apart on average.
+Fix: a digital bench clock (top/bench_clock.spice) into a digital clock pin of the front end
+and of the logic; the offset bench took a quarter less CPU time, with the same codes and
+trips at every corner and over the 30 seeds.
