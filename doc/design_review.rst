@@ -207,8 +207,11 @@ test that covers it. Benches are named as in signoff/lortherm-pwm.toml and run i
      - misses residual_offset at fast with mismatch
      - The DAC reference follows the pair's gm: a replica of the input pair at its current
        density, 21 mV across an rppd between its inputs, its difference current into a
-       136-unit diode. Step 0.144 (tt), 0.146 (slow), 0.155 mV (fast), reach 4.52 mV or
-       more. Over the crossings it runs from 0.127 (ss_bcs) to 0.180 mV (ff_wcs).
+       136-unit diode, and a long NMOS diode at the replica's input. Step 0.136 (tt),
+       0.138 (slow), 0.158 mV (fast), reach 4.30 mV or more. Over the crossings the step
+       still rises with temperature, from 0.118 (ff_cold_low) to 0.185 mV (ss_hot): the
+       reach falls under 4 mV at ff_cold_low and ss_bcs and the step passes 0.18 mV at
+       ss_hot and ff_wcs. Open: the reference's temperature coefficient must come down.
      - trim bench, rows trim_lsb and trim_range; the crossings record (doc/crossings.md)
    * - 23
      - A trial integrates about 20 uV rms of the amplifier's noise, so a part within a few
@@ -244,8 +247,8 @@ test that covers it. Benches are named as in signoff/lortherm-pwm.toml and run i
        CI run of 15e6ab1 to 129.7 CPU minutes (the model bench and its block runs had come in since).
        Then: a digital bench clock into a digital clock pin of the front end, the typ bench
        at 200 ns and 800 us, runs that only give D at 450 us (two periods), the model's
-       whole runs on a 2 MHz clock to 300 us, 400 ns steps in the offset bench, 50 ns in the
-       slope bench and the ramps runs, three-step DC searches in the trim and offset
+       whole runs on a 2 MHz clock to 300 us, 400 ns steps in the offset bench, 20 ns in the
+       slope bench and 50 ns in the ramps runs, three-step DC searches in the trim and offset
        benches, a shorter logic window in the supply bench, and a settling wait of 80
        clocks. D moved by at most 0.002 pp and the residual by at most 0.002 C. The
        clean-clone CI run (README, CPU time) took CI_CPU CPU minutes.

@@ -214,9 +214,9 @@ shorten what is simulated and the time points that each microsecond needs:
   alone, so the clock only sets how long the search takes and, at the margin, which code it
   locks, and the model is held at the code that the transistors locked.
 - The offset bench steps at most 400 ns and finds each trip in 1 mV, 20 uV and 0.4 uV steps,
-  with the same codes and trips over its corners and 30 seeds. The slope bench and the
-  model's ramps runs step at most 50 ns instead of 10 ns (slope figures within 0.001 % of
-  IB3 and 0.001 in the ratio). The trim bench finds each trip in 250 uV, 5 uV and 0.1 uV
+  with the same codes and trips over its corners and 30 seeds. The slope bench steps at most
+  20 ns instead of 10 ns (figures within 0.001 % of IB3 and 0.001 in the ratio; at 50 ns
+  the sf_27 crossing stopped in Q1) and the model's ramps runs 50 ns. The trim bench finds each trip in 250 uV, 5 uV and 0.1 uV
   steps (figures within 0.02 %). The supply bench releases the logic's reset at 1 us and
   averages its current over 4 clock cycles instead of 7.
 - Tried and not kept: softer analog clock edges (nothing saved), and xtrtol=7 in the offset
