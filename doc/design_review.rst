@@ -196,8 +196,8 @@ test that covers it. Benches are named as in signoff/lortherm-pwm.toml and run i
        than 30 uV. VBD, the trim DAC's gate line, took about 400 us on its 10 nA. With
        the new trim reference (row 22) it settles in 58 to 76 us. The settling wait is 80
        clocks, so the first pre-set comes 13.5 us or more after the last line settles, and
-       ``make powerup`` (50 us ramps, reset released at 5 us) must lock the settled code at
-       every corner (doc/crossings.md).
+       ``make powerup`` (50 us ramps, reset released at 5 us) locked the settled code at
+       tt, slow and fast (doc/crossings.md).
      - startup bench, row startup (every corner); ``make powerup`` (records in
        doc/crossings.md); tests/test_startup.py
    * - 22
