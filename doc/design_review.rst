@@ -251,7 +251,8 @@ test that covers it. Benches are named as in signoff/lortherm-pwm.toml and run i
        slope bench and 50 ns in the ramps runs, three-step DC searches in the trim and offset
        benches, a shorter logic window in the supply bench, and a settling wait of 80
        clocks. D moved by at most 0.002 pp and the residual by at most 0.002 C. The
-       clean-clone CI run (README, CPU time) took CI_CPU CPU minutes.
+       clean-clone CI runs of the final revision took 96.7, 102.0 and 104.4 CPU minutes, as
+       this machine's speed moved between them (README, CPU time); 616e89a took 73.9.
      - `make test-time`; typ, corners and ripple benches at every corner
    * - 26
      - The crossing fast and hot at low supply (ff, 1.14 V, 125 C, bcs) was not run.

@@ -31,50 +31,57 @@ comparator trims its own offset with a successive-approximation search at every 
 
 ## Results
 
-The figures below come from `signoff run signoff/lortherm-pwm.toml` on this revision in the
-work tree (build/signoff/lortherm-pwm/), the same command that CI runs, and the core's rows
-from `signoff run signoff/core.toml` in the same tree. The core (mux, amp,
-trimdac) is simulated from its extraction (capacitance only); bias, sense, schmitt and
-drivers are schematics with estimated wire loads. Corners: tt (1.2 V, 27 C), slow (ss,
-1.14 V, 0 C, wcs passives and bipolars), fast (ff, 1.26 V, 125 C, bcs). doc/datasheet.md
-holds the same rows with minimum, typical and maximum, and the plots.
+The figures below come from the clean-clone CI run of 5b8e41b (`bash .ci/run`, which runs
+`signoff run` on signoff/lortherm-pwm.toml and signoff/core.toml; its build folder
+build/signoff/). The core (mux, amp, trimdac) is simulated from its extraction (capacitance
+only); bias, sense, schmitt and drivers are schematics with estimated wire loads. Corners: tt
+(1.2 V, 27 C), slow (ss, 1.14 V, 0 C, wcs passives and bipolars), fast (ff, 1.26 V, 125 C,
+bcs). doc/datasheet.md holds the same rows with minimum, typical and maximum, and the plots.
 
 | row | limit | result | from | run and corner |
 |---|---|---|---|---|
-| periods after done | at least 8 | 15 (tt), 13 (slow), 16 (fast) | extracted core, schematic rest | typ bench, all corners |
-| mean D | 35 to 75 % | 46.1 % (tt), 42.0 % (slow), 59.9 % (fast) | extracted core, schematic rest | typ bench |
-| calibration cycles | at most 400 | 305 at every corner | extracted core, schematic rest | typ bench, all corners |
-| trim reach, smaller side | at least 4 mV | 5.96 (tt), 4.34 (slow), 10.0 mV (fast) | extracted core, schematic rest | trim bench |
-| comparator DC gain across the Schmitt window (project row) | at least 15000 | 2.34e5 (tt), 3.76e5 (slow), 6.19e4 (fast) | extracted core, schematic rest | trim bench |
-| residual offset | at most 0.2 mV | 0.071 (tt), 0.045 (slow), 0.123 mV (fast) | extracted core, schematic rest | offset bench, all corners |
-| residual offset, 30 seeds | at most 0.2 mV | 0.094 mV worst | extracted core, schematic rest | offset bench, tt |
-| offset before trim, 30 seeds | reported | -2.87 to +2.64 mV (mean minus and plus 3 sigma) | extracted core, schematic rest | offset bench, tt |
-| two-point residual at typical | at most 1.0 C | 0.124 C | extracted core, schematic rest | corners bench, tt |
-| two-point residual, every corner | at most 1.5 C | 0.124 (tt), 0.113 (slow), 0.391 C (fast) | extracted core, schematic rest | corners bench |
+| periods after done | at least 8 | 13 (tt), 11 (slow), 14 (fast) | extracted core, schematic rest | typ bench, all corners |
+| mean D | 35 to 75 % | 46.14 % (tt), 42.01 % (slow), 59.95 % (fast) | extracted core, schematic rest | typ bench |
+| start-up margin from 0 V | at least 10 us | 23.4 (tt), 31.0 (slow), 13.5 us (fast) | extracted core, schematic rest | startup bench |
+| calibration cycles | at most 400 | 321 at every corner | extracted core, schematic rest | typ bench, all corners |
+| trim reach, smaller side | at least 4 mV | 4.30 (tt), 4.35 (slow), 4.98 mV (fast) | extracted core, schematic rest | trim bench |
+| trim step (project row) | at most 0.18 mV | 0.136 (tt), 0.138 (slow), 0.158 mV (fast) | extracted core, schematic rest | trim bench |
+| comparator DC gain across the Schmitt window (project row) | at least 15000 | 2.39e5 (tt), 3.76e5 (slow), 6.28e4 (fast) | extracted core, schematic rest | trim bench |
+| residual offset | at most 0.2 mV | 0.047 (tt), 0.045 (slow), 0.037 mV (fast) | extracted core, schematic rest | offset bench, all corners |
+| residual offset, 30 seeds | at most 0.2 mV | 0.058 mV worst | extracted core, schematic rest | offset bench, tt |
+| offset before trim, at mid-scale | reported | -0.024 (tt), -0.025 (slow), +0.046 mV (fast) | extracted core, schematic rest | offset bench |
+| offset before trim, 30 seeds | reported | -3.79 to +3.67 mV (mean minus and plus 3 sigma) | extracted core, schematic rest | offset bench, tt |
+| two-point residual at typical | at most 1.0 C | 0.123 C | extracted core, schematic rest | corners bench, tt |
+| two-point residual, every corner | at most 1.5 C | 0.123 (tt), 0.120 (slow), 0.098 C (fast) | extracted core, schematic rest | corners bench |
 | temperature noise, estimate | at most 0.25 C rms | 0.168 C rms | extracted core, schematic rest | noise bench, slow at 125 C |
 | temperature noise, stretch | at most 0.15 C rms | 0.168 C rms, missed | extracted core, schematic rest | noise bench, slow at 125 C |
-| supply current with logic | at most 5 uA | 3.05 uA | extracted core, schematic rest, logic on standard-cell transistors | supply bench, tt |
-| D shift under 20 mV ripple, stretch | at most 0.3 C | 0.300 (tt), 0.528 (slow), 0.254 C (fast); missed at tt and slow | extracted core, schematic rest | ripple bench |
+| supply current with logic | at most 5 uA | 3.49 uA | extracted core, schematic rest, logic on standard-cell transistors | supply bench, tt |
+| D shift under 20 mV ripple, stretch | at most 0.3 C | 0.216 (tt), 0.299 (slow), 0.145 C (fast) | extracted core, schematic rest | ripple bench |
 | ramp leakage difference (project row) | at most 0.1 % of IB3 | 0.0058 (tt), 0.0078 (slow), 0.036 % (fast) | extracted core, schematic rest | slope bench |
-| ramp leakage difference at 1.14 V (project row) | at most 0.1 % of IB3 | 0.142 % (fast), missed, pending | extracted core, schematic rest | slope bench, `signoff sim` at fast with VDDA at 1.14 V |
-| model agreement | at most 0.05 pp | 0.0168 (tt), 0.0234 (slow), 0.0180 pp (fast) | model from block runs against the transistors | model bench, signoff sim on this revision |
-| model at 60 C, interpolated (project row) | at most 0.05 pp | 0.0068 (tt), 0.0128 (slow), 0.0147 pp (fast) | model from block runs against the transistors | model bench, signoff sim on this revision |
-| model at the corner's temperature (project row) | at most 0.05 pp | 0.0012 (tt), 0.0051 (slow), 0.0101 pp (fast) | model from block runs against the transistors | model_corner bench, signoff sim on this revision |
-| trim reach on the core alone | at least 4 mV | 5.93 (tt), 4.32 (slow), 9.94 mV (fast) | extracted core | core_trim bench, signoff/core.toml |
+| ramp leakage difference at 1.14 V (project row) | at most 0.1 % of IB3 | 0.142 % (fast), missed, pending | extracted core, schematic rest | slope bench, fast with VDDA at 1.14 V |
+| effective C2/C1 (project row) | 7.8 to 8.7 | 8.18 (tt), 8.10 (slow), 8.03 (fast) | extracted core, schematic rest | slope bench |
+| model agreement | at most 0.05 pp | 0.0179 (tt), 0.0230 (slow), 0.0182 pp (fast) | model from block runs against the transistors | model bench |
+| model at 60 C, interpolated (project row) | at most 0.05 pp | 0.0064 (tt), 0.0107 (slow), 0.0078 pp (fast) | model from block runs against the transistors | model bench |
+| model at the corner's temperature (project row) | at most 0.05 pp | 0.0007 pp | model from block runs against the transistors | model_corner bench, tt |
+| trim reach on the core alone | at least 4 mV | 4.29 (tt), 4.35 (slow), 4.98 mV (fast) | extracted core | core_trim bench, signoff/core.toml |
 | core DRC, LVS | zero errors, match | 0 errors, match; 20022 um2, 1338 fF of wiring | drawn core | signoff/core.toml |
 | logic bench, reset test | 0 failures, 0 unknown outputs | 0 and 0 | RTL in the model | logic bench |
 | logic flow: routing, DRC and antenna violations | 0 | 0 (15 die-level density markers not counted) | routed logic | flow bench |
-| logic flow: setup slack, 5 % derate | at least 0 ns | 19.45 ns (slow, the 20 ns bound on a crossing) | routed logic | flow bench |
-| logic flow: hold slack, 5 % derate | at least 0 ns | 0.099 ns (fast) | routed logic | flow bench |
+| logic flow: setup slack, 5 % derate | at least 0 ns | 19.40 ns (the 20 ns bound on a crossing) | routed logic | flow bench |
+| logic flow: hold slack, 5 % derate | at least 0 ns | 0.0996 ns | routed logic | flow bench |
 
-The untrimmed offsets in the table were read at code 32. The offset bench now reads them at
-mid-scale, between codes 31 and 32, which is half a trim step lower (0.10 mV at tt), and the
-ramp leakage row at 1.14 V was added after that run.
+Outside CI, doc/crossings.md records the short benches at the crossings of the ranges, the
+mismatch seeds at fast and slow and the power-up runs. Two findings there are open: the trim
+step still rises with temperature, so at ff_cold_low and ss_bcs the reach is 3.72 and
+3.77 mV and at ss_hot and ff_wcs the step is 0.185 and 0.181 mV; and at slow three of ten
+mismatch seeds calibrate but the offset bench's first DC sweep after calibration finds no
+operating point.
 
-Two stretch rows are missed, and every sign-off run prints them as missed: the noise
-(0.25 C rms is met, 0.15 C rms is not) and the D shift under supply ripple at tt and slow.
+One stretch row is missed, and every sign-off run prints it: the noise (0.25 C rms is met,
+0.15 C rms is not). The D shift under supply ripple meets 0.3 C at every corner in this run,
+at slow by 0.001 C (0.290 to 0.291 C on the analog bench clock).
 The ripple bench runs the whole front end for 800 us with 20 mV on VDDA and for 450 us
-without. A stretch row is printed and gates nothing, so neither is on the pending list.
+without. A stretch row is printed and gates nothing, so it is not on the pending list.
 
 At slow, one of the corners bench's four whole-front-end runs (20 C) used to stop with
 'timestep too small' at a comparator edge, in Q1's self-heating node. Self-heating is now
@@ -98,10 +105,7 @@ first comparator, 9, 9.5, 10 and 11 units gave residuals of 0.155, 0.058, 0.243 
 The plot is written by doc/datasheet.py from the corners bench of the run above and the
 model's 5 C sweeps.
 
-The sign-off run above, started after `make all`, took 27 minutes for its spec rows and 5
-minutes for the four faults on 8 cores, with ngspice runs side by side. `bash .ci/run` on a
-fresh clone of commit a76a458 (empty HOME, ../shared beside it) passed in 29 minutes on 8
-cores, with SIGNOFF PASS for both configurations.
+The CPU time section gives the wall and CPU time of clean-clone CI runs of the same commit.
 
 ## How it works
 
@@ -188,12 +192,26 @@ deck, LVS, capacitance extraction and a trim-reach row on a core-only bench.
 ## CPU time
 
 One sign-off run of both configurations must stay under 100 CPU minutes (user plus system),
-so that CI fits its 120 minutes on a machine with 2 cores. `bash .ci/run` on a fresh clone of
-CI_COMMIT (../shared beside it, empty HOME, CI=true), run under `/usr/bin/time -v` on an
-8-core machine with nothing else running, took CI_CPU CPU minutes and CI_WALL of wall time,
-`make all` and the package checks included, so `make test` alone took less. Its last lines
-were SIGNOFF PASS for the core and SIGNOFF OPEN for the front end, with the one open row on
-signoff/pending.
+so that CI fits its 120 minutes on a machine with 2 cores. Each run below is `bash .ci/run` on
+a fresh clone (../shared beside it, empty HOME, CI=true) under `/usr/bin/time -v`, on this
+8-core machine with nothing else running; the figures include `make all` and the package
+checks, so `make test` alone took less. Every run ended in SIGNOFF PASS for the core and
+SIGNOFF OPEN for the front end, with the one open row on signoff/pending.
+
+| commit | CPU minutes | wall time | note |
+|---|---|---|---|
+| 15e6ab1 | 129.7 | 19:55 | before the cuts below |
+| 616e89a | 73.9 | 11:04 | the ripple run at slow stopped at 463 us (fixed in 35dff1f) |
+| 5b8e41b | 104.4 | 16:02 | the core's DRC took 12 s here against 5 to 6 s in the other runs |
+| 5b8e41b | 102.0 | 15:36 | |
+| 5b8e41b | 96.7 | 14:18 | a fixed Python loop took 3.5 s before and 3.2 s after the run |
+
+The last is the figure of this revision: 96.7 CPU minutes and 14 minutes 18 seconds. The
+same work took from 74 to 104 CPU minutes, because this machine's speed moved from one half
+hour to the next: the offset bench at tt took 31.7 CPU seconds at 05:33 and 50.4 s at 05:52
+on the same clone, and the Python loop of 30 million additions between 3.2 and 6.1 s. The
+runs over 100 minutes came in the slow spells, so the margin under the limit is thin, and
+a slower machine could miss it.
 
 Whole-front-end runs cost about 0.1 s of one core for each microsecond simulated, so the cuts
 shorten what is simulated and the time points that each microsecond needs:
@@ -303,15 +321,19 @@ the model is compared with it at the locked code:
 | model_unfitted | \|D(model) - D(transistors)\| at 60 C, parameters interpolated | 0.05 pp |
 | model_corner | \|D(model) - D(transistors)\| at the corner's own temperature, from block runs at that temperature alone (benches/model_corner.py) | 0.05 pp |
 
-Model bench runs of this revision (`signoff sim signoff/lortherm-pwm.toml model` and
-`model_corner` at each corner; the transistor figures are the extracted core with the other
-blocks schematic, the model's come from block runs on the same netlists):
+The model and model_corner benches of the clean-clone CI run of 5b8e41b (the transistor
+figures are the extracted core with the other blocks schematic, the model's come from block
+runs on the same netlists; model_corner runs at tt alone):
 
 | corner | model_agreement, worst | at | model_unfitted (60 C) | model_corner | locked codes at 0, 20, 100, 125, 60 C | model's own search | effective C2/C1 at 20 C |
 |---|---|---|---|---|---|---|---|
-| tt | 0.0168 pp | 125 C | 0.0068 pp | 0.0012 pp | 32 at each | 32 at each | 8.05 |
-| slow | 0.0234 pp | 125 C | 0.0128 pp | 0.0051 pp | 32 at each | 32 at each | 8.11 |
-| fast | 0.0180 pp | 100 C | 0.0147 pp | 0.0101 pp | 32, 32, 31, 31, 32 | 32, 32, 32, 31, 32 | 8.05 |
+| tt | 0.0179 pp | 125 C | 0.0064 pp | 0.0007 pp | 32 at each | 32, 32, 32, 31, 32 | 8.03 |
+| slow | 0.0230 pp | 125 C | 0.0107 pp | not run | 32 at each | 32 at each | 8.09 |
+| fast | 0.0182 pp | 125 C | 0.0078 pp | not run | 32 at each | 32, 32, 31, 31, 32 | 8.01 |
+
+The transistors' codes come from the 2 MHz calibration of the model's whole runs, so they
+need not be the codes of the 1 MHz calibration in the other benches (31 at fast in the typ
+bench).
 
 The crossing delays are long, TD1 1.1 to 1.6 us on the C1 ramp and TD2 2.5 to 3.3 us on the
 C2 ramp, because the amplifier integrates the ramp until its second stage
@@ -336,8 +358,9 @@ model_corner bench 96 at tt. Rerun by hand at tt and 20 C from that run's decks,
 run took 31 s and one temperature's block runs 42 s (the core's trim bench 10 s, the ramps
 runs 10 and 9 s, the comparator run 9 s, the DC run 5 s).
 
-At fast and 100 C the model's own search locks 32 where the transistors locked 31. Its trip
-point comes from the core's trim bench, which reads AOUT at half of VDDA and takes a
+At 125 C (tt and fast) and 100 C (fast) the model's own search locks 31 where the
+transistors locked 32 on the 2 MHz clock. The model's trip point comes from the core's trim
+bench, which reads AOUT at half of VDDA and takes a
 straight line through codes 0 and 63, so it can sit a fraction of an LSB away from the
 transistors' trip. This is why the comparison holds the transistors' code.
 
@@ -350,17 +373,18 @@ untrimmed offset at tt and 27 C.
 `make model` reads the untrimmed sigma from the run logs of the offset bench's 30 seeds in
 the last sign-off run (`--build=DIR` for another build folder, `--sigma-mv=S` to give it, and
 `--fitted` to skip the model bench and use the fits already in build/model/fitted/). With
-the fits of the model bench runs above (`--fitted --sigma-mv=0.917`, the sigma of the
-sign-off run of the Results section) it gave, on the model alone:
+the fits of the model bench runs of the clean-clone CI run of 5b8e41b (`--fitted`, the sigma
+from that run's 30 seeds, 1.242 mV) it gave, on the model alone:
 
 | record | tt | slow | fast |
 |---|---|---|---|
-| worst two-point residual in 5 C steps, 0 to 125 C | 0.104 C | 0.128 C | 0.594 C |
-| worst residual offset over 300 draws at 27 C | 0.0947 mV | | |
+| worst two-point residual in 5 C steps, 0 to 125 C | 0.384 C | 0.135 C | 0.200 C |
+| worst residual offset over 300 draws at 27 C | 0.0682 mV | | |
 | draws above 0.2 mV | 0 of 300 | | |
 
-The 5 C sweep at fast finds a larger residual than the four transistor points (0.391 C),
-because the trim code changes between them and each step takes its own half-LSB rounding.
+The 5 C sweep at tt finds a larger residual than the four transistor points (0.123 C),
+because the model's own search changes code between the fitted temperatures (31 at 125 C),
+and each step takes its own half-LSB rounding.
 
 ### Logic layout
 
@@ -381,21 +405,20 @@ clock's period (100 ns on clk, 10 ns for p on cmp).
 
 | figure | value |
 |---|---|
-| standard cells | 157 (24 flip-flops, 1 clock gate, 10 clock buffers, 22 repair buffers) |
-| cell area | 2488 um2 in a core of 7145 um2 (die 14685 um2 with the supply rings) |
+| standard cells | 184 |
+| cell area | 2927 um2 in a core of 8578 um2 (die 16865 um2 with the supply rings) |
 | violations | 0 after detailed routing, 0 DRC, 0 antenna |
-| setup slack | 19.45 ns (slow), 19.78 ns (fast) |
-| hold slack | 0.305 ns (slow), 0.099 ns (fast) |
+| setup slack | 19.40 ns (slow), 19.76 ns (fast) |
+| hold slack | 0.306 ns (slow), 0.0996 ns (fast) |
 
 The KLayout deck also flags its 15 density rules, which judge a whole die's fill over tiles
-of 800 um. A block of 121 um cannot meet them alone, so the bench prints them as
+of 800 um. A block of about 130 um cannot meet them alone, so the bench prints them as
 drc_density_markers and leaves them out of the violation count. The rules are taken from
 the deck's own density switch, not from a list of ours. The flow's `make lvs` is left out
 because it fails as installed: with the platform's settings it writes "LVS not supported on
 this platform" and runs nothing, and with the platform's deck named it stops with "'source':
-No layout loaded". The figures above come from `signoff sim signoff/lortherm-pwm.toml flow
---corner tt` (run folder build/signoff/lortherm-pwm.sim.flow), which took 95 s and 2.2 CPU
-minutes, and the bench's `make flow` gives the same figures.
+No layout loaded". The figures above come from the flow bench of the clean-clone CI run of 5b8e41b, the same
+bench that `make flow` runs.
 
 ## Logic bench
 
@@ -404,8 +427,8 @@ the RTL sees a comparator with the trip point, trim step and crossing delays of 
 end. benches/logic_tb.sv locks the trim at offsets on and beside the LSB boundaries of
 twelve codes across the range (the ideal code k, and k plus and minus 0.49 and 0.51 LSB),
 at both ends of the trim reach and beyond it, where the code must clamp at 0 or 63. Every
-calibration must raise DONE at the 305th clock after RST_N is released, with six PRE pulses
-of 4 clocks. PWM must stay low until DONE and then toggle on every rising CMP and at no
+calibration must raise DONE at the 321st clock after RST_N is released, with ten PRE pulses
+of 4 clocks (one trial each for bits 5 to 2, three each for bits 1 and 0). PWM must stay low until DONE and then toggle on every rising CMP and at no
 other time. D is measured over three periods at 0, 27, 60, 85 and 125 C and must match
 t2/(t1+t2) from the model's equations to within 1e-4.
 
@@ -436,12 +459,12 @@ $SIGNOFF_DIR under signoff) and fails when either does not compile, does not fin
 prints no figure. The stand-in comparator bench benches/logic_stand_in_tb.sv stays as
 the check that `make logic-test-gates` also runs on the synthesised netlist.
 
-The figures below are from `signoff sim signoff/lortherm-pwm.toml logic --corner tt` on this
-revision, which takes about a second.
+The figures below are from the logic bench and its fault in the clean-clone CI run of
+5b8e41b; the bench takes about a second.
 
 | figure | limit | result |
 |---|---|---|
-| logic.failures | 0 | 0, with 26695 checks passed in 82 calibrations and 636 PWM edges |
+| logic.failures | 0 | 0, with 28037 checks passed in 82 calibrations and 651 PWM edges |
 | logic.unknown_outputs | 0 | 0 at 65 reset points |
 | either, with tests/faults/sar_keep_sense.patch applied | above 0 | 82 failures, 65 unknown outputs |
 

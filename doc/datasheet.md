@@ -40,10 +40,14 @@ successive-approximation search at every power-up.
 
 ## Calibration timing
 
-After RST_N rises the logic waits 64 clocks for the bias and the decoupling, then tries each
-trim bit from the MSB down for 40 clocks, with PRE asserted for the first 4. DONE rises 305
-clocks after the release (the limit is 400), and PWM starts with t1. A half-LSB cell is on
-during the search, so the code rounds to the nearest step.
+After RST_N rises the logic waits 80 clocks for the bias, the DAC reference and the decoupling, then tries each
+trim bit from the MSB down in trials of 24 clocks, with PRE asserted for the first 4. Bits 5
+to 2 take one trial each. Bits 1 and 0 take three trials each and keep the majority, so
+that a part whose offset sits near a rounding boundary does not lock on one noisy trial.
+DONE rises 321 clocks after the release (the limit is 400), and PWM starts with t1. A
+half-LSB cell is on during the search, so the code rounds to the nearest step. The DAC's
+reference current follows the input pair's transconductance, so one step stays near
+0.15 mV at every corner.
 
 ## Electrical characteristics
 
@@ -53,32 +57,37 @@ run named by its bench.
 
 | parameter | min | typ | max | unit | limit | status | run | from |
 |---|---|---|---|---|---|---|---|---|
-| complete PWM periods after the done flag, whole front end, typical and 27 C | 15 | 15 | 15 | periods | at least 8 | met | typ | extracted core, other blocks schematic |
-| complete PWM periods after the done flag, whole front end, every corner | 13 | 15 | 16 | periods | at least 8 | met | typ | extracted core, other blocks schematic |
-| mean duty cycle D = t2/(t1+t2) over the eight periods; 0 to 125 C spans about 45 to 66 % | 42.01 | 46.15 | 59.93 | % | at least 35, at most 75 | met | typ | extracted core, other blocks schematic |
-| 1 MHz bench clock cycles from reset release to the done flag | 305 | 305 | 305 | cycles | at most 400 | met | typ | extracted core, other blocks schematic |
-| input-referred reach of the 6-bit trim DAC, the smaller of its two sides | 4.343 | 5.955 | 9.995 | mV | at least 4 | met | trim | extracted core, other blocks schematic |
-| absolute input offset left after calibration (extracted core) | 0.04489 | 0.07102 | 0.1229 | mV | at most 0.2 | met | offset | extracted core, other blocks schematic |
-| absolute input offset left after calibration, every mismatch seed at typical (extracted core) | 9.276e-05 |  | 0.09391 | mV | at most 0.2 | met | offset | extracted core, other blocks schematic |
-| input offset before calibration, trim at mid-scale: reported | 0.04489 | 0.07102 | 0.202 | mV | no limit | measured (stretch) | offset | extracted core, other blocks schematic |
-| input offset before calibration over the mismatch seeds: reported | -2.866 |  | 2.638 | mV | no limit | measured (stretch) | offset | extracted core, other blocks schematic |
-| largest two-point residual over 0 to 125 C at typical | 0.1244 | 0.1244 | 0.1244 | C | at most 1 | met | corners | extracted core, other blocks schematic |
-| largest two-point residual over 0 to 125 C at every corner | 0.1133 | 0.1244 | 0.3914 | C | at most 1.5 | met | corners | extracted core, other blocks schematic |
-| temperature noise per PWM period, an estimate | 0.168 |  | 0.168 | C rms | at most 0.25 | met | noise | extracted core, other blocks schematic |
-| temperature noise per PWM period, an estimate | 0.168 |  | 0.168 | C rms | at most 0.15 | missed (stretch) | noise | extracted core, other blocks schematic |
-| supply current, logic included as transistor-level gates, at typical, 1.2 V and 27 C | 3.046 | 3.046 | 3.046 | uA | at most 5 | met | supply | extracted core, other blocks schematic |
-| shift of D, in C, under 20 mV peak ripple at 100 kHz on VDDA | 0.2541 | 0.3002 | 0.5279 | C | at most 0.3 | missed (stretch) | ripple | extracted core, other blocks schematic |
-| largest \|D(model) - D(transistors)\| at 0, 20, 100 and 125 C, in percentage points | 0.00412 | 0.00544 | 0.00793 | pp | at most 0.05 | met | model | model and transistors |
+| complete PWM periods after the done flag, whole front end, typical and 27 C | 13 | 13 | 13 | periods | at least 8 | met | typ | extracted core, other blocks schematic |
+| complete PWM periods after the done flag, whole front end, every corner | 11 | 13 | 14 | periods | at least 8 | met | typ | extracted core, other blocks schematic |
+| mean duty cycle D = t2/(t1+t2) over the eight periods; 0 to 125 C spans about 45 to 66 % | 42.01 | 46.14 | 59.95 | % | at least 35, at most 75 | met | typ | extracted core, other blocks schematic |
+| power-up of the whole front end from 0 V (VDDA and VDDD ramped in 10 us, every node at 0 V, reset released as the ramp ends): time from the last of VBE1 and the bias gate lines (VBP, VBPC, VBN, VBD) settling within 0.5 mV of its final value to the first trim trial's pre-set | 13.5 | 23.37 | 31.05 | us | at least 10 | met | startup | extracted core, other blocks schematic |
+| 1 MHz bench clock cycles from reset release to the done flag | 321 | 321 | 321 | cycles | at most 400 | met | typ | extracted core, other blocks schematic |
+| input-referred reach of the 6-bit trim DAC, the smaller of its two sides | 4.295 | 4.295 | 4.982 | mV | at least 4 | met | trim | extracted core, other blocks schematic |
+| absolute input offset left after calibration (extracted core) | 0.03672 | 0.04667 | 0.04667 | mV | at most 0.2 | met | offset | extracted core, other blocks schematic |
+| absolute input offset left after calibration, every mismatch seed at typical (extracted core) | 0.003067 |  | 0.05829 | mV | at most 0.2 | met | offset | extracted core, other blocks schematic |
+| input offset before calibration, trim at mid-scale: reported | -0.02459 | -0.02421 | 0.04629 | mV | no limit | measured (stretch) | offset | extracted core, other blocks schematic |
+| input offset before calibration over the mismatch seeds: reported | -3.785 |  | 3.668 | mV | no limit | measured (stretch) | offset | extracted core, other blocks schematic |
+| largest two-point residual over 0 to 125 C at typical | 0.1228 | 0.1228 | 0.1228 | C | at most 1 | met | corners | extracted core, other blocks schematic |
+| largest two-point residual over 0 to 125 C at every corner | 0.0983 | 0.1228 | 0.1228 | C | at most 1.5 | met | corners | extracted core, other blocks schematic |
+| temperature noise per PWM period, an estimate | 0.1679 |  | 0.1679 | C rms | at most 0.25 | met | noise | extracted core, other blocks schematic |
+| temperature noise per PWM period, an estimate | 0.1679 |  | 0.1679 | C rms | at most 0.15 | missed (stretch) | noise | extracted core, other blocks schematic |
+| supply current, logic included as transistor-level gates, at typical, 1.2 V and 27 C | 3.492 | 3.492 | 3.492 | uA | at most 5 | met | supply | extracted core, other blocks schematic |
+| shift of D, in C, under 20 mV peak ripple at 100 kHz on VDDA | 0.145 | 0.2155 | 0.2995 | C | at most 0.3 | met (stretch) | ripple | extracted core, other blocks schematic |
+| largest \|D(model) - D(transistors)\| at 0, 20, 100 and 125 C, in percentage points | 0.01788 | 0.01788 | 0.02302 | pp | at most 0.05 | met | model | model and transistors |
 | self-checking bench of the logic around the real-number model | 0 | 0 | 0 | failures | at most 0 | met | logic | RTL in the model |
 | outputs unknown after reset in the Icarus reset test | 0 | 0 | 0 | outputs | at most 0 | met | logic | RTL in the model |
 | routing, DRC and antenna violations of the logic's stock OpenROAD flow | 0 | 0 | 0 | violations | at most 0 | met | flow | routed logic |
-| worst setup slack at the slow and fast corners with a 5 % derate | 19.45 | 19.45 | 19.45 | ns | at least 0 | met | flow | routed logic |
-| worst hold slack at the slow and fast corners with a 5 % derate | 0.0994 | 0.0994 | 0.0994 | ns | at least 0 | met | flow | routed logic |
-| DC gain across the Schmitt's window at mid-scale (its hysteresis over the input span from AOUT at the upper to AOUT at the lower threshold), so the 0.3 V hysteresis refers to under 20 uV at the input | 6.187e+04 | 2.341e+05 | 3.763e+05 | V/V | at least 15000 | met | trim | extracted core, other blocks schematic |
-| difference between the leakage into VC1 and into VC2, each averaged along its own ramp in its own phase | 0.00581 | 0.00581 | 0.03633 | % of IB3 | at most 0.1 | met | slope | extracted core, other blocks schematic |
-| effective C2/C1 of the ramps, from IB3 and each ramp's slope, the comparator's load included | 8.044 | 8.197 | 8.197 | C2/C1 | at least 7.8, at most 8.7 | met | slope | extracted core, other blocks schematic |
+| worst setup slack at the slow and fast corners with a 5 % derate | 19.4 | 19.4 | 19.4 | ns | at least 0 | met | flow | routed logic |
+| worst hold slack at the slow and fast corners with a 5 % derate | 0.0996 | 0.0996 | 0.0996 | ns | at least 0 | met | flow | routed logic |
+| DC gain across the Schmitt's window at mid-scale (its hysteresis over the input span from AOUT at the upper to AOUT at the lower threshold), so the 0.3 V hysteresis refers to under 20 uV at the input | 6.281e+04 | 2.395e+05 | 3.758e+05 | V/V | at least 15000 | met | trim | extracted core, other blocks schematic |
+| difference between the leakage into VC1 and into VC2, each averaged along its own ramp in its own phase | 0.0058 | 0.0058 | 0.0363 | % of IB3 | at most 0.1 | met | slope | extracted core, other blocks schematic |
+| difference between the leakage into VC1 and into VC2, each averaged along its own ramp in its own phase, at the fast corner and 1.14 V | 0.1424 |  | 0.1424 | % of IB3 | at most 0.1 | missed | slope | extracted core, other blocks schematic |
+| effective C2/C1 of the ramps, from IB3 and each ramp's slope, the comparator's load included | 8.026 | 8.184 | 8.184 | C2/C1 | at least 7.8, at most 8.7 | met | slope | extracted core, other blocks schematic |
+| input-referred trim step, (trip at code 63 - trip at code 0) / 63 | 0.1364 | 0.1364 | 0.1583 | mV | at most 0.18 | met | trim | extracted core, other blocks schematic |
+| \|D(model) - D(transistors)\| at 60 C, a temperature that no block run fitted: the model's parameters interpolated from 0, 20, 100 and 125 C | 0.0064 | 0.0064 | 0.01066 | pp | at most 0.05 | met | model | model and transistors |
+| \|D(model) - D(transistors)\| at the corner's own temperature, the model from block runs at that temperature alone | 0.00068 | 0.00068 | 0.00068 | pp | at most 0.05 | met | model_corner | model and transistors |
 
-D at tt and 27 C against VDDA: 46.150 % at 1.14 V, 46.149 % at 1.2 V, 46.147 % at 1.26 V. Against IREF: 46.222 % at 80 nA, 46.149 % at 100 nA, 46.096 % at 120 nA (typ bench, `signoff sim --at`,
+D at tt and 27 C against VDDA: 46.147 % at 1.14 V, 46.145 % at 1.2 V, 46.143 % at 1.26 V. Against IREF: 46.219 % at 80 nA, 46.145 % at 100 nA, 46.093 % at 120 nA (typ bench, `signoff sim --at`,
 extracted core, other blocks schematic).
 
 ## Curves
@@ -87,7 +96,7 @@ extracted core, other blocks schematic).
 
 D and the two-point residual in 5 C steps come from the model with its own trim search at
 each step (make model); the points are the corners bench on transistors. The worst model
-residual is 0.115 C at tt, 0.136 C at slow and 0.502 C at fast.
+residual is 0.384 C at tt, 0.135 C at slow and 0.200 C at fast.
 
 ![D against VDDA and IREF](datasheet_supply.png)
 
@@ -96,11 +105,20 @@ residual is 0.115 C at tt, 0.136 C at slow and 0.502 C at fast.
 The per-period temperature noise at slow and 125 C is 0.168 C rms, an estimate from
 .noise plus sampled kT/C (noise bench, extracted core, other blocks schematic).
 
+Power-up repeatability, an estimate from the same bench: one calibration trial sees
+21.6 uV rms of the comparator's input noise over its band (10 Hz to the end of
+its 18 us window), of which 17.9 uV is slower than a bit's three votes
+and is common to them. One trim step is 189 uV there, worth 0.37 C. A part whose
+offset sits exactly on a rounding boundary locks either neighbouring code with a chance of
+one half at every power-up, so its reads differ by 0.37 C from one power-up to the
+next. The chance of the other code falls to 1 % at 45.8 uV from the boundary, so about
+48 % of parts (offsets spread evenly over a step) can lock either of two codes.
+
 ![locked trim codes](datasheet_codes.png)
 
 The left histogram holds the codes locked by the offset bench over 30 mismatch seeds on
 transistors. The right one holds 300 draws of the untrimmed offset in the model (sigma
-0.917 mV, from those seeds), whose worst residual after calibration is 0.0945 mV.
+1.242 mV, from those seeds), whose worst residual after calibration is 0.0682 mV.
 
 ## Stability and start-up
 

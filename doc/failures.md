@@ -448,3 +448,25 @@ us of calibration took 3913 accepted and 573 rejected time points with steps of 
 Fix: a digital bench clock (top/bench_clock.spice) into a digital clock pin of the front end
 and of the logic; the offset bench took a quarter less CPU time, with the same codes and
 trips at every corner and over the 30 seeds.
+
+## The digital clock kept ticking after done
+Cause: the first digital bench clock ran its oscillator on and only gated the output once
+done was up. Each oscillator edge is an event, and the transient took a time point at each
+of them through PWM too; the ripple run at slow then stopped with 'timestep too small' in
+Q1 at 463 us.
+Fix: DONE drives the oscillator's control input and drops it to 1 Hz, so that no edge falls
+within a run after done; the ripple run at slow completes (0.299 C).
+
+## The slope bench at 50 ns stopped at one crossing
+Cause: with steps of at most 50 ns (for CPU time) the slope bench ran at tt, slow and fast
+but stopped at sf_27 with 'timestep too small' in Q1, 25 us into the run.
+Fix: 20 ns, which ran at every corner and crossing with the figures of 10 ns and the CPU
+time of 50 ns (the bench's operating points take most of it).
+
+## The offset bench's DC sweep found no operating point at slow with mismatch
+Cause: at slow, three of ten mismatch seeds calibrated, but the operating point of the
+first DC sweep after the transient (logic overridden, Schmitt probe on) failed through gmin
+stepping, source stepping and the transient operating point, with rppd's vmax warnings on
+the trim reference's resistors. The same three failed on the analog bench clock. The
+sign-off runs its seeds at tt, where all 30 complete.
+Fix: none yet (doc/crossings.md).
