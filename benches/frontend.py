@@ -68,10 +68,17 @@ def run(deck, folder, name, minutes=30):
     return values
 
 
+def run_length(stop_us, step_ns=200):
+    """Replacements that end benches/typ.sp's run at stop_us, steps of at most step_ns: its
+    transient line, the reads 1 us before its end and the end of its PWM current window."""
+    return {".tran 20n 800u 0 200n": f".tran 20n {stop_us}u 0 {step_ns}n",
+            "at=799u": f"at={stop_us - 1}u", "to=800u": f"to={stop_us}u"}
+
+
 # Calibration ends at 326 us and the longest period is about 42 us, so 450 us holds two
 # periods after done at every corner. D varies by about 0.001 pp from one period to the next,
 # so two serve a run that only gives D.
-SHORT_RUN = {".tran 20n 800u 0 200n": ".tran 20n 450u 0 200n", "at=799u": "at=449u", "to=800u": "to=450u"}
+SHORT_RUN = run_length(450)
 SHORT_PERIODS = 2
 
 

@@ -223,8 +223,8 @@ def simulate(params, folder):
 # 300 us hold two periods of up to 60 us. The PWM runs on CMP alone, so the clock sets only
 # how long the search takes and, at the margin, which code it locks, and the model is held at
 # whatever code the transistors locked.
-WHOLE_RUN = {".tran 20n 800u 0 200n": ".tran 20n 300u 0 200n", "at=799u": "at=299u",
-             "from=400u to=800u": "from=200u to=300u",
+# The replacements apply in order: the PWM current window, ended at 300 us, then starts at 200 us.
+WHOLE_RUN = {**frontend.run_length(300), "from=400u to=300u": "from=200u to=300u",
              "bench_clock freq=1e6": "bench_clock freq=2e6"}
 WHOLE_PERIODS = 2
 

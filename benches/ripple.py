@@ -7,9 +7,8 @@ from . import frontend
 
 # The ripple runs keep steps of at most 100 ns: at 200 ns the figure moved by 0.02 C at slow,
 # where 100 ns had moved it by at most 0.006 C against 20 ns.
-STEP = {".tran 20n 800u 0 200n": ".tran 20n 800u 0 100n"}
-RIPPLE = {**STEP, "vsupa vdda_src 0 {vdd}": "vsupa vdda_src 0 dc {vdd} sin({vdd} 20m 100k)"}
-SHORT = {**frontend.SHORT_RUN, ".tran 20n 800u 0 200n": ".tran 20n 450u 0 100n"}
+RIPPLE = {**frontend.run_length(800, 100), "vsupa vdda_src 0 {vdd}": "vsupa vdda_src 0 dc {vdd} sin({vdd} 20m 100k)"}
+SHORT = frontend.run_length(450, 100)
 
 
 def main():

@@ -129,7 +129,7 @@ def logic_run(folder):
     return values, data
 
 
-FRONT_END_RUN = {".tran 20n 800u 0 200n": ".tran 20n 525u 0 200n", "at=799u": "at=524u", "to=800u": "to=525u"}
+FRONT_END_RUN = frontend.run_length(525)
 
 
 def main():
