@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed once before design work, a second list of cases came later, and a
-review of the first whole circuit over its corners added rows 11 to 20. Rows 21 to 24 came
-from the CPU time of the sign-off and the crossing fast and hot at low supply. Each
+review of the first whole circuit over its corners added rows 11 to 20. Rows 21 to 30 came
+from a review of the signed-off design and its power-up runs (start-up, model fit, trim
+step, last decisions, CPU time) and its lesser repairs. Each
 row gives the failing case, its severity, the fix or the reason for none, and the bench or
 test that covers it. Benches are named as in signoff/lortherm-pwm.toml and run in CI.
 
@@ -276,3 +277,16 @@ test that covers it. Benches are named as in signoff/lortherm-pwm.toml and run i
      - reported figure off by 0.1 mV
      - The mean of the trips at codes 31 and 32.
      - offset bench, rows offset_untrimmed and offset_untrimmed_mc
+   * - 29
+     - The bias and drivers schematics had no estimated wire loads, which the other
+       schematics have, so their lines carried no wiring capacitance in simulation.
+     - optimistic settling and edges
+     - Wire capacitors beside the devices: 6 in cells/bias.sch, 33 in cells/drivers.sch.
+     - every whole-front-end bench (typ, startup, corners, ripple, noise, model), which
+       netlists both cells
+   * - 30
+     - The README did not open with what the IP is, its block diagram and its results.
+     - document order
+     - The README opens with the IP, a block diagram and the results table; blocks, layout
+       and the rest follow.
+     - README.md; no bench
