@@ -5,7 +5,6 @@ vsupa vdda_src 0 {vdd}
 rsupa vdda_src vdda 10
 
 iref iref 0 100n
-rref iref 0 100meg
 cref iref 0 1p
 
 * Bench bias from kit devices at the bias cell's sizes, so that only the drawn core

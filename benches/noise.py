@@ -235,7 +235,6 @@ rsupa vdda_src vdda 10
 
 * the bench reference, which also serves as the .noise input
 iref iref 0 dc 100n ac 1
-rref iref 0 100meg
 cref iref 0 1p
 
 {core}

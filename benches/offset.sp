@@ -8,7 +8,6 @@ vsupd vddd_src 0 {vddd}
 rsupd vddd_src vddd 10
 
 iref iref 0 100n
-rref iref 0 100meg
 cref iref 0 1p
 
 * Q1 stands in for the sense block, so VBE1 is real and biased by IB1. Its self-heating is

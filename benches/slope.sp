@@ -8,7 +8,6 @@ rsupa vdda_src vdda 10
 
 * bench reference, 100 nA sunk from the mirror diode
 iref iref 0 100n
-rref iref 0 100meg
 cref iref 0 1p
 
 * the front end less its logic; the comparator's input pair loads the mux

@@ -13,7 +13,6 @@ rsupd vddd_src vddd 10
 * The reference sink runs from VDDA too, so it comes up with the ramp. A full 100 nA from
 * t = 0 would drive IREF far below ground, which no real sink can do.
 iref iref 0 pwl(0 0 {tramp} {iref})
-rref iref 0 100meg
 cref iref 0 1p
 
 * 1 MHz clock, and reset released as the ramps end

@@ -5,7 +5,6 @@ vsupa vdda_src 0 {vdd}
 rsupa vdda_src vdda 10
 
 iref iref 0 100n
-rref iref 0 100meg
 cref iref 0 1p
 
 * Q1 stands in for the sense block, so VBE1 is real and biased by IB1. Its self-heating is

@@ -12,7 +12,6 @@ rsupd vddd_src vddd 10
 
 * bench reference, 100 nA sunk from the mirror diode
 iref iref 0 {iref}
-rref iref 0 100meg
 cref iref 0 1p
 
 * 1 MHz clock, and reset through 1 kohm
