@@ -10,7 +10,7 @@ cref iref 0 1p
 * Bench bias from kit devices at the bias cell's sizes, so that only the drawn core
 * is a project block here: reference diode on IREF (the amplifier's VBP), IB1 into Q1,
 * and the gate lines VBPC, VBN and VBD (the trim reference: replica pair, rppd and the
-* 136-unit diode)
+* 272-unit diode)
 xmr nr iref vdda vdda sg13_lv_pmos w=1u l=10u ng=1 m=1
 xmrc iref vbpc nr vdda sg13_lv_pmos w=2u l=1u ng=1 m=1
 xm1 n1 iref vdda vdda sg13_lv_pmos w=1u l=10u ng=1 m=1
@@ -22,18 +22,19 @@ xmpb vbpc vbpc vdda vdda sg13_lv_pmos w=0.5u l=40u ng=1 m=1
 xmns vbpc vbn 0 0 sg13_lv_nmos w=0.5u l=10u ng=1 m=1
 xm6 n6 iref vdda vdda sg13_lv_pmos w=1u l=10u ng=1 m=1
 xmc6 ga vbpc n6 vdda sg13_lv_pmos w=2u l=1u ng=1 m=1
-xrv1 ga gr1 0 rppd w=0.5u l=99u m=1 b=0
-xrv2 gr1 gr2 0 rppd w=0.5u l=99u m=1 b=0
-xrv3 gr2 gr3 0 rppd w=0.5u l=99u m=1 b=0
-xrv4 gr3 gb 0 rppd w=0.5u l=99u m=1 b=0
-xmgb gb gb 0 0 sg13_lv_nmos w=0.5u l=80u ng=1 m=1
+xrv1 ga gr1 0 rppd w=0.5u l=105u m=1 b=0
+xrv2 gr1 gr2 0 rppd w=0.5u l=105u m=1 b=0
+xrv3 gr2 gr3 0 rppd w=0.5u l=105u m=1 b=0
+xrv4 gr3 gb 0 rppd w=0.5u l=105u m=1 b=0
+xmgb gb gb gm 0 sg13_lv_nmos w=2u l=10u ng=1 m=1
+xmgc gm gm 0 0 sg13_lv_nmos w=2u l=10u ng=1 m=1
 xcq gb 0 cap_cmim w=18u l=18u m=1
-xmrt tr vbn 0 0 sg13_lv_nmos w=2.75u l=10u ng=1 m=1
-xmra vbd ga tr 0 sg13_lv_nmos w=10u l=2u ng=1 m=1
-xmrb nb gb tr 0 sg13_lv_nmos w=10u l=2u ng=1 m=1
-xmlb nb nb vdda vdda sg13_lv_pmos w=2.5u l=20u ng=1 m=1
-xmla vbd nb vdda vdda sg13_lv_pmos w=2.5u l=20u ng=1 m=1
-xmpd vbd vbd vdda vdda sg13_lv_pmos w=40.8u l=80u ng=136 m=1
+xmrt tr vbn 0 0 sg13_lv_nmos w=5.5u l=10u ng=1 m=1
+xmra vbd ga tr 0 sg13_lv_nmos w=20u l=2u ng=4 m=1
+xmrb nb gb tr 0 sg13_lv_nmos w=20u l=2u ng=4 m=1
+xmlb nb nb vdda vdda sg13_lv_pmos w=20u l=20u ng=1 m=1
+xmla vbd nb vdda vdda sg13_lv_pmos w=20u l=20u ng=1 m=1
+xmpd vbd vbd vdda vdda sg13_lv_pmos w=81.6u l=80u ng=272 m=1
 
 * VBE1 from Q1 on IB1. Its self-heating is off: at 100 nA it is negligible, and with it
 * on the operating point needed the transient fallback at slow and failed at fast.

@@ -87,9 +87,9 @@ rot5 ot5 trim5 {rovr}
 .nodeset v(cmp)=0 v(aout)={vdd}
 
 .save v(vdda) v(aout) v(cmp) v(pin) v(vddd) v(done) v(vbe1) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-* Steps of at most 400 ns lock the same codes and give the same trips as 200 ns at tt, slow
-* and fast and over the 30 seeds, and 200 ns the same as 100 ns, each for less CPU time.
-.tran 20n 332u 0 400n
+* Steps of at most 200 ns: at 400 ns one of the 30 seeds stopped with 'timestep too small'
+* where AOUT crept through the Schmitt's upper threshold at the end of a trial.
+.tran 20n 332u 0 200n
 
 .control
 * Vectors made before the first analysis are seen from every later plot
@@ -127,7 +127,7 @@ alterparam code=$&trim_code
 reset
 alter vdiff dc = -20m
 alter vprobe dc = 1
-dc vpcmp 5m $&cmp_half 2m
+dc vpcmp 5m $&cmp_half 5m
 meas dc schmitt_low_v min v(pin) from=5m to=$&cmp_half
 let aout_low = schmitt_low_v
 print schmitt_low_v

@@ -146,55 +146,55 @@ C {capa.sym} 620 2080 0 0 {name=CW6 m=1 value=10f footprint=1206 device="ceramic
 C {lab_pin.sym} 620 2050 0 0 {name=l_CW6_p sig_type=std_logic lab=IB3}
 C {lab_pin.sym} 620 2110 0 0 {name=l_CW6_m sig_type=std_logic lab=VSSA}
 T {estimated wire load, bias to sense; it rides on the ramp in t1 and adds to C1} 680 2060 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2340 0 0 {name=MRT w=2.75u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2340 0 0 {name=MRT w=5.5u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 2310 0 0 {name=l_XMRT_D sig_type=std_logic lab=TR}
 C {lab_pin.sym} 1020 2340 0 1 {name=l_XMRT_G sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1060 2370 0 0 {name=l_XMRT_S sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1060 2340 0 0 {name=l_XMRT_B sig_type=std_logic lab=VSSA}
-T {replica tail, half the amplifier's tail} 1100 2320 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 2340 0 0 {name=MRA w=10u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica tail, a copy of the amplifier's tail device, so their ratio holds over temperature (a 2.75 um one carried 0.38 to 0.44 of it from 0 to 125 C)} 1100 2320 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 2340 0 0 {name=MRA w=20u l=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 2310 0 0 {name=l_XMRA_D sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 1440 2340 0 1 {name=l_XMRA_G sig_type=std_logic lab=GA}
 C {lab_pin.sym} 1480 2370 0 0 {name=l_XMRA_S sig_type=std_logic lab=TR}
 C {lab_pin.sym} 1480 2340 0 0 {name=l_XMRA_B sig_type=std_logic lab=VSSA}
-T {replica of the input pair at its current density, so its gm tracks the pair's over process and temperature} 1520 2320 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 2600 0 0 {name=MRB w=10u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica of one side of the input pair, four 5 um fingers like the drawn pair, at the pair's current density, so its gm tracks the pair's over process and temperature} 1520 2320 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2600 0 0 {name=MRB w=20u l=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 2570 0 0 {name=l_XMRB_D sig_type=std_logic lab=NB}
 C {lab_pin.sym} 180 2600 0 1 {name=l_XMRB_G sig_type=std_logic lab=GB}
 C {lab_pin.sym} 220 2630 0 0 {name=l_XMRB_S sig_type=std_logic lab=TR}
 C {lab_pin.sym} 220 2600 0 0 {name=l_XMRB_B sig_type=std_logic lab=VSSA}
 T {replica, other side} 260 2580 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 2600 0 0 {name=MLB w=2.5u l=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 2600 0 0 {name=MLB w=20u l=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 2630 0 0 {name=l_XMLB_D sig_type=std_logic lab=NB}
 C {lab_pin.sym} 600 2600 0 1 {name=l_XMLB_G sig_type=std_logic lab=NB}
 C {lab_pin.sym} 640 2570 0 0 {name=l_XMLB_S sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 640 2600 0 0 {name=l_XMLB_B sig_type=std_logic lab=VDDA}
-T {mirror diode, long so that the drain voltages of XMLA and XMLB need not match} 680 2580 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 2600 0 0 {name=MLA w=2.5u l=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror diode, wide so that NB sits within about 40 mV of VBD: the replica's drains then see nearly the same voltage, and their channel-length modulation adds no offset that grows with temperature} 680 2580 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 2600 0 0 {name=MLA w=20u l=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 2630 0 0 {name=l_XMLA_D sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 1020 2600 0 1 {name=l_XMLA_G sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1060 2570 0 0 {name=l_XMLA_S sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1060 2600 0 0 {name=l_XMLA_B sig_type=std_logic lab=VDDA}
 T {returns the side-B current, so XMPD carries the difference, gm times the drop on XRV} 1100 2580 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 2600 0 0 {name=MPD w=40.8u l=80u ng=136 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 2600 0 0 {name=MPD w=81.6u l=80u ng=272 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 2630 0 0 {name=l_XMPD_D sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 1440 2600 0 1 {name=l_XMPD_G sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 1480 2570 0 0 {name=l_XMPD_S sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1480 2600 0 0 {name=l_XMPD_B sig_type=std_logic lab=VDDA}
-T {136 trim units in one, twice the DAC's 68, at their own current density: the more of VBD's gate area the diode carries, the faster VBD settles} 1520 2580 0 0 0.22 0.22 {}
-C {sg13g2_pr/rppd.sym} 200 2860 0 0 {name=RV1 w=0.5u l=99u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+T {272 trim units in one, four times the DAC's 68, at their own current density: the more of VBD's gate area the diode carries, the faster VBD settles} 1520 2580 0 0 0.22 0.22 {}
+C {sg13g2_pr/rppd.sym} 200 2860 0 0 {name=RV1 w=0.5u l=105u model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 2830 0 0 {name=l_XRV1_P sig_type=std_logic lab=GA}
 C {lab_pin.sym} 200 2890 0 0 {name=l_XRV1_M sig_type=std_logic lab=GR1}
-T {sets the trim step: 100 nA across the four pieces (206 kohm) is the replica pair's 21 mV input} 260 2840 0 0 0.22 0.22 {}
-C {sg13g2_pr/rppd.sym} 620 2860 0 0 {name=RV2 w=0.5u l=99u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+T {sets the trim step: 100 nA across the four pieces (219 kohm) is the replica pair's 21 mV input} 260 2840 0 0 0.22 0.22 {}
+C {sg13g2_pr/rppd.sym} 620 2860 0 0 {name=RV2 w=0.5u l=105u model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 2830 0 0 {name=l_XRV2_P sig_type=std_logic lab=GR1}
 C {lab_pin.sym} 620 2890 0 0 {name=l_XRV2_M sig_type=std_logic lab=GR2}
 T {second piece. One 396 um piece stalled .dc operating points at slow with mismatch} 680 2840 0 0 0.22 0.22 {}
-C {sg13g2_pr/rppd.sym} 1040 2860 0 0 {name=RV3 w=0.5u l=99u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 2860 0 0 {name=RV3 w=0.5u l=105u model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 2830 0 0 {name=l_XRV3_P sig_type=std_logic lab=GR2}
 C {lab_pin.sym} 1040 2890 0 0 {name=l_XRV3_M sig_type=std_logic lab=GR3}
 T {third piece} 1100 2840 0 0 0.22 0.22 {}
-C {sg13g2_pr/rppd.sym} 1460 2860 0 0 {name=RV4 w=0.5u l=99u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1460 2860 0 0 {name=RV4 w=0.5u l=105u model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1460 2830 0 0 {name=l_XRV4_P sig_type=std_logic lab=GR3}
 C {lab_pin.sym} 1460 2890 0 0 {name=l_XRV4_M sig_type=std_logic lab=GB}
 T {fourth piece} 1520 2840 0 0 0.22 0.22 {}
@@ -202,9 +202,15 @@ C {sg13g2_pr/cap_cmim.sym} 1880 2860 0 0 {name=CQ model=cap_cmim spiceprefix=X w
 C {lab_pin.sym} 1880 2830 0 0 {name=l_XCQ_c0 sig_type=std_logic lab=GB}
 C {lab_pin.sym} 1880 2890 0 0 {name=l_XCQ_c1 sig_type=std_logic lab=VSSA}
 T {0.5 pF on the replica's input, against edges coupled through the pair} 1940 2840 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 2340 0 0 {name=MGB w=0.5u l=80u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 2340 0 0 {name=MGB w=2u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 2310 0 0 {name=l_XMGB_D sig_type=std_logic lab=GB}
 C {lab_pin.sym} 600 2340 0 1 {name=l_XMGB_G sig_type=std_logic lab=GB}
-C {lab_pin.sym} 640 2370 0 0 {name=l_XMGB_S sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 640 2370 0 0 {name=l_XMGB_S sig_type=std_logic lab=GM}
 C {lab_pin.sym} 640 2340 0 0 {name=l_XMGB_B sig_type=std_logic lab=VSSA}
-T {diode at 100 nA, long so that GB sits at 0.44 to 0.55 V, near the input pair's common mode. An npn13G2 diode here followed VBE1 more closely, but stopped transients with 'timestep too small' at slow} 680 2320 0 0 0.22 0.22 {}
+T {upper of two diodes at 100 nA in weak inversion: GB falls with temperature as VBE1 does, so the replica's tail drain follows the amplifier's (one long diode rose from 0.47 to 0.50 V). An npn13G2 diode here stopped transients with 'timestep too small' at slow} 680 2320 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 2340 0 0 {name=MGC w=2u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1900 2310 0 0 {name=l_XMGC_D sig_type=std_logic lab=GM}
+C {lab_pin.sym} 1860 2340 0 1 {name=l_XMGC_G sig_type=std_logic lab=GM}
+C {lab_pin.sym} 1900 2370 0 0 {name=l_XMGC_S sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1900 2340 0 0 {name=l_XMGC_B sig_type=std_logic lab=VSSA}
+T {lower diode} 1940 2320 0 0 0.22 0.22 {}
