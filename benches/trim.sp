@@ -74,9 +74,13 @@ rtr5 tr5 trim5 1k
 
 .control
 * Vectors made before the first analysis are seen from every later plot
-let trips = vector(4)
+let trips = vector(5)
 let thresholds = vector(2)
-let n = 0
+let codes = vector(5)
+let levels = vector(5)
+let bits = vector(6)
+let code = 0
+let level = 0
 let vdd_logic = 0
 let aout_low = 0
 let aout_high = 0
@@ -102,71 +106,62 @@ let thresholds[0] = probe_low
 let thresholds[1] = probe_high
 alter vprobe dc = 0
 
-* Each trip is the input at which AOUT falls through the lower threshold, where CMP rises:
-* a 250 uV sweep over the whole reach finds it, a 5 uV sweep 250 uV either side narrows it,
-* and a 0.1 uV sweep 5 uV either side reads it. The end codes only set the reach, so they are
-* read in 0.5 uV steps. Their fine sweeps took five to twelve times as long a point as those
-* of the middle codes.
+* Each trip is the input at which AOUT falls through a Schmitt threshold: the lower one,
+* where CMP rises, at codes 0, 31, 32 and 63, and the upper one at code 32 for the gain.
+* A 250 uV sweep over the whole reach finds it, a 5 uV sweep 250 uV either side narrows it,
+* and a 0.1 uV sweep 5 uV either side reads it. Each sweep starts from its own operating
+* point, which costs more than its points. The end codes only set the reach, so they are
+* read in 0.5 uV steps, since their points take five to twelve times as long as those of
+* the middle codes.
+let codes[0] = 0
+let codes[1] = 31
+let codes[2] = 32
+let codes[3] = 63
+let codes[4] = 32
+let levels[0] = aout_low
+let levels[1] = aout_low
+let levels[2] = aout_low
+let levels[3] = aout_low
+let levels[4] = aout_high
+let vdd_logic = v(p_src)[0]
 alter rahold = 1meg
 alter rhold = 1k
-alter vahold dc = aout_low
 * The code is set on the sources, so the netlist is parsed once
-foreach c 0 31 32 63
-  let code = $c
-  let level = vector(6)
+foreach i 0 1 2 3 4
+  let code = codes[$i]
+  let level = levels[$i]
   let k = 0
   while k lt 6
-    let level[k] = (floor(code / 2^k) - 2 * floor(code / 2^(k + 1))) * vdd_logic
+    let bits[k] = (floor(code / 2^k) - 2 * floor(code / 2^(k + 1))) * vdd_logic
     let k = k + 1
   end
-  alter vtr0 dc = level[0]
-  alter vtr1 dc = level[1]
-  alter vtr2 dc = level[2]
-  alter vtr3 dc = level[3]
-  alter vtr4 dc = level[4]
-  alter vtr5 dc = level[5]
-  let vdd_logic = v(p_src)[0]
+  alter vtr0 dc = bits[0]
+  alter vtr1 dc = bits[1]
+  alter vtr2 dc = bits[2]
+  alter vtr3 dc = bits[3]
+  alter vtr4 dc = bits[4]
+  alter vtr5 dc = bits[5]
+  alter vahold dc = level
   dc vdiff -16m 16m 250u
-  meas dc coarse when v(aout)=$&aout_low fall=1
+  meas dc coarse when v(aout)=$&level fall=1
   let fine_from = coarse - 250u
   let fine_to = coarse + 250u
   dc vdiff $&fine_from $&fine_to 5u
-  meas dc middle when v(aout)=$&aout_low fall=1
+  meas dc middle when v(aout)=$&level fall=1
   let fine_from = middle - 5u
   let fine_to = middle + 5u
   let fine_step = 0.1u
-  if $c eq 0
+  if code eq 0
     let fine_step = 0.5u
   end
-  if $c eq 63
+  if code eq 63
     let fine_step = 0.5u
   end
   dc vdiff $&fine_from $&fine_to $&fine_step
-  meas dc trip when v(aout)=$&aout_low fall=1
-  let trips[n] = trip
-  let n = n + 1
+  meas dc trip when v(aout)=$&level fall=1
+  let trips[$i] = trip
 end
-
-* Gain across the Schmitt's window at mid-scale: the same search at code 32 with AOUT held
-* at the upper threshold
-alter vtr0 dc = 0
-alter vtr1 dc = 0
-alter vtr2 dc = 0
-alter vtr3 dc = 0
-alter vtr4 dc = 0
-alter vtr5 dc = vdd_logic
-alter vahold dc = aout_high
-dc vdiff -16m 16m 250u
-meas dc coarse when v(aout)=$&aout_high fall=1
-let fine_from = coarse - 250u
-let fine_to = coarse + 250u
-dc vdiff $&fine_from $&fine_to 5u
-meas dc middle when v(aout)=$&aout_high fall=1
-let fine_from = middle - 5u
-let fine_to = middle + 5u
-dc vdiff $&fine_from $&fine_to 0.1u
-meas dc trip when v(aout)=$&aout_high fall=1
-let trip_high = trip
+let trip_high = trips[4]
 
 let gain = (thresholds[1] - thresholds[0]) / (trips[2] - trip_high)
 let lsb = (trips[3] - trips[0]) / 63

@@ -290,3 +290,9 @@ test that covers it. Benches are named as in signoff/lortherm-pwm.toml and run i
      - The README opens with the IP, a block diagram and the results table; blocks, layout
        and the rest follow.
      - README.md; no bench
+   * - 31
+     - Reach 3.44 mV at ff, 0 C, 1.26 V, 100 nA: the replica's tail, drains and common
+       mode differed from the pair's, so the step rose 31 % with temperature.
+     - missed row
+     - Replica biased as the pair.
+     - trim_range_cold

@@ -470,3 +470,39 @@ stepping, source stepping and the transient operating point, with rppd's vmax wa
 the trim reference's resistors. The same three failed on the analog bench clock. The
 sign-off runs its seeds at tt, where all 30 complete.
 Fix: none yet (doc/crossings.md).
+
+## The bench reference sank 107 nA
+Cause: every bench put 100 Mohm from IREF to ground beside its 100 nA sink. The pin sits near
+0.71 V, so the resistor drew 7 nA more and the mirror ran at 107 nA, while the datasheet gives
+100 nA. The trim step follows IREF, so at 100 nA the reach at 0 C came to 3.44 to 3.81 mV at
+typical and fast transistors, which no sign-off corner ran.
+Fix: the benches sink exactly 100 nA beside their 1 pF, and the row trim_range_cold holds the
+reach at 0 C at typical and fast transistors, at 1.14 and 1.26 V.
+
+## The trim step rose with temperature
+Cause: the trim reference's replica was not biased as the input pair. Its tail was a 2.75 um
+device beside the amplifier's 5.5 um one and carried 0.38 of the amplifier tail's current at
+0 C but 0.44 at 125 C (the narrow device's threshold shift counts for more in weak inversion
+when cold). Its drains sat 90 to 130 mV apart, on VBD and on a small mirror diode, so the
+pair's channel-length modulation added 2.5 mV cold and 5.5 mV hot to its 21 mV input. Its
+common mode came from one long diode that rose with temperature while VBE1 falls. At
+typical the step rose by 31 % from 0 to 125 C.
+Fix: the replica's tail is a copy of the amplifier's 5.5/10 um tail, each side is a copy of
+one side of the pair (20/2 um in four fingers), the mirror diode is 20/20 um so that NB sits
+within 40 mV of VBD, and two stacked weak-inversion diodes set the common mode. The replica
+now carries the whole tail current, so the DAC's diode holds 272 units, and the rppd is
+4 x 105 um. The step rises by 7 % from 0 to 125 C at typical, and over the crossings it spans
+0.130 to 0.175 mV (reach 4.10 to 5.51 mV). What is left is mostly the rppd's own spread of
+10 % at bcs and wcs. Tried first and dropped: two 5.5/20 um tail units in the amplifier and one
+in the replica (the current of an L of 20 um against 10 um moved by a quarter at ss and
+starved the folding branch), cascodes on the replica's drains with their gates on VBD (no
+better, and 15 mV of headroom at ss and 0 C with a bipolar diode at the common mode).
+
+## The offset bench stopped at one seed with 400 ns steps
+Cause: after the trim reference changed, mismatch seed 28 at tt stopped with 'timestep too
+small' (named in the bench's Q1) 261 us into calibration, where AOUT crept through the
+Schmitt's upper threshold near the end of a trial. Any small change to the time-step control
+passed that seed. chgtol=1e-16 moved the stop to seed 19, and self-heating on in the bench's
+Q1 stopped four seeds.
+Fix: steps of at most 200 ns, with which all 30 seeds ran (25.9 CPU minutes for the 31 runs,
+against 28.7 at 400 ns with chgtol=1e-16, the same loaded machine).
