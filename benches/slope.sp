@@ -48,11 +48,6 @@ rhold2 hold2 vc2 {rhold2}
 .nodeset v(cmp)=0 v(aout)={vdd}
 .save v(vc1) v(vc2) v(vbe1) i(vhold1) i(vhold2) @n.xbias.xmc3.nsg13_lv_pmos[ids]
 
-* Truncation error held as tightly as in the benches with the logic, where ngspice sets
-* trtol to 1 for the XSPICE devices. At the default of 7 the tt run with C2 a unit short
-* stopped with 'timestep too small' where the Schmitt trigger snaps back after t2 starts.
-.option trtol=1
-
 .control
 let held = vector(5)
 let along1 = vector(8)
