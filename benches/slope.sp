@@ -113,11 +113,10 @@ alterparam rhold2=1e15
 alterparam p0=0
 alterparam done0=0
 reset
-* The step is held to 20 ns: with ngspice's own choice the tt run stopped with 'timestep too
-* small' where the Schmitt trigger snaps back after t2 starts, and at 50 ns the sf_27 crossing
-* stopped so in Q1. 20 ns gave the figures of 10 ns to 0.001 % of IB3 and 0.001 in the ratio
-* at tt, slow and fast, and ran at every crossing, for a third of the CPU time.
-tran 10n 70u 0 20n
+* Steps of at most 50 ns, at trtol 1: the figures of 20 ns to 0.0001 % of IB3 and 0.001 in the
+* ratio at tt, slow, fast and every crossing, for a fifth less CPU time. At trtol 7 and 50 ns
+* the sf_27 crossing stopped with 'timestep too small' where the Schmitt trigger snaps back.
+tran 10n 70u 0 50n
 let below1 = v(vc1) - v(vbe1)
 let below2 = v(vc2) - v(vbe1)
 meas tran vc1_from when below1=-0.025 rise=1
