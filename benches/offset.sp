@@ -119,10 +119,6 @@ let trim_code = (bit0 gt half) + 2 * (bit1 gt half) + 4 * (bit2 gt half) + 8 * (
 let locked_code = trim_code
 print trim_code vbe1_cal
 
-* From here every operating point goes straight to gmin stepping: from scratch at these gains
-* the first direct Newton run spends its 500 iterations and fails.
-option noopiter
-
 * Trip at the locked code, with the PWM switch states: the input at which AOUT falls through
 * the Schmitt's lower threshold, where CMP rises as t1 and t2 end. The holds and the probe
 * are those of the trim bench.

@@ -48,11 +48,6 @@ rhold2 hold2 vc2 {rhold2}
 .nodeset v(cmp)=0 v(aout)={vdd}
 .save v(vc1) v(vc2) v(vbe1) i(vhold1) i(vhold2) @n.xbias.xmc3.nsg13_lv_pmos[ids]
 
-* Every operating point goes straight to gmin stepping: from scratch at these gains the first
-* direct Newton run spends its 500 iterations and fails, and skipping it takes a sixth off
-* the run with the same figures.
-.option noopiter
-
 .control
 let held = vector(5)
 let along1 = vector(8)

@@ -69,11 +69,6 @@ rtr4 tr4 trim4 1k
 vtr5 tr5 0 {bit5*vddd}
 rtr5 tr5 trim5 1k
 
-* Every operating point goes straight to gmin stepping: from scratch at these gains the first
-* direct Newton run spends its 500 iterations and fails, and skipping it takes a sixth off
-* the run with the same figures.
-.option noopiter
-
 * Sweeps start far below the trip: AOUT high, CMP low
 .nodeset v(cmp)=0 v(aout)={vdd}
 
