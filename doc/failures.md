@@ -506,3 +506,21 @@ passed that seed. chgtol=1e-16 moved the stop to seed 19, and self-heating on in
 Q1 stopped four seeds.
 Fix: steps of at most 200 ns, with which all 30 seeds ran (25.9 CPU minutes for the 31 runs,
 against 28.7 at 400 ns with chgtol=1e-16, the same loaded machine).
+
+## Runs without the logic stopped where the Schmitt trigger snaps
+Cause: after the trim reference changed, the slope bench with C2 a unit short (the fault
+c2_unit_missing_ratio) stopped at tt with 'timestep too small' 41 us into its run, and the
+model bench's ramps run at tt and 20 C stopped so at 26 us, each where the Schmitt trigger
+snapped. Both decks have no XSPICE device, so they ran at ngspice's default trtol of 7, while
+every run with the logic runs at 1. Both cases ran at trtol 1, and over 45 slope runs at tt
+between 20 and 37 C and 1.19 to 1.21 V one stopped at 7 and none at 1.
+Fix: trtol=1 in the options of every configuration. The slope bench then runs at steps of
+50 ns with the figures of 20 ns, which it needed at 7.
+
+## Gmin stepping alone found the bias in another state
+Cause: to save CPU time, the trim, slope and offset benches skipped the direct Newton start
+of each operating point (ngspice's noopiter), which took a sixth off the trim and slope runs
+with the same figures at tt. At sf_27 the trim bench's gmin stepping then failed for code 32,
+source stepping found the bias in another state, and the trip came out at -5.5 mV, so the
+next sweep found no crossing.
+Fix: the direct Newton start again in every bench.
