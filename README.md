@@ -31,39 +31,41 @@ comparator trims its own offset with a successive-approximation search at every 
 
 ## Results
 
-The figures below come from the clean-clone CI run of 5b8e41b (`bash .ci/run`, which runs
+The figures below come from the clean-clone CI run of a3d4570 (`bash .ci/run`, which runs
 `signoff run` on signoff/lortherm-pwm.toml and signoff/core.toml; its build folder
 build/signoff/). The core (mux, amp, trimdac) is simulated from its extraction (capacitance
 only); bias, sense, schmitt and drivers are schematics with estimated wire loads. Corners: tt
 (1.2 V, 27 C), slow (ss, 1.14 V, 0 C, wcs passives and bipolars), fast (ff, 1.26 V, 125 C,
-bcs). doc/datasheet.md holds the same rows with minimum, typical and maximum, and the plots.
+bcs). Every bench sinks exactly 100 nA from IREF, beside 1 pF to ground. doc/datasheet.md
+holds the same rows with minimum, typical and maximum, and the plots.
 
 | row | limit | result | from | run and corner |
 |---|---|---|---|---|
-| periods after done | at least 8 | 13 (tt), 11 (slow), 14 (fast) | extracted core, schematic rest | typ bench, all corners |
-| mean D | 35 to 75 % | 46.14 % (tt), 42.01 % (slow), 59.95 % (fast) | extracted core, schematic rest | typ bench |
-| start-up margin from 0 V | at least 10 us | 23.4 (tt), 31.0 (slow), 13.5 us (fast) | extracted core, schematic rest | startup bench |
+| periods after done | at least 8 | 12 (tt), 11 (slow), 13 (fast) | extracted core, schematic rest | typ bench, all corners |
+| mean D | 35 to 75 % | 46.17 % (tt), 42.02 % (slow), 60.08 % (fast) | extracted core, schematic rest | typ bench |
+| start-up margin from 0 V | at least 10 us | 39.9 (tt), 35.3 (slow), 25.8 us (fast) | extracted core, schematic rest | startup bench |
 | calibration cycles | at most 400 | 321 at every corner | extracted core, schematic rest | typ bench, all corners |
-| trim reach, smaller side | at least 4 mV | 4.30 (tt), 4.35 (slow), 4.98 mV (fast) | extracted core, schematic rest | trim bench |
-| trim step (project row) | at most 0.18 mV | 0.136 (tt), 0.138 (slow), 0.158 mV (fast) | extracted core, schematic rest | trim bench |
-| comparator DC gain across the Schmitt window (project row) | at least 15000 | 2.39e5 (tt), 3.76e5 (slow), 6.28e4 (fast) | extracted core, schematic rest | trim bench |
-| residual offset | at most 0.2 mV | 0.047 (tt), 0.045 (slow), 0.037 mV (fast) | extracted core, schematic rest | offset bench, all corners |
-| residual offset, 30 seeds | at most 0.2 mV | 0.058 mV worst | extracted core, schematic rest | offset bench, tt |
-| offset before trim, at mid-scale | reported | -0.024 (tt), -0.025 (slow), +0.046 mV (fast) | extracted core, schematic rest | offset bench |
-| offset before trim, 30 seeds | reported | -3.79 to +3.67 mV (mean minus and plus 3 sigma) | extracted core, schematic rest | offset bench, tt |
-| two-point residual at typical | at most 1.0 C | 0.123 C | extracted core, schematic rest | corners bench, tt |
-| two-point residual, every corner | at most 1.5 C | 0.123 (tt), 0.120 (slow), 0.098 C (fast) | extracted core, schematic rest | corners bench |
-| temperature noise, estimate | at most 0.25 C rms | 0.168 C rms | extracted core, schematic rest | noise bench, slow at 125 C |
-| temperature noise, stretch | at most 0.15 C rms | 0.168 C rms, missed | extracted core, schematic rest | noise bench, slow at 125 C |
-| supply current with logic | at most 5 uA | 3.49 uA | extracted core, schematic rest, logic on standard-cell transistors | supply bench, tt |
-| D shift under 20 mV ripple, stretch | at most 0.3 C | 0.216 (tt), 0.299 (slow), 0.145 C (fast) | extracted core, schematic rest | ripple bench |
-| ramp leakage difference (project row) | at most 0.1 % of IB3 | 0.0058 (tt), 0.0078 (slow), 0.036 % (fast) | extracted core, schematic rest | slope bench |
-| ramp leakage difference at 1.14 V (project row) | at most 0.1 % of IB3 | 0.142 % (fast), missed, pending | extracted core, schematic rest | slope bench, fast with VDDA at 1.14 V |
+| trim reach, smaller side | at least 4 mV | 4.66 (tt), 5.01 (slow), 4.52 mV (fast) | extracted core, schematic rest | trim bench |
+| trim reach at 0 C (project row) | at least 4 mV | 4.57 and 4.56 (tt), 4.12 and 4.10 mV (fast), at 1.14 and 1.26 V | extracted core, schematic rest | trim bench, tt and fast at 0 C |
+| trim step (project row) | at most 0.18 mV | 0.148 (tt), 0.159 (slow), 0.143 mV (fast) | extracted core, schematic rest | trim bench |
+| comparator DC gain across the Schmitt window (project row) | at least 15000 | 2.43e5 (tt), 3.84e5 (slow), 6.16e4 (fast) | extracted core, schematic rest | trim bench |
+| residual offset | at most 0.2 mV | 0.052 (tt), 0.055 (slow), 0.029 mV (fast) | extracted core, schematic rest | offset bench, all corners |
+| residual offset, 30 seeds | at most 0.2 mV | 0.097 mV worst | extracted core, schematic rest | offset bench, tt |
+| offset before trim, at mid-scale | reported | -0.025 (tt), -0.025 (slow), +0.048 mV (fast) | extracted core, schematic rest | offset bench |
+| offset before trim, 30 seeds | reported | -2.94 to +2.48 mV (mean minus and plus 3 sigma) | extracted core, schematic rest | offset bench, tt |
+| two-point residual at typical | at most 1.0 C | 0.184 C | extracted core, schematic rest | corners bench, tt |
+| two-point residual, every corner | at most 1.5 C | 0.184 (tt), 0.151 (slow), 0.061 C (fast) | extracted core, schematic rest | corners bench |
+| temperature noise, estimate | at most 0.25 C rms | 0.169 C rms | extracted core, schematic rest | noise bench, slow at 125 C |
+| temperature noise, stretch | at most 0.15 C rms | 0.169 C rms, missed | extracted core, schematic rest | noise bench, slow at 125 C |
+| supply current with logic | at most 5 uA | 3.76 uA | extracted core, schematic rest, logic on standard-cell transistors | supply bench, tt |
+| D shift under 20 mV ripple, stretch | at most 0.3 C | 0.226 (tt), 2.61 (slow), 0.026 C (fast), missed at slow | extracted core, schematic rest | ripple bench |
+| ramp leakage difference (project row) | at most 0.1 % of IB3 | 0.0061 (tt), 0.0082 (slow), 0.036 % (fast) | extracted core, schematic rest | slope bench |
+| ramp leakage difference at 1.14 V (project row) | at most 0.1 % of IB3 | 0.152 % (fast), missed, pending | extracted core, schematic rest | slope bench, fast with VDDA at 1.14 V |
 | effective C2/C1 (project row) | 7.8 to 8.7 | 8.18 (tt), 8.10 (slow), 8.03 (fast) | extracted core, schematic rest | slope bench |
-| model agreement | at most 0.05 pp | 0.0179 (tt), 0.0230 (slow), 0.0182 pp (fast) | model from block runs against the transistors | model bench |
-| model at 60 C, interpolated (project row) | at most 0.05 pp | 0.0064 (tt), 0.0107 (slow), 0.0078 pp (fast) | model from block runs against the transistors | model bench |
-| model at the corner's temperature (project row) | at most 0.05 pp | 0.0007 pp | model from block runs against the transistors | model_corner bench, tt |
-| trim reach on the core alone | at least 4 mV | 4.29 (tt), 4.35 (slow), 4.98 mV (fast) | extracted core | core_trim bench, signoff/core.toml |
+| model agreement | at most 0.05 pp | 0.0196 (tt), 0.0241 (slow), 0.0208 pp (fast) | model from block runs against the transistors | model bench |
+| model at 60 C, interpolated (project row) | at most 0.05 pp | 0.0069 (tt), 0.0104 (slow), 0.0097 pp (fast) | model from block runs against the transistors | model bench |
+| model at the corner's temperature (project row) | at most 0.05 pp | 0.0003 pp | model from block runs against the transistors | model_corner bench, tt |
+| trim reach on the core alone | at least 4 mV | 4.66 (tt), 5.01 (slow), 4.52 mV (fast) | extracted core | core_trim bench, signoff/core.toml |
 | core DRC, LVS | zero errors, match | 0 errors, match; 20022 um2, 1338 fF of wiring | drawn core | signoff/core.toml |
 | logic bench, reset test | 0 failures, 0 unknown outputs | 0 and 0 | RTL in the model | logic bench |
 | logic flow: routing, DRC and antenna violations | 0 | 0 (15 die-level density markers not counted) | routed logic | flow bench |
@@ -71,17 +73,16 @@ bcs). doc/datasheet.md holds the same rows with minimum, typical and maximum, an
 | logic flow: hold slack, 5 % derate | at least 0 ns | 0.0996 ns | routed logic | flow bench |
 
 Outside CI, doc/crossings.md records the short benches at the crossings of the ranges, the
-mismatch seeds at fast and slow and the power-up runs. Two findings there are open: the trim
-step still rises with temperature, so at ff_cold_low and ss_bcs the reach is 3.72 and
-3.77 mV and at ss_hot and ff_wcs the step is 0.185 and 0.181 mV; and at slow three of ten
-mismatch seeds calibrate but the offset bench's first DC sweep after calibration finds no
-operating point.
+mismatch seeds at fast and slow and the power-up runs. Over the crossings the trim step runs
+from 0.131 to 0.175 mV and the reach from 4.12 to 5.51 mV. One finding there is open: at slow,
+mismatch seed 7 stops with 'timestep too small' in a comparator edge during calibration.
 
-One stretch row is missed, and every sign-off run prints it: the noise (0.25 C rms is met,
-0.15 C rms is not). The D shift under supply ripple meets 0.3 C at every corner in this run,
-at slow by 0.001 C (0.290 to 0.291 C on the analog bench clock).
-The ripple bench runs the whole front end for 800 us with 20 mV on VDDA and for 450 us
-without. A stretch row is printed and gates nothing, so it is not on the pending list.
+Two stretch rows are missed, and every sign-off run prints them. The noise meets 0.25 C rms
+but not 0.15 C rms. The D shift under supply ripple misses 0.3 C at slow (2.61 C). There the
+reference's 1 pF holds the mirror's gate line, which is the IREF pin, so IB3 carries the
+ripple, and the PWM period lies close to four ripple periods, so the error beats over many
+periods. The ripple bench runs the whole front end for 800 us with 20 mV on VDDA and for
+450 us without. A stretch row gates nothing, so it is not on the pending list.
 
 At slow, one of the corners bench's four whole-front-end runs (20 C) used to stop with
 'timestep too small' at a comparator edge, in Q1's self-heating node. Self-heating is now
@@ -94,11 +95,12 @@ logic's VDDD current, measured with the logic alone on the kit's standard-cell t
 netlists at reltol 1e-5 over 4 clock cycles after reset. In PWM mode only the clock gate
 sees the clock, so calibration bounds the logic's current.
 
-C2's unit count was chosen with the corners bench at tt. On the schematic core with the
-first comparator, 9, 9.5, 10 and 11 units gave residuals of 0.155, 0.058, 0.243 and
-0.580 C. On the extracted core with the repaired comparator, 8.5, 9 and 9.5 units gave
-0.083, 0.223 and 0.364 C, so C2 has 8.5 units. The model bench finds an effective C2/C1 of
-8.0 to 8.2 (table below), which takes in the comparator's input load on C1.
+C2's unit count was chosen with the corners bench at tt, with the benches' reference then at
+107 nA. On the schematic core with the first comparator, 9, 9.5, 10 and 11 units gave
+residuals of 0.155, 0.058, 0.243 and 0.580 C. On the extracted core with the repaired
+comparator, 8.5, 9 and 9.5 units gave 0.083, 0.223 and 0.364 C, so C2 has 8.5 units. The
+model bench finds an effective C2/C1 of 8.0 to 8.1 (table below), which takes in the
+comparator's input load on C1.
 
 ![D, two-point residual and the offset codes](doc/datasheet_duty.png)
 
@@ -135,16 +137,24 @@ same edge that ends t1 and t2 in PWM mode. A half-LSB cell is on during the sear
 it rounds instead of truncating. DONE rises at cycle 321, the code is held, and phase_seq
 then toggles P on every rising comparator edge.
 
-The trim step must stay near 0.15 mV at every corner, because the front end calibrates at
-every power-up and one step is about a third of a degree. The pair's gm falls as n kT/q
-rises, so a DAC unit of fixed current would give a step twice as large hot and fast as cold
-and slow. The DAC's reference diode therefore carries the difference current of a replica
-of the input pair (same current density, half the tail) whose inputs sit 21 mV apart, the
-drop of 100 nA across 206 kohm of rppd. That current is the replica's gm times 21 mV, so the
-step is 21 mV times the replica's share of the tail over the 136 units of the diode. A long
-NMOS diode (MGB) at 100 nA puts the replica near the input pair's common mode. The diode holds
-twice the DAC's 68 units, so VBD settles within 0.5 mV 58 to 76 us after the start of a 10 us supply
-ramp, and the 80-clock wait leaves 13.5 us or more before the first trial (startup bench, fast).
+The trim step must stay within a narrow band at every crossing of the ranges: at least
+0.127 mV, so that 31.5 steps reach 4 mV, and at most 0.18 mV (the project's row trim_lsb),
+because the front end calibrates at every power-up and one step is about a third of a degree.
+The pair's gm falls as n kT/q rises, so a DAC unit of fixed current would give a step twice
+as large hot and fast as cold and slow. The DAC's reference diode therefore carries the
+difference current of a replica of one side of the input pair whose inputs sit 21 mV apart,
+the drop of 100 nA across four 105 um pieces of rppd. That current is the replica's gm times
+21 mV. One code steers one more unit from FB to FA, so the step is twice 21 mV over the 272
+units of the diode, about 0.15 mV, as long as the replica's gm equals the pair's. The replica
+only tracks the pair if it is biased as the pair is. Its tail is a copy of
+the amplifier's 5.5/10 um tail device, and each side is a copy of one side of the pair (20/2
+um in four fingers), so both run at the same current density. A 20/20 um mirror diode holds
+the replica's second drain within about 40 mV of VBD, so that channel-length modulation adds
+no offset that grows with temperature. Two stacked NMOS diodes in weak inversion set its
+common mode, which then falls with temperature as VBE1 does. The step still follows the
+sheet resistance of the rppd (10 % either way at bcs and wcs) and the reference current.
+The diode holds four times the DAC's 68 units at their own current density, which sets how
+fast VBD settles after a power-up (startup bench).
 
 The noise of one trial decides a bit when a part's offset sits near a rounding boundary, so
 such a part can lock either of two codes at each power-up. The majority of three trials on
@@ -163,7 +173,7 @@ from 0 V and checks that VBE1 and the bias gate lines have settled before the fi
 
 | cell | what it holds |
 |---|---|
-| bias | PMOS cascode mirror from IREF (IREF is the mirror gate line VBP), IB1 to IB3, VBPC and VBN with their start-up path, and the trim DAC's reference: a replica of the input pair, its 21 mV across rppd and the 136-unit diode on VBD |
+| bias | PMOS cascode mirror from IREF (IREF is the mirror gate line VBP), IB1 to IB3, VBPC and VBN with their start-up path, and the trim DAC's reference: a replica of one side of the input pair on a copy of the amplifier's tail, its 21 mV across rppd and the 272-unit diode on VBD |
 | sense | Q1, Q2, C1, C2 (8.5 units), equal 6 pF decoupling on VBE1 and Q2's node, S1 (thick oxide) and its always-off copy on VC2, S2, steering of IB2 and IB3, junction dummies of S2 and the mux's VC2 NMOS on VC1 |
 | core | the drawn cell (layout/core.tcl): mux, amp and trimdac below |
 | mux | PMOS switches from VC1, VC2 or VBE1 to INP, and an always-on copy from VBE1 to INN |
@@ -195,33 +205,31 @@ One sign-off run of both configurations must stay under 100 CPU minutes (user pl
 so that CI fits its 120 minutes on a machine with 2 cores. Each run below is `bash .ci/run` on
 a fresh clone (../shared beside it, empty HOME, CI=true) under `/usr/bin/time -v`, on this
 8-core machine with nothing else running; the figures include `make all` and the package
-checks, so `make test` alone took less. Every run ended in SIGNOFF PASS for the core and
-SIGNOFF OPEN for the front end, with the one open row on signoff/pending.
+checks, so `make test` alone took less.
 
-| commit | CPU minutes | wall time | note |
-|---|---|---|---|
-| 15e6ab1 | 129.7 | 19:55 | before the cuts below |
-| 616e89a | 73.9 | 11:04 | the ripple run at slow stopped at 463 us (fixed in 35dff1f) |
-| 5b8e41b | 104.4 | 16:02 | the core's DRC took 12 s here against 5 to 6 s in the other runs |
-| 5b8e41b | 102.0 | 15:36 | |
-| 5b8e41b | 96.7 | 14:18 | a fixed Python loop took 3.5 s before and 3.2 s after the run |
+| commit | CPU minutes | wall time | verdicts | note |
+|---|---|---|---|---|
+| c38a8b2 | 104.2 | 15:47 | PASS, OPEN | slope bench at 20 ns; the Python loop below took 2.7 s before |
+| a3d4570 | 90.0 | 13:56 | PASS, OPEN | the Python loop took 2.0 s after |
 
-The last is the figure of this revision: 96.7 CPU minutes and 14 minutes 18 seconds. The
-same work took from 74 to 104 CPU minutes, because this machine's speed moved from one half
-hour to the next: the offset bench at tt took 31.7 CPU seconds at 05:33 and 50.4 s at 05:52
-on the same clone, and the Python loop of 30 million additions between 3.2 and 6.1 s. The
-runs over 100 minutes came in the slow spells, so the margin under the limit is thin, and
-a slower machine could miss it.
+The second is the figure of this revision: 90.0 CPU minutes and 13 minutes 56 seconds, with
+SIGNOFF PASS for the core and SIGNOFF OPEN for the front end, whose one open row is on
+signoff/pending. This machine's speed moves by more than the margin from one half hour to the
+next (a fixed Python loop of 30 million additions took from 2.0 to 3.9 s within this
+revision's work), and the same benches have taken up to 114 CPU minutes in a slow spell, so
+a slower machine could miss the limit.
 
-Whole-front-end runs cost about 0.1 s of one core for each microsecond simulated, so the cuts
-shorten what is simulated and the time points that each microsecond needs:
+Whole-front-end runs cost about 0.1 s of one core for each microsecond simulated. Nine tenths
+of it is the evaluation of the devices, and most time points fall on the edges: a comparator
+crossing with its phase change takes about 350 steps of a few ns. So the cuts shorten what
+is simulated and the time points that each microsecond needs:
 
 - The bench clock is a digital source (top/bench_clock.spice) into a digital clock pin of the
   front end (lortherm_pwm_dclk) and of the logic (lortherm_logic_dclk); lortherm_pwm bridges
   its analog CLK pin to the same. On the analog clock the transient took time points at each
   edge to find where the bridge's thresholds were crossed: the offset bench took a quarter
   less CPU time on the digital clock, the corners bench an eighth less, with the same codes
-  and trips and D within 0.001 pp. The clock stops once done is up, as before.
+  and trips and D within 0.001 pp. The clock stops once done is up.
 - The typ bench steps at most 200 ns (D within 0.002 pp of 100 ns at tt, slow and fast) and
   runs 800 us, nine or more periods after done at the slowest crossing. Runs that only give
   D (the corners bench, the ripple bench's clean run and other temperature, the noise
@@ -231,36 +239,40 @@ shorten what is simulated and the time points that each microsecond needs:
 - The model bench's whole runs use a 2 MHz bench clock and stop at 300 us. PWM runs on CMP
   alone, so the clock only sets how long the search takes and, at the margin, which code it
   locks, and the model is held at the code that the transistors locked.
-- The offset bench steps at most 400 ns and finds each trip in 1 mV, 20 uV and 0.4 uV steps,
-  with the same codes and trips over its corners and 30 seeds. The slope bench steps at most
-  20 ns instead of 10 ns (figures within 0.001 % of IB3 and 0.001 in the ratio; at 50 ns
-  the sf_27 crossing stopped in Q1) and the model's ramps runs 50 ns. The trim bench finds each trip in 250 uV, 5 uV and 0.1 uV
-  steps (figures within 0.02 %). The supply bench releases the logic's reset at 1 us and
-  averages its current over 4 clock cycles instead of 7.
-- Tried and not kept: softer analog clock edges (nothing saved), and xtrtol=7 in the offset
-  bench, which stopped a mismatch seed with 'timestep too small' in Q1 (doc/failures.md).
+- The offset bench steps at most 200 ns (at 400 ns one of the 30 seeds stopped) and finds
+  each trip in 1 mV, 20 uV and 0.4 uV steps. The slope bench steps at most 50 ns, at trtol 1
+  (figures within 0.0001 % of IB3 of 20 ns), and the model's ramps run 50 ns. The trim bench
+  finds each trip in 250 uV, 5 uV and 0.1 uV steps, and both benches trace the Schmitt's
+  thresholds in 5 mV steps. Every DC sweep starts from an operating point of its own, which
+  costs more than its points, so a finer sweep in place of one more step saves nothing. The
+  supply bench releases the logic's reset at 1 us and averages its current over 4 clock
+  cycles instead of 7.
+- Tried and not kept: softer analog clock edges (nothing saved); xtrtol=7 in the offset bench,
+  which stopped a mismatch seed with 'timestep too small' in Q1; the KLU solver (6 % off a
+  typ run); gear order 3 or 4 (2 %); operating points straight from gmin stepping (a sixth
+  off the trim and slope runs, but at sf_27 it found the bias in another state,
+  doc/failures.md).
 
-Where the time goes: a `make test` run on a clone of ba9f948, before the digital clock, the
-400 ns offset steps and the shorter supply window, with each ngspice run timed by a wrapper
-on the PATH (not kept in the project). That run took 98.7 CPU minutes, 96.0 of them in
-ngspice, on 8 cores loaded throughout.
+Where the time goes: a `make test` run on a clone of 8547fe3, with each ngspice run timed by a
+wrapper on the PATH (not kept in the project), in a slow spell of this machine. That run took
+112.6 CPU minutes, 109.5 of them in ngspice; since then the slope bench has moved to 50 ns
+steps.
 
 | bench | ngspice runs | CPU min |
 |---|---|---|
-| offset: 3 corners and 30 seeds at tt | 33 | 27.9 |
-| model: block runs at four temperatures and five whole runs, 3 corners | 75 | 20.2 |
-| ripple | 9 | 9.8 |
-| corners | 12 | 9.2 |
-| typ | 3 | 4.5 |
-| supply | 2 | 3.8 |
-| slope | 4 | 3.1 |
-| trim | 3 | 2.7 |
+| offset: 3 corners and 30 seeds at tt | 33 | 30.4 |
+| model: block runs at four temperatures and five whole runs, 3 corners | 75 | 21.0 |
+| ripple | 9 | 9.5 |
+| corners | 12 | 8.0 |
+| trim: 3 corners and 4 runs at 0 C | 7 | 7.3 |
+| slope | 4 | 4.4 |
+| typ | 3 | 4.4 |
+| supply | 2 | 4.2 |
 | noise | 8 | 2.6 |
-| startup | 6 | 2.2 |
-| model_corner | 6 | 1.3 |
-| faults: c2_unit_missing_ratio, sar_keep_sense_offset, dac_reference_double, c2_unit_missing_model | 15 | 7.2 |
-| signoff/core.toml: core_trim | 3 | 1.5 |
-| not ngspice: builds, logic benches, DRC, LVS, extraction, flow, pytest | | 2.7 |
+| startup | 6 | 2.1 |
+| model_corner | 6 | 1.7 |
+| faults: c2_unit_missing_ratio, dac_reference_double, sar_keep_sense_offset, c2_unit_missing_model | 15 | 11.9 |
+| signoff/core.toml: core_trim | 3 | 1.4 |
 
 The model bench makes its own whole runs at 0, 20, 100 and 125 C although the corners bench
 runs the front end at the same temperatures, because benches share no results.
@@ -321,25 +333,25 @@ the model is compared with it at the locked code:
 | model_unfitted | \|D(model) - D(transistors)\| at 60 C, parameters interpolated | 0.05 pp |
 | model_corner | \|D(model) - D(transistors)\| at the corner's own temperature, from block runs at that temperature alone (benches/model_corner.py) | 0.05 pp |
 
-The model and model_corner benches of the clean-clone CI run of 5b8e41b (the transistor
+The model and model_corner benches of the clean-clone CI run of a3d4570 (the transistor
 figures are the extracted core with the other blocks schematic, the model's come from block
 runs on the same netlists; model_corner runs at tt alone):
 
 | corner | model_agreement, worst | at | model_unfitted (60 C) | model_corner | locked codes at 0, 20, 100, 125, 60 C | model's own search | effective C2/C1 at 20 C |
 |---|---|---|---|---|---|---|---|
-| tt | 0.0179 pp | 125 C | 0.0064 pp | 0.0007 pp | 32 at each | 32, 32, 32, 31, 32 | 8.03 |
-| slow | 0.0230 pp | 125 C | 0.0107 pp | not run | 32 at each | 32 at each | 8.09 |
-| fast | 0.0182 pp | 125 C | 0.0078 pp | not run | 32 at each | 32, 32, 31, 31, 32 | 8.01 |
+| tt | 0.0196 pp | 125 C | 0.0069 pp | 0.0003 pp | 32 at each | 32, 32, 32, 31, 32 | 8.03 |
+| slow | 0.0241 pp | 125 C | 0.0104 pp | not run | 32 at each | 32 at each | 8.09 |
+| fast | 0.0208 pp | 125 C | 0.0097 pp | not run | 32 at each | 32, 32, 31, 31, 32 | 8.01 |
 
 The transistors' codes come from the 2 MHz calibration of the model's whole runs, so they
 need not be the codes of the 1 MHz calibration in the other benches (31 at fast in the typ
 bench).
 
-The crossing delays are long, TD1 1.1 to 1.6 us on the C1 ramp and TD2 2.5 to 3.3 us on the
+The crossing delays are long, TD1 1.2 to 1.7 us on the C1 ramp and TD2 2.6 to 3.5 us on the
 C2 ramp, because the amplifier integrates the ramp until its second stage
 has swung AOUT to the Schmitt's threshold. They differ by about 1.5 us, which is about 2 pp
-of D, so a model with one delay could not meet the row. IC1 and IC2 come out near 107 nA at
-tt against the 100 nA of IREF. Note that only the ramp's slope enters t1 and t2: IC and CL
+of D, so a model with one delay could not meet the row. IC1 and IC2 come out within 0.4 % of
+the 100 nA of IREF. Note that only the ramp's slope enters t1 and t2: IC and CL
 split it into a current and a capacitance, so that C2 can be the design's count.
 
 The model's M is the design's, so the model_corner row also checks that C2 is drawn as
@@ -373,16 +385,16 @@ untrimmed offset at tt and 27 C.
 `make model` reads the untrimmed sigma from the run logs of the offset bench's 30 seeds in
 the last sign-off run (`--build=DIR` for another build folder, `--sigma-mv=S` to give it, and
 `--fitted` to skip the model bench and use the fits already in build/model/fitted/). With
-the fits of the model bench runs of the clean-clone CI run of 5b8e41b (`--fitted`, the sigma
-from that run's 30 seeds, 1.242 mV) it gave, on the model alone:
+the fits of the model bench runs of the clean-clone CI run of a3d4570 (`--fitted`, the sigma
+from that run's 30 seeds, 0.904 mV) it gave, on the model alone:
 
 | record | tt | slow | fast |
 |---|---|---|---|
-| worst two-point residual in 5 C steps, 0 to 125 C | 0.384 C | 0.135 C | 0.200 C |
-| worst residual offset over 300 draws at 27 C | 0.0682 mV | | |
+| worst two-point residual in 5 C steps, 0 to 125 C | 0.327 C | 0.106 C | 0.232 C |
+| worst residual offset over 300 draws at 27 C | 0.0738 mV | | |
 | draws above 0.2 mV | 0 of 300 | | |
 
-The 5 C sweep at tt finds a larger residual than the four transistor points (0.123 C),
+The 5 C sweep at tt finds a larger residual than the four transistor points (0.184 C),
 because the model's own search changes code between the fitted temperatures (31 at 125 C),
 and each step takes its own half-LSB rounding.
 
@@ -417,7 +429,7 @@ drc_density_markers and leaves them out of the violation count. The rules are ta
 the deck's own density switch, not from a list of ours. The flow's `make lvs` is left out
 because it fails as installed: with the platform's settings it writes "LVS not supported on
 this platform" and runs nothing, and with the platform's deck named it stops with "'source':
-No layout loaded". The figures above come from the flow bench of the clean-clone CI run of 5b8e41b, the same
+No layout loaded". The figures above come from the flow bench of the clean-clone CI run of a3d4570, the same
 bench that `make flow` runs.
 
 ## Logic bench
@@ -460,7 +472,7 @@ prints no figure. The stand-in comparator bench benches/logic_stand_in_tb.sv sta
 the check that `make logic-test-gates` also runs on the synthesised netlist.
 
 The figures below are from the logic bench and its fault in the clean-clone CI run of
-5b8e41b; the bench takes about a second.
+a3d4570; the bench takes about a second.
 
 | figure | limit | result |
 |---|---|---|

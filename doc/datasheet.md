@@ -57,37 +57,38 @@ run named by its bench.
 
 | parameter | min | typ | max | unit | limit | status | run | from |
 |---|---|---|---|---|---|---|---|---|
-| complete PWM periods after the done flag, whole front end, typical and 27 C | 13 | 13 | 13 | periods | at least 8 | met | typ | extracted core, other blocks schematic |
-| complete PWM periods after the done flag, whole front end, every corner | 11 | 13 | 14 | periods | at least 8 | met | typ | extracted core, other blocks schematic |
-| mean duty cycle D = t2/(t1+t2) over the eight periods; 0 to 125 C spans about 45 to 66 % | 42.01 | 46.14 | 59.95 | % | at least 35, at most 75 | met | typ | extracted core, other blocks schematic |
-| power-up of the whole front end from 0 V (VDDA and VDDD ramped in 10 us, every node at 0 V, reset released as the ramp ends): time from the last of VBE1 and the bias gate lines (VBP, VBPC, VBN, VBD) settling within 0.5 mV of its final value to the first trim trial's pre-set | 13.5 | 23.37 | 31.05 | us | at least 10 | met | startup | extracted core, other blocks schematic |
+| complete PWM periods after the done flag, whole front end, typical and 27 C | 12 | 12 | 12 | periods | at least 8 | met | typ | extracted core, other blocks schematic |
+| complete PWM periods after the done flag, whole front end, every corner | 11 | 12 | 13 | periods | at least 8 | met | typ | extracted core, other blocks schematic |
+| mean duty cycle D = t2/(t1+t2) over the eight periods | 42.02 | 46.17 | 60.08 | % | at least 35, at most 75 | met | typ | extracted core, other blocks schematic |
+| power-up of the whole front end from 0 V (VDDA and VDDD ramped in 10 us, every node at 0 V, reset released as the ramp ends): time from the last of VBE1 and the bias gate lines (VBP, VBPC, VBN, VBD) settling within 0.5 mV of its final value to the first trim trial's pre-set | 25.76 | 39.93 | 39.93 | us | at least 10 | met | startup | extracted core, other blocks schematic |
 | 1 MHz bench clock cycles from reset release to the done flag | 321 | 321 | 321 | cycles | at most 400 | met | typ | extracted core, other blocks schematic |
-| input-referred reach of the 6-bit trim DAC, the smaller of its two sides | 4.295 | 4.295 | 4.982 | mV | at least 4 | met | trim | extracted core, other blocks schematic |
-| absolute input offset left after calibration (extracted core) | 0.03672 | 0.04667 | 0.04667 | mV | at most 0.2 | met | offset | extracted core, other blocks schematic |
-| absolute input offset left after calibration, every mismatch seed at typical (extracted core) | 0.003067 |  | 0.05829 | mV | at most 0.2 | met | offset | extracted core, other blocks schematic |
-| input offset before calibration, trim at mid-scale: reported | -0.02459 | -0.02421 | 0.04629 | mV | no limit | measured (stretch) | offset | extracted core, other blocks schematic |
-| input offset before calibration over the mismatch seeds: reported | -3.785 |  | 3.668 | mV | no limit | measured (stretch) | offset | extracted core, other blocks schematic |
-| largest two-point residual over 0 to 125 C at typical | 0.1228 | 0.1228 | 0.1228 | C | at most 1 | met | corners | extracted core, other blocks schematic |
-| largest two-point residual over 0 to 125 C at every corner | 0.0983 | 0.1228 | 0.1228 | C | at most 1.5 | met | corners | extracted core, other blocks schematic |
-| temperature noise per PWM period, an estimate | 0.1679 |  | 0.1679 | C rms | at most 0.25 | met | noise | extracted core, other blocks schematic |
-| temperature noise per PWM period, an estimate | 0.1679 |  | 0.1679 | C rms | at most 0.15 | missed (stretch) | noise | extracted core, other blocks schematic |
-| supply current, logic included as transistor-level gates, at typical, 1.2 V and 27 C | 3.492 | 3.492 | 3.492 | uA | at most 5 | met | supply | extracted core, other blocks schematic |
-| shift of D, in C, under 20 mV peak ripple at 100 kHz on VDDA | 0.145 | 0.2155 | 0.2995 | C | at most 0.3 | met (stretch) | ripple | extracted core, other blocks schematic |
-| largest \|D(model) - D(transistors)\| at 0, 20, 100 and 125 C, in percentage points | 0.01788 | 0.01788 | 0.02302 | pp | at most 0.05 | met | model | model and transistors |
+| input-referred reach of the 6-bit trim DAC, the smaller of its two sides | 4.517 | 4.658 | 5.014 | mV | at least 4 | met | trim | extracted core, other blocks schematic |
+| absolute input offset left after calibration (extracted core) | 0.02923 | 0.05225 | 0.0554 | mV | at most 0.2 | met | offset | extracted core, other blocks schematic |
+| absolute input offset left after calibration, every mismatch seed at typical (extracted core) | 0.0002529 |  | 0.09694 | mV | at most 0.2 | met | offset | extracted core, other blocks schematic |
+| input offset before calibration, trim at mid-scale: reported | -0.02471 | -0.0246 | 0.04775 | mV | no limit | measured (stretch) | offset | extracted core, other blocks schematic |
+| input offset before calibration over the mismatch seeds: reported | -2.939 |  | 2.484 | mV | no limit | measured (stretch) | offset | extracted core, other blocks schematic |
+| largest two-point residual over 0 to 125 C at typical | 0.184 | 0.184 | 0.184 | C | at most 1 | met | corners | extracted core, other blocks schematic |
+| largest two-point residual over 0 to 125 C at every corner | 0.0614 | 0.184 | 0.184 | C | at most 1.5 | met | corners | extracted core, other blocks schematic |
+| temperature noise per PWM period, an estimate | 0.1686 |  | 0.1686 | C rms | at most 0.25 | met | noise | extracted core, other blocks schematic |
+| temperature noise per PWM period, an estimate | 0.1686 |  | 0.1686 | C rms | at most 0.15 | missed (stretch) | noise | extracted core, other blocks schematic |
+| supply current, logic included as transistor-level gates, at typical, 1.2 V and 27 C | 3.756 | 3.756 | 3.756 | uA | at most 5 | met | supply | extracted core, other blocks schematic |
+| shift of D, in C, under 20 mV peak ripple at 100 kHz on VDDA | 0.02594 | 0.2262 | 2.612 | C | at most 0.3 | missed (stretch) | ripple | extracted core, other blocks schematic |
+| largest \|D(model) - D(transistors)\| at 0, 20, 100 and 125 C, in percentage points | 0.01955 | 0.01955 | 0.02405 | pp | at most 0.05 | met | model | model and transistors |
 | self-checking bench of the logic around the real-number model | 0 | 0 | 0 | failures | at most 0 | met | logic | RTL in the model |
 | outputs unknown after reset in the Icarus reset test | 0 | 0 | 0 | outputs | at most 0 | met | logic | RTL in the model |
 | routing, DRC and antenna violations of the logic's stock OpenROAD flow | 0 | 0 | 0 | violations | at most 0 | met | flow | routed logic |
 | worst setup slack at the slow and fast corners with a 5 % derate | 19.4 | 19.4 | 19.4 | ns | at least 0 | met | flow | routed logic |
 | worst hold slack at the slow and fast corners with a 5 % derate | 0.0996 | 0.0996 | 0.0996 | ns | at least 0 | met | flow | routed logic |
-| DC gain across the Schmitt's window at mid-scale (its hysteresis over the input span from AOUT at the upper to AOUT at the lower threshold), so the 0.3 V hysteresis refers to under 20 uV at the input | 6.281e+04 | 2.395e+05 | 3.758e+05 | V/V | at least 15000 | met | trim | extracted core, other blocks schematic |
-| difference between the leakage into VC1 and into VC2, each averaged along its own ramp in its own phase | 0.0058 | 0.0058 | 0.0363 | % of IB3 | at most 0.1 | met | slope | extracted core, other blocks schematic |
-| difference between the leakage into VC1 and into VC2, each averaged along its own ramp in its own phase, at the fast corner and 1.14 V | 0.1424 |  | 0.1424 | % of IB3 | at most 0.1 | missed | slope | extracted core, other blocks schematic |
-| effective C2/C1 of the ramps, from IB3 and each ramp's slope, the comparator's load included | 8.026 | 8.184 | 8.184 | C2/C1 | at least 7.8, at most 8.7 | met | slope | extracted core, other blocks schematic |
-| input-referred trim step, (trip at code 63 - trip at code 0) / 63 | 0.1364 | 0.1364 | 0.1583 | mV | at most 0.18 | met | trim | extracted core, other blocks schematic |
-| \|D(model) - D(transistors)\| at 60 C, a temperature that no block run fitted: the model's parameters interpolated from 0, 20, 100 and 125 C | 0.0064 | 0.0064 | 0.01066 | pp | at most 0.05 | met | model | model and transistors |
-| \|D(model) - D(transistors)\| at the corner's own temperature, the model from block runs at that temperature alone | 0.00068 | 0.00068 | 0.00068 | pp | at most 0.05 | met | model_corner | model and transistors |
+| DC gain across the Schmitt's window at mid-scale (its hysteresis over the input span from AOUT at the upper to AOUT at the lower threshold), so the 0.3 V hysteresis refers to under 20 uV at the input | 6.158e+04 | 2.432e+05 | 3.842e+05 | V/V | at least 15000 | met | trim | extracted core, other blocks schematic |
+| difference between the leakage into VC1 and into VC2, each averaged along its own ramp in its own phase | 0.00613 | 0.00613 | 0.03637 | % of IB3 | at most 0.1 | met | slope | extracted core, other blocks schematic |
+| difference between the leakage into VC1 and into VC2, each averaged along its own ramp in its own phase, at the fast corner and 1.14 V | 0.1519 |  | 0.1519 | % of IB3 | at most 0.1 | missed | slope | extracted core, other blocks schematic |
+| effective C2/C1 of the ramps, from IB3 and each ramp's slope, the comparator's load included | 8.028 | 8.184 | 8.184 | C2/C1 | at least 7.8, at most 8.7 | met | slope | extracted core, other blocks schematic |
+| input-referred trim step, (trip at code 63 - trip at code 0) / 63 | 0.1435 | 0.148 | 0.1593 | mV | at most 0.18 | met | trim | extracted core, other blocks schematic |
+| input-referred reach of the trim DAC, the smaller of its two sides, at 0 C and VDDA of 1.14 and 1.26 V | 4.098 |  | 4.571 | mV | at least 4 | met | trim | extracted core, other blocks schematic |
+| \|D(model) - D(transistors)\| at 60 C, a temperature that no block run fitted: the model's parameters interpolated from 0, 20, 100 and 125 C | 0.00688 | 0.00688 | 0.01039 | pp | at most 0.05 | met | model | model and transistors |
+| \|D(model) - D(transistors)\| at the corner's own temperature, the model from block runs at that temperature alone | 0.00031 | 0.00031 | 0.00031 | pp | at most 0.05 | met | model_corner | model and transistors |
 
-D at tt and 27 C against VDDA: 46.147 % at 1.14 V, 46.145 % at 1.2 V, 46.143 % at 1.26 V. Against IREF: 46.219 % at 80 nA, 46.145 % at 100 nA, 46.093 % at 120 nA (typ bench, `signoff sim --at`,
+D at tt and 27 C against VDDA: 46.169 % at 1.14 V, 46.169 % at 1.2 V, 46.169 % at 1.26 V. Against IREF: 46.255 % at 80 nA, 46.169 % at 100 nA, 46.109 % at 120 nA (typ bench, `signoff sim --at`,
 extracted core, other blocks schematic).
 
 ## Curves
@@ -96,29 +97,29 @@ extracted core, other blocks schematic).
 
 D and the two-point residual in 5 C steps come from the model with its own trim search at
 each step (make model); the points are the corners bench on transistors. The worst model
-residual is 0.384 C at tt, 0.135 C at slow and 0.200 C at fast.
+residual is 0.327 C at tt, 0.106 C at slow and 0.232 C at fast.
 
 ![D against VDDA and IREF](datasheet_supply.png)
 
 ![noise terms](datasheet_noise.png)
 
-The per-period temperature noise at slow and 125 C is 0.168 C rms, an estimate from
+The per-period temperature noise at slow and 125 C is 0.169 C rms, an estimate from
 .noise plus sampled kT/C (noise bench, extracted core, other blocks schematic).
 
 Power-up repeatability, an estimate from the same bench: one calibration trial sees
-21.6 uV rms of the comparator's input noise over its band (10 Hz to the end of
-its 18 us window), of which 17.9 uV is slower than a bit's three votes
-and is common to them. One trim step is 189 uV there, worth 0.37 C. A part whose
+21.9 uV rms of the comparator's input noise over its band (10 Hz to the end of
+its 18 us window), of which 18.1 uV is slower than a bit's three votes
+and is common to them. One trim step is 179 uV there, worth 0.35 C. A part whose
 offset sits exactly on a rounding boundary locks either neighbouring code with a chance of
-one half at every power-up, so its reads differ by 0.37 C from one power-up to the
-next. The chance of the other code falls to 1 % at 45.8 uV from the boundary, so about
-48 % of parts (offsets spread evenly over a step) can lock either of two codes.
+one half at every power-up, so its reads differ by 0.35 C from one power-up to the
+next. The chance of the other code falls to 1 % at 46.3 uV from the boundary, so about
+52 % of parts (offsets spread evenly over a step) can lock either of two codes.
 
 ![locked trim codes](datasheet_codes.png)
 
 The left histogram holds the codes locked by the offset bench over 30 mismatch seeds on
 transistors. The right one holds 300 draws of the untrimmed offset in the model (sigma
-1.242 mV, from those seeds), whose worst residual after calibration is 0.0682 mV.
+0.904 mV, from those seeds), whose worst residual after calibration is 0.0738 mV.
 
 ## Stability and start-up
 
