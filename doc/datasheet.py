@@ -202,7 +202,14 @@ def main(build):
     if seed_codes:
         plot_codes(seed_codes, records["draws"])
 
+    points = [(d, corner, t) for corner, found in corners_runs.items() for t, (d, _) in found.items()]
+    if not points:
+        raise RuntimeError(f"no corners bench figures under {spec / 'corners'}")
+    low, high = min(points), max(points)
+    span = f"{low[0]:.2f} % ({low[1]}, {low[2]} C) to {high[0]:.2f} % ({high[1]}, {high[2]} C)"
+
     text = TEMPLATE.format(
+        span=span,
         characteristics="\n".join(characteristics(values, table(spec, limits_rows()))),
         vdda=", ".join(f"{d:.3f} % at {v} V" for v, d in vdda.items()),
         iref=", ".join(f"{d:.3f} % at {v.rstrip('n')} nA" for v, d in iref.items()),
@@ -257,7 +264,7 @@ successive-approximation search at every power-up.
 |---|---|---|---|---|
 | VDDA, VDDD | 1.14 | 1.2 | 1.26 | V |
 | temperature | 0 | 27 | 125 | C |
-| IREF | | 100 | | nA |
+| IREF, the current sunk at the pin; every row is shown at 100 nA alone, with 1 pF from the pin to ground in the benches | | 100 | | nA |
 | CLK during calibration | | 1 | | MHz |
 
 ## Calibration timing
@@ -268,8 +275,10 @@ to 2 take one trial each. Bits 1 and 0 take three trials each and keep the major
 that a part whose offset sits near a rounding boundary does not lock on one noisy trial.
 DONE rises 321 clocks after the release (the limit is 400), and PWM starts with t1. A
 half-LSB cell is on during the search, so the code rounds to the nearest step. The DAC's
-reference current follows the input pair's transconductance, so one step stays near
-0.15 mV at every corner.
+reference current follows the input pair's transconductance, and the step still rises with
+temperature. Over the crossings of process, supply, temperature and passives it runs from
+0.131 mV (ff, 1.14 V, 0 C, bcs) to 0.175 mV (ss, 1.14 V, 125 C, wcs), in the trim bench
+runs of 255b33d recorded in doc/crossings.md.
 
 ## Electrical characteristics
 
@@ -289,6 +298,7 @@ D at tt and 27 C against VDDA: {vdda}. Against IREF: {iref} (typ bench, `signoff
 D and the two-point residual in 5 C steps come from the model with its own trim search at
 each step (make model); the points are the corners bench on transistors. The worst model
 residual is {sweep_tt:.3f} C at tt, {sweep_slow:.3f} C at slow and {sweep_fast:.3f} C at fast.
+Over 0 to 125 C the corners bench gives D from {span}.
 
 ![D against VDDA and IREF](datasheet_supply.png)
 

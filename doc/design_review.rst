@@ -296,3 +296,9 @@ test that covers it. Benches are named as in signoff/lortherm-pwm.toml and run i
      - missed row
      - Replica biased as the pair.
      - trim_range_cold
+   * - 32
+     - The datasheet gave D a span of 45 to 66 %, a step near 0.15 mV at every corner, and
+       IREF as 100 nA alone; the runs give 42.0 to 60.1 % and 0.131 to 0.175 mV.
+     - wrong document
+     - Text from the runs.
+     - doc/datasheet.py

@@ -35,7 +35,7 @@ successive-approximation search at every power-up.
 |---|---|---|---|---|
 | VDDA, VDDD | 1.14 | 1.2 | 1.26 | V |
 | temperature | 0 | 27 | 125 | C |
-| IREF | | 100 | | nA |
+| IREF, the current sunk at the pin; every row is shown at 100 nA alone, with 1 pF from the pin to ground in the benches | | 100 | | nA |
 | CLK during calibration | | 1 | | MHz |
 
 ## Calibration timing
@@ -46,8 +46,10 @@ to 2 take one trial each. Bits 1 and 0 take three trials each and keep the major
 that a part whose offset sits near a rounding boundary does not lock on one noisy trial.
 DONE rises 321 clocks after the release (the limit is 400), and PWM starts with t1. A
 half-LSB cell is on during the search, so the code rounds to the nearest step. The DAC's
-reference current follows the input pair's transconductance, so one step stays near
-0.15 mV at every corner.
+reference current follows the input pair's transconductance, and the step still rises with
+temperature. Over the crossings of process, supply, temperature and passives it runs from
+0.131 mV (ff, 1.14 V, 0 C, bcs) to 0.175 mV (ss, 1.14 V, 125 C, wcs), in the trim bench
+runs of 255b33d recorded in doc/crossings.md.
 
 ## Electrical characteristics
 
@@ -98,6 +100,7 @@ extracted core, other blocks schematic).
 D and the two-point residual in 5 C steps come from the model with its own trim search at
 each step (make model); the points are the corners bench on transistors. The worst model
 residual is 0.327 C at tt, 0.106 C at slow and 0.232 C at fast.
+Over 0 to 125 C the corners bench gives D from 42.02 % (slow, 0 C) to 60.08 % (fast, 125 C).
 
 ![D against VDDA and IREF](datasheet_supply.png)
 
