@@ -297,8 +297,8 @@ test that covers it. Benches are named as in signoff/lortherm-pwm.toml and run i
      - Replica biased as the pair.
      - trim_range_cold
    * - 32
-     - The datasheet gave D a span of 45 to 66 %, a step near 0.15 mV at every corner, and
-       IREF as 100 nA alone; the runs give 42.0 to 60.1 % and 0.131 to 0.175 mV.
+     - The datasheet gave D 45 to 66 %, a step near 0.15 mV at every corner and IREF without
+       its meaning; the runs give 42.0 to 60.1 % and 0.131 to 0.175 mV.
      - wrong document
      - Text from the runs.
      - doc/datasheet.py
