@@ -8,20 +8,21 @@ iref iref 0 100n
 cref iref 0 1p
 
 * Bench bias from kit devices at the bias cell's sizes, so that only the drawn core
-* is a project block here: reference diode on IREF (the amplifier's VBP), IB1 into Q1,
-* and the gate lines VBPC, VBN and VBD (the trim reference: replica pair, rppd and the
-* 272-unit diode)
-xmr nr iref vdda vdda sg13_lv_pmos w=1u l=10u ng=1 m=1
-xmrc iref vbpc nr vdda sg13_lv_pmos w=2u l=1u ng=1 m=1
-xm1 n1 iref vdda vdda sg13_lv_pmos w=1u l=10u ng=1 m=1
+* is a project block here: the reference diode on VBP behind MRX from the IREF pin, IB1
+* into Q1, and the gate lines VBPC, VBN and VBD (the trim reference: replica pair, rppd and
+* the 272-unit diode)
+xmr nr vbp vdda vdda sg13_lv_pmos w=1u l=10u ng=1 m=1
+xmrc vbp vbpc nr vdda sg13_lv_pmos w=2u l=1u ng=1 m=1
+xm1 n1 vbp vdda vdda sg13_lv_pmos w=1u l=10u ng=1 m=1
 xmc1 vbe1 vbpc n1 vdda sg13_lv_pmos w=2u l=1u ng=1 m=1
-xm4 n4 iref vdda vdda sg13_lv_pmos w=1u l=20u ng=1 m=1
+xm4 n4 vbp vdda vdda sg13_lv_pmos w=1u l=20u ng=1 m=1
 xmc4 vbn vbpc n4 vdda sg13_lv_pmos w=2u l=1u ng=1 m=1
 xmnb vbn vbn 0 0 sg13_lv_nmos w=0.5u l=10u ng=1 m=1
 xmpb vbpc vbpc vdda vdda sg13_lv_pmos w=0.5u l=40u ng=1 m=1
 xmns vbpc vbn 0 0 sg13_lv_nmos w=0.5u l=10u ng=1 m=1
-xm6 n6 iref vdda vdda sg13_lv_pmos w=1u l=10u ng=1 m=1
+xm6 n6 vbp vdda vdda sg13_lv_pmos w=1u l=10u ng=1 m=1
 xmc6 ga vbpc n6 vdda sg13_lv_pmos w=2u l=1u ng=1 m=1
+xmrx vbp vbe1 iref 0 sg13_lv_nmos w=4u l=2u ng=1 m=1
 xrv1 ga gr1 0 rppd w=0.5u l=105u m=1 b=0
 xrv2 gr1 gr2 0 rppd w=0.5u l=105u m=1 b=0
 xrv3 gr2 gr3 0 rppd w=0.5u l=105u m=1 b=0
@@ -48,7 +49,7 @@ rvc2 vc2_off vc2 10k
 rvc1 vc1 0 10k
 
 xcore vdda 0 vc1 vc2 vbe1 sel1b sel2b sel2 selcb half halfb t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b
-+ pre iref vbpc vbn vbd aout core
++ pre vbp vbpc vbn vbd aout core
 
 * Schmitt trigger on AOUT from kit devices at the schmitt cell's sizes, with its estimated
 * wire load, as the load
@@ -58,8 +59,8 @@ xs3 vdda cmp nx 0 sg13_lv_nmos w=0.5u l=2u ng=1 m=1
 xs4 px aout vdda vdda sg13_lv_pmos w=0.5u l=2u ng=1 m=1
 xs5 cmp aout px vdda sg13_lv_pmos w=0.5u l=2u ng=1 m=1
 xs6 0 cmp px vdda sg13_lv_pmos w=0.5u l=2u ng=1 m=1
-xsn nx 0 cap_cmim w=2u l=2u m=1
-xsp px 0 cap_cmim w=2u l=2u m=1
+xsn nx 0 cap_cmim w=4u l=4u m=1
+xsp px 0 cap_cmim w=4u l=4u m=1
 xsr cmp pre 0 0 sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 caout aout 0 10f
 ccmp cmp 0 5f
@@ -110,7 +111,7 @@ rt5b t5b_src t5b 1k
 * The sweeps start 16 mV below the trip: AOUT high, CMP low, the amplifier's inner
 * nodes near their values there at the slow corner.
 .nodeset v(cmp)=0 v(aout)={vdd} v(nx)=0 v(px)=0.08
-.nodeset v(iref)={vdd-0.54} v(vbpc)={vdd-0.69} v(vbn)=0.31 v(vbd)={vdd-0.46} v(vbe1)=0.66
+.nodeset v(vbp)={vdd-0.54} v(vbpc)={vdd-0.69} v(vbn)=0.31 v(vbd)={vdd-0.46} v(vbe1)=0.66
 .nodeset v(xcore.xamp.x1)=0.65 v(xcore.xamp.x2)=0.02 v(xcore.xamp.na)=0.32 v(xcore.xamp.nb)=0.02
 .nodeset v(xcore.xamp.tail)=0.39 v(xcore.xamp.vref)=0.52 v(xcore.fa)={vdd-0.23} v(xcore.fb)={vdd-0.25}
 

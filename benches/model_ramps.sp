@@ -10,10 +10,10 @@ iref iref 0 100n
 cref iref 0 1p
 
 * the front end less its logic; the comparator loads the ramps
-xbias vdda 0 iref vbe1 ib2 ib3 vbpc vbn vbd bias
+xbias vdda 0 iref vbe1 ib2 ib3 vbp vbpc vbn vbd bias
 xsense vdda 0 ib2 ib3 vbe1 vc1 vc2 ph1 ph1b ph2 ph2b rst1 sense
 xcomp vdda 0 vc1 vc2 vbe1 sel1b sel2b sel2 selcb half halfb t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b
-+ prea iref vbpc vbn vbd aout core
++ prea vbp vbpc vbn vbd aout core
 xschmitt vdda 0 aout cmp prea schmitt
 xdrivers vdda 0 p done pre trim0 trim1 trim2 trim3 trim4 trim5 ph1 ph1b ph2 ph2b rst1
 + sel1b sel2b sel2 selcb prea t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b half halfb drivers

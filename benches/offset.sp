@@ -12,7 +12,7 @@ cref iref 0 1p
 
 * Q1 stands in for the sense block, so VBE1 is real and biased by IB1. Its self-heating is
 * off: at 60 nW it warms by well under 1 mK, and its thermal node stalls Newton near the trip.
-xbias vdda 0 iref vbe1 ib2 ib3 vbpc vbn vbd bias
+xbias vdda 0 iref vbe1 ib2 ib3 vbp vbpc vbn vbd bias
 xq1 vbe1 vbe1 0 0 npn13G2 Nx=1 selft=0
 xcvbe1 vbe1 0 cap_cmim w=63.2u l=63.2u
 rib2 ib2 0 1meg
@@ -44,7 +44,7 @@ vprobe probe_on 0 0
 bpin pin 0 v = v(probe_on) * ({vdd/2} + {vdd/2} * tanh(2e10 * i(vpcmp) / {vdd})) + (1 - v(probe_on)) * {vdd}
 
 xcomp vdda 0 vc1 vc2 vbe1 sel1b sel2b sel2 selcb half halfb t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b
-+ prea iref vbpc vbn vbd aout core
++ prea vbp vbpc vbn vbd aout core
 xschmitt vdda 0 aout cmp prea schmitt
 xdrivers vdda 0 p done pre trim0 trim1 trim2 trim3 trim4 trim5 ph1 ph1b ph2 ph2b rst1
 + sel1b sel2b sel2 selcb prea t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b half halfb drivers

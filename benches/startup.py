@@ -10,7 +10,7 @@ from lortherm import pwm
 
 from . import frontend
 
-# VBP is the IREF node
+# VBP is the mirror gate line inside the bias cell, behind the IREF pin
 LINES = ("vbp", "vbpc", "vbn", "vbd", "vbe1")
 COLUMNS = ("pre",) + LINES
 BAND = 0.5e-3

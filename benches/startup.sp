@@ -35,7 +35,7 @@ ctrim3 trim3 0 5f
 ctrim4 trim4 0 5f
 ctrim5 trim5 0 5f
 
-.save v(vdda) v(vddd) v(rst_n) v(xdut.pre) v(iref) v(xdut.xcore.vbpc) v(xdut.xcore.vbn)
+.save v(vdda) v(vddd) v(rst_n) v(xdut.pre) v(xdut.xcore.vbp) v(xdut.xcore.vbpc) v(xdut.xcore.vbn)
 + v(xdut.xcore.vbd) v(xdut.xcore.vbe1) i(vsupa)
 * 106 us runs about 16 us past the first pre-set at 90 us
 .tran 20n {tstop} uic
@@ -49,6 +49,6 @@ meas tran tpre when v(xdut.pre)=$&half rise=1
 let trel_us = trel * 1e6
 let tpre_us = tpre * 1e6
 print vddd_end trel_us tpre_us
-wrdata startup.dat v(xdut.pre) v(iref) v(xdut.xcore.vbpc) v(xdut.xcore.vbn) v(xdut.xcore.vbd) v(xdut.xcore.vbe1)
+wrdata startup.dat v(xdut.pre) v(xdut.xcore.vbp) v(xdut.xcore.vbpc) v(xdut.xcore.vbn) v(xdut.xcore.vbd) v(xdut.xcore.vbe1)
 .endc
 .end

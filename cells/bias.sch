@@ -11,24 +11,31 @@ C {iopin.sym} -200 80 0 0 {name=p3 lab=IREF}
 C {iopin.sym} -200 120 0 0 {name=p4 lab=IB1}
 C {iopin.sym} -200 160 0 0 {name=p5 lab=IB2}
 C {iopin.sym} -200 200 0 0 {name=p6 lab=IB3}
+C {iopin.sym} -200 320 0 0 {name=p9 lab=VBP}
 C {iopin.sym} -200 240 0 0 {name=p7 lab=VBPC}
 C {iopin.sym} -200 280 0 0 {name=p8 lab=VBN}
 C {iopin.sym} -200 360 0 0 {name=p10 lab=VBD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MR w=1u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 30 0 0 {name=l_XMR_D sig_type=std_logic lab=NR}
-C {lab_pin.sym} 180 0 0 1 {name=l_XMR_G sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 180 0 0 1 {name=l_XMR_G sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 220 -30 0 0 {name=l_XMR_S sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 220 0 0 0 {name=l_XMR_B sig_type=std_logic lab=VDDA}
 T {mirror unit, long for matching and low flicker noise} 260 -20 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 0 0 0 {name=MRC w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 30 0 0 {name=l_XMRC_D sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 640 30 0 0 {name=l_XMRC_D sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 600 0 0 1 {name=l_XMRC_G sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 640 -30 0 0 {name=l_XMRC_S sig_type=std_logic lab=NR}
 C {lab_pin.sym} 640 0 0 0 {name=l_XMRC_B sig_type=std_logic lab=VDDA}
 T {cascode, wide so that it needs little headroom} 680 -20 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 0 0 0 {name=MRX w=4u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1900 -30 0 0 {name=l_XMRX_D sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1860 0 0 1 {name=l_XMRX_G sig_type=std_logic lab=IB1}
+C {lab_pin.sym} 1900 30 0 0 {name=l_XMRX_S sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 1900 0 0 0 {name=l_XMRX_B sig_type=std_logic lab=VSSA}
+T {common gate between the IREF pin and the mirror's gate line VBP, its gate on VBE1, which Q1 and 6 pF hold still: the pin then sits still while VBP follows VDDA, so a capacitance on the pin carries no ripple current into the reference} 1940 -20 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=M1 w=1u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 30 0 0 {name=l_XM1_D sig_type=std_logic lab=N1}
-C {lab_pin.sym} 1020 0 0 1 {name=l_XM1_G sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 1020 0 0 1 {name=l_XM1_G sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1060 -30 0 0 {name=l_XM1_S sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1060 0 0 0 {name=l_XM1_B sig_type=std_logic lab=VDDA}
 T {IB1 unit, same as the reference} 1100 -20 0 0 0.22 0.22 {}
@@ -40,7 +47,7 @@ C {lab_pin.sym} 1480 0 0 0 {name=l_XMC1_B sig_type=std_logic lab=VDDA}
 T {cascode, keeps IB1 against VBE1 swing} 1520 -20 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 260 0 0 {name=M2 w=1u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 290 0 0 {name=l_XM2_D sig_type=std_logic lab=N2}
-C {lab_pin.sym} 180 260 0 1 {name=l_XM2_G sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 180 260 0 1 {name=l_XM2_G sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 220 230 0 0 {name=l_XM2_S sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 220 260 0 0 {name=l_XM2_B sig_type=std_logic lab=VDDA}
 T {IB2 unit} 260 240 0 0 0.22 0.22 {}
@@ -52,7 +59,7 @@ C {lab_pin.sym} 640 260 0 0 {name=l_XMC2_B sig_type=std_logic lab=VDDA}
 T {cascode} 680 240 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 260 0 0 {name=M3 w=1u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 290 0 0 {name=l_XM3_D sig_type=std_logic lab=N3}
-C {lab_pin.sym} 1020 260 0 1 {name=l_XM3_G sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 1020 260 0 1 {name=l_XM3_G sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1060 230 0 0 {name=l_XM3_S sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1060 260 0 0 {name=l_XM3_B sig_type=std_logic lab=VDDA}
 T {IB3 unit, sets both ramp slopes} 1100 240 0 0 0.22 0.22 {}
@@ -64,7 +71,7 @@ C {lab_pin.sym} 1480 260 0 0 {name=l_XMC3_B sig_type=std_logic lab=VDDA}
 T {cascode, output resistance for the ramps} 1520 240 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 520 0 0 {name=M4 w=1u l=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 550 0 0 {name=l_XM4_D sig_type=std_logic lab=N4}
-C {lab_pin.sym} 180 520 0 1 {name=l_XM4_G sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 180 520 0 1 {name=l_XM4_G sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 220 490 0 0 {name=l_XM4_S sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 220 520 0 0 {name=l_XM4_B sig_type=std_logic lab=VDDA}
 T {half unit, 50 nA for VBN} 260 500 0 0 0.22 0.22 {}
@@ -94,7 +101,7 @@ C {lab_pin.sym} 1480 780 0 0 {name=l_XMNS_B sig_type=std_logic lab=VSSA}
 T {50 nA sink for the VBPC diode} 1520 760 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1040 0 0 {name=M6 w=1u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1070 0 0 {name=l_XM6_D sig_type=std_logic lab=N6}
-C {lab_pin.sym} 180 1040 0 1 {name=l_XM6_G sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 180 1040 0 1 {name=l_XM6_G sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 220 1010 0 0 {name=l_XM6_S sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 220 1040 0 0 {name=l_XM6_B sig_type=std_logic lab=VDDA}
 T {100 nA for the trim reference} 260 1020 0 0 0.22 0.22 {}
@@ -104,28 +111,42 @@ C {lab_pin.sym} 600 1040 0 1 {name=l_XMC6_G sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 640 1010 0 0 {name=l_XMC6_S sig_type=std_logic lab=N6}
 C {lab_pin.sym} 640 1040 0 0 {name=l_XMC6_B sig_type=std_logic lab=VDDA}
 T {cascode} 680 1020 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1560 0 0 {name=MS1 w=0.15u l=60u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 1560 0 0 {name=MS1 w=0.3u l=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1590 0 0 {name=l_XMS1_D sig_type=std_logic lab=SX}
-C {lab_pin.sym} 180 1560 0 1 {name=l_XMS1_G sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 180 1560 0 1 {name=l_XMS1_G sig_type=std_logic lab=IB1}
 C {lab_pin.sym} 220 1530 0 0 {name=l_XMS1_S sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 220 1560 0 0 {name=l_XMS1_B sig_type=std_logic lab=VDDA}
-T {start-up sense, about a fortieth of a mirror unit (3 nA once up, the start-up's only current); fully on while IREF sits low with the cascodes off} 260 1540 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 1560 0 0 {name=MS2 w=0.5u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {start-up sense, long and narrow: on while VBE1, which only the running mirror lifts and which MRX needs, sits low; once up it passes 0.2 to 11 nA into MS2. Thick oxide, since a thin 0.15/120 um one leaked about 0.4 nA from its gate into VBE1 at fast and 125 C} 260 1540 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 1560 0 0 {name=MS2 w=1u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 1530 0 0 {name=l_XMS2_D sig_type=std_logic lab=SX}
 C {lab_pin.sym} 600 1560 0 1 {name=l_XMS2_G sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 640 1590 0 0 {name=l_XMS2_S sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 640 1560 0 0 {name=l_XMS2_B sig_type=std_logic lab=VSSA}
-T {copy of MNB, sinks up to 50 nA once VBN is up, over ten times what MS1 gives, so SX sits near ground} 680 1540 0 0 0.22 0.22 {}
+T {two MNB units, sinks up to 100 nA once VBN is up, about nine times what MS1 gives at ff and 125 C, so SX sits near ground} 680 1540 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1560 0 0 {name=MS3 w=0.5u l=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1530 0 0 {name=l_XMS3_D sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 1020 1560 0 1 {name=l_XMS3_G sig_type=std_logic lab=SX}
 C {lab_pin.sym} 1060 1590 0 0 {name=l_XMS3_S sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1060 1560 0 0 {name=l_XMS3_B sig_type=std_logic lab=VSSA}
 T {start-up pull-down of VBPC while VBN is low; thick oxide, since a thin 0.5/10 um one leaked 5 nA out of VBPC at fast and 125 C with SX near ground} 1100 1540 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1460 1560 0 0 {name=MS4 w=0.5u l=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 1530 0 0 {name=l_XMS4_D sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1440 1560 0 1 {name=l_XMS4_G sig_type=std_logic lab=SX}
+C {lab_pin.sym} 1480 1590 0 0 {name=l_XMS4_S sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1480 1560 0 0 {name=l_XMS4_B sig_type=std_logic lab=VSSA}
+T {start-up pull-down of VBP, as MS3 on VBPC: until the mirror has charged VBE1, MRX is off and the pin cannot pull VBP down} 1520 1540 0 0 0.22 0.22 {}
+C {sg13g2_pr/cap_cmim.sym} 200 3120 0 0 {name=CDP model=cap_cmim spiceprefix=X w=52u l=52u m=1}
+C {lab_pin.sym} 200 3090 0 0 {name=l_XCDP_c0 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 200 3150 0 0 {name=l_XCDP_c1 sig_type=std_logic lab=VBP}
+T {4 pF from VBP to VDDA, a hundred times its wiring and junctions to ground, so the gate line follows VDDA's ripple; with 1 pF the ripple moved D by 0.51 C at slow} 260 3100 0 0 0.22 0.22 {}
+C {sg13g2_pr/cap_cmim.sym} 620 3120 0 0 {name=CDC model=cap_cmim spiceprefix=X w=26u l=26u m=1}
+C {lab_pin.sym} 620 3090 0 0 {name=l_XCDC_c0 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 620 3150 0 0 {name=l_XCDC_c1 sig_type=std_logic lab=VBPC}
+T {the same for the cascode gate line} 680 3100 0 0 0.22 0.22 {}
 C {capa.sym} 200 1820 0 0 {name=CW1 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 1790 0 0 {name=l_CW1_p sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 200 1790 0 0 {name=l_CW1_p sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 200 1850 0 0 {name=l_CW1_m sig_type=std_logic lab=VSSA}
-T {estimated wire load, bias to core and the IREF pin} 260 1800 0 0 0.22 0.22 {}
+T {estimated wire load, bias to core} 260 1800 0 0 0.22 0.22 {}
 C {capa.sym} 620 1820 0 0 {name=CW2 m=1 value=30f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 620 1790 0 0 {name=l_CW2_p sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 620 1850 0 0 {name=l_CW2_m sig_type=std_logic lab=VSSA}
@@ -138,6 +159,10 @@ C {capa.sym} 1460 1820 0 0 {name=CW4 m=1 value=30f footprint=1206 device="cerami
 C {lab_pin.sym} 1460 1790 0 0 {name=l_CW4_p sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 1460 1850 0 0 {name=l_CW4_m sig_type=std_logic lab=VSSA}
 T {estimated wire load, bias to core} 1520 1800 0 0 0.22 0.22 {}
+C {capa.sym} 1880 1820 0 0 {name=CW7 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1880 1790 0 0 {name=l_CW7_p sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 1880 1850 0 0 {name=l_CW7_m sig_type=std_logic lab=VSSA}
+T {estimated wire load, bias to the IREF pin} 1940 1800 0 0 0.22 0.22 {}
 C {capa.sym} 200 2080 0 0 {name=CW5 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 200 2050 0 0 {name=l_CW5_p sig_type=std_logic lab=IB2}
 C {lab_pin.sym} 200 2110 0 0 {name=l_CW5_m sig_type=std_logic lab=VSSA}

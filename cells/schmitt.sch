@@ -46,14 +46,14 @@ C {lab_pin.sym} 600 260 0 1 {name=l_XM6_G sig_type=std_logic lab=CMP}
 C {lab_pin.sym} 640 230 0 0 {name=l_XM6_S sig_type=std_logic lab=PX}
 C {lab_pin.sym} 640 260 0 0 {name=l_XM6_B sig_type=std_logic lab=VDDA}
 T {feedback, sets the lower threshold} 680 240 0 0 0.22 0.22 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 260 0 0 {name=CN model=cap_cmim spiceprefix=X w=2u l=2u m=1}
+C {sg13g2_pr/cap_cmim.sym} 1040 260 0 0 {name=CN model=cap_cmim spiceprefix=X w=4u l=4u m=1}
 C {lab_pin.sym} 1040 230 0 0 {name=l_XCN_c0 sig_type=std_logic lab=NX}
 C {lab_pin.sym} 1040 290 0 0 {name=l_XCN_c1 sig_type=std_logic lab=VSSA}
-T {6 fF slows the snap to a few ns, so the edge is clean} 1100 240 0 0 0.22 0.22 {}
-C {sg13g2_pr/cap_cmim.sym} 1460 260 0 0 {name=CP model=cap_cmim spiceprefix=X w=2u l=2u m=1}
+T {24 fF slows the snap to about ten ns: the edge stays clean, and at 6 fF ngspice stopped with 'timestep too small' now and then in the snap} 1100 240 0 0 0.22 0.22 {}
+C {sg13g2_pr/cap_cmim.sym} 1460 260 0 0 {name=CP model=cap_cmim spiceprefix=X w=4u l=4u m=1}
 C {lab_pin.sym} 1460 230 0 0 {name=l_XCP_c0 sig_type=std_logic lab=PX}
 C {lab_pin.sym} 1460 290 0 0 {name=l_XCP_c1 sig_type=std_logic lab=VSSA}
-T {6 fF, as on NX} 1520 240 0 0 0.22 0.22 {}
+T {24 fF, as on NX} 1520 240 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 520 0 0 {name=MR w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 490 0 0 {name=l_XMR_D sig_type=std_logic lab=CMP}
 C {lab_pin.sym} 180 520 0 1 {name=l_XMR_G sig_type=std_logic lab=PRE}

@@ -524,3 +524,38 @@ with the same figures at tt. At sf_27 the trim bench's gmin stepping then failed
 source stepping found the bias in another state, and the trip came out at -5.5 mV, so the
 next sweep found no crossing.
 Fix: the direct Newton start again in every bench.
+
+## Supply ripple reached the mirror through the reference's capacitance
+Cause: the IREF pin was the PMOS mirror's gate line, and the reference's 1 pF held it to
+ground at 100 kHz, so IB1 to IB3 carried VDDA's ripple. At slow the PWM period at 100 nA lies
+within 0.5 % of four ripple periods, so the error beats over tens of periods: the ripple bench
+gave 2.61, 2.01, 1.74 and 2.19 C for the ripple starting at 0, 90, 180 and 270 degrees
+(stretch limit 0.3 C).
+Attempts, each run with the ripple_phases bench at slow:
+1. A common-gate NMOS (MRX) between the pin and a new internal gate line VBP, its gate on the
+   amplifier's bias line, the start-up sensing that line: 0.17, 0.62, 0.13 and 0.62 C.
+2. As 1, with 1 pF from VBP and from VBPC to VDDA and a stronger start-up: 0.51 C worst.
+3. MRX's gate on VBE1, which Q1 and the sense block's 6 pF hold still, the start-up sensing
+   VBE1 and pulling VBP down through a thick-oxide switch, 4 pF on VBP and 1 pF on VBPC:
+   0.45, 0.33, 0.46 and 0.24 C.
+With attempt 3, a run with only the amplifier on a quiet supply moved D by 3.3 C and one with
+only the bias quiet by 1.75 C, while the sense block and drivers on a quiet supply changed
+nothing. The rest came through the start-up sense of attempt 3, a thin-oxide PMOS whose gate
+sat on VBE1 with its channel at VDDA (next note but one): with a thick-oxide sense the same
+bench gave 0.22, 0.07, 0.21 and 0.08 C, and the row is met at slow.
+
+## The corners bench stopped at slow where the Schmitt trigger snapped
+Cause: with the new bias lines, the corners bench at slow stopped with 'timestep too small'
+366 us into one run, in the Schmitt trigger's snap, with 6 fF on its feedback nodes NX and
+PX. Three other single runs stopped the same way.
+Fix: 24 fF (4 by 4 um MIM) on NX and PX, which slows the snap to about 10 ns; all four runs
+then completed, and so did the corners bench at every corner.
+
+## The start-up sense leaked into VBE1
+Cause: with the start-up sensing VBE1, its long thin-oxide PMOS (0.15/120 um) hung 18 um2 of
+gate on that node. At fast and 125 C its gate current raised VBE1 by 124 uV against the same
+circuit with the sense held off (schematic operating points), about 0.4 nA into Q1 alone.
+That gate, with its channel at VDDA, also coupled VDDA's ripple into VBE1.
+Fix: a thick-oxide PMOS of 0.3/40 um. The operating points then differ from those with the
+sense held off by at most 5 uV on every bias line, and the sense passes 0.2 nA (tt) to 11 nA
+(ff, 1.26 V, 125 C) once up. The ripple_phases bench at slow went from 0.46 to 0.22 C.
