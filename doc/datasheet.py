@@ -251,7 +251,7 @@ successive-approximation search at every power-up.
 |---|---|---|---|
 | VDDA, VSSA | supply | analog | 1.14 to 1.26 V, regulated |
 | VDDD, VSSD | supply | logic | logic supply, same range |
-| IREF | input | VDDA | sinks the 100 nA reference from the mirror's diode |
+| IREF | input | VDDA | sinks the 100 nA reference from the mirror's diode through a common-gate NMOS whose gate is VBE1; the pin sits at 0.32 to 0.45 V (schematic operating points at tt and six crossings of process, supply and temperature) |
 | CLK | input | VDDD | 1 MHz clock for calibration; gated off after DONE |
 | RST_N | input | VDDD | asynchronous reset, low active; starts a calibration when released |
 | PWM | output | VDDD | D = t2/(t1+t2), high during t2; low until DONE |
@@ -278,7 +278,7 @@ half-LSB cell is on during the search, so the code rounds to the nearest step. T
 reference current follows the input pair's transconductance, and the step still rises with
 temperature. Over the crossings of process, supply, temperature and passives it runs from
 0.131 mV (ff, 1.14 V, 0 C, bcs) to 0.175 mV (ss, 1.14 V, 125 C, wcs), in the trim bench
-runs of 255b33d recorded in doc/crossings.md.
+runs of 9556092 recorded in doc/crossings.md.
 
 ## Electrical characteristics
 
@@ -327,8 +327,9 @@ transistors. The right one holds {draws} draws of the untrimmed offset in the mo
 The design has no feedback amplifier, because the comparator runs open loop, so no
 stability figure applies. The bias cell's cascode bias is self-biased (VBPC and VBN hold each
 other up), and that loop could rest at zero current after a power-up. A start-up path in the
-bias cell pulls VBPC down while VBN is low and turns itself off once VBN is up, after which it
-draws about 3 nA. The startup row powers the whole front end up from 0 V at every corner and
+bias cell senses VBE1, which only a running mirror lifts, pulls VBPC and the mirror's gate
+line down while VBN is low, and turns itself off once VBN is up, after which it draws 0.2 nA
+(tt) to 11 nA (ff, 1.26 V, 125 C). The startup row powers the whole front end up from 0 V at every corner and
 takes the time from the last bias line or VBE1 settling to the first trim trial. The
 relaxation loop starts from reset, and the function rows count its periods after DONE.
 """

@@ -302,3 +302,9 @@ test that covers it. Benches are named as in signoff/lortherm-pwm.toml and run i
      - wrong document
      - Text from the runs.
      - doc/datasheet.py
+   * - 33
+     - Ripple moved D by 2.61 C at slow: the IREF pin was the mirror's gate line, held by
+       the reference's 1 pF.
+     - missed row
+     - Common-gate NMOS from the pin, gate line decoupled to VDDA, thick-oxide start-up sense.
+     - ripple_phases

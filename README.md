@@ -74,15 +74,18 @@ holds the same rows with minimum, typical and maximum, and the plots.
 
 Outside CI, doc/crossings.md records the short benches at the crossings of the ranges, the
 mismatch seeds at fast and slow and the power-up runs. Over the crossings the trim step runs
-from 0.131 to 0.175 mV and the reach from 4.12 to 5.51 mV. One finding there is open: at slow,
-mismatch seed 7 stops with 'timestep too small' in a comparator edge during calibration.
+from 0.131 to 0.175 mV and the reach from 4.12 to 5.51 mV (runs of 9556092). Every crossing
+run and all ten mismatch seeds at fast and at slow completed; the one crossing miss is the
+ramp leakage match at ff, 1.14 V and 125 C, held as a pending row.
 
-Two stretch rows are missed, and every sign-off run prints them. The noise meets 0.25 C rms
-but not 0.15 C rms. The D shift under supply ripple misses 0.3 C at slow (2.61 C). There the
-reference's 1 pF holds the mirror's gate line, which is the IREF pin, so IB3 carries the
-ripple, and the PWM period lies close to four ripple periods, so the error beats over many
-periods. The ripple bench runs the whole front end for 800 us with 20 mV on VDDA and for
-450 us without. A stretch row gates nothing, so it is not on the pending list.
+One stretch row is missed, and every sign-off run prints it: the noise meets 0.25 C rms but
+not 0.15 C rms. The ripple rows hold. The ripple bench runs the whole front end for 800 us
+with 20 mV at 100 kHz on VDDA and for 450 us without; its row ripple_phases repeats the
+ripple run at slow with the ripple starting at 0, 90, 180 and 270 degrees, since there the PWM
+period at 100 nA lies within 0.5 % of four ripple periods and the error beats over tens of
+periods. The mirror's gate line VBP is decoupled to VDDA inside the bias cell and sits behind
+a common-gate NMOS, so the reference's capacitance on the IREF pin carries no ripple into it.
+A stretch row gates nothing, so it is not on the pending list.
 
 At slow, one of the corners bench's four whole-front-end runs (20 C) used to stop with
 'timestep too small' at a comparator edge, in Q1's self-heating node. Self-heating is now
@@ -164,16 +167,18 @@ to the three. The noise bench prints both parts and the datasheet gives the esti
 
 The cascode bias in the bias cell is self-biased: VBPC is pulled down by an NMOS on VBN, and
 VBN is fed through a cascode on VBPC, so the loop could rest with no current in it after a
-power-up. A small start-up path (MS1 to MS3) pulls VBPC down while VBN is still low and turns
-itself off once VBN is up. After that it draws about 3 nA and moves the bias lines by less
-than 30 uV (schematic, tt, slow and fast). The startup bench powers the whole front end up
+power-up. A small start-up path (MS1 to MS4) senses VBE1, which only a running mirror lifts,
+and pulls VBPC and the mirror's gate line VBP down while VBN is still low; it turns itself
+off once VBN is up. After that it draws 0.2 nA (tt) to 11 nA (ff, 1.26 V, 125 C) and moves
+the bias lines by at most 5 uV (schematic operating points against the sense held off, at
+tt, slow, fast and ss at 1.14 V and 125 C). The startup bench powers the whole front end up
 from 0 V and checks that VBE1 and the bias gate lines have settled before the first trial.
 
 ## Blocks
 
 | cell | what it holds |
 |---|---|
-| bias | PMOS cascode mirror from IREF (IREF is the mirror gate line VBP), IB1 to IB3, VBPC and VBN with their start-up path, and the trim DAC's reference: a replica of one side of the input pair on a copy of the amplifier's tail, its 21 mV across rppd and the 272-unit diode on VBD |
+| bias | PMOS cascode mirror from IREF through a common-gate NMOS (MRX, its gate on VBE1), so that the gate line VBP, decoupled to VDDA, is not the pin; IB1 to IB3, VBPC and VBN with their start-up path, and the trim DAC's reference: a replica of one side of the input pair on a copy of the amplifier's tail, its 21 mV across rppd and the 272-unit diode on VBD |
 | sense | Q1, Q2, C1, C2 (8.5 units), equal 6 pF decoupling on VBE1 and Q2's node, S1 (thick oxide) and its always-off copy on VC2, S2, steering of IB2 and IB3, junction dummies of S2 and the mux's VC2 NMOS on VC1 |
 | core | the drawn cell (layout/core.tcl): mux, amp and trimdac below |
 | mux | PMOS switches from VC1, VC2 or VBE1 to INP, and an always-on copy from VBE1 to INN |

@@ -2,10 +2,12 @@
 
 The short benches were run once outside CI at the crossings of the specification's ranges,
 with `signoff sim benches/crossings.toml BENCH --corner CROSSINGS` (`make crossings` runs
-them one at a time). The tables hold the runs of 255b33d: the trim reference biased as the
-input pair, the bench reference at exactly 100 nA, trtol 1 in every run and the slope bench
-at 50 ns steps, core extracted and the other blocks schematic. Runs of earlier revisions are
-left out.
+them one at a time). The tables hold the runs of 9556092: the mirror's gate line behind a
+common-gate NMOS from the IREF pin and decoupled to VDDA, 24 fF in the Schmitt trigger's
+snap, the trim reference biased as the input pair, the bench reference at exactly 100 nA,
+trtol 1 in every run and the slope bench at 50 ns steps, core extracted and the other blocks
+schematic. Runs of earlier revisions are left out; the trim and offset figures below are
+those of 255b33d to the digits shown.
 
 | crossing | process, VDDA, temperature, passives and bipolars |
 |---|---|
@@ -60,17 +62,16 @@ The limit is a residual of at most 0.2 mV after calibration.
 
 ## Offset bench, mismatch seeds at fast and slow
 
-`signoff sim signoff/lortherm-pwm.toml offset --corner C --samples 10` on 255b33d:
+`signoff sim signoff/lortherm-pwm.toml offset --corner C --samples 10` on 9556092:
 
 | corner | seeds | worst residual | untrimmed, mean plus and minus 3 sigma |
 |---|---|---|---|
-| fast | 10 of 10 | 0.043 mV (seed 6) | -3.05 to +2.84 mV |
-| slow | 9 of 10 | 0.089 mV (seed 4) | not read: seed 7 missing |
+| fast | 10 of 10 | 0.083 mV (seed 5) | -2.01 to +1.34 mV |
+| slow | 10 of 10 | 0.045 mV (seed 8) | -1.48 to +0.72 mV |
 
-At slow, seed 7 stopped with 'timestep too small' (named in the bench's Q1) 270 us into
-calibration, in a trial's comparator edge. The three slow seeds whose first DC sweep found no
-operating point on earlier revisions now complete. It is open: the stops at comparator edges
-come and go with any change to the time-step control (doc/failures.md).
+On 255b33d, slow seed 7 stopped with 'timestep too small' in a trial's comparator edge; with
+24 fF in the Schmitt trigger's snap all ten seeds complete. The new bias devices take
+mismatch draws too, so a seed number no longer draws the same offsets as on 255b33d.
 
 ## Slope bench
 
@@ -80,14 +81,14 @@ and fast).
 
 | crossing | leak_diff_pct | c_ratio | slope_vc2_ratio | result |
 |---|---|---|---|---|
-| ss_hot | 0.056 | 8.17 | 0.997 | met |
-| ff_cold_low | 0.013 | 8.08 | 0.990 | met |
+| ss_hot | 0.056 | 8.19 | 0.997 | met |
+| ff_cold_low | 0.013 | 8.09 | 0.990 | met |
 | ff_hot_low | 0.152 | 8.02 | 0.996 | missed, see below |
 | ff_wcs | 0.060 | 8.11 | 0.999 | met |
-| ss_bcs | 0.0079 | 8.00 | 0.994 | met |
-| sf_27 | 0.0091 | 8.14 | 0.992 | met |
-| sf_125 | 0.076 | 8.14 | 0.997 | met |
-| fs_27 | 0.0024 | 8.14 | 0.991 | met |
+| ss_bcs | 0.0079 | 8.02 | 0.994 | met |
+| sf_27 | 0.0091 | 8.16 | 0.991 | met |
+| sf_125 | 0.076 | 8.15 | 0.997 | met |
+| fs_27 | 0.0024 | 8.15 | 0.991 | met |
 | fs_125 | 0.031 | 8.07 | 0.997 | met |
 
 At ff_hot_low the slope bench misses the row. At ff and 125 C the difference grows as VDDA
@@ -102,16 +103,17 @@ by the reference, since the leakage is the same and IB3 is 7 % smaller.
 `make powerup` (benches/powerup.toml) runs the typ bench with VDDA, VDDD and the bench's
 reference sink ramped from 0 V in 50 us, every node at 0 V (`uic`) and RST_N released at
 5 us, beside the unchanged typ bench, which starts from its operating point. The circuit is
-the bias cell with its start-up path (MS1 to MS3), the gm-tracking trim reference and
-estimated wire loads on bias and drivers, the core extracted and the other blocks schematic,
-with the settling wait of 80 clocks and the digital bench clock. The runs below are
-`make powerup` on 3d684e6, whose typ bench and cells are those of 255b33d.
+the bias cell with its start-up path (MS1 to MS4, sensing VBE1), the gm-tracking trim
+reference and estimated wire loads on bias and drivers, the core extracted and the other
+blocks schematic, with the settling wait of 80 clocks and the digital bench clock. The runs
+below are `signoff sim benches/powerup.toml powerup --corner C` on 9556092, which
+`make powerup` runs.
 
 | corner | code after power-up | D after power-up | code, settled start | D, settled start | result |
 |---|---|---|---|---|---|
-| tt | 32 | 46.169 % | 32 | 46.169 % | same code |
-| slow | 32 | 42.019 % | 32 | 42.019 % | same code |
-| fast | 31 | 60.076 % | 31 | 60.076 % | same code |
+| tt | 32 | 46.212 % | 32 | 46.211 % | same code |
+| slow | 32 | 42.055 % | 32 | 42.056 % | same code |
+| fast | 31 | 60.097 % | 31 | 60.097 % | same code |
 
 DONE rose after 321 cycles in all six runs.
 
@@ -125,4 +127,4 @@ the first pre-set comes at 85.5 us after a release at 5 us.
 ## Run times
 
 The 27 crossing runs of e31c207, with 20 ns slope steps, took 25.8 CPU minutes together
-(`time` around `signoff sim`, seven at a time). The runs of 255b33d were not timed.
+(`time` around `signoff sim`, seven at a time). The runs of 9556092 were not timed.
