@@ -31,7 +31,7 @@ comparator trims its own offset with a successive-approximation search at every 
 
 ## Results
 
-The figures below come from the clean-clone CI run of a3d4570 (`bash .ci/run`, which runs
+The figures below come from the clean-clone CI run of 2c324d2 (`bash .ci/run`, which runs
 `signoff run` on signoff/lortherm-pwm.toml and signoff/core.toml; its build folder
 build/signoff/). The core (mux, amp, trimdac) is simulated from its extraction (capacitance
 only); bias, sense, schmitt and drivers are schematics with estimated wire loads. Corners: tt
@@ -42,29 +42,30 @@ holds the same rows with minimum, typical and maximum, and the plots.
 | row | limit | result | from | run and corner |
 |---|---|---|---|---|
 | periods after done | at least 8 | 12 (tt), 11 (slow), 13 (fast) | extracted core, schematic rest | typ bench, all corners |
-| mean D | 35 to 75 % | 46.17 % (tt), 42.02 % (slow), 60.08 % (fast) | extracted core, schematic rest | typ bench |
-| start-up margin from 0 V | at least 10 us | 39.9 (tt), 35.3 (slow), 25.8 us (fast) | extracted core, schematic rest | startup bench |
+| mean D | 35 to 75 % | 46.21 % (tt), 42.06 % (slow), 60.10 % (fast) | extracted core, schematic rest | typ bench |
+| start-up margin from 0 V | at least 10 us | 26.4 (tt), 21.3 (slow), 19.5 us (fast) | extracted core, schematic rest | startup bench |
 | calibration cycles | at most 400 | 321 at every corner | extracted core, schematic rest | typ bench, all corners |
 | trim reach, smaller side | at least 4 mV | 4.66 (tt), 5.01 (slow), 4.52 mV (fast) | extracted core, schematic rest | trim bench |
 | trim reach at 0 C (project row) | at least 4 mV | 4.57 and 4.56 (tt), 4.12 and 4.10 mV (fast), at 1.14 and 1.26 V | extracted core, schematic rest | trim bench, tt and fast at 0 C |
 | trim step (project row) | at most 0.18 mV | 0.148 (tt), 0.159 (slow), 0.143 mV (fast) | extracted core, schematic rest | trim bench |
 | comparator DC gain across the Schmitt window (project row) | at least 15000 | 2.43e5 (tt), 3.84e5 (slow), 6.16e4 (fast) | extracted core, schematic rest | trim bench |
 | residual offset | at most 0.2 mV | 0.052 (tt), 0.055 (slow), 0.029 mV (fast) | extracted core, schematic rest | offset bench, all corners |
-| residual offset, 30 seeds | at most 0.2 mV | 0.097 mV worst | extracted core, schematic rest | offset bench, tt |
+| residual offset, 30 seeds | at most 0.2 mV | 0.095 mV worst | extracted core, schematic rest | offset bench, tt |
 | offset before trim, at mid-scale | reported | -0.025 (tt), -0.025 (slow), +0.048 mV (fast) | extracted core, schematic rest | offset bench |
-| offset before trim, 30 seeds | reported | -2.94 to +2.48 mV (mean minus and plus 3 sigma) | extracted core, schematic rest | offset bench, tt |
-| two-point residual at typical | at most 1.0 C | 0.184 C | extracted core, schematic rest | corners bench, tt |
-| two-point residual, every corner | at most 1.5 C | 0.184 (tt), 0.151 (slow), 0.061 C (fast) | extracted core, schematic rest | corners bench |
-| temperature noise, estimate | at most 0.25 C rms | 0.169 C rms | extracted core, schematic rest | noise bench, slow at 125 C |
-| temperature noise, stretch | at most 0.15 C rms | 0.169 C rms, missed | extracted core, schematic rest | noise bench, slow at 125 C |
-| supply current with logic | at most 5 uA | 3.76 uA | extracted core, schematic rest, logic on standard-cell transistors | supply bench, tt |
-| D shift under 20 mV ripple, stretch | at most 0.3 C | 0.226 (tt), 2.61 (slow), 0.026 C (fast), missed at slow | extracted core, schematic rest | ripple bench |
+| offset before trim, 30 seeds | reported | -2.31 to +2.20 mV (mean minus and plus 3 sigma) | extracted core, schematic rest | offset bench, tt |
+| two-point residual at typical | at most 1.0 C | 0.180 C | extracted core, schematic rest | corners bench, tt |
+| two-point residual, every corner | at most 1.5 C | 0.180 (tt), 0.151 (slow), 0.017 C (fast) | extracted core, schematic rest | corners bench |
+| temperature noise, estimate | at most 0.25 C rms | 0.162 C rms | extracted core, schematic rest | noise bench, slow at 125 C |
+| temperature noise, stretch | at most 0.15 C rms | 0.162 C rms, missed | extracted core, schematic rest | noise bench, slow at 125 C |
+| supply current with logic | at most 5 uA | 3.75 uA | extracted core, schematic rest, logic on standard-cell transistors | supply bench, tt |
+| D shift under 20 mV ripple, stretch | at most 0.3 C | 0.022 (tt), 0.221 (slow), 0.006 C (fast) | extracted core, schematic rest | ripple bench |
+| D shift under 20 mV ripple starting at 0, 90, 180 and 270 degrees, stretch (project row) | at most 0.3 C | 0.221, 0.072, 0.212 and 0.080 C, worst 0.221 C | extracted core, schematic rest | ripple_phases bench, slow |
 | ramp leakage difference (project row) | at most 0.1 % of IB3 | 0.0061 (tt), 0.0082 (slow), 0.036 % (fast) | extracted core, schematic rest | slope bench |
 | ramp leakage difference at 1.14 V (project row) | at most 0.1 % of IB3 | 0.152 % (fast), missed, pending | extracted core, schematic rest | slope bench, fast with VDDA at 1.14 V |
-| effective C2/C1 (project row) | 7.8 to 8.7 | 8.18 (tt), 8.10 (slow), 8.03 (fast) | extracted core, schematic rest | slope bench |
-| model agreement | at most 0.05 pp | 0.0196 (tt), 0.0241 (slow), 0.0208 pp (fast) | model from block runs against the transistors | model bench |
-| model at 60 C, interpolated (project row) | at most 0.05 pp | 0.0069 (tt), 0.0104 (slow), 0.0097 pp (fast) | model from block runs against the transistors | model bench |
-| model at the corner's temperature (project row) | at most 0.05 pp | 0.0003 pp | model from block runs against the transistors | model_corner bench, tt |
+| effective C2/C1 (project row) | 7.8 to 8.7 | 8.20 (tt), 8.12 (slow), 8.03 (fast) | extracted core, schematic rest | slope bench |
+| model agreement | at most 0.05 pp | 0.0185 (tt), 0.0214 (slow), 0.0232 pp (fast) | model from block runs against the transistors | model bench |
+| model at 60 C, interpolated (project row) | at most 0.05 pp | 0.0067 (tt), 0.0084 (slow), 0.0061 pp (fast) | model from block runs against the transistors | model bench |
+| model at the corner's temperature (project row) | at most 0.05 pp | 0.0029 pp | model from block runs against the transistors | model_corner bench, tt |
 | trim reach on the core alone | at least 4 mV | 4.66 (tt), 5.01 (slow), 4.52 mV (fast) | extracted core | core_trim bench, signoff/core.toml |
 | core DRC, LVS | zero errors, match | 0 errors, match; 20022 um2, 1338 fF of wiring | drawn core | signoff/core.toml |
 | logic bench, reset test | 0 failures, 0 unknown outputs | 0 and 0 | RTL in the model | logic bench |
@@ -216,8 +217,9 @@ checks, so `make test` alone took less.
 |---|---|---|---|---|
 | c38a8b2 | 104.2 | 15:47 | PASS, OPEN | slope bench at 20 ns; the Python loop below took 2.7 s before |
 | a3d4570 | 90.0 | 13:56 | PASS, OPEN | the Python loop took 2.0 s after |
+| 2c324d2 | 92.4 | 13:47 | PASS, OPEN | with the ripple_phases bench; the Python loop took 2.2 s after |
 
-The second is the figure of this revision: 90.0 CPU minutes and 13 minutes 56 seconds, with
+The third is the figure of this revision: 92.4 CPU minutes and 13 minutes 47 seconds, with
 SIGNOFF PASS for the core and SIGNOFF OPEN for the front end, whose one open row is on
 signoff/pending. This machine's speed moves by more than the margin from one half hour to the
 next (a fixed Python loop of 30 million additions took from 2.0 to 3.9 s within this
@@ -261,7 +263,7 @@ is simulated and the time points that each microsecond needs:
 Where the time goes: a `make test` run on a clone of 8547fe3, with each ngspice run timed by a
 wrapper on the PATH (not kept in the project), in a slow spell of this machine. That run took
 112.6 CPU minutes, 109.5 of them in ngspice; since then the slope bench has moved to 50 ns
-steps.
+steps, and the ripple_phases bench (six whole-front-end runs at slow) has come in.
 
 | bench | ngspice runs | CPU min |
 |---|---|---|
@@ -338,15 +340,15 @@ the model is compared with it at the locked code:
 | model_unfitted | \|D(model) - D(transistors)\| at 60 C, parameters interpolated | 0.05 pp |
 | model_corner | \|D(model) - D(transistors)\| at the corner's own temperature, from block runs at that temperature alone (benches/model_corner.py) | 0.05 pp |
 
-The model and model_corner benches of the clean-clone CI run of a3d4570 (the transistor
+The model and model_corner benches of the clean-clone CI run of 2c324d2 (the transistor
 figures are the extracted core with the other blocks schematic, the model's come from block
 runs on the same netlists; model_corner runs at tt alone):
 
 | corner | model_agreement, worst | at | model_unfitted (60 C) | model_corner | locked codes at 0, 20, 100, 125, 60 C | model's own search | effective C2/C1 at 20 C |
 |---|---|---|---|---|---|---|---|
-| tt | 0.0196 pp | 125 C | 0.0069 pp | 0.0003 pp | 32 at each | 32, 32, 32, 31, 32 | 8.03 |
-| slow | 0.0241 pp | 125 C | 0.0104 pp | not run | 32 at each | 32 at each | 8.09 |
-| fast | 0.0208 pp | 125 C | 0.0097 pp | not run | 32 at each | 32, 32, 31, 31, 32 | 8.01 |
+| tt | 0.0185 pp | 125 C | 0.0067 pp | 0.0029 pp | 32 at each | 32, 32, 32, 31, 32 | 8.05 |
+| slow | 0.0214 pp | 125 C | 0.0084 pp | not run | 32 at each | 32 at each | 8.12 |
+| fast | 0.0232 pp | 125 C | 0.0061 pp | not run | 32 at each | 32, 32, 31, 31, 32 | 8.02 |
 
 The transistors' codes come from the 2 MHz calibration of the model's whole runs, so they
 need not be the codes of the 1 MHz calibration in the other benches (31 at fast in the typ
@@ -390,16 +392,16 @@ untrimmed offset at tt and 27 C.
 `make model` reads the untrimmed sigma from the run logs of the offset bench's 30 seeds in
 the last sign-off run (`--build=DIR` for another build folder, `--sigma-mv=S` to give it, and
 `--fitted` to skip the model bench and use the fits already in build/model/fitted/). With
-the fits of the model bench runs of the clean-clone CI run of a3d4570 (`--fitted`, the sigma
-from that run's 30 seeds, 0.904 mV) it gave, on the model alone:
+the fits of the model bench runs of the clean-clone CI run of 2c324d2 (`--fitted`, the sigma
+from that run's 30 seeds, 0.751 mV) it gave, on the model alone:
 
 | record | tt | slow | fast |
 |---|---|---|---|
-| worst two-point residual in 5 C steps, 0 to 125 C | 0.327 C | 0.106 C | 0.232 C |
-| worst residual offset over 300 draws at 27 C | 0.0738 mV | | |
+| worst two-point residual in 5 C steps, 0 to 125 C | 0.323 C | 0.108 C | 0.244 C |
+| worst residual offset over 300 draws at 27 C | 0.0734 mV | | |
 | draws above 0.2 mV | 0 of 300 | | |
 
-The 5 C sweep at tt finds a larger residual than the four transistor points (0.184 C),
+The 5 C sweep at tt finds a larger residual than the four transistor points (0.180 C),
 because the model's own search changes code between the fitted temperatures (31 at 125 C),
 and each step takes its own half-LSB rounding.
 
@@ -434,7 +436,7 @@ drc_density_markers and leaves them out of the violation count. The rules are ta
 the deck's own density switch, not from a list of ours. The flow's `make lvs` is left out
 because it fails as installed: with the platform's settings it writes "LVS not supported on
 this platform" and runs nothing, and with the platform's deck named it stops with "'source':
-No layout loaded". The figures above come from the flow bench of the clean-clone CI run of a3d4570, the same
+No layout loaded". The figures above come from the flow bench of the clean-clone CI run of 2c324d2, the same
 bench that `make flow` runs.
 
 ## Logic bench
@@ -477,7 +479,7 @@ prints no figure. The stand-in comparator bench benches/logic_stand_in_tb.sv sta
 the check that `make logic-test-gates` also runs on the synthesised netlist.
 
 The figures below are from the logic bench and its fault in the clean-clone CI run of
-a3d4570; the bench takes about a second.
+2c324d2; the bench takes about a second.
 
 | figure | limit | result |
 |---|---|---|

@@ -22,7 +22,7 @@ successive-approximation search at every power-up.
 |---|---|---|---|
 | VDDA, VSSA | supply | analog | 1.14 to 1.26 V, regulated |
 | VDDD, VSSD | supply | logic | logic supply, same range |
-| IREF | input | VDDA | sinks the 100 nA reference from the mirror's diode |
+| IREF | input | VDDA | sinks the 100 nA reference from the mirror's diode through a common-gate NMOS whose gate is VBE1; the pin sits at 0.32 to 0.45 V (schematic operating points at tt and six crossings of process, supply and temperature) |
 | CLK | input | VDDD | 1 MHz clock for calibration; gated off after DONE |
 | RST_N | input | VDDD | asynchronous reset, low active; starts a calibration when released |
 | PWM | output | VDDD | D = t2/(t1+t2), high during t2; low until DONE |
@@ -49,7 +49,7 @@ half-LSB cell is on during the search, so the code rounds to the nearest step. T
 reference current follows the input pair's transconductance, and the step still rises with
 temperature. Over the crossings of process, supply, temperature and passives it runs from
 0.131 mV (ff, 1.14 V, 0 C, bcs) to 0.175 mV (ss, 1.14 V, 125 C, wcs), in the trim bench
-runs of 255b33d recorded in doc/crossings.md.
+runs of 9556092 recorded in doc/crossings.md.
 
 ## Electrical characteristics
 
@@ -61,36 +61,37 @@ run named by its bench.
 |---|---|---|---|---|---|---|---|---|
 | complete PWM periods after the done flag, whole front end, typical and 27 C | 12 | 12 | 12 | periods | at least 8 | met | typ | extracted core, other blocks schematic |
 | complete PWM periods after the done flag, whole front end, every corner | 11 | 12 | 13 | periods | at least 8 | met | typ | extracted core, other blocks schematic |
-| mean duty cycle D = t2/(t1+t2) over the eight periods | 42.02 | 46.17 | 60.08 | % | at least 35, at most 75 | met | typ | extracted core, other blocks schematic |
-| power-up of the whole front end from 0 V (VDDA and VDDD ramped in 10 us, every node at 0 V, reset released as the ramp ends): time from the last of VBE1 and the bias gate lines (VBP, VBPC, VBN, VBD) settling within 0.5 mV of its final value to the first trim trial's pre-set | 25.76 | 39.93 | 39.93 | us | at least 10 | met | startup | extracted core, other blocks schematic |
+| mean duty cycle D = t2/(t1+t2) over the eight periods | 42.06 | 46.21 | 60.1 | % | at least 35, at most 75 | met | typ | extracted core, other blocks schematic |
+| power-up of the whole front end from 0 V (VDDA and VDDD ramped in 10 us, every node at 0 V, reset released as the ramp ends): time from the last of VBE1 and the bias gate lines (VBP, VBPC, VBN, VBD) settling within 0.5 mV of its final value to the first trim trial's pre-set | 19.5 | 26.43 | 26.43 | us | at least 10 | met | startup | extracted core, other blocks schematic |
 | 1 MHz bench clock cycles from reset release to the done flag | 321 | 321 | 321 | cycles | at most 400 | met | typ | extracted core, other blocks schematic |
 | input-referred reach of the 6-bit trim DAC, the smaller of its two sides | 4.517 | 4.658 | 5.014 | mV | at least 4 | met | trim | extracted core, other blocks schematic |
-| absolute input offset left after calibration (extracted core) | 0.02923 | 0.05225 | 0.0554 | mV | at most 0.2 | met | offset | extracted core, other blocks schematic |
-| absolute input offset left after calibration, every mismatch seed at typical (extracted core) | 0.0002529 |  | 0.09694 | mV | at most 0.2 | met | offset | extracted core, other blocks schematic |
+| absolute input offset left after calibration (extracted core) | 0.02925 | 0.05225 | 0.0554 | mV | at most 0.2 | met | offset | extracted core, other blocks schematic |
+| absolute input offset left after calibration, every mismatch seed at typical (extracted core) | 0.004532 |  | 0.09531 | mV | at most 0.2 | met | offset | extracted core, other blocks schematic |
 | input offset before calibration, trim at mid-scale: reported | -0.02471 | -0.0246 | 0.04775 | mV | no limit | measured (stretch) | offset | extracted core, other blocks schematic |
-| input offset before calibration over the mismatch seeds: reported | -2.939 |  | 2.484 | mV | no limit | measured (stretch) | offset | extracted core, other blocks schematic |
-| largest two-point residual over 0 to 125 C at typical | 0.184 | 0.184 | 0.184 | C | at most 1 | met | corners | extracted core, other blocks schematic |
-| largest two-point residual over 0 to 125 C at every corner | 0.0614 | 0.184 | 0.184 | C | at most 1.5 | met | corners | extracted core, other blocks schematic |
-| temperature noise per PWM period, an estimate | 0.1686 |  | 0.1686 | C rms | at most 0.25 | met | noise | extracted core, other blocks schematic |
-| temperature noise per PWM period, an estimate | 0.1686 |  | 0.1686 | C rms | at most 0.15 | missed (stretch) | noise | extracted core, other blocks schematic |
-| supply current, logic included as transistor-level gates, at typical, 1.2 V and 27 C | 3.756 | 3.756 | 3.756 | uA | at most 5 | met | supply | extracted core, other blocks schematic |
-| shift of D, in C, under 20 mV peak ripple at 100 kHz on VDDA | 0.02594 | 0.2262 | 2.612 | C | at most 0.3 | missed (stretch) | ripple | extracted core, other blocks schematic |
-| largest \|D(model) - D(transistors)\| at 0, 20, 100 and 125 C, in percentage points | 0.01955 | 0.01955 | 0.02405 | pp | at most 0.05 | met | model | model and transistors |
+| input offset before calibration over the mismatch seeds: reported | -2.308 |  | 2.196 | mV | no limit | measured (stretch) | offset | extracted core, other blocks schematic |
+| largest two-point residual over 0 to 125 C at typical | 0.1802 | 0.1802 | 0.1802 | C | at most 1 | met | corners | extracted core, other blocks schematic |
+| largest two-point residual over 0 to 125 C at every corner | 0.0167 | 0.1802 | 0.1802 | C | at most 1.5 | met | corners | extracted core, other blocks schematic |
+| temperature noise per PWM period, an estimate | 0.1622 |  | 0.1622 | C rms | at most 0.25 | met | noise | extracted core, other blocks schematic |
+| temperature noise per PWM period, an estimate | 0.1622 |  | 0.1622 | C rms | at most 0.15 | missed (stretch) | noise | extracted core, other blocks schematic |
+| supply current, logic included as transistor-level gates, at typical, 1.2 V and 27 C | 3.753 | 3.753 | 3.753 | uA | at most 5 | met | supply | extracted core, other blocks schematic |
+| shift of D, in C, under 20 mV peak ripple at 100 kHz on VDDA | 0.0058 | 0.02156 | 0.2205 | C | at most 0.3 | met (stretch) | ripple | extracted core, other blocks schematic |
+| largest \|D(model) - D(transistors)\| at 0, 20, 100 and 125 C, in percentage points | 0.01845 | 0.01845 | 0.02322 | pp | at most 0.05 | met | model | model and transistors |
 | self-checking bench of the logic around the real-number model | 0 | 0 | 0 | failures | at most 0 | met | logic | RTL in the model |
 | outputs unknown after reset in the Icarus reset test | 0 | 0 | 0 | outputs | at most 0 | met | logic | RTL in the model |
 | routing, DRC and antenna violations of the logic's stock OpenROAD flow | 0 | 0 | 0 | violations | at most 0 | met | flow | routed logic |
 | worst setup slack at the slow and fast corners with a 5 % derate | 19.4 | 19.4 | 19.4 | ns | at least 0 | met | flow | routed logic |
 | worst hold slack at the slow and fast corners with a 5 % derate | 0.0996 | 0.0996 | 0.0996 | ns | at least 0 | met | flow | routed logic |
-| DC gain across the Schmitt's window at mid-scale (its hysteresis over the input span from AOUT at the upper to AOUT at the lower threshold), so the 0.3 V hysteresis refers to under 20 uV at the input | 6.158e+04 | 2.432e+05 | 3.842e+05 | V/V | at least 15000 | met | trim | extracted core, other blocks schematic |
+| DC gain across the Schmitt's window at mid-scale (its hysteresis over the input span from AOUT at the upper to AOUT at the lower threshold), so the 0.3 V hysteresis refers to under 20 uV at the input | 6.157e+04 | 2.433e+05 | 3.842e+05 | V/V | at least 15000 | met | trim | extracted core, other blocks schematic |
 | difference between the leakage into VC1 and into VC2, each averaged along its own ramp in its own phase | 0.00613 | 0.00613 | 0.03637 | % of IB3 | at most 0.1 | met | slope | extracted core, other blocks schematic |
-| difference between the leakage into VC1 and into VC2, each averaged along its own ramp in its own phase, at the fast corner and 1.14 V | 0.1519 |  | 0.1519 | % of IB3 | at most 0.1 | missed | slope | extracted core, other blocks schematic |
-| effective C2/C1 of the ramps, from IB3 and each ramp's slope, the comparator's load included | 8.028 | 8.184 | 8.184 | C2/C1 | at least 7.8, at most 8.7 | met | slope | extracted core, other blocks schematic |
+| difference between the leakage into VC1 and into VC2, each averaged along its own ramp in its own phase, at the fast corner and 1.14 V | 0.1518 |  | 0.1518 | % of IB3 | at most 0.1 | missed | slope | extracted core, other blocks schematic |
+| effective C2/C1 of the ramps, from IB3 and each ramp's slope, the comparator's load included | 8.029 | 8.205 | 8.205 | C2/C1 | at least 7.8, at most 8.7 | met | slope | extracted core, other blocks schematic |
 | input-referred trim step, (trip at code 63 - trip at code 0) / 63 | 0.1435 | 0.148 | 0.1593 | mV | at most 0.18 | met | trim | extracted core, other blocks schematic |
-| input-referred reach of the trim DAC, the smaller of its two sides, at 0 C and VDDA of 1.14 and 1.26 V | 4.098 |  | 4.571 | mV | at least 4 | met | trim | extracted core, other blocks schematic |
-| \|D(model) - D(transistors)\| at 60 C, a temperature that no block run fitted: the model's parameters interpolated from 0, 20, 100 and 125 C | 0.00688 | 0.00688 | 0.01039 | pp | at most 0.05 | met | model | model and transistors |
-| \|D(model) - D(transistors)\| at the corner's own temperature, the model from block runs at that temperature alone | 0.00031 | 0.00031 | 0.00031 | pp | at most 0.05 | met | model_corner | model and transistors |
+| input-referred reach of the trim DAC, the smaller of its two sides, at 0 C and VDDA of 1.14 and 1.26 V | 4.099 |  | 4.571 | mV | at least 4 | met | trim | extracted core, other blocks schematic |
+| shift of D, in C, under 20 mV peak ripple at 100 kHz on VDDA, the worst of the ripple starting at 0, 90, 180 and 270 degrees | 0.2205 |  | 0.2205 | C | at most 0.3 | met (stretch) | ripple_phases | extracted core, other blocks schematic |
+| \|D(model) - D(transistors)\| at 60 C, a temperature that no block run fitted: the model's parameters interpolated from 0, 20, 100 and 125 C | 0.00606 | 0.0067 | 0.00844 | pp | at most 0.05 | met | model | model and transistors |
+| \|D(model) - D(transistors)\| at the corner's own temperature, the model from block runs at that temperature alone | 0.00285 | 0.00285 | 0.00285 | pp | at most 0.05 | met | model_corner | model and transistors |
 
-D at tt and 27 C against VDDA: 46.169 % at 1.14 V, 46.169 % at 1.2 V, 46.169 % at 1.26 V. Against IREF: 46.255 % at 80 nA, 46.169 % at 100 nA, 46.109 % at 120 nA (typ bench, `signoff sim --at`,
+D at tt and 27 C against VDDA: 46.210 % at 1.14 V, 46.211 % at 1.2 V, 46.212 % at 1.26 V. Against IREF: 46.299 % at 80 nA, 46.211 % at 100 nA, 46.150 % at 120 nA (typ bench, `signoff sim --at`,
 extracted core, other blocks schematic).
 
 ## Curves
@@ -99,14 +100,14 @@ extracted core, other blocks schematic).
 
 D and the two-point residual in 5 C steps come from the model with its own trim search at
 each step (make model); the points are the corners bench on transistors. The worst model
-residual is 0.327 C at tt, 0.106 C at slow and 0.232 C at fast.
-Over 0 to 125 C the corners bench gives D from 42.02 % (slow, 0 C) to 60.08 % (fast, 125 C).
+residual is 0.323 C at tt, 0.108 C at slow and 0.244 C at fast.
+Over 0 to 125 C the corners bench gives D from 42.06 % (slow, 0 C) to 60.10 % (fast, 125 C).
 
 ![D against VDDA and IREF](datasheet_supply.png)
 
 ![noise terms](datasheet_noise.png)
 
-The per-period temperature noise at slow and 125 C is 0.169 C rms, an estimate from
+The per-period temperature noise at slow and 125 C is 0.162 C rms, an estimate from
 .noise plus sampled kT/C (noise bench, extracted core, other blocks schematic).
 
 Power-up repeatability, an estimate from the same bench: one calibration trial sees
@@ -122,14 +123,15 @@ next. The chance of the other code falls to 1 % at 46.3 uV from the boundary, so
 
 The left histogram holds the codes locked by the offset bench over 30 mismatch seeds on
 transistors. The right one holds 300 draws of the untrimmed offset in the model (sigma
-0.904 mV, from those seeds), whose worst residual after calibration is 0.0738 mV.
+0.751 mV, from those seeds), whose worst residual after calibration is 0.0734 mV.
 
 ## Stability and start-up
 
 The design has no feedback amplifier, because the comparator runs open loop, so no
 stability figure applies. The bias cell's cascode bias is self-biased (VBPC and VBN hold each
 other up), and that loop could rest at zero current after a power-up. A start-up path in the
-bias cell pulls VBPC down while VBN is low and turns itself off once VBN is up, after which it
-draws about 3 nA. The startup row powers the whole front end up from 0 V at every corner and
+bias cell senses VBE1, which only a running mirror lifts, pulls VBPC and the mirror's gate
+line down while VBN is low, and turns itself off once VBN is up, after which it draws 0.2 nA
+(tt) to 11 nA (ff, 1.26 V, 125 C). The startup row powers the whole front end up from 0 V at every corner and
 takes the time from the last bias line or VBE1 settling to the first trim trial. The
 relaxation loop starts from reset, and the function rows count its periods after DONE.

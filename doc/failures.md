@@ -542,7 +542,9 @@ With attempt 3, a run with only the amplifier on a quiet supply moved D by 3.3 C
 only the bias quiet by 1.75 C, while the sense block and drivers on a quiet supply changed
 nothing. The rest came through the start-up sense of attempt 3, a thin-oxide PMOS whose gate
 sat on VBE1 with its channel at VDDA (next note but one): with a thick-oxide sense the same
-bench gave 0.22, 0.07, 0.21 and 0.08 C, and the row is met at slow.
+bench gave 0.22, 0.07, 0.21 and 0.08 C, and the row is met at slow. In the clean-clone CI
+run of 2c324d2 the listed misses did not worsen: the per-period noise went from 0.169 to
+0.162 C rms, and the ramp leakage match at fast and 1.14 V stayed at 0.152 % of IB3.
 
 ## The corners bench stopped at slow where the Schmitt trigger snapped
 Cause: with the new bias lines, the corners bench at slow stopped with 'timestep too small'
