@@ -138,7 +138,7 @@ T {start-up pull-down of VBP, as MS3 on VBPC: until the mirror has charged VBE1,
 C {sg13g2_pr/cap_cmim.sym} 200 3120 0 0 {name=CDP model=cap_cmim spiceprefix=X w=52u l=52u m=1}
 C {lab_pin.sym} 200 3090 0 0 {name=l_XCDP_c0 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 200 3150 0 0 {name=l_XCDP_c1 sig_type=std_logic lab=VBP}
-T {4 pF from VBP to VDDA, a hundred times its wiring and junctions to ground, so the gate line follows VDDA's ripple; with 1 pF the ripple moved D by 0.51 C at slow} 260 3100 0 0 0.22 0.22 {}
+T {4 pF from VBP to VDDA, a hundred times its wiring and junctions to ground, so the gate line follows VDDA's ripple} 260 3100 0 0 0.22 0.22 {}
 C {sg13g2_pr/cap_cmim.sym} 620 3120 0 0 {name=CDC model=cap_cmim spiceprefix=X w=26u l=26u m=1}
 C {lab_pin.sym} 620 3090 0 0 {name=l_XCDC_c0 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 620 3150 0 0 {name=l_XCDC_c1 sig_type=std_logic lab=VBPC}
