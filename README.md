@@ -218,13 +218,16 @@ checks, so `make test` alone took less.
 | c38a8b2 | 104.2 | 15:47 | PASS, OPEN | slope bench at 20 ns; the Python loop below took 2.7 s before |
 | a3d4570 | 90.0 | 13:56 | PASS, OPEN | the Python loop took 2.0 s after |
 | 2c324d2 | 92.4 | 13:47 | PASS, OPEN | with the ripple_phases bench; the Python loop took 2.2 s after |
+| 29c2a0c | 105.0 | 15:57 | PASS, OPEN | the same benches and circuits as 2c324d2; the Python loop took 3.2 and 3.7 s after |
 
-The third is the figure of this revision: 92.4 CPU minutes and 13 minutes 47 seconds, with
-SIGNOFF PASS for the core and SIGNOFF OPEN for the front end, whose one open row is on
-signoff/pending. This machine's speed moves by more than the margin from one half hour to the
-next (a fixed Python loop of 30 million additions took from 2.0 to 3.9 s within this
-revision's work), and the same benches have taken up to 114 CPU minutes in a slow spell, so
-a slower machine could miss the limit.
+The last two are this revision: 92.4 CPU minutes and 13 minutes 47 seconds for 2c324d2, and
+105.0 CPU minutes and 15 minutes 57 seconds for 29c2a0c, which changes only a comment and
+documents. Both ended with SIGNOFF PASS for the core and SIGNOFF OPEN for the front end,
+whose one open row is on signoff/pending. The second run is over the 100-minute bar: this
+machine's speed moves by more than the margin from one half hour to the next (a fixed Python
+loop of 30 million additions took from 2.0 to 3.9 s within this revision's work), and the
+same benches have taken up to 114 CPU minutes in a slow spell, so a slower machine could
+miss the limit.
 
 Whole-front-end runs cost about 0.1 s of one core for each microsecond simulated. Nine tenths
 of it is the evaluation of the devices, and most time points fall on the edges: a comparator
