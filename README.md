@@ -219,15 +219,16 @@ checks, so `make test` alone took less.
 | a3d4570 | 90.0 | 13:56 | PASS, OPEN | the Python loop took 2.0 s after |
 | 2c324d2 | 92.4 | 13:47 | PASS, OPEN | with the ripple_phases bench; the Python loop took 2.2 s after |
 | 29c2a0c | 105.0 | 15:57 | PASS, OPEN | the same benches and circuits as 2c324d2; the Python loop took 3.2 and 3.7 s after |
+| 2db07b2 | 105.0 | 15:44 | PASS, OPEN | the same again, without CI=true; the Python loop took 2.25 s after |
 
-The last two are this revision: 92.4 CPU minutes and 13 minutes 47 seconds for 2c324d2, and
-105.0 CPU minutes and 15 minutes 57 seconds for 29c2a0c, which changes only a comment and
-documents. Both ended with SIGNOFF PASS for the core and SIGNOFF OPEN for the front end,
-whose one open row is on signoff/pending. The second run is over the 100-minute bar: this
-machine's speed moves by more than the margin from one half hour to the next (a fixed Python
-loop of 30 million additions took from 2.0 to 3.9 s within this revision's work), and the
-same benches have taken up to 114 CPU minutes in a slow spell, so a slower machine could
-miss the limit.
+The last three are this revision's circuits and benches (29c2a0c and 2db07b2 change only a
+comment and documents): 92.4 CPU minutes and 13 minutes 47 seconds for 2c324d2, then 105.0
+CPU minutes twice, 15 minutes 57 and 15 minutes 44 seconds. All three ended with SIGNOFF PASS
+for the core and SIGNOFF OPEN for the front end, whose one open row is on signoff/pending.
+Two of the three runs are over the 100-minute bar, so this revision misses it. A slow spell
+does not account for it: the Python loop took 2.25 s right after the last run, about what it
+took after the 92.4-minute one. The ripple_phases bench added six whole-front-end runs. On
+2 cores, 105 CPU minutes come to about 53 minutes a core, an estimate not measured there, within CI's 120.
 
 Whole-front-end runs cost about 0.1 s of one core for each microsecond simulated. Nine tenths
 of it is the evaluation of the devices, and most time points fall on the edges: a comparator
