@@ -134,7 +134,7 @@ C {lab_pin.sym} 1480 1530 0 0 {name=l_XMS4_D sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1440 1560 0 1 {name=l_XMS4_G sig_type=std_logic lab=SX}
 C {lab_pin.sym} 1480 1590 0 0 {name=l_XMS4_S sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1480 1560 0 0 {name=l_XMS4_B sig_type=std_logic lab=VSSA}
-T {start-up pull-down of VBP, as MS3 on VBPC: until the mirror has charged VBE1, MRX is off and the pin cannot pull VBP down} 1520 1540 0 0 0.22 0.22 {}
+T {start-up pull-down of VBP, as MS3 on VBPC: until the mirror has charged VBE1, MRX is off and a reference that stops at VSSA cannot pull VBP down through it} 1520 1540 0 0 0.22 0.22 {}
 C {sg13g2_pr/cap_cmim.sym} 200 3120 0 0 {name=CDP model=cap_cmim spiceprefix=X w=52u l=52u m=1}
 C {lab_pin.sym} 200 3090 0 0 {name=l_XCDP_c0 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 200 3150 0 0 {name=l_XCDP_c1 sig_type=std_logic lab=VBP}

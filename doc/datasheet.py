@@ -251,7 +251,7 @@ successive-approximation search at every power-up.
 |---|---|---|---|
 | VDDA, VSSA | supply | analog | 1.14 to 1.26 V, regulated |
 | VDDD, VSSD | supply | logic | logic supply, same range |
-| IREF | input | VDDA | sinks the 100 nA reference from the mirror's diode through a common-gate NMOS whose gate is VBE1; the pin sits at 0.32 to 0.45 V (schematic operating points at tt and six crossings of process, supply and temperature) |
+| IREF | input | VDDA | sinks the 100 nA reference from the mirror's diode through a common-gate NMOS whose gate is VBE1; the pin sits at 0.32 to 0.45 V (schematic operating points at tt and six crossings of process, supply and temperature). The start-up margin at slow holds only with a sink that can pull the pin below VSSA at power-up (see Stability and start-up) |
 | CLK | input | VDDD | 1 MHz clock for calibration; gated off after DONE |
 | RST_N | input | VDDD | asynchronous reset, low active; starts a calibration when released |
 | PWM | output | VDDD | D = t2/(t1+t2), high during t2; low until DONE |
@@ -264,7 +264,7 @@ successive-approximation search at every power-up.
 |---|---|---|---|---|
 | VDDA, VDDD | 1.14 | 1.2 | 1.26 | V |
 | temperature | 0 | 27 | 125 | C |
-| IREF, the current sunk at the pin; every row is shown at 100 nA alone, with 1 pF from the pin to ground in the benches | | 100 | | nA |
+| IREF, the current sunk at the pin; every row is shown at 100 nA alone, from an ideal sink with 1 pF from the pin to ground in the benches | | 100 | | nA |
 | CLK during calibration | | 1 | | MHz |
 
 ## Calibration timing
@@ -332,6 +332,14 @@ line down while VBN is low, and turns itself off once VBN is up, after which it 
 (tt) to 11 nA (ff, 1.26 V, 125 C). The startup row powers the whole front end up from 0 V at every corner and
 takes the time from the last bias line or VBE1 settling to the first trim trial. The
 relaxation loop starts from reset, and the function rows count its periods after DONE.
+
+The benches' reference is an ideal sink, which at power-up pulls the IREF pin below VSSA
+until VBE1 rises. That turns MRX on and starts the mirror ahead of the start-up path. With
+a sink that cannot pull the pin below VSSA, the start-up path alone lifts VBE1, and the
+start-up margin at slow misses 10 us. Whole-front-end power-ups reported at the design
+review, with a mirror of two 2/10 um NMOS as the sink, 2 pF on the pin and 10 us ramps,
+gave 8.1 us at slow, 24.3 us at tt and 23.6 us at fast; no bench of the project runs that
+sink.
 """
 
 if __name__ == "__main__":

@@ -36,14 +36,14 @@ The figures below come from the clean-clone CI run of 2c324d2 (`bash .ci/run`, w
 build/signoff/). The core (mux, amp, trimdac) is simulated from its extraction (capacitance
 only); bias, sense, schmitt and drivers are schematics with estimated wire loads. Corners: tt
 (1.2 V, 27 C), slow (ss, 1.14 V, 0 C, wcs passives and bipolars), fast (ff, 1.26 V, 125 C,
-bcs). Every bench sinks exactly 100 nA from IREF, beside 1 pF to ground. doc/datasheet.md
-holds the same rows with minimum, typical and maximum, and the plots.
+bcs). Every bench sinks exactly 100 nA from IREF with an ideal sink, beside 1 pF to ground.
+doc/datasheet.md holds the same rows with minimum, typical and maximum, and the plots.
 
 | row | limit | result | from | run and corner |
 |---|---|---|---|---|
 | periods after done | at least 8 | 12 (tt), 11 (slow), 13 (fast) | extracted core, schematic rest | typ bench, all corners |
 | mean D | 35 to 75 % | 46.21 % (tt), 42.06 % (slow), 60.10 % (fast) | extracted core, schematic rest | typ bench |
-| start-up margin from 0 V | at least 10 us | 26.4 (tt), 21.3 (slow), 19.5 us (fast) | extracted core, schematic rest | startup bench |
+| start-up margin from 0 V | at least 10 us | 26.4 (tt), 21.3 (slow), 19.5 us (fast) | extracted core, schematic rest | startup bench (ideal IREF sink) |
 | calibration cycles | at most 400 | 321 at every corner | extracted core, schematic rest | typ bench, all corners |
 | trim reach, smaller side | at least 4 mV | 4.66 (tt), 5.01 (slow), 4.52 mV (fast) | extracted core, schematic rest | trim bench |
 | trim reach at 0 C (project row) | at least 4 mV | 4.57 and 4.56 (tt), 4.12 and 4.10 mV (fast), at 1.14 and 1.26 V | extracted core, schematic rest | trim bench, tt and fast at 0 C |
@@ -174,6 +174,11 @@ off once VBN is up. After that it draws 0.2 nA (tt) to 11 nA (ff, 1.26 V, 125 C)
 the bias lines by at most 5 uV (schematic operating points against the sense held off, at
 tt, slow, fast and ss at 1.14 V and 125 C). The startup bench powers the whole front end up
 from 0 V and checks that VBE1 and the bias gate lines have settled before the first trial.
+The benches' reference is an ideal sink, which at power-up pulls the IREF pin below VSSA
+until VBE1 rises; that turns MRX on and starts the mirror ahead of the start-up path. With a
+sink that cannot pull the pin below VSSA, the start-up path alone lifts VBE1, and the
+start-up margin at slow misses 10 us (8.1 us with a mirror of two 2/10 um NMOS as the sink,
+in a power-up reported at the design review that no bench of the project runs).
 
 ## Blocks
 
