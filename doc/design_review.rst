@@ -309,8 +309,8 @@ test that covers it. Benches are named as in signoff/lortherm-pwm.toml and run i
      - Common-gate NMOS from the pin, gate line decoupled to VDDA, thick-oxide start-up sense.
      - ripple_phases
    * - 34
-     - With an NMOS mirror sinking IREF, the start-up margin at slow was 8.1 us: only an
-       ideal sink pulls the pin below VSSA and starts the mirror early.
+     - With an NMOS mirror sinking IREF, the slow start-up margin was 8.1 us: only an ideal
+       sink pulls the pin below VSSA, starting the mirror early.
      - missed row
-     - Stated in datasheet and README; no circuit change.
-     - doc/datasheet.py
+     - None; datasheet and README state it.
+     - no bench runs a real sink

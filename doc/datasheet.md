@@ -132,9 +132,10 @@ stability figure applies. The bias cell's cascode bias is self-biased (VBPC and 
 other up), and that loop could rest at zero current after a power-up. A start-up path in the
 bias cell senses VBE1, which only a running mirror lifts, pulls VBPC and the mirror's gate
 line down while VBN is low, and turns itself off once VBN is up, after which it draws 0.2 nA
-(tt) to 11 nA (ff, 1.26 V, 125 C). The startup row powers the whole front end up from 0 V at every corner and
-takes the time from the last bias line or VBE1 settling to the first trim trial. The
-relaxation loop starts from reset, and the function rows count its periods after DONE.
+(tt) to 11 nA (ff, 1.26 V, 125 C; schematic operating points of the bias cell). The startup
+row powers the whole front end up from 0 V at every corner and takes the time from the last
+bias line or VBE1 settling to the first trim trial. The relaxation loop starts from reset,
+and the function rows count its periods after DONE.
 
 The benches' reference is an ideal sink, which at power-up pulls the IREF pin below VSSA
 until VBE1 rises. That turns MRX on and starts the mirror ahead of the start-up path. With
