@@ -226,16 +226,18 @@ checks, so `make test` alone took less.
 | 29c2a0c | 105.0 | 15:57 | PASS, OPEN | the same benches and circuits as 2c324d2; the Python loop took 3.2 and 3.7 s after |
 | 2db07b2 | 105.0 | 15:44 | PASS, OPEN | the same again, without CI=true; the Python loop took 2.25 s after |
 | 5604962 | 121.1 | 18:12 | PASS, OPEN | the same circuits and benches, documents only; run in a later session on a fresh machine, where the Python loop took 3.58 s after |
+| 08fb245 | 101.1 | 15:14 | PASS, OPEN | documents only since 5604962; the same machine, without CI=true; the Python loop took 2.48 s after |
 
-The last four are this revision's circuits and benches (29c2a0c, 2db07b2 and 5604962 change
-only comments and documents): 92.4, 105.0, 105.0 and 121.1 CPU minutes. All four ended with
-SIGNOFF PASS for the core and SIGNOFF OPEN for the front end, whose one open row is on
-signoff/pending. Three of the four runs are over the 100-minute bar, so this revision misses
-it. The Python loop took 2.25 s right after the 2db07b2 run, about what it took after the
-92.4-minute one, so a slow spell does not account for the 105-minute runs; the 5604962 run
-was on a machine where the loop ran about 1.6 times slower. The ripple_phases bench added
-six whole-front-end runs. On 2 cores, 121 CPU minutes come to about 61 minutes a core, an
-estimate not measured there, within CI's 120.
+The last five are this revision's circuits and benches (29c2a0c, 2db07b2, 5604962 and
+08fb245 change only comments and documents): 92.4, 105.0, 105.0, 121.1 and 101.1 CPU
+minutes. All five ended with SIGNOFF PASS for the core and SIGNOFF OPEN for the front end,
+whose one open row is on signoff/pending. Four of the five runs are over the 100-minute bar,
+so this revision misses it. The Python loop took 2.25 s right after the 2db07b2 run, about
+what it took after the 92.4-minute one, so a slow spell does not account for the 105-minute
+runs; on the machine that ran 5604962 and 08fb245, the loop took 3.58 s right after the
+first and 2.48 s right after the second. The ripple_phases bench added six whole-front-end
+runs. On 2 cores, 121 CPU minutes come to about 61 minutes a core, an estimate not measured
+there, within CI's 120.
 
 Whole-front-end runs cost about 0.1 s of one core for each microsecond simulated. Nine tenths
 of it is the evaluation of the devices, and most time points fall on the edges: a comparator
