@@ -75,7 +75,7 @@ signoff: all
 		signoff run $$config || exit 1; \
 	done
 
-test: logic-test pytest signoff
+test: logic-test pytest latchup signoff
 
 # CPU time of make test, user plus system of every process it waited for. Run it in a fresh
 # clone with ../shared beside it, as CI runs; the report goes to build/test-time.txt.

@@ -25,6 +25,8 @@ set ports {VDDA VSSA VC1 VC2 VBE1 SEL1B SEL2B SEL2 SELCB HALF HALFB T0 T1 T2 T3 
     T0B T1B T2B T3B T4B T5B PRE VBP VBPC VBN VBD AOUT}
 
 # Rows from top to bottom: name, well, devices as {size left gate right}
+# N2 and N3 start with a substrate tie: the ring alone lies over 20 um from the left ends of
+# these rows, and each part of N+ diffusion must lie within 20 um of a tie (rule LU.b).
 set rows {
     P2 p {
         {tie VDDA} {sw D5 T5B FA} {sw D5 T5 FB} {sw D4 T4B FA} {sw D4 T4 FB}
@@ -45,10 +47,10 @@ set rows {
         {M5 AOUT X2 VSSA} {M5 VSSA VREF VREF}
     }
     N2 n {
-        {M1 VSSA VSSA VSSA} {M1 FA INP TAIL} {M1 FB INN TAIL} {M1 TAIL INN FB} {M1 TAIL INP FA} {M1 VSSA VSSA VSSA}
+        {tie VSSA} {M1 VSSA VSSA VSSA} {M1 FA INP TAIL} {M1 FB INN TAIL} {M1 TAIL INN FB} {M1 TAIL INP FA} {M1 VSSA VSSA VSSA}
     }
     N3 n {
-        {M1 VSSA VSSA VSSA} {M1 FB INN TAIL} {M1 FA INP TAIL} {M1 TAIL INP FA} {M1 TAIL INN FB} {M1 VSSA VSSA VSSA}
+        {tie VSSA} {M1 VSSA VSSA VSSA} {M1 FB INN TAIL} {M1 FA INP TAIL} {M1 TAIL INP FA} {M1 TAIL INN FB} {M1 VSSA VSSA VSSA}
     }
     N4 n {
         {MT TAIL VBN VSSA}

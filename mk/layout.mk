@@ -3,7 +3,7 @@
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: layout symbols layout-png
+.PHONY: layout latchup symbols layout-png
 
 layout: build/layout/core.gds
 
@@ -15,6 +15,12 @@ build/layout/core.gds: layout/core.tcl
 		|| { tail -30 core.log; exit 1; }
 	@! grep -q '^Error' build/layout/core.log || { grep -A3 '^Error' build/layout/core.log; exit 1; }
 	@test -s build/layout/core.gds && test -s build/layout/core.mag || { tail -30 build/layout/core.log; echo "no layout written"; exit 1; }
+
+# Each part of the core's N+ diffusion within 20 um of a substrate tie (rule LU.b). The kit
+# deck that signoff runs judges each diffusion shape whole, so it passes a shape with one end
+# near a tie.
+latchup: build/layout/core.gds
+	$(PYTHON) -m benches.latchup build/layout/core.gds
 
 # Symbols of the core's leaves, written by xschem from each schematic's pins. xschem
 # saves the schematic it reads and will not overwrite a symbol in batch mode, so it
