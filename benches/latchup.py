@@ -1,16 +1,5 @@
-"""Latch-up distance of a drawn cell: each part of N+ diffusion outside NWell must lie within
-20 um of a substrate tie (the kit's rule LU.b).
-
-The kit's KLayout deck, which signoff runs, flags an N+ diffusion shape only when no part of
-it comes within 20 um of a tie, so a long shape with one end near a tie passes there. This
-check measures every point: it grows the ties by a circle of the limit's radius and takes
-what is left of the N+ diffusion. The circle is a 64-gon inside the true circle, so the
-check errs 0.024 um on the strict side at 20 um.
-
-    python3 -m benches.latchup build/layout/core.gds
-
-prints the worst distance and every part beyond the limit, and exits 1 if there is one.
-"""
+"""Latch-up distance of a drawn cell: each part of N+ diffusion outside NWell within 20 um of a
+substrate tie (rule LU.b)."""
 
 import argparse
 import math
@@ -58,6 +47,7 @@ def regions(layout):
     return nactiv.merged(), ties.merged()
 
 
+# A 64-gon inside the circle errs 0.024 um on the strict side at 20 um
 def circle(radius):
     """A polygon inside the circle of this radius (database units), centred on the origin."""
     points = [db.Point(round(radius * math.cos(2 * math.pi * k / CIRCLE_SIDES)),
@@ -66,6 +56,8 @@ def circle(radius):
     return db.Polygon(points)
 
 
+# The kit's deck, which signoff runs, flags a diffusion shape only when no part of it comes
+# within 20 um of a tie. We grow the ties by a circle and keep what is left of each shape.
 def far_parts(nactiv, ties, radius):
     """Parts of nactiv farther than radius (database units) from every tie."""
     reach = db.Region()
@@ -103,7 +95,7 @@ def check(path, limit_um=LIMIT_UM):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("--limit", type=float, default=LIMIT_UM, help="um")
     args = parser.parse_args(argv)

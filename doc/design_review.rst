@@ -314,3 +314,9 @@ test that covers it. Benches are named as in signoff/lortherm-pwm.toml and run i
      - missed row
      - None; datasheet and README state it.
      - no bench runs a real sink
+   * - 35
+     - A dummy's outer diffusion in input-pair row N2 lay 20.43 um from the NMOS ring, the
+       nearest substrate tie (LU.b, 20 um); the kit deck judges each diffusion shape whole.
+     - broken rule
+     - Substrate tie at the left end of N2 and N3; worst 16.40 um.
+     - ``make latchup`` in ``make test``; tests/test_latchup.py

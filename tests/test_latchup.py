@@ -47,7 +47,8 @@ def test_within_the_limit_passes(tmp_path):
 
 def test_the_distance_is_measured_round_a_corner(tmp_path):
     # 15 um across and 15 um up: 21.2 um away, though each axis is within 20 um
-    gds = write_gds(tmp_path / "corner.gds", tie(0, 0, 1, 1) + [(latchup.ACTIV, 16, 16, 17, 17)])
+    shapes = tie(0, 0, 1, 1) + [(latchup.ACTIV, 16, 16, 17, 17)]
+    gds = write_gds(tmp_path / "corner.gds", shapes)
     worst, far = latchup.check(gds)
     assert worst == pytest.approx(15 * 2 ** 0.5 + 2 ** 0.5, abs=0.05)
     assert len(far) == 1
@@ -84,10 +85,12 @@ def test_missing_ties_in_the_drawn_core_are_caught(tmp_path):
     shutil.copy(ROOT / "layout" / "core.tcl", tmp_path / "layout" / "core.tcl")
     subprocess.run(["patch", "-p1", "-i", str(FAULTS / "core_nmos_ties_missing.patch")],
                    cwd=tmp_path, check=True, capture_output=True)
-    rc = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+    rc = kit / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
     run = tmp_path / "run"
     run.mkdir()
-    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(tmp_path / "layout" / "core.tcl")],
+    script = tmp_path / "layout" / "core.tcl"
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
                    cwd=run, stdin=subprocess.DEVNULL, capture_output=True, check=True)
     worst, far = latchup.check(run / "core.gds")
     assert len(far) == 1

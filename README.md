@@ -31,7 +31,7 @@ comparator trims its own offset with a successive-approximation search at every 
 
 ## Results
 
-The figures below come from the clean-clone CI run of 2c324d2 (`bash .ci/run`, which runs
+The figures below come from the clean-clone CI run of 4fc1c2b (`bash .ci/run`, which runs
 `signoff run` on signoff/lortherm-pwm.toml and signoff/core.toml; its build folder
 build/signoff/). The core (mux, amp, trimdac) is simulated from its extraction (capacitance
 only); bias, sense, schmitt and drivers are schematics with estimated wire loads. Corners: tt
@@ -53,21 +53,22 @@ doc/datasheet.md holds the same rows with minimum, typical and maximum, and the 
 | residual offset, 30 seeds | at most 0.2 mV | 0.095 mV worst | extracted core, schematic rest | offset bench, tt |
 | offset before trim, at mid-scale | reported | -0.025 (tt), -0.025 (slow), +0.048 mV (fast) | extracted core, schematic rest | offset bench |
 | offset before trim, 30 seeds | reported | -2.31 to +2.20 mV (mean minus and plus 3 sigma) | extracted core, schematic rest | offset bench, tt |
-| two-point residual at typical | at most 1.0 C | 0.180 C | extracted core, schematic rest | corners bench, tt |
-| two-point residual, every corner | at most 1.5 C | 0.180 (tt), 0.151 (slow), 0.017 C (fast) | extracted core, schematic rest | corners bench |
+| two-point residual at typical | at most 1.0 C | 0.1785 C | extracted core, schematic rest | corners bench, tt |
+| two-point residual, every corner | at most 1.5 C | 0.1785 (tt), 0.139 (slow), 0.019 C (fast) | extracted core, schematic rest | corners bench |
 | temperature noise, estimate | at most 0.25 C rms | 0.162 C rms | extracted core, schematic rest | noise bench, slow at 125 C |
 | temperature noise, stretch | at most 0.15 C rms | 0.162 C rms, missed | extracted core, schematic rest | noise bench, slow at 125 C |
 | supply current with logic | at most 5 uA | 3.75 uA | extracted core, schematic rest, logic on standard-cell transistors | supply bench, tt |
-| D shift under 20 mV ripple, stretch | at most 0.3 C | 0.022 (tt), 0.221 (slow), 0.006 C (fast) | extracted core, schematic rest | ripple bench |
-| D shift under 20 mV ripple starting at 0, 90, 180 and 270 degrees, stretch (project row) | at most 0.3 C | 0.221, 0.072, 0.212 and 0.080 C, worst 0.221 C | extracted core, schematic rest | ripple_phases bench, slow |
+| D shift under 20 mV ripple, stretch | at most 0.3 C | 0.022 (tt), 0.221 (slow), 0.003 C (fast) | extracted core, schematic rest | ripple bench |
+| D shift under 20 mV ripple starting at 0, 90, 180 and 270 degrees, stretch (project row) | at most 0.3 C | 0.221, 0.071, 0.210 and 0.082 C, worst 0.221 C | extracted core, schematic rest | ripple_phases bench, slow |
 | ramp leakage difference (project row) | at most 0.1 % of IB3 | 0.0061 (tt), 0.0082 (slow), 0.036 % (fast) | extracted core, schematic rest | slope bench |
 | ramp leakage difference at 1.14 V (project row) | at most 0.1 % of IB3 | 0.152 % (fast), missed, pending | extracted core, schematic rest | slope bench, fast with VDDA at 1.14 V |
 | effective C2/C1 (project row) | 7.8 to 8.7 | 8.20 (tt), 8.12 (slow), 8.03 (fast) | extracted core, schematic rest | slope bench |
-| model agreement | at most 0.05 pp | 0.0185 (tt), 0.0214 (slow), 0.0232 pp (fast) | model from block runs against the transistors | model bench |
-| model at 60 C, interpolated (project row) | at most 0.05 pp | 0.0067 (tt), 0.0084 (slow), 0.0061 pp (fast) | model from block runs against the transistors | model bench |
-| model at the corner's temperature (project row) | at most 0.05 pp | 0.0029 pp | model from block runs against the transistors | model_corner bench, tt |
+| model agreement | at most 0.05 pp | 0.0181 (tt), 0.0223 (slow), 0.0226 pp (fast) | model from block runs against the transistors | model bench |
+| model at 60 C, interpolated (project row) | at most 0.05 pp | 0.0065 (tt), 0.0080 (slow), 0.0062 pp (fast) | model from block runs against the transistors | model bench |
+| model at the corner's temperature (project row) | at most 0.05 pp | 0.0035 pp | model from block runs against the transistors | model_corner bench, tt |
 | trim reach on the core alone | at least 4 mV | 4.66 (tt), 5.01 (slow), 4.52 mV (fast) | extracted core | core_trim bench, signoff/core.toml |
 | core DRC, LVS | zero errors, match | 0 errors, match; 20022 um2, 1338 fF of wiring | drawn core | signoff/core.toml |
+| core latch-up distance, each part of N+ diffusion outside NWell (project check) | at most 20 um to a substrate tie | 16.40 um | drawn core | `make latchup` |
 | logic bench, reset test | 0 failures, 0 unknown outputs | 0 and 0 | RTL in the model | logic bench |
 | logic flow: routing, DRC and antenna violations | 0 | 0 (15 die-level density markers not counted) | routed logic | flow bench |
 | logic flow: setup slack, 5 % derate | at least 0 ns | 19.40 ns (the 20 ns bound on a crossing) | routed logic | flow bench |
@@ -75,9 +76,9 @@ doc/datasheet.md holds the same rows with minimum, typical and maximum, and the 
 
 Outside CI, doc/crossings.md records the short benches at the crossings of the ranges, the
 mismatch seeds at fast and slow and the power-up runs. Over the crossings the trim step runs
-from 0.131 to 0.175 mV and the reach from 4.12 to 5.51 mV (runs of 9556092). Every crossing
-run and all ten mismatch seeds at fast and at slow completed; the one crossing miss is the
-ramp leakage match at ff, 1.14 V and 125 C, held as a pending row.
+from 0.131 to 0.175 mV and the reach from 4.12 to 5.51 mV (runs of 9556092, the same on
+4fc1c2b). Every crossing run and all ten mismatch seeds at fast and at slow completed; the
+one crossing miss is the ramp leakage match at ff, 1.14 V and 125 C, held as a pending row.
 
 One stretch row is missed, and every sign-off run prints it: the noise meets 0.25 C rms but
 not 0.15 C rms. The ripple rows hold. The ripple bench runs the whole front end for 800 us
@@ -205,8 +206,17 @@ into four fingers a side in two rows, ABBA over BAAB, with dummies at the row en
 DAC units stand in one row with two dummies at each end, the binary groups interleaved
 about the centre so that a linear gradient cancels. FA and FB, and INP and INN, run on
 lanes and spines of equal length with a bias line between them, and the NMOS and PMOS sit
-in their own guard rings. signoff/core.toml judges the cell alone: DRC in the kit's KLayout
-deck, LVS, capacitance extraction and a trim-reach row on a core-only bench.
+in their own guard rings; the input-pair rows start with a substrate tie, which keeps each
+part of the NMOS diffusion within the kit's 20 um of a tie. signoff/core.toml judges the
+cell alone: DRC in the kit's KLayout deck, LVS, capacitance extraction and a trim-reach row
+on a core-only bench.
+
+The kit deck's latch-up rule LU.b flags an N+ diffusion shape only when no part of it comes
+within 20 um of a substrate tie, so signoff passes a shape with one end near a tie and the
+other beyond. `make latchup` (benches/latchup.py, run by `make test`) stands in for the rule
+as written: it measures each part of the core's N+ diffusion outside NWell and fails on any
+part beyond 20 um. tests/test_latchup.py runs it on drawn cases and on the core drawn with
+tests/faults/core_nmos_ties_missing.patch, which it must fail.
 
 ![the drawn core](doc/core_layout.png)
 
@@ -227,17 +237,19 @@ checks, so `make test` alone took less.
 | 2db07b2 | 105.0 | 15:44 | PASS, OPEN | the same again, without CI=true; the Python loop took 2.25 s after |
 | 5604962 | 121.1 | 18:12 | PASS, OPEN | the same circuits and benches, documents only; run in a later session on a fresh machine, where the Python loop took 3.58 s after |
 | 08fb245 | 101.1 | 15:14 | PASS, OPEN | documents only since 5604962; the same machine, without CI=true; the Python loop took 2.48 s after |
+| 4fc1c2b | 126.1 | 19:12 | PASS, OPEN | substrate ties in the core's input-pair rows and `make latchup`; run in a later session on a fresh machine, without CI=true; the Python loop took 3.52 s after |
 
-The last five are this revision's circuits and benches (29c2a0c, 2db07b2, 5604962 and
-08fb245 change only comments and documents): 92.4, 105.0, 105.0, 121.1 and 101.1 CPU
-minutes. All five ended with SIGNOFF PASS for the core and SIGNOFF OPEN for the front end,
-whose one open row is on signoff/pending. Four of the five runs are over the 100-minute bar,
+The runs of 2c324d2 to 08fb245 are of the same circuits and benches (the later four commits
+change only comments and documents): 92.4, 105.0, 105.0, 121.1 and 101.1 CPU minutes. 4fc1c2b
+adds two substrate ties to the drawn core and the latch-up check, which takes about a second,
+and its one run took 126.1 CPU minutes on a machine where the Python loop took 3.52 s. Every
+run ended with SIGNOFF PASS for the core and SIGNOFF OPEN for the front end, whose one open
+row is on signoff/pending. Five of the six runs from 2c324d2 on are over the 100-minute bar,
 so this revision misses it. The Python loop took 2.25 s right after the 2db07b2 run, about
 what it took after the 92.4-minute one, so a slow spell does not account for the 105-minute
-runs; on the machine that ran 5604962 and 08fb245, the loop took 3.58 s right after the
-first and 2.48 s right after the second. The ripple_phases bench added six whole-front-end
-runs. On 2 cores, 121 CPU minutes come to about 61 minutes a core, an estimate not measured
-there, within CI's 120.
+runs. Right after the 121.1-minute and 101.1-minute runs it took 3.58 and 2.48 s. The
+ripple_phases bench added six whole-front-end runs. On 2 cores, 126 CPU minutes come to about
+63 minutes a core, an estimate not measured there, within CI's 120.
 
 Whole-front-end runs cost about 0.1 s of one core for each microsecond simulated. Nine tenths
 of it is the evaluation of the devices, and most time points fall on the edges: a comparator
@@ -353,15 +365,15 @@ the model is compared with it at the locked code:
 | model_unfitted | \|D(model) - D(transistors)\| at 60 C, parameters interpolated | 0.05 pp |
 | model_corner | \|D(model) - D(transistors)\| at the corner's own temperature, from block runs at that temperature alone (benches/model_corner.py) | 0.05 pp |
 
-The model and model_corner benches of the clean-clone CI run of 2c324d2 (the transistor
+The model and model_corner benches of the clean-clone CI run of 4fc1c2b (the transistor
 figures are the extracted core with the other blocks schematic, the model's come from block
 runs on the same netlists; model_corner runs at tt alone):
 
 | corner | model_agreement, worst | at | model_unfitted (60 C) | model_corner | locked codes at 0, 20, 100, 125, 60 C | model's own search | effective C2/C1 at 20 C |
 |---|---|---|---|---|---|---|---|
-| tt | 0.0185 pp | 125 C | 0.0067 pp | 0.0029 pp | 32 at each | 32, 32, 32, 31, 32 | 8.05 |
-| slow | 0.0214 pp | 125 C | 0.0084 pp | not run | 32 at each | 32 at each | 8.12 |
-| fast | 0.0232 pp | 125 C | 0.0061 pp | not run | 32 at each | 32, 32, 31, 31, 32 | 8.02 |
+| tt | 0.0181 pp | 125 C | 0.0065 pp | 0.0035 pp | 32 at each | 32, 32, 32, 31, 32 | 8.05 |
+| slow | 0.0223 pp | 125 C | 0.0080 pp | not run | 32 at each | 32 at each | 8.12 |
+| fast | 0.0226 pp | 125 C | 0.0062 pp | not run | 32 at each | 32, 32, 31, 31, 32 | 8.02 |
 
 The transistors' codes come from the 2 MHz calibration of the model's whole runs, so they
 need not be the codes of the 1 MHz calibration in the other benches (31 at fast in the typ
@@ -405,12 +417,12 @@ untrimmed offset at tt and 27 C.
 `make model` reads the untrimmed sigma from the run logs of the offset bench's 30 seeds in
 the last sign-off run (`--build=DIR` for another build folder, `--sigma-mv=S` to give it, and
 `--fitted` to skip the model bench and use the fits already in build/model/fitted/). With
-the fits of the model bench runs of the clean-clone CI run of 2c324d2 (`--fitted`, the sigma
+the fits of the model bench runs of the clean-clone CI run of 4fc1c2b (`--fitted`, the sigma
 from that run's 30 seeds, 0.751 mV) it gave, on the model alone:
 
 | record | tt | slow | fast |
 |---|---|---|---|
-| worst two-point residual in 5 C steps, 0 to 125 C | 0.323 C | 0.108 C | 0.244 C |
+| worst two-point residual in 5 C steps, 0 to 125 C | 0.321 C | 0.111 C | 0.246 C |
 | worst residual offset over 300 draws at 27 C | 0.0734 mV | | |
 | draws above 0.2 mV | 0 of 300 | | |
 
@@ -516,9 +528,10 @@ Test: `make test`
 | `make crossings` | the trim, offset and slope benches at the crossings of the ranges (benches/crossings.toml), once per design change and outside CI |
 | `make powerup` | the typ bench powered up from 0 V (50 us ramps, reset released at 5 us) beside the same bench from its operating point, at tt, slow and fast (benches/powerup.toml), once per design change and outside CI; the results are in doc/crossings.md |
 | `make layout`, `make layout-png` | the core's layout from layout/core.tcl, and its picture in doc/ |
+| `make latchup` | each part of the core's N+ diffusion outside NWell against the 20 um latch-up distance to a substrate tie (benches/latchup.py); part of `make test` |
 | `make flow` | the logic through the stock ORFS flow on 2 cores, then its violations and derated slack at slow and fast (build/flow/) |
 | `make logic-test` | the stand-in comparator bench on the RTL, then the logic bench and reset test around the model |
-| `make test` | `make logic-test`, pytest, then `signoff run` on every configuration in signoff/ |
+| `make test` | `make logic-test`, pytest, `make latchup`, then `signoff run` on every configuration in signoff/ |
 | `make test-time` | `make test` under `/usr/bin/time -v`, then its CPU time in minutes, user plus system (build/test-time.txt) |
 | `make model` | the model bench at every corner with its table of parameters and errors, then the model's 5 C sweeps and 300 offset draws (build/model/) |
 | `make datasheet` | doc/datasheet.md and its plots from the last sign-off run, the model records and typ runs at tt against VDDA and IREF (needs matplotlib) |

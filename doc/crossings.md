@@ -7,7 +7,9 @@ common-gate NMOS from the IREF pin and decoupled to VDDA, 24 fF in the Schmitt t
 snap, the trim reference biased as the input pair, the bench reference at exactly 100 nA,
 trtol 1 in every run and the slope bench at 50 ns steps, core extracted and the other blocks
 schematic. Runs of earlier revisions are left out; the trim and offset figures below are
-those of 255b33d to the digits shown.
+those of 255b33d to the digits shown. Every run in this file was repeated on 4fc1c2b, whose
+drawn core has a substrate tie at the left end of each input-pair row, and gave the same
+figures to the digits shown, except the D values of the power-up runs noted there.
 
 | crossing | process, VDDA, temperature, passives and bipolars |
 |---|---|
@@ -62,7 +64,8 @@ The limit is a residual of at most 0.2 mV after calibration.
 
 ## Offset bench, mismatch seeds at fast and slow
 
-`signoff sim signoff/lortherm-pwm.toml offset --corner C --samples 10` on 9556092:
+`signoff sim signoff/lortherm-pwm.toml offset --corner C --samples 10` on 9556092, and the
+same on 4fc1c2b:
 
 | corner | seeds | worst residual | untrimmed, mean plus and minus 3 sigma |
 |---|---|---|---|
@@ -106,16 +109,18 @@ reference sink ramped from 0 V in 50 us, every node at 0 V (`uic`) and RST_N rel
 the bias cell with its start-up path (MS1 to MS4, sensing VBE1), the gm-tracking trim
 reference and estimated wire loads on bias and drivers, the core extracted and the other
 blocks schematic, with the settling wait of 80 clocks and the digital bench clock. The runs
-below are `signoff sim benches/powerup.toml powerup --corner C` on 9556092, which
+below are `signoff sim benches/powerup.toml powerup --corner C` on 4fc1c2b, which
 `make powerup` runs.
 
 | corner | code after power-up | D after power-up | code, settled start | D, settled start | result |
 |---|---|---|---|---|---|
-| tt | 32 | 46.212 % | 32 | 46.211 % | same code |
-| slow | 32 | 42.055 % | 32 | 42.056 % | same code |
+| tt | 32 | 46.212 % | 32 | 46.212 % | same code |
+| slow | 32 | 42.056 % | 32 | 42.055 % | same code |
 | fast | 31 | 60.097 % | 31 | 60.097 % | same code |
 
-DONE rose after 321 cycles in all six runs.
+DONE rose after 321 cycles in all six runs. On 9556092 the same runs gave the same codes and
+cycles, with D of 46.211 % from the settled start at tt and 42.055 % after power-up and
+42.056 % from the settled start at slow.
 
 The first record, on an earlier revision with the start-up path but a 64-clock wait and the
 fixed-current DAC reference, locked 48 instead of 32 at slow (D 0.79 pp, about 5 C, high), because the
@@ -127,4 +132,7 @@ the first pre-set comes at 85.5 us after a release at 5 us.
 ## Run times
 
 The 27 crossing runs of e31c207, with 20 ns slope steps, took 25.8 CPU minutes together
-(`time` around `signoff sim`, seven at a time). The runs of 9556092 were not timed.
+(`time` around `signoff sim`, seven at a time). The runs of 9556092 were not timed. The
+32 runs of 4fc1c2b (the 27 crossing runs, the 20 seeds at fast and slow and the three
+power-up benches) took 54.7 CPU minutes together and 13:12 wall, seven at a time (`time`
+around them all).

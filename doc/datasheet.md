@@ -69,13 +69,13 @@ run named by its bench.
 | absolute input offset left after calibration, every mismatch seed at typical (extracted core) | 0.004532 |  | 0.09531 | mV | at most 0.2 | met | offset | extracted core, other blocks schematic |
 | input offset before calibration, trim at mid-scale: reported | -0.02471 | -0.0246 | 0.04775 | mV | no limit | measured (stretch) | offset | extracted core, other blocks schematic |
 | input offset before calibration over the mismatch seeds: reported | -2.308 |  | 2.196 | mV | no limit | measured (stretch) | offset | extracted core, other blocks schematic |
-| largest two-point residual over 0 to 125 C at typical | 0.1802 | 0.1802 | 0.1802 | C | at most 1 | met | corners | extracted core, other blocks schematic |
-| largest two-point residual over 0 to 125 C at every corner | 0.0167 | 0.1802 | 0.1802 | C | at most 1.5 | met | corners | extracted core, other blocks schematic |
+| largest two-point residual over 0 to 125 C at typical | 0.1785 | 0.1785 | 0.1785 | C | at most 1 | met | corners | extracted core, other blocks schematic |
+| largest two-point residual over 0 to 125 C at every corner | 0.0186 | 0.1785 | 0.1785 | C | at most 1.5 | met | corners | extracted core, other blocks schematic |
 | temperature noise per PWM period, an estimate | 0.1622 |  | 0.1622 | C rms | at most 0.25 | met | noise | extracted core, other blocks schematic |
 | temperature noise per PWM period, an estimate | 0.1622 |  | 0.1622 | C rms | at most 0.15 | missed (stretch) | noise | extracted core, other blocks schematic |
 | supply current, logic included as transistor-level gates, at typical, 1.2 V and 27 C | 3.753 | 3.753 | 3.753 | uA | at most 5 | met | supply | extracted core, other blocks schematic |
-| shift of D, in C, under 20 mV peak ripple at 100 kHz on VDDA | 0.0058 | 0.02156 | 0.2205 | C | at most 0.3 | met (stretch) | ripple | extracted core, other blocks schematic |
-| largest \|D(model) - D(transistors)\| at 0, 20, 100 and 125 C, in percentage points | 0.01845 | 0.01845 | 0.02322 | pp | at most 0.05 | met | model | model and transistors |
+| shift of D, in C, under 20 mV peak ripple at 100 kHz on VDDA | 0.0033 | 0.02217 | 0.2215 | C | at most 0.3 | met (stretch) | ripple | extracted core, other blocks schematic |
+| largest \|D(model) - D(transistors)\| at 0, 20, 100 and 125 C, in percentage points | 0.01808 | 0.01808 | 0.02257 | pp | at most 0.05 | met | model | model and transistors |
 | self-checking bench of the logic around the real-number model | 0 | 0 | 0 | failures | at most 0 | met | logic | RTL in the model |
 | outputs unknown after reset in the Icarus reset test | 0 | 0 | 0 | outputs | at most 0 | met | logic | RTL in the model |
 | routing, DRC and antenna violations of the logic's stock OpenROAD flow | 0 | 0 | 0 | violations | at most 0 | met | flow | routed logic |
@@ -87,9 +87,9 @@ run named by its bench.
 | effective C2/C1 of the ramps, from IB3 and each ramp's slope, the comparator's load included | 8.029 | 8.205 | 8.205 | C2/C1 | at least 7.8, at most 8.7 | met | slope | extracted core, other blocks schematic |
 | input-referred trim step, (trip at code 63 - trip at code 0) / 63 | 0.1435 | 0.148 | 0.1593 | mV | at most 0.18 | met | trim | extracted core, other blocks schematic |
 | input-referred reach of the trim DAC, the smaller of its two sides, at 0 C and VDDA of 1.14 and 1.26 V | 4.099 |  | 4.571 | mV | at least 4 | met | trim | extracted core, other blocks schematic |
-| shift of D, in C, under 20 mV peak ripple at 100 kHz on VDDA, the worst of the ripple starting at 0, 90, 180 and 270 degrees | 0.2205 |  | 0.2205 | C | at most 0.3 | met (stretch) | ripple_phases | extracted core, other blocks schematic |
-| \|D(model) - D(transistors)\| at 60 C, a temperature that no block run fitted: the model's parameters interpolated from 0, 20, 100 and 125 C | 0.00606 | 0.0067 | 0.00844 | pp | at most 0.05 | met | model | model and transistors |
-| \|D(model) - D(transistors)\| at the corner's own temperature, the model from block runs at that temperature alone | 0.00285 | 0.00285 | 0.00285 | pp | at most 0.05 | met | model_corner | model and transistors |
+| shift of D, in C, under 20 mV peak ripple at 100 kHz on VDDA, the worst of the ripple starting at 0, 90, 180 and 270 degrees | 0.2215 |  | 0.2215 | C | at most 0.3 | met (stretch) | ripple_phases | extracted core, other blocks schematic |
+| \|D(model) - D(transistors)\| at 60 C, a temperature that no block run fitted: the model's parameters interpolated from 0, 20, 100 and 125 C | 0.00623 | 0.00648 | 0.008 | pp | at most 0.05 | met | model | model and transistors |
+| \|D(model) - D(transistors)\| at the corner's own temperature, the model from block runs at that temperature alone | 0.00351 | 0.00351 | 0.00351 | pp | at most 0.05 | met | model_corner | model and transistors |
 
 D at tt and 27 C against VDDA: 46.210 % at 1.14 V, 46.211 % at 1.2 V, 46.212 % at 1.26 V. Against IREF: 46.299 % at 80 nA, 46.211 % at 100 nA, 46.150 % at 120 nA (typ bench, `signoff sim --at`,
 extracted core, other blocks schematic).
@@ -100,7 +100,7 @@ extracted core, other blocks schematic).
 
 D and the two-point residual in 5 C steps come from the model with its own trim search at
 each step (make model); the points are the corners bench on transistors. The worst model
-residual is 0.323 C at tt, 0.108 C at slow and 0.244 C at fast.
+residual is 0.321 C at tt, 0.111 C at slow and 0.246 C at fast.
 Over 0 to 125 C the corners bench gives D from 42.06 % (slow, 0 C) to 60.10 % (fast, 125 C).
 
 ![D against VDDA and IREF](datasheet_supply.png)

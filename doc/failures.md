@@ -561,3 +561,12 @@ That gate, with its channel at VDDA, also coupled VDDA's ripple into VBE1.
 Fix: a thick-oxide PMOS of 0.3/40 um. The operating points then differ from those with the
 sense held off by at most 5 uV on every bias line, and the sense passes 0.2 nA (tt) to 11 nA
 (ff, 1.26 V, 125 C) once up. The ripple_phases bench at slow went from 0.46 to 0.22 C.
+
+## A dummy's diffusion in the input-pair rows lay over 20 um from a substrate tie
+Cause: the NMOS rows are drawn right-justified against the ring, and the input-pair rows N2
+and N3 are 19.7 um wide in a ring 84.6 um wide. The outer diffusion of the left-hand dummy in
+N2 lay 20.43 um from the ring, the nearest substrate tie, against the kit's 20 um (LU.b).
+The kit deck that signoff runs judges each diffusion shape whole, and this shape reaches a
+tie at its other end, so signoff passed it.
+Fix: a VSSA substrate tie at the left end of N2 and of N3; the worst distance is 16.40 um.
+benches/latchup.py measures each part of N+ diffusion, and `make test` runs it on the core.
