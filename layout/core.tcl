@@ -25,8 +25,9 @@ set ports {VDDA VSSA VC1 VC2 VBE1 SEL1B SEL2B SEL2 SELCB HALF HALFB T0 T1 T2 T3 
     T0B T1B T2B T3B T4B T5B PRE VBP VBPC VBN VBD AOUT}
 
 # Rows from top to bottom: name, well, devices as {size left gate right}
-# N2 and N3 start with a substrate tie: the ring alone lies over 20 um from the left ends of
-# these rows, and each part of N+ diffusion must lie within 20 um of a tie (rule LU.b).
+# N2 and N3 start with a substrate tie. Each part of N+ diffusion must lie within 20 um of a
+# tie (rule LU.b), and the ring alone is 20.4 um from the left end of N2; N3 takes the same
+# tie so that both rows of the input pair see the same surroundings.
 set rows {
     P2 p {
         {tie VDDA} {sw D5 T5B FA} {sw D5 T5 FB} {sw D4 T4B FA} {sw D4 T4 FB}
