@@ -60,10 +60,7 @@ def circle(radius):
 # within 20 um of a tie. We grow the ties by a circle and keep what is left of each shape.
 def far_parts(nactiv, ties, radius):
     """Parts of nactiv farther than radius (database units) from every tie."""
-    reach = db.Region()
-    for polygon in ties.each():
-        reach.insert(db.Region(polygon).minkowski_sum(circle(radius)))
-    return nactiv - reach.merged()
+    return nactiv - ties.minkowski_sum(circle(radius))
 
 
 def worst_distance(nactiv, ties, step):

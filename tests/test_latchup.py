@@ -1,4 +1,3 @@
-import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -85,14 +84,10 @@ def test_missing_ties_in_the_drawn_core_are_caught(tmp_path):
     shutil.copy(ROOT / "layout" / "core.tcl", tmp_path / "layout" / "core.tcl")
     subprocess.run(["patch", "-p1", "-i", str(FAULTS / "core_nmos_ties_missing.patch")],
                    cwd=tmp_path, check=True, capture_output=True)
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
-    rc = kit / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
-    run = tmp_path / "run"
-    run.mkdir()
-    script = tmp_path / "layout" / "core.tcl"
-    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
-                   cwd=run, stdin=subprocess.DEVNULL, capture_output=True, check=True)
-    worst, far = latchup.check(run / "core.gds")
+    subprocess.run(["make", "-f", str(ROOT / "mk" / "layout.mk"), "layout"],
+                   cwd=tmp_path, stdin=subprocess.DEVNULL, capture_output=True, check=True)
+    gds = tmp_path / "build" / "layout" / "core.gds"
+    worst, far = latchup.check(gds)
     assert len(far) == 1
     assert worst == pytest.approx(20.43, abs=0.02)
-    assert latchup.main([str(run / "core.gds")]) == 1
+    assert latchup.main([str(gds)]) == 1
