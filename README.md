@@ -239,20 +239,22 @@ checks, so `make test` alone took less.
 | 08fb245 | 101.1 | 15:14 | PASS, OPEN | documents only since 5604962; the same machine, without CI=true; the Python loop took 2.48 s after |
 | 4fc1c2b | 126.1 | 19:12 | PASS, OPEN | substrate ties in the core's input-pair rows and `make latchup`; run in a later session on a fresh machine, without CI=true; the Python loop took 3.52 s after |
 | fd6a430 | 125.9 | 19:39 | PASS, OPEN | comments and documents only since 4fc1c2b; the same machine, without CI=true, nothing else running; the Python loop took 2.54 s after |
+| 310fefb | 113.3 | 18:12 | PASS, OPEN | the latch-up check and its test simplified, same results; the same machine, without CI=true, nothing else running; the Python loop took 3.90 s after |
 
 The runs of 2c324d2 to 08fb245 are of the same circuits and benches (the later four commits
 change only comments and documents): 92.4, 105.0, 105.0, 121.1 and 101.1 CPU minutes. 4fc1c2b
 adds two substrate ties to the drawn core and the latch-up check, which takes about a second,
-and fd6a430 changes only comments and documents; their runs took 126.1 and 125.9 CPU minutes,
-and doc/datasheet.py writes the same datasheet and plots from either run's build. Every run
-ended with SIGNOFF PASS for the core and SIGNOFF OPEN for the front end, whose one open row
-is on signoff/pending. Seven of the eight runs from 2c324d2 on are over the 100-minute bar,
-so this revision misses it. The Python loop took 2.25 s right after the 2db07b2 run, about
-what it took after the 92.4-minute one, so a slow spell does not account for the 105-minute
-runs. Right after the 121.1, 101.1, 126.1 and 125.9-minute runs it took 3.58, 2.48, 3.52 and
-2.54 s, so the loop's time does not account for the spread either. The ripple_phases bench
-added six whole-front-end runs. On 2 cores, 126 CPU minutes come to about 63 minutes a core,
-an estimate not measured there, within CI's 120.
+fd6a430 changes only comments and documents, and 310fefb simplifies the latch-up check with
+the same results; their runs took 126.1, 125.9 and 113.3 CPU minutes, and doc/datasheet.py
+writes the same datasheet and plots from each of their builds. Every run ended with SIGNOFF
+PASS for the core and SIGNOFF OPEN for the front end, whose one open row is on
+signoff/pending. Eight of the nine runs from 2c324d2 on are over the 100-minute bar, so this
+revision misses it. The Python loop took 2.25 s right after the 2db07b2 run, about what it
+took after the 92.4-minute one, so a slow spell does not account for the 105-minute runs.
+Right after the 121.1, 101.1, 126.1, 125.9 and 113.3-minute runs it took 3.58, 2.48, 3.52,
+2.54 and 3.90 s, so the loop's time does not account for the spread either. The ripple_phases
+bench added six whole-front-end runs. On 2 cores, 126 CPU minutes come to about 63 minutes a
+core, an estimate not measured there, within CI's 120.
 
 Whole-front-end runs cost about 0.1 s of one core for each microsecond simulated. Nine tenths
 of it is the evaluation of the devices, and most time points fall on the edges: a comparator
